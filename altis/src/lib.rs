@@ -1,0 +1,34 @@
+// ==============================================================================
+// lib.rs: ALTIS layout primitives for IHP SG13G2
+// ==============================================================================
+
+pub mod cell;
+pub mod device;
+pub mod gds;
+pub mod geom;
+pub mod lef;
+pub mod primitive;
+pub mod spice;
+pub mod tech;
+pub mod testcells;
+pub mod xor;
+
+use std::path::Path;
+
+// Write the GDS, SPICE and LEF views of every test cell under one folder
+pub fn build_all(out: &Path, kit: &str) -> Result<Vec<String>, String> {
+    tech::check_kit(kit)?;
+    let mut lib = cell::Library::default();
+    let names = testcells::build(&mut lib)?;
+    for dir in ["gds", "spice", "lef"] {
+        std::fs::create_dir_all(out.join(dir)).map_err(|e| format!("creating {}/{dir}: {e}", out.display()))?;
+    }
+    for name in &names {
+        gds::write(&lib, name, &out.join("gds").join(format!("{name}.gds")))?;
+        let text = spice::subcircuit(&lib, name)?;
+        let path = out.join("spice").join(format!("{name}.spice"));
+        std::fs::write(&path, text).map_err(|e| format!("writing {}: {e}", path.display()))?;
+        lef::write(&lib, name, &out.join("lef").join(format!("{name}.lef")))?;
+    }
+    Ok(names)
+}

@@ -1,0 +1,258 @@
+// ==============================================================================
+// hbt_array.rs: npn13G2 common-centroid array with dummies and guard ring
+// ==============================================================================
+
+use crate::cell::{Cell, Library};
+use crate::device::npn13g2::{self, BASE_M1, COLLECTOR_M1, EMITTER_M2, PITCH_X, PITCH_Y, TIE_OUTER};
+use crate::geom::{Point, Rect};
+use crate::primitive::centroid::{self, Slot};
+use crate::primitive::guard_ring::{GuardRing, RingKind};
+use crate::tech::sg13g2::*;
+
+#[derive(Clone, Debug)]
+pub struct HbtArray {
+    pub name: String,
+    pub cols: usize,
+    pub rows: usize,
+    pub groups: Vec<usize>,
+    pub terminals: Vec<String>,
+    pub ground: String,
+    pub dummy_ring: usize,
+    pub guard_ring_width: i64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Unit {
+    pub col: usize,
+    pub row: usize,
+    pub origin: Point,
+    pub group: Option<usize>,
+    pub terminal: Option<String>,
+    pub rule: String,
+}
+
+// Unit wiring about the emitter window centre
+const STRAP_M1: Rect = Rect { x0: 600, y0: BASE_M1.y0, x1: 1300, y1: COLLECTOR_M1.y1 };
+const NODE_VIA1_X: i64 = 810;
+const NODE_VIA1_Y: i64 = 1045;
+const NODE_M2: Rect = Rect { x0: 700, y0: 1030, x1: 2350, y1: 1290 };
+const TRACK_FIRST_X: i64 = 1000;
+const TRACK_PITCH: i64 = 550;
+const TRACK_WIDTH: i64 = 300;
+const MAX_ACTIVE_ROWS: usize = 3;
+
+// Space between the substrate ties and the guard ring, chosen so that the
+// two pSD rings abut and leave no pSD notch
+const RING_GAP: i64 = 2 * NPNG2_C;
+const PIN_LENGTH: i64 = 600;
+const PIN_REACH: i64 = 1000;
+
+impl HbtArray {
+    pub fn validate(&self) -> Result<(), String> {
+        let active = self.cols * self.rows;
+        if self.terminals.len() != active {
+            return Err(format!(
+                "{}: {} terminals for {active} active units; every active unit needs its own",
+                self.name,
+                self.terminals.len()
+            ));
+        }
+        if self.rows > MAX_ACTIVE_ROWS {
+            return Err(format!("{}: {} active rows, the track plan holds {MAX_ACTIVE_ROWS}", self.name, self.rows));
+        }
+        let mut names = self.terminals.clone();
+        names.push(self.ground.clone());
+        names.sort();
+        names.dedup();
+        if names.len() != active + 1 {
+            return Err(format!("{}: terminal names repeat or equal the ground", self.name));
+        }
+        Ok(())
+    }
+
+    pub fn grid(&self) -> (usize, usize) {
+        (self.cols + 2 * self.dummy_ring, self.rows + 2 * self.dummy_ring)
+    }
+
+    // Every unit with its role, before the cell is moved to the origin
+    pub fn units(&self) -> Result<Vec<Unit>, String> {
+        self.validate()?;
+        let slots: Vec<Slot> = centroid::assign(self.cols, self.rows, &self.groups)?;
+        let (nx, ny) = self.grid();
+        let d = self.dummy_ring;
+        let mut units = Vec::new();
+        for row in 0..ny {
+            for col in 0..nx {
+                let origin = Point::new(col as i64 * PITCH_X, row as i64 * PITCH_Y);
+                let inside = col >= d && col < d + self.cols && row >= d && row < d + self.rows;
+                if inside {
+                    let (c, r) = (col - d, row - d);
+                    let index = r * self.cols + c;
+                    let slot = slots.iter().find(|s| s.col == c && s.row == r).ok_or("slot missing")?;
+                    units.push(Unit {
+                        col,
+                        row,
+                        origin,
+                        group: Some(slot.group),
+                        terminal: Some(self.terminals[index].clone()),
+                        rule: slot.rule.clone(),
+                    });
+                } else {
+                    units.push(Unit { col, row, origin, group: None, terminal: None, rule: "dummy ring".into() });
+                }
+            }
+        }
+        Ok(units)
+    }
+
+    fn tie_box(&self) -> Rect {
+        let (nx, ny) = self.grid();
+        Rect::new(
+            TIE_OUTER.x0,
+            TIE_OUTER.y0,
+            (nx as i64 - 1) * PITCH_X + TIE_OUTER.x1,
+            (ny as i64 - 1) * PITCH_Y + TIE_OUTER.y1,
+        )
+    }
+
+    pub fn guard_ring(&self) -> GuardRing {
+        GuardRing {
+            kind: RingKind::Substrate,
+            inner: self.tie_box().grown(RING_GAP),
+            width: self.guard_ring_width,
+            implant_margin: NPNG2_C,
+        }
+    }
+
+    // Offset that puts the lower-left corner of the cell on the origin
+    pub fn offset(&self) -> Point {
+        let outer = self.guard_ring().outer().grown(NPNG2_C);
+        Point::new(-outer.x0, -outer.y0)
+    }
+
+    pub fn build(&self, lib: &mut Library) -> Result<(), String> {
+        let units = self.units()?;
+        lib.add(npn13g2::layout());
+
+        let mut cell = Cell::new(&self.name);
+        cell.ports = self.terminals.clone();
+        cell.ports.push(self.ground.clone());
+
+        let ring = self.guard_ring();
+        ring.draw(&mut cell)?;
+        let outer = ring.outer();
+        let top = outer.y1 + NPNG2_C + PIN_REACH;
+        let gnd = self.ground.as_str();
+
+        // devices and their collector-base straps
+        let mut dummies = 0;
+        for u in &units {
+            cell.place(npn13g2::CELL, u.origin);
+            let (ox, oy) = (u.origin.x, u.origin.y);
+            cell.rect(METAL1, STRAP_M1.shifted(ox, oy));
+            match &u.terminal {
+                Some(node) => {
+                    let name = format!("Q{}", &node.trim_start_matches(|c: char| !c.is_ascii_digit()));
+                    cell.devices.push(npn13g2::device(&name, node, node, gnd, gnd));
+                }
+                None => {
+                    cell.devices.push(npn13g2::device(&format!("QD{dummies}"), gnd, gnd, gnd, gnd));
+                    dummies += 1;
+                    let via = Rect::centred(NODE_VIA1_X + V1_A / 2, 0, V1_A, V1_A);
+                    cell.rect(VIA1, via.shifted(ox, oy));
+                }
+            }
+        }
+
+        // emitter bars, one per unit row, tied to the ring at both ends
+        let (_, ny) = self.grid();
+        for row in 0..ny {
+            let oy = row as i64 * PITCH_Y;
+            cell.rect(METAL2, Rect::new(outer.x0, oy + EMITTER_M2.y0, outer.x1, oy + EMITTER_M2.y1));
+            for x in [outer.x0 + ring.width / 2, outer.x1 - ring.width / 2] {
+                for y in [-400, 400] {
+                    cell.rect(VIA1, Rect::centred(x, oy + y, V1_A, V1_A));
+                }
+            }
+        }
+
+        // collector-base nodes up to Metal3 pins on the top edge
+        for u in units.iter().filter(|u| u.terminal.is_some()) {
+            let node = u.terminal.as_ref().unwrap();
+            let (ox, oy) = (u.origin.x, u.origin.y);
+            let from_top = self.dummy_ring + self.rows - 1 - u.row;
+            let track_x = TRACK_FIRST_X + TRACK_PITCH * from_top as i64;
+            cell.rect(VIA1, Rect::new(NODE_VIA1_X, NODE_VIA1_Y, NODE_VIA1_X + V1_A, NODE_VIA1_Y + V1_A).shifted(ox, oy));
+            cell.rect(METAL2, NODE_M2.shifted(ox, oy));
+            let via2_y = NODE_M2.centre().y;
+            cell.rect(VIA2, Rect::centred(track_x, via2_y, VN_A, VN_A).shifted(ox, oy));
+            let x0 = ox + track_x - TRACK_WIDTH / 2;
+            cell.rect(METAL3, Rect::new(x0, oy + NODE_M2.y0, x0 + TRACK_WIDTH, top));
+            cell.pin(node, METAL3, Rect::new(x0, top - PIN_LENGTH, x0 + TRACK_WIDTH, top));
+        }
+
+        // ground pin on the bottom side of the ring
+        let [bottom, ..] = ring.sides();
+        cell.pin(gnd, METAL1, bottom);
+
+        let offset = self.offset();
+        cell.shift(offset.x, offset.y);
+        lib.add(cell);
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    pub fn core() -> HbtArray {
+        HbtArray {
+            name: "hbt_array_3x3".into(),
+            cols: 3,
+            rows: 3,
+            groups: vec![9],
+            terminals: (0..9).map(|k| format!("N{k}")).collect(),
+            ground: "VSS".into(),
+            dummy_ring: 1,
+            guard_ring_width: 600,
+        }
+    }
+
+    #[test]
+    fn sixteen_dummies_around_nine() {
+        let units = core().units().unwrap();
+        assert_eq!(units.len(), 25);
+        assert_eq!(units.iter().filter(|u| u.group.is_none()).count(), 16);
+        let terminals: Vec<_> = units.iter().filter_map(|u| u.terminal.clone()).collect();
+        assert_eq!(terminals.len(), 9);
+    }
+
+    #[test]
+    fn emitter_centroid_on_array_centre() {
+        let a = core();
+        let units = a.units().unwrap();
+        let all: Vec<&Unit> = units.iter().collect();
+        let active: Vec<&Unit> = units.iter().filter(|u| u.group == Some(0)).collect();
+        let mean = |v: &[&Unit]| {
+            let n = v.len() as i64;
+            (v.iter().map(|u| u.origin.x).sum::<i64>() * 2 / n, v.iter().map(|u| u.origin.y).sum::<i64>() * 2 / n)
+        };
+        assert_eq!(mean(&active), mean(&all));
+    }
+
+    #[test]
+    fn bad_descriptions_fail() {
+        let mut a = core();
+        a.terminals.pop();
+        assert!(a.build(&mut Library::default()).is_err());
+        let mut b = core();
+        b.terminals[3] = "VSS".into();
+        assert!(b.validate().is_err());
+        let mut c = core();
+        c.rows = 4;
+        c.groups = vec![12];
+        c.terminals = (0..12).map(|k| format!("N{k}")).collect();
+        assert!(c.validate().is_err());
+    }
+}

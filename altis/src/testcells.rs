@@ -1,0 +1,26 @@
+// ==============================================================================
+// testcells.rs: one test cell per primitive
+// ==============================================================================
+
+use crate::cell::Library;
+use crate::primitive::hbt_array::HbtArray;
+
+// Sensing core of the sensor: nine units in one matching group, one terminal each
+pub fn hbt_array_3x3() -> HbtArray {
+    HbtArray {
+        name: "hbt_array_3x3".into(),
+        cols: 3,
+        rows: 3,
+        groups: vec![9],
+        terminals: (0..9).map(|k| format!("N{k}")).collect(),
+        ground: "VSS".into(),
+        dummy_ring: 1,
+        guard_ring_width: 600,
+    }
+}
+
+pub fn build(lib: &mut Library) -> Result<Vec<String>, String> {
+    let array = hbt_array_3x3();
+    array.build(lib)?;
+    Ok(vec![array.name])
+}

@@ -1,0 +1,27 @@
+hbt_dvbe: delta VBE of one unit against eight of hbt_array_3x3
+* ==============================================================================
+* hbt_dvbe.sp: 1 uA into N0, 1 uA into N1 to N8 tied
+* ==============================================================================
+
+Vdd  vdd 0 {vdd}
+Vss  vss 0 0
+I1   vdd n0   1u
+I8   vdd ngrp 1u
+Vt1  ngrp n1 0
+Vt2  ngrp n2 0
+Vt3  ngrp n3 0
+Vt4  ngrp n4 0
+Vt5  ngrp n5 0
+Vt6  ngrp n6 0
+Vt7  ngrp n7 0
+Vt8  ngrp n8 0
+Xdut n0 n1 n2 n3 n4 n5 n6 n7 n8 vss hbt_array_3x3
+
+.control
+op
+let dvbe = (v(n0) - v(ngrp)) * 1000
+let vbe = v(n0) * 1000
+echo "dvbe_mv = $&dvbe"
+echo "vbe_mv = $&vbe"
+.endc
+.end
