@@ -2,6 +2,7 @@
 // lib.rs: ALTIS layout primitives for IHP SG13G2
 // ==============================================================================
 
+pub mod bench;
 pub mod cell;
 pub mod device;
 pub mod gds;

@@ -1,0 +1,46 @@
+# ALTIS
+
+ALTIS is a Rust library of typed layout primitives for the IHP SG13G2 process. Each primitive is one Rust type whose parameters are the single description from which the library writes a SPICE subcircuit, a GDS cell and a LEF abstract. Devices are drawn natively, layer by layer, and each is compared with the kit's reference cell by an XOR on every layer that device recognition reads.
+
+The library is proved on `tsense`, a ratiometric bipolar temperature sensor with a switched-capacitor first-order delta-sigma modulator. The sensor is not designed yet. The first primitive, `HbtArray`, is signed off in the test cell `hbt_array_3x3`, which is the sensing core's array of nine npn13G2 units with sixteen dummies and a p+ guard ring.
+
+## 1 Use
+
+Two commands set everything up on a fresh machine with the tools listed in section 2.
+
+| command | what it does |
+|---|---|
+| `make` | builds every view into `build/` and runs `signoff run` on `signoff/primitives.toml` and `signoff/tsense.toml` |
+| `make test` | runs the unit tests, the device XOR tests against the kit and the ngspice comparisons with hand values |
+
+`make refresh-views` copies the generated SPICE and LEF views into `views/`, where they are committed. Sign-off holds the committed views equal to the ones just built.
+
+## 2 Tools
+
+The project needs the following tools on the machine.
+
+| tool | used for |
+|---|---|
+| `signoff` | the sign-off of both configurations; only a last line of SIGNOFF PASS is signed off |
+| Rust (cargo) | the library and the `altis` command |
+| ngspice | benches and the hand comparisons of `make test` |
+| KLayout, Magic, Netgen | DRC, extraction and LVS, called by `signoff` |
+| ihp-sg13g2 under `$PDK_ROOT` | layer map, rules, models and reference cells, read in place |
+
+The GDS and LEF writers use the crates gds21 and lef21 at version 3.0.0-pre.2, which is the version that the registry serves.
+
+## 3 Layout
+
+The repository is laid out as follows.
+
+| path | contents |
+|---|---|
+| `altis/` | library crate and `altis` command (`altis build --out DIR`) |
+| `design/` | hand-written schematics, one file a cell, against which LVS runs |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configurations, the copied limits and the pending list |
+| `views/` | committed small views (generated SPICE and LEF) |
+| `doc/` | design review, CI budget and design notes |
+| `tests/` | own test inputs, files taken from elsewhere and fault patches |
+
+Items that are not met or not built yet stand in `signoff/pending`, which CI prints.
