@@ -34,7 +34,7 @@ These cases were found by reading the plan and the specification. None of the pa
      - The release of RST_N is retimed by two flip-flops on CLK in ``tsense_logic``, and the pointers are reset from that signal (design rules, section 1, as amended by C1 to C4).
      - Rows ``reset_release``, ``reset_slack`` and ``pointer_faults``, not built yet.
    * - P4
-     - Successive conversions without a reset leave a residue at both ends of the count, so its error is LSB/√6 rms (0.066 °C), not LSB/√12 (0.047 °C). With 0.085 °C of thermal noise the bench would print 0.097 °C and pass, while the real figure is 0.108 °C. The study ``doc/studies/count_residue.py`` gives 0.411 LSB rms without reset against 0.408 by hand.
+     - Successive conversions without a reset leave a residue at both ends of the count, so its error is LSB/√6 rms (0.066 °C), not LSB/√12 (0.047 °C). With 0.085 °C of thermal noise the bench would print 0.097 °C and pass, while the real figure is 0.108 °C. The study ``doc/studies/count_residue.py`` gives 0.411 LSB rms without reset against the hand value 1/√6 = 0.408 LSB.
      - serious
      - The resolution bench computes the quantization variance at the row's own input level (design rules, section 2, as amended by C12).
      - Locked row ``resolution``, not built yet.

@@ -34,7 +34,7 @@ The following rows hold these rules.
 2 Readout noise and resolution
 ==============================
 
-Successive conversions run without a reset between them, so the plain count carries the integrator residue at both ends of a conversion. Averaged over input levels its error is LSB/√6 rms, not LSB/√12. A synthetic ideal first-order modulator (``doc/studies/count_residue.py``, 400 levels of 16 back-to-back conversions of 4608 cycles) gives 0.411 LSB rms against 0.408 by hand, and 0.308 LSB with a reset before each conversion.
+Successive conversions run without a reset between them, so the plain count carries the integrator residue at both ends of a conversion. Averaged over input levels its error is LSB/√6 rms, not LSB/√12. A synthetic ideal first-order modulator (``doc/studies/count_residue.py``, 400 levels of 16 back-to-back conversions of 4608 cycles) gives 0.411 LSB rms against the hand value 1/√6 = 0.408 LSB, and 0.308 LSB with a reset before each conversion.
 
 LSB/√6 is an average, not a bound. At a fixed input the count error has a variance of LSB²·f(1 - f), with f the fractional part of N·µ, which reaches LSB/2 rms at f = 0.5. The resolution bench therefore computes the total variance at the row's own f, with σ the rms thermal noise of one conversion in the same unit:
 

@@ -7,7 +7,7 @@ use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary};
 
-use crate::geom::{Point, Shape};
+use crate::geom::Point;
 use crate::tech::Layer;
 
 pub type Polygons = BTreeMap<Layer, Vec<Vec<Point>>>;
@@ -204,7 +204,7 @@ pub fn compare(ours: &Polygons, reference: &Polygons, layers: &[Layer]) -> Vec<(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::geom::Rect;
+    use crate::geom::{Rect, Shape};
 
     fn square(x: i64, y: i64, side: i64) -> Vec<Point> {
         Shape::Rect(Rect::new(x, y, x + side, y + side)).points()

@@ -36,7 +36,7 @@ fn dvbe_within_five_percent_of_hand_value() {
     let hand = bench::delta_vbe(30.0, 8.0) * 1e3;
     let simulated = run("hbt_typ", 30.0);
     let error = (simulated - hand) / hand;
-    assert!(error.abs() < 0.05, "delta VBE {simulated:.3} mV against {hand:.3} mV by hand");
+    assert!(error.abs() < 0.05, "delta VBE {simulated:.3} mV against the hand value {hand:.3} mV");
 }
 
 #[test]

@@ -206,17 +206,8 @@ impl HbtArray {
 mod tests {
     use super::*;
 
-    pub fn core() -> HbtArray {
-        HbtArray {
-            name: "hbt_array_3x3".into(),
-            cols: 3,
-            rows: 3,
-            groups: vec![9],
-            terminals: (0..9).map(|k| format!("N{k}")).collect(),
-            ground: "VSS".into(),
-            dummy_ring: 1,
-            guard_ring_width: 600,
-        }
+    fn core() -> HbtArray {
+        crate::testcells::hbt_array_3x3()
     }
 
     #[test]
