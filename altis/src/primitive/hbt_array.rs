@@ -3,7 +3,7 @@
 // ==============================================================================
 
 use crate::cell::{Cell, Library};
-use crate::device::npn13g2::{self, BASE_M1, COLLECTOR_M1, EMITTER_M2, PITCH_X, PITCH_Y, TIE_OUTER};
+use crate::device::npn13g2::{self, BASE_M1, COLLECTOR_M1, EMITTER_M1, EMITTER_M2, PITCH_X, PITCH_Y, TIE_OUTER};
 use crate::geom::{Point, Rect};
 use crate::primitive::centroid::{self, Slot};
 use crate::primitive::guard_ring::{GuardRing, RingKind};
@@ -31,14 +31,26 @@ pub struct Unit {
     pub rule: String,
 }
 
-// Unit wiring about the emitter window centre
-const STRAP_M1: Rect = Rect { x0: 600, y0: BASE_M1.y0, x1: 1300, y1: COLLECTOR_M1.y1 };
-const NODE_VIA1_X: i64 = 810;
-const NODE_VIA1_Y: i64 = 1045;
-const NODE_M2: Rect = Rect { x0: 700, y0: 1030, x1: 2350, y1: 1290 };
-const TRACK_FIRST_X: i64 = 1000;
-const TRACK_PITCH: i64 = 550;
+// Unit wiring about the emitter window centre, spaced from the device metal by
+// the wide-line rules because the emitter pads are wider than 0.3 um
+const STRAP_WIDTH: i64 = 700;
+const STRAP_M1: Rect = Rect {
+    x0: EMITTER_M1.x1 + M1_E,
+    y0: BASE_M1.y0,
+    x1: EMITTER_M1.x1 + M1_E + STRAP_WIDTH,
+    y1: COLLECTOR_M1.y1,
+};
+const NODE_VIA1_X: i64 = STRAP_M1.x0 + V1_C1;
+const NODE_VIA1_Y: i64 = (COLLECTOR_M1.y0 + COLLECTOR_M1.y1 - V1_A) / 2;
 const TRACK_WIDTH: i64 = 300;
+const TRACK_PITCH: i64 = TRACK_WIDTH + MN_E;
+const TRACK_FIRST_X: i64 = 1000;
+const NODE_M2: Rect = Rect {
+    x0: NODE_VIA1_X - MN_C1,
+    y0: EMITTER_M2.y1 + MN_E,
+    x1: TRACK_FIRST_X + (MAX_ACTIVE_ROWS as i64 - 1) * TRACK_PITCH + VN_A / 2 + VN_C1,
+    y1: EMITTER_M2.y1 + MN_E + 260,
+};
 const MAX_ACTIVE_ROWS: usize = 3;
 
 // Space between the substrate ties and the guard ring, chosen so that the
