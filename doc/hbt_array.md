@@ -19,7 +19,7 @@ The test cell has the following ports, in the order of the subcircuit.
 
 ## 3 Figures
 
-The figures below come from `signoff run signoff/primitives.toml` on the extracted layout at commit e716654. The bench `hbt_dvbe` forces 1 µA into N0 and 1 µA into N1 to N8 tied, at 30 °C.
+The figures below come from `signoff run signoff/primitives.toml` on the extracted layout at commit 3016b7b. The bench `hbt_dvbe` forces 1 µA into N0 and 1 µA into N1 to N8 tied, at 30 °C.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
