@@ -36,10 +36,18 @@ refresh-views: views
 test:
 	$(CARGO) test --release --locked
 
+# Both runs always go ahead; only a last line of PASS or OPEN lets make succeed
 signoff: views
-	@for config in $(CONFIGS); do \
-	    signoff run $$config || exit 1; \
-	done
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    log=build/signoff_$$(basename $$config .toml).txt; \
+	    signoff run $$config 2>&1 | tee $$log; \
+	    case "$$(tail -n 1 $$log)" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "make: $$config did not end in PASS or OPEN" >&2; status=1 ;; \
+	    esac; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -45,11 +45,14 @@ const NODE_VIA1_Y: i64 = (COLLECTOR_M1.y0 + COLLECTOR_M1.y1 - V1_A) / 2;
 const TRACK_WIDTH: i64 = 300;
 const TRACK_PITCH: i64 = TRACK_WIDTH + MN_E;
 const TRACK_FIRST_X: i64 = 1000;
+
+// Kept under 0.3 um tall, so the pad itself is no wide line for Mn.e
+const NODE_M2_HEIGHT: i64 = 260;
 const NODE_M2: Rect = Rect {
     x0: NODE_VIA1_X - MN_C1,
     y0: EMITTER_M2.y1 + MN_E,
     x1: TRACK_FIRST_X + (MAX_ACTIVE_ROWS as i64 - 1) * TRACK_PITCH + VN_A / 2 + VN_C1,
-    y1: EMITTER_M2.y1 + MN_E + 260,
+    y1: EMITTER_M2.y1 + MN_E + NODE_M2_HEIGHT,
 };
 const MAX_ACTIVE_ROWS: usize = 3;
 
