@@ -17,11 +17,23 @@ Vt7  ngrp n7 0
 Vt8  ngrp n8 0
 Xdut n0 n1 n2 n3 n4 n5 n6 n7 n8 vss hbt_array_3x3
 
+* The simulator's temperature as a voltage, so that the normalised figure
+* uses the temperature of the run whatever sets it
+Btemp temp_c 0 V=temper
+
 .control
 op
-let dvbe = (v(n0) - v(ngrp)) * 1000
-let vbe = v(n0) * 1000
-echo "dvbe_mv = $&dvbe"
-echo "vbe_mv = $&vbe"
+let vt     = boltz * (v(temp_c) + 273.15) / echarge
+let dvbe   = v(n0) - v(ngrp)
+let excess = (dvbe / (vt * ln(8)) - 1) * 100
+let dvbe_mv      = dvbe * 1000
+let vbe_mv       = v(n0) * 1000
+let vbe_group_mv = v(ngrp) * 1000
+let temp         = v(temp_c)
+echo "dvbe_mv = $&dvbe_mv"
+echo "dvbe_excess_pct = $&excess"
+echo "vbe_mv = $&vbe_mv"
+echo "vbe_group_mv = $&vbe_group_mv"
+echo "temp_c = $&temp"
 .endc
 .end

@@ -5,16 +5,15 @@
 use std::path::Path;
 use std::process::Command;
 
-// Boltzmann constant over the elementary charge, in V/K
+// k/q in V/K
 pub const K_OVER_Q: f64 = 1.380649e-23 / 1.602176634e-19;
 
-// Thermal voltage times ln(ratio): the ideal delta VBE at equal current per unit
+// ideal delta VBE
 pub fn delta_vbe(temp_c: f64, ratio: f64) -> f64 {
     K_OVER_Q * (temp_c + 273.15) * ratio.ln()
 }
 
-// The one value printed as "name = number"; a missing, repeated or garbled
-// figure is an error
+// one printed figure
 pub fn figure(output: &str, name: &str) -> Result<f64, String> {
     let mut found: Vec<&str> = Vec::new();
     for line in output.lines() {
@@ -31,7 +30,7 @@ pub fn figure(output: &str, name: &str) -> Result<f64, String> {
     }
 }
 
-// Run one deck in batch mode on one thread in its own folder
+// batch run on one thread
 pub fn ngspice(dir: &Path, deck: &str) -> Result<String, String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("creating {}: {e}", dir.display()))?;
     std::fs::write(dir.join("run.sp"), deck).map_err(|e| format!("writing deck: {e}"))?;

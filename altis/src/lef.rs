@@ -9,7 +9,7 @@ use lef21::{
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use crate::cell::Library;
+use crate::cell::{Library, PinUse};
 use crate::geom::Rect;
 use crate::tech::sg13g2;
 
@@ -29,7 +29,7 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-// The cell must already sit with its lower-left corner on the origin
+// cell at the origin only
 pub fn abstract_view(lib: &Library, top: &str) -> Result<LefLibrary, String> {
     let cell = lib.get(top).ok_or_else(|| format!("cell {top} is not in the library"))?;
     let bbox = lib.bbox(top)?;
@@ -45,19 +45,24 @@ pub fn abstract_view(lib: &Library, top: &str) -> Result<LefLibrary, String> {
 
     for port in &cell.ports {
         let mut by_layer: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
-        for p in cell.pins.iter().filter(|p| &p.name == port) {
+        for p in cell.pins.iter().filter(|p| p.name == port.name) {
             let name = sg13g2::lef_name(p.layer)
-                .ok_or_else(|| format!("cell {top}: pin {port} is not on a routing metal"))?;
+                .ok_or_else(|| format!("cell {top}: pin {} is not on a routing metal", port.name))?;
             by_layer.entry(name).or_default().push(p.rect);
         }
         if by_layer.is_empty() {
-            return Err(format!("cell {top}: port {port} has no pin shape"));
+            return Err(format!("cell {top}: port {} has no pin shape", port.name));
         }
-        let ground = port == "VSS";
+        let usage = match port.usage {
+            PinUse::Signal => LefPinUse::Signal,
+            PinUse::Analog => LefPinUse::Analog,
+            PinUse::Power => LefPinUse::Power,
+            PinUse::Ground => LefPinUse::Ground,
+        };
         mac.pins.push(LefPin {
-            name: port.clone(),
+            name: port.name.clone(),
             direction: Some(LefPinDirection::Inout),
-            use_: Some(if ground { LefPinUse::Ground } else { LefPinUse::Analog }),
+            use_: Some(usage),
             ports: vec![LefPort {
                 class: None,
                 layers: by_layer.iter().map(|(name, rects)| layer(name, rects)).collect(),
@@ -66,13 +71,14 @@ pub fn abstract_view(lib: &Library, top: &str) -> Result<LefLibrary, String> {
         });
     }
 
-    // One obstruction on every metal layer the cell uses, over all of its metal
+    // obstruction on each metal, less the pins
     let shapes = lib.flatten(top)?;
     for (metal, _, name) in sg13g2::METALS.iter() {
-        let mut boxes = shapes.iter().filter(|d| d.layer == *metal).map(|d| d.shape.bbox());
-        if let Some(first) = boxes.next() {
-            let all = boxes.fold(first, |a, b| a.union(&b));
-            mac.obs.push(layer(name, &[all]));
+        let pins: Vec<Rect> = cell.pins.iter().filter(|p| p.layer == *metal).map(|p| p.rect).collect();
+        let mut pieces = shapes.iter().filter(|d| d.layer == *metal).flat_map(|d| d.shape.bbox().subtract(&pins));
+        if let Some(first) = pieces.next() {
+            let all = pieces.fold(first, |a, b| a.union(&b));
+            mac.obs.push(layer(name, &all.subtract(&pins)));
         }
     }
 

@@ -8,6 +8,7 @@ pub mod device;
 pub mod gds;
 pub mod geom;
 pub mod lef;
+pub mod netlist;
 pub mod primitive;
 pub mod spice;
 pub mod tech;
@@ -16,7 +17,7 @@ pub mod xor;
 
 use std::path::Path;
 
-// Write the GDS, SPICE and LEF views of every test cell under one folder
+// views of every test cell
 pub fn build_all(out: &Path, kit: &str) -> Result<Vec<String>, String> {
     tech::check_kit(kit)?;
     let mut lib = cell::Library::default();

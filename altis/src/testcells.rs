@@ -5,7 +5,7 @@
 use crate::cell::Library;
 use crate::primitive::hbt_array::HbtArray;
 
-// Sensing core of the sensor: nine units in one matching group, one terminal each
+// sensing core of the sensor
 pub fn hbt_array_3x3() -> HbtArray {
     HbtArray {
         name: "hbt_array_3x3".into(),

@@ -21,7 +21,7 @@ pub fn from_shapes(shapes: &[crate::geom::Drawn]) -> Polygons {
     out
 }
 
-// Every boundary and box of a GDS cell, its references expanded
+// shapes with references expanded
 pub fn from_gds(path: &Path, cell: &str) -> Result<Polygons, String> {
     Ok(read_gds(path, cell)?.0)
 }
@@ -125,7 +125,7 @@ fn collect(
     Ok(())
 }
 
-// Union of the polygons' interiors on one horizontal line, as sorted intervals
+// interiors on one scan line
 fn intervals(polygons: &[Vec<Point>], y: f64) -> Vec<(f64, f64)> {
     let mut spans: Vec<(f64, f64)> = Vec::new();
     for poly in polygons {
@@ -159,7 +159,7 @@ fn covered(spans: &[(f64, f64)], x: f64) -> bool {
     spans.iter().any(|s| s.0 <= x && x < s.1)
 }
 
-// Length of the symmetric difference of two interval sets
+// symmetric difference length
 fn difference(a: &[(f64, f64)], b: &[(f64, f64)]) -> f64 {
     let mut cuts: Vec<f64> = a.iter().chain(b.iter()).flat_map(|s| [s.0, s.1]).collect();
     cuts.sort_by(|p, q| p.partial_cmp(q).unwrap());
@@ -192,7 +192,7 @@ pub fn xor_area(a: &[Vec<Point>], b: &[Vec<Point>]) -> f64 {
     area
 }
 
-// XOR area of every listed layer; a layer missing on one side counts whole
+// A layer missing on one side counts whole.
 pub fn compare(ours: &Polygons, reference: &Polygons, layers: &[Layer]) -> Vec<(Layer, f64)> {
     let empty: Vec<Vec<Point>> = Vec::new();
     layers

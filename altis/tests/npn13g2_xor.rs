@@ -9,7 +9,7 @@ use altis::device::npn13g2;
 use altis::tech::sg13g2::*;
 use altis::xor;
 
-// Layers that the kit's device recognition reads for npn13G2 and its ties
+// recognition layers
 const RECOGNITION: [altis::tech::Layer; 13] = [
     ACTIV, ACTIV_MASK, PSD, NSD_BLOCK, CONT, METAL1, METAL1_PIN, VIA1, METAL2, METAL2_PIN, TRANS, EMWIND, HEATTRANS,
 ];
@@ -21,7 +21,7 @@ fn kit_gds() -> PathBuf {
 
 fn native() -> xor::Polygons {
     let mut lib = Library::default();
-    lib.add(npn13g2::layout());
+    lib.add(npn13g2::layout().unwrap()).unwrap();
     xor::from_shapes(&lib.flatten(npn13g2::CELL).unwrap())
 }
 
@@ -65,7 +65,7 @@ fn missing_cell_and_garbled_gds_fail() {
 fn recognition_labels_as_in_kit_cell() {
     let (_, kit_texts) = xor::read_gds(&kit_gds(), "npn13G2").unwrap();
     let mut lib = Library::default();
-    lib.add(npn13g2::layout());
+    lib.add(npn13g2::layout().unwrap()).unwrap();
     let ours: Vec<_> = lib.get(npn13g2::CELL).unwrap().labels.iter().map(|l| (l.layer, l.at, l.text.clone())).collect();
     assert_eq!(ours.len(), 4);
     for label in &ours {

@@ -5,15 +5,19 @@
 use std::path::PathBuf;
 use std::process::Command;
 
-use altis::cell::{Cell, Library};
-use altis::geom::Rect;
+use altis::cell::{Cell, Library, PinUse};
+use altis::geom::{Point, Rect};
 use altis::tech::sg13g2::*;
-use altis::{gds, lef, spice, testcells, xor};
+use altis::{gds, lef, netlist, spice, testcells, xor};
 
 fn library() -> Library {
     let mut lib = Library::default();
     testcells::build(&mut lib).unwrap();
     lib
+}
+
+fn project(path: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("..").join(path)
 }
 
 fn scratch(tag: &str) -> PathBuf {
@@ -39,12 +43,25 @@ fn gds_reads_back_equal() {
     for (layer, area) in xor::compare(&ours, &shapes, &layers) {
         assert_eq!(area, 0.0, "layer {layer:?} differs by {area} nm2 after a round trip");
     }
-    for port in lib.get("hbt_array_3x3").unwrap().ports.iter() {
+    for port in lib.get("hbt_array_3x3").unwrap().port_names() {
         assert!(
             texts.iter().any(|(layer, _, text)| text == port && layer.datatype == 2),
             "no pin label {port} in the GDS"
         );
     }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn gds_holds_the_ring_as_its_own_cell() {
+    let lib = library();
+    let dir = scratch("ring");
+    let path = dir.join("hbt_array_3x3.gds");
+    gds::write(&lib, "hbt_array_3x3", &path).unwrap();
+    let gds = gds21::GdsLibrary::open(&path).unwrap();
+    let names: Vec<&str> = gds.structs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(names.len(), 3, "{names:?}");
+    assert!(names.iter().any(|n| n.starts_with("altis_ring_psub_")), "{names:?}");
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -63,10 +80,11 @@ fn gds_refuses_bad_cells() {
     let mut lib = Library::default();
     let mut off = Cell::new("off_grid");
     off.rect(METAL1, Rect::new(0, 0, 1002, 500));
-    lib.add(off);
+    lib.add(off).unwrap();
     let mut pinned = Cell::new("pin_on_activ");
+    pinned.port("A", PinUse::Analog);
     pinned.pin("A", ACTIV, Rect::new(0, 0, 500, 500));
-    lib.add(pinned);
+    lib.add(pinned).unwrap();
     let dir = scratch("bad");
     assert!(gds::write(&lib, "off_grid", &dir.join("x.gds")).unwrap_err().contains("grid"));
     assert!(gds::write(&lib, "pin_on_activ", &dir.join("x.gds")).unwrap_err().contains("pin A"));
@@ -85,18 +103,70 @@ fn spice_has_ports_in_order_and_every_unit() {
     assert!(text.contains(".subckt hbt_array_3x3 N0 N1 N2 N3 N4 N5 N6 N7 N8 VSS\n"));
     let devices: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
     assert_eq!(devices.len(), 25);
-    assert!(devices.iter().all(|l| l.ends_with("npn13G2 le=0.9u we=0.07u")));
+    assert!(devices.iter().all(|l| l.ends_with(" npn13G2 le=0.9u we=0.07u")));
     for k in 0..9 {
-        assert!(devices.contains(&format!("XQ{k} N{k} N{k} VSS VSS npn13G2 le=0.9u we=0.07u").as_str()));
+        let node = format!(" N{k} N{k} VSS VSS npn13G2 ");
+        assert_eq!(devices.iter().filter(|l| l.contains(&node)).count(), 1, "unit N{k}");
     }
-    let dummies = devices.iter().filter(|l| l.starts_with("XQD")).count();
+    let dummies = devices.iter().filter(|l| l.contains(" VSS VSS VSS VSS npn13G2 ")).count();
     assert_eq!(dummies, 16);
+}
+
+// two child instances and a wiring cell
+#[test]
+fn spice_writes_child_subcircuits() {
+    let mut lib = library();
+    let mut pair = Cell::new("pair");
+    pair.port("A", PinUse::Analog);
+    pair.port("G", PinUse::Ground);
+    pair.place("X0", "altis_npn13g2", Point::new(0, 0), &["A", "A", "G", "G"]);
+    lib.add(pair).unwrap();
+    let mut plain = Cell::new("plain");
+    plain.rect(METAL1, Rect::new(0, 0, 500, 500));
+    lib.add(plain).unwrap();
+    let mut top = Cell::new("top");
+    top.port("P", PinUse::Analog);
+    top.port("Q", PinUse::Analog);
+    top.port("VSS", PinUse::Ground);
+    top.place("LEFT", "pair", Point::new(0, 0), &["P", "VSS"]);
+    top.place("RIGHT", "pair", Point::new(10000, 0), &["Q", "VSS"]);
+    top.place("WIRING", "plain", Point::new(0, 0), &[]);
+    lib.add(top).unwrap();
+
+    let text = spice::subcircuit(&lib, "top").unwrap();
+    let lines: Vec<&str> = text.lines().skip(1).collect();
+    assert_eq!(
+        lines,
+        [
+            ".subckt pair A G",
+            "XX0 A A G G npn13G2 le=0.9u we=0.07u",
+            ".ends pair",
+            ".subckt top P Q VSS",
+            "XLEFT P VSS pair",
+            "XRIGHT Q VSS pair",
+            ".ends top",
+        ]
+    );
+}
+
+#[test]
+fn spice_view_matches_the_schematic() {
+    let mut lib = Library::default();
+    let names = testcells::build(&mut lib).unwrap();
+    assert!(names.contains(&"hbt_array_3x3".to_string()));
+    for name in names {
+        let built = netlist::parse(&spice::subcircuit(&lib, &name).unwrap()).unwrap();
+        let schematic = netlist::read(&project(&format!("design/{name}.spice"))).unwrap();
+        if let Err(e) = netlist::compare(&built, &name, &schematic, &name) {
+            panic!("{name}: {e}");
+        }
+    }
 }
 
 #[test]
 fn spice_refuses_missing_or_portless_cells() {
     let mut lib = Library::default();
-    lib.add(Cell::new("no_ports"));
+    lib.add(Cell::new("no_ports")).unwrap();
     assert!(spice::subcircuit(&lib, "no_ports").is_err());
     assert!(spice::subcircuit(&lib, "missing").is_err());
 }
@@ -119,22 +189,84 @@ fn lef_reads_back_with_size_and_pins() {
     assert_eq!(h, lef21::LefDecimal::new(bbox.height(), 3));
     let names: Vec<&str> = mac.pins.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(names, ["N0", "N1", "N2", "N3", "N4", "N5", "N6", "N7", "N8", "VSS"]);
-    let obs: Vec<&str> = mac.obs.iter().map(|o| o.layer_name.as_str()).collect();
+    let mut obs: Vec<&str> = mac.obs.iter().map(|o| o.layer_name.as_str()).collect();
+    obs.dedup();
     assert_eq!(obs, ["Metal1", "Metal2", "Metal3"]);
+    let uses: Vec<_> = mac.pins.iter().map(|p| p.use_.clone().unwrap()).collect();
+    assert!(uses[..9].iter().all(|u| *u == lef21::LefPinUse::Analog));
+    assert_eq!(uses[9], lef21::LefPinUse::Ground);
     std::fs::remove_dir_all(&dir).ok();
+}
+
+fn rects_of(geometries: &[lef21::LefGeometry]) -> Vec<Rect> {
+    let nm = |d: &lef21::LefDecimal| (d * lef21::LefDecimal::from(1000)).round().try_into().unwrap();
+    geometries
+        .iter()
+        .map(|g| match g {
+            lef21::LefGeometry::Shape(lef21::LefShape::Rect(a, b)) => Rect::new(nm(&a.x), nm(&a.y), nm(&b.x), nm(&b.y)),
+            other => panic!("unexpected geometry {other:?}"),
+        })
+        .collect()
+}
+
+#[test]
+fn lef_obstructions_leave_the_pins_open() {
+    let lib = library();
+    let mac = lef::abstract_view(&lib, "hbt_array_3x3").unwrap().macros.remove(0);
+    let cell = lib.get("hbt_array_3x3").unwrap();
+    for obs in &mac.obs {
+        let rects = rects_of(&obs.geometries);
+        for pin in cell.pins.iter().filter(|p| altis::tech::sg13g2::lef_name(p.layer) == Some(obs.layer_name.as_str())) {
+            assert!(rects.iter().all(|r| !r.overlaps(&pin.rect)), "{} obstruction covers pin {}", obs.layer_name, pin.name);
+        }
+    }
+}
+
+// upper metals
+#[test]
+fn lef_covers_the_whole_metal_stack() {
+    let mut lib = Library::default();
+    let mut top = Cell::new("upper");
+    top.port("T", PinUse::Analog);
+    top.port("B", PinUse::Analog);
+    top.rect(METAL4, Rect::new(0, 0, 4000, 4000));
+    top.pin("B", METAL4, Rect::new(0, 0, 4000, 500));
+    top.rect(TOPMETAL2, Rect::new(0, 0, 4000, 4000));
+    top.pin("T", TOPMETAL2, Rect::new(0, 3000, 4000, 4000));
+    lib.add(top).unwrap();
+    let mac = lef::abstract_view(&lib, "upper").unwrap().macros.remove(0);
+    let pins: Vec<(&str, &str)> =
+        mac.pins.iter().map(|p| (p.name.as_str(), p.ports[0].layers[0].layer_name.as_str())).collect();
+    assert_eq!(pins, [("T", "TopMetal2"), ("B", "Metal4")]);
+    let obs: Vec<(&str, Vec<Rect>)> = mac.obs.iter().map(|o| (o.layer_name.as_str(), rects_of(&o.geometries))).collect();
+    assert_eq!(
+        obs,
+        [("Metal4", vec![Rect::new(0, 500, 4000, 4000)]), ("TopMetal2", vec![Rect::new(0, 0, 4000, 3000)])]
+    );
+}
+
+#[test]
+fn lef_pin_use_comes_from_the_description() {
+    let mut array = testcells::hbt_array_3x3();
+    array.ground = "GND".into();
+    let mut lib = Library::default();
+    array.build(&mut lib).unwrap();
+    let mac = lef::abstract_view(&lib, "hbt_array_3x3").unwrap().macros.remove(0);
+    let gnd = mac.pins.iter().find(|p| p.name == "GND").unwrap();
+    assert_eq!(gnd.use_, Some(lef21::LefPinUse::Ground));
 }
 
 #[test]
 fn lef_refuses_cell_off_origin_and_missing_pin() {
     let mut lib = Library::default();
     let mut moved = Cell::new("moved");
-    moved.ports = vec!["A".into()];
+    moved.port("A", PinUse::Analog);
     moved.pin("A", METAL1, Rect::new(100, 100, 600, 600));
-    lib.add(moved);
+    lib.add(moved).unwrap();
     let mut bare = Cell::new("bare");
-    bare.ports = vec!["A".into()];
+    bare.port("A", PinUse::Analog);
     bare.rect(METAL1, Rect::new(0, 0, 600, 600));
-    lib.add(bare);
+    lib.add(bare).unwrap();
     assert!(lef::abstract_view(&lib, "moved").unwrap_err().contains("origin"));
     assert!(lef::abstract_view(&lib, "bare").unwrap_err().contains("no pin"));
 }

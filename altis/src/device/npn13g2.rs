@@ -2,14 +2,18 @@
 // npn13g2.rs: native npn13G2 with one emitter
 // ==============================================================================
 
-use crate::cell::{Cell, Device};
+use crate::cell::{Card, Cell, PinUse};
 use crate::geom::{Point, Rect};
+use crate::spice::microns;
 use crate::tech::sg13g2::*;
 
 pub const CELL: &str = "altis_npn13g2";
 pub const MODEL: &str = "npn13G2";
 
-// Substrate tie of the device: Activ ring on pSD around TRANS (npnG2.a, npnG2.b)
+// kit subcircuit terminal order
+pub const TERMINALS: [&str; 4] = ["C", "B", "E", "S"];
+
+// substrate tie (npnG2.a, npnG2.b)
 pub const TIE_OUTER: Rect = Rect { x0: -3150, y0: -3130, x1: 3150, y1: 3580 };
 pub const TIE_WIDTH: i64 = 500;
 
@@ -17,26 +21,25 @@ pub const TIE_WIDTH: i64 = 500;
 pub const PITCH_X: i64 = TIE_OUTER.x1 - TIE_OUTER.x0 - TIE_WIDTH;
 pub const PITCH_Y: i64 = TIE_OUTER.y1 - TIE_OUTER.y0 - TIE_WIDTH;
 
-// Terminal metal, origin at the emitter window centre
+// terminal metal about the emitter
 pub const COLLECTOR_M1: Rect = Rect { x0: -925, y0: 1010, x1: 925, y1: 1250 };
 pub const BASE_M1: Rect = Rect { x0: -975, y0: -1260, x1: 975, y1: -1020 };
 pub const EMITTER_M1: Rect = Rect { x0: -350, y0: -785, x1: 350, y1: 770 };
 pub const EMITTER_M2: Rect = Rect { x0: -925, y0: -785, x1: 925, y1: 770 };
 
-fn ring(cell: &mut Cell, layer: crate::tech::Layer, outer: Rect, width: i64) {
-    cell.rect(layer, Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + width));
-    cell.rect(layer, Rect::new(outer.x0, outer.y1 - width, outer.x1, outer.y1));
-    cell.rect(layer, Rect::new(outer.x0, outer.y0 + width, outer.x0 + width, outer.y1 - width));
-    cell.rect(layer, Rect::new(outer.x1 - width, outer.y0 + width, outer.x1, outer.y1 - width));
-}
-
-// Layout of one npn13G2 (Nx = 1, le = 0.9 um, we = 0.07 um), drawn as the kit's
-// device recognition expects it
-pub fn layout() -> Cell {
+// one emitter, le 0.9 um, we 0.07 um
+pub fn layout() -> Result<Cell, String> {
     let mut c = Cell::new(CELL);
+    for terminal in TERMINALS {
+        c.port(terminal, PinUse::Analog);
+    }
+    c.card = Some(Card {
+        model: MODEL.to_string(),
+        params: vec![("le".into(), microns(NPN13G2_A)), ("we".into(), microns(NPN13G2_WE))],
+    });
 
     // emitter window and its marks
-    c.rect(EMWIND, Rect::centred(0, 0, NPN13G2_WE, NPN13G2_A));
+    c.rect(EMWIND, Rect::centred(0, 0, NPN13G2_WE, NPN13G2_A)?);
     c.rect(HEATTRANS, Rect::new(-85, -500, 85, 500));
     c.polygon(
         ACTIV_MASK,
@@ -76,30 +79,26 @@ pub fn layout() -> Cell {
         }
     }
 
-    // device mark, its name for DRC recognition, and substrate tie
+    // device mark, name and tie
     let tie_inner = TIE_OUTER.grown(-TIE_WIDTH);
     let psd_outer = TIE_OUTER.grown(NPNG2_C);
     let psd_inner = tie_inner.grown(-NPNG2_C);
     c.rect(TRANS, psd_inner);
     c.label(MODEL, TEXT, Point::new(15, 2310));
 
-    // terminal marks that DRC recognition reads (the emitter pin inside TRANS)
+    // DRC recognition reads these terminal marks, the emitter pin inside TRANS
+    // among them.
     c.rect(METAL2_PIN, Rect::new(-745, -780, 745, 770));
     c.rect(METAL1_PIN, Rect::new(-965, -1260, 975, -1020));
     c.rect(METAL1_PIN, Rect::new(-915, 1010, 925, 1250));
     c.label("E", TEXT, Point::new(0, -5));
     c.label("B", TEXT, Point::new(5, -1140));
     c.label("C", TEXT, Point::new(5, 1130));
-    ring(&mut c, ACTIV, TIE_OUTER, TIE_WIDTH);
-    ring(&mut c, PSD, psd_outer, TIE_WIDTH + 2 * NPNG2_C);
-    c
-}
-
-pub fn device(name: &str, collector: &str, base: &str, emitter: &str, substrate: &str) -> Device {
-    Device {
-        name: name.to_string(),
-        terminals: [collector, base, emitter, substrate].iter().map(|s| s.to_string()).collect(),
-        model: MODEL.to_string(),
-        params: vec![("le".into(), "0.9u".into()), ("we".into(), "0.07u".into())],
+    for side in TIE_OUTER.frame(TIE_WIDTH) {
+        c.rect(ACTIV, side);
     }
+    for side in psd_outer.frame(TIE_WIDTH + 2 * NPNG2_C) {
+        c.rect(PSD, side);
+    }
+    Ok(c)
 }

@@ -10,14 +10,13 @@ pub struct Slot {
     pub rule: String,
 }
 
-// Positions doubled about the grid centre, so that they stay integers
+// doubled, to stay integer
 fn doubled(cols: usize, rows: usize, col: usize, row: usize) -> (i64, i64) {
     (2 * col as i64 - (cols as i64 - 1), 2 * row as i64 - (rows as i64 - 1))
 }
 
-// Assign a grid of units to groups of the given sizes. Point-symmetric pairs
-// go to one group each, so every group of even size has its centroid on the
-// centre. A centre unit, where the grid has one, goes to a group of odd size.
+// Each point-symmetric pair goes to one group, and the centre unit, where
+// the grid has one, to the group of odd size.
 pub fn assign(cols: usize, rows: usize, groups: &[usize]) -> Result<Vec<Slot>, String> {
     let total: usize = groups.iter().sum();
     if cols == 0 || rows == 0 {
@@ -25,6 +24,9 @@ pub fn assign(cols: usize, rows: usize, groups: &[usize]) -> Result<Vec<Slot>, S
     }
     if total != cols * rows {
         return Err(format!("groups hold {total} units but the grid has {}", cols * rows));
+    }
+    if let Some(empty) = groups.iter().position(|&size| size == 0) {
+        return Err(format!("group {empty} is empty"));
     }
     let odd: Vec<usize> = (0..groups.len()).filter(|&g| groups[g] % 2 == 1).collect();
     let has_centre = cols % 2 == 1 && rows % 2 == 1;
@@ -78,12 +80,15 @@ pub fn assign(cols: usize, rows: usize, groups: &[usize]) -> Result<Vec<Slot>, S
     Ok(slots)
 }
 
-// Centroid of one group in doubled grid units about the centre
-pub fn centroid(cols: usize, rows: usize, slots: &[Slot], group: usize) -> (f64, f64) {
+// doubled grid units about the centre
+pub fn centroid(cols: usize, rows: usize, slots: &[Slot], group: usize) -> Result<(f64, f64), String> {
     let members: Vec<(i64, i64)> =
         slots.iter().filter(|s| s.group == group).map(|s| doubled(cols, rows, s.col, s.row)).collect();
-    let n = members.len().max(1) as f64;
-    (members.iter().map(|m| m.0 as f64).sum::<f64>() / n, members.iter().map(|m| m.1 as f64).sum::<f64>() / n)
+    if members.is_empty() {
+        return Err(format!("group {group} has no unit in the {cols}x{rows} grid"));
+    }
+    let n = members.len() as f64;
+    Ok((members.iter().map(|m| m.0 as f64).sum::<f64>() / n, members.iter().map(|m| m.1 as f64).sum::<f64>() / n))
 }
 
 #[cfg(test)]
@@ -94,7 +99,7 @@ mod tests {
     fn nine_units_one_group() {
         let slots = assign(3, 3, &[9]).unwrap();
         assert_eq!(slots.len(), 9);
-        assert_eq!(centroid(3, 3, &slots, 0), (0.0, 0.0));
+        assert_eq!(centroid(3, 3, &slots, 0).unwrap(), (0.0, 0.0));
         let centre = slots.iter().find(|s| s.rule == "centre unit").unwrap();
         assert_eq!((centre.col, centre.row), (1, 1));
     }
@@ -105,15 +110,34 @@ mod tests {
             let slots = assign(3, 3, &groups).unwrap();
             for g in 0..2 {
                 assert_eq!(slots.iter().filter(|s| s.group == g).count(), groups[g]);
-                assert_eq!(centroid(3, 3, &slots, g), (0.0, 0.0));
+                assert_eq!(centroid(3, 3, &slots, g).unwrap(), (0.0, 0.0));
             }
         }
         for groups in [[2usize, 14], [14, 2]] {
             let slots = assign(4, 4, &groups).unwrap();
             for g in 0..2 {
-                assert_eq!(centroid(4, 4, &slots, g), (0.0, 0.0));
+                assert_eq!(slots.iter().filter(|s| s.group == g).count(), groups[g]);
+                assert_eq!(centroid(4, 4, &slots, g).unwrap(), (0.0, 0.0));
             }
         }
+    }
+
+    #[test]
+    fn off_centre_group_is_seen() {
+        let slots = vec![
+            Slot { col: 0, row: 0, group: 0, rule: String::new() },
+            Slot { col: 1, row: 0, group: 1, rule: String::new() },
+        ];
+        assert_eq!(centroid(2, 1, &slots, 0).unwrap(), (-1.0, 0.0));
+        assert_eq!(centroid(2, 1, &slots, 1).unwrap(), (1.0, 0.0));
+    }
+
+    #[test]
+    fn empty_or_unknown_groups_fail() {
+        assert!(assign(3, 3, &[9, 0]).unwrap_err().contains("group 1"));
+        assert!(assign(3, 3, &[0, 9]).unwrap_err().contains("group 0"));
+        let slots = assign(3, 3, &[9]).unwrap();
+        assert!(centroid(3, 3, &slots, 1).is_err());
     }
 
     #[test]

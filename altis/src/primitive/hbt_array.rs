@@ -2,7 +2,7 @@
 // hbt_array.rs: npn13G2 common-centroid array with dummies and guard ring
 // ==============================================================================
 
-use crate::cell::{Cell, Library};
+use crate::cell::{Cell, Library, PinUse};
 use crate::device::npn13g2::{self, BASE_M1, COLLECTOR_M1, EMITTER_M1, EMITTER_M2, PITCH_X, PITCH_Y, TIE_OUTER};
 use crate::geom::{Point, Rect};
 use crate::primitive::centroid::{self, Slot};
@@ -32,7 +32,7 @@ pub struct Unit {
 }
 
 // Unit wiring about the emitter window centre, spaced from the device metal by
-// the wide-line rules because the emitter pads are wider than 0.3 um
+// the wide-line rules M1.e and Mn.e because the emitter pads are wide lines
 const STRAP_WIDTH: i64 = 700;
 const STRAP_M1: Rect = Rect {
     x0: EMITTER_M1.x1 + M1_E,
@@ -46,7 +46,7 @@ const TRACK_WIDTH: i64 = 300;
 const TRACK_PITCH: i64 = TRACK_WIDTH + MN_E;
 const TRACK_FIRST_X: i64 = 1000;
 
-// Kept under 0.3 um tall, so the pad itself is no wide line for Mn.e
+// Kept under 0.39 um tall, so the pad itself is no wide line for Mn.e
 const NODE_M2_HEIGHT: i64 = 260;
 const NODE_M2: Rect = Rect {
     x0: NODE_VIA1_X - MN_C1,
@@ -89,7 +89,7 @@ impl HbtArray {
         (self.cols + 2 * self.dummy_ring, self.rows + 2 * self.dummy_ring)
     }
 
-    // Every unit with its role, before the cell is moved to the origin
+    // roles before the shift to the origin
     pub fn units(&self) -> Result<Vec<Unit>, String> {
         self.validate()?;
         let slots: Vec<Slot> = centroid::assign(self.cols, self.rows, &self.groups)?;
@@ -139,7 +139,7 @@ impl HbtArray {
         }
     }
 
-    // Offset that puts the lower-left corner of the cell on the origin
+    // lower-left corner to the origin
     pub fn offset(&self) -> Point {
         let outer = self.guard_ring().outer().grown(NPNG2_C);
         Point::new(-outer.x0, -outer.y0)
@@ -147,33 +147,31 @@ impl HbtArray {
 
     pub fn build(&self, lib: &mut Library) -> Result<(), String> {
         let units = self.units()?;
-        lib.add(npn13g2::layout());
+        lib.add(npn13g2::layout()?)?;
 
         let mut cell = Cell::new(&self.name);
-        cell.ports = self.terminals.clone();
-        cell.ports.push(self.ground.clone());
+        for terminal in &self.terminals {
+            cell.port(terminal, PinUse::Analog);
+        }
+        cell.port(&self.ground, PinUse::Ground);
 
         let ring = self.guard_ring();
-        ring.draw(&mut cell)?;
+        let (ring_cell, ring_at) = ring.build(lib)?;
+        cell.place("RING", &ring_cell, ring_at, &[]);
         let outer = ring.outer();
         let top = outer.y1 + NPNG2_C + PIN_REACH;
         let gnd = self.ground.as_str();
 
-        // devices and their collector-base straps
-        let mut dummies = 0;
+        // units and their collector-base straps
         for u in &units {
-            cell.place(npn13g2::CELL, u.origin);
             let (ox, oy) = (u.origin.x, u.origin.y);
+            let name = format!("Q{}_{}", u.col, u.row);
             cell.rect(METAL1, STRAP_M1.shifted(ox, oy));
             match &u.terminal {
-                Some(node) => {
-                    let name = format!("Q{}", &node.trim_start_matches(|c: char| !c.is_ascii_digit()));
-                    cell.devices.push(npn13g2::device(&name, node, node, gnd, gnd));
-                }
+                Some(node) => cell.place(&name, npn13g2::CELL, u.origin, &[node, node, gnd, gnd]),
                 None => {
-                    cell.devices.push(npn13g2::device(&format!("QD{dummies}"), gnd, gnd, gnd, gnd));
-                    dummies += 1;
-                    let via = Rect::centred(NODE_VIA1_X + V1_A / 2, 0, V1_A, V1_A);
+                    cell.place(&name, npn13g2::CELL, u.origin, &[gnd; 4]);
+                    let via = Rect::centred(NODE_VIA1_X + V1_A / 2, 0, V1_A, V1_A)?;
                     cell.rect(VIA1, via.shifted(ox, oy));
                 }
             }
@@ -186,7 +184,7 @@ impl HbtArray {
             cell.rect(METAL2, Rect::new(outer.x0, oy + EMITTER_M2.y0, outer.x1, oy + EMITTER_M2.y1));
             for x in [outer.x0 + ring.width / 2, outer.x1 - ring.width / 2] {
                 for y in [-400, 400] {
-                    cell.rect(VIA1, Rect::centred(x, oy + y, V1_A, V1_A));
+                    cell.rect(VIA1, Rect::centred(x, oy + y, V1_A, V1_A)?);
                 }
             }
         }
@@ -200,7 +198,7 @@ impl HbtArray {
             cell.rect(VIA1, Rect::new(NODE_VIA1_X, NODE_VIA1_Y, NODE_VIA1_X + V1_A, NODE_VIA1_Y + V1_A).shifted(ox, oy));
             cell.rect(METAL2, NODE_M2.shifted(ox, oy));
             let via2_y = NODE_M2.centre().y;
-            cell.rect(VIA2, Rect::centred(track_x, via2_y, VN_A, VN_A).shifted(ox, oy));
+            cell.rect(VIA2, Rect::centred(track_x, via2_y, VN_A, VN_A)?.shifted(ox, oy));
             let x0 = ox + track_x - TRACK_WIDTH / 2;
             cell.rect(METAL3, Rect::new(x0, oy + NODE_M2.y0, x0 + TRACK_WIDTH, top));
             cell.pin(node, METAL3, Rect::new(x0, top - PIN_LENGTH, x0 + TRACK_WIDTH, top));
@@ -212,8 +210,7 @@ impl HbtArray {
 
         let offset = self.offset();
         cell.shift(offset.x, offset.y);
-        lib.add(cell);
-        Ok(())
+        lib.add(cell)
     }
 }
 
@@ -234,17 +231,42 @@ mod tests {
         assert_eq!(terminals.len(), 9);
     }
 
+    // Centroids in doubled nm, so that a half-pitch centre stays an integer
+    fn doubled_mean(units: &[&Unit]) -> (i64, i64) {
+        let n = units.len() as i64;
+        (units.iter().map(|u| 2 * u.origin.x).sum::<i64>() / n, units.iter().map(|u| 2 * u.origin.y).sum::<i64>() / n)
+    }
+
     #[test]
-    fn emitter_centroid_on_array_centre() {
-        let a = core();
-        let units = a.units().unwrap();
-        let all: Vec<&Unit> = units.iter().collect();
-        let active: Vec<&Unit> = units.iter().filter(|u| u.group == Some(0)).collect();
-        let mean = |v: &[&Unit]| {
-            let n = v.len() as i64;
-            (v.iter().map(|u| u.origin.x).sum::<i64>() * 2 / n, v.iter().map(|u| u.origin.y).sum::<i64>() * 2 / n)
-        };
-        assert_eq!(mean(&active), mean(&all));
+    fn every_group_centred_on_the_emitter_windows() {
+        for groups in [vec![9], vec![1, 8], vec![8, 1]] {
+            let array = HbtArray { groups: groups.clone(), ..core() };
+            let units = array.units().unwrap();
+            let all: Vec<&Unit> = units.iter().collect();
+            for (g, &size) in groups.iter().enumerate() {
+                let members: Vec<&Unit> = units.iter().filter(|u| u.group == Some(g)).collect();
+                assert_eq!(members.len(), size, "group {g} of {groups:?}");
+                assert_eq!(doubled_mean(&members), doubled_mean(&all), "group {g} of {groups:?} is off centre");
+            }
+        }
+    }
+
+    #[test]
+    fn device_names_follow_grid_positions() {
+        for terminals in [(0..9).map(|k| ((b'A' + k) as char).to_string()).collect::<Vec<_>>(), {
+            let mut mixed: Vec<String> = (0..9).map(|k| format!("N{k}")).collect();
+            mixed[2] = "P1".into();
+            mixed
+        }] {
+            let array = HbtArray { terminals, ..core() };
+            let mut lib = Library::default();
+            array.build(&mut lib).unwrap();
+            let cell = lib.get(&array.name).unwrap();
+            let mut names: Vec<&str> = cell.instances.iter().map(|i| i.name.as_str()).collect();
+            names.sort();
+            names.dedup();
+            assert_eq!(names.len(), 26, "25 units and the ring need 26 distinct names");
+        }
     }
 
     #[test]

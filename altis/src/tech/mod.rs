@@ -18,7 +18,7 @@ impl Layer {
 
 pub const KIT: &str = "ihp-sg13g2";
 
-// The library is drawn for SG13G2 alone, so any other kit name is refused
+// SG13G2 only
 pub fn check_kit(name: &str) -> Result<(), String> {
     if name == KIT {
         Ok(())
