@@ -132,6 +132,9 @@ fn element(words: &[String]) -> Result<Element, String> {
         if key.is_empty() {
             return Err(format!("parameter ={value} has no name"));
         }
+        if params.iter().any(|(name, _)| name == key) {
+            return Err(format!("parameter {key} is given twice"));
+        }
         params.push((key.to_string(), number(value).map_err(|e| format!("parameter {key}: {e}"))?));
     }
     Ok(Element { name: words[0].clone(), nodes: nodes.to_vec(), target: words[target].clone(), params })
@@ -531,6 +534,12 @@ xq1 b b vss vss npn13g2 le=0.9u we=0.07u
             let error = parse_error(&FLAT.replacen("le=0.9u", &format!("le={value}"), 1));
             assert!(error.contains(&format!("value {value} ")), "{error}");
         }
+    }
+
+    #[test]
+    fn repeated_parameter_fails() {
+        let error = parse_error(&FLAT.replacen("le=0.9u", "le=0.9u le=0.9u", 1));
+        assert!(error.contains("le is given twice"), "{error}");
     }
 
     #[test]

@@ -11,7 +11,7 @@ Two commands set everything up on a fresh machine with the tools listed in secti
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/` and runs `signoff run` on `signoff/primitives.toml` and `signoff/tsense.toml` |
-| `make test` | runs the unit tests, the device XOR tests against the kit and the ngspice comparisons with hand values |
+| `make test` | runs the unit tests, the device XOR tests against the kit, the comparison of each generated subcircuit with its schematic and the ngspice comparisons with hand values |
 
 `make refresh-views` copies the generated SPICE and LEF views into `views/`, where they are committed. Sign-off holds the committed views equal to the ones just built.
 
@@ -27,7 +27,7 @@ The project needs the following tools on the machine.
 | KLayout, Magic, Netgen | DRC, extraction and LVS, called by `signoff` |
 | ihp-sg13g2 under `$PDK_ROOT` | layer map, rules, models and reference cells, read in place |
 
-The GDS and LEF writers use the crates gds21 and lef21 at version 3.0.0-pre.2, which is the version that the registry serves.
+The GDS and LEF writers use the crates gds21 and lef21 at version 3.0.0-pre.2, which is the version that the registry serves. The tests read the limits files with the crate toml.
 
 ## 3 Layout
 
