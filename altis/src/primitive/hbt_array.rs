@@ -75,8 +75,9 @@ impl HbtArray {
         if self.rows > MAX_ACTIVE_ROWS {
             return Err(format!("{}: {} active rows, the track plan holds {MAX_ACTIVE_ROWS}", self.name, self.rows));
         }
-        let mut names = self.terminals.clone();
-        names.push(self.ground.clone());
+        // SPICE folds case, so N1 and n1 are one net
+        let mut names: Vec<String> = self.terminals.iter().map(|t| t.to_lowercase()).collect();
+        names.push(self.ground.to_lowercase());
         names.sort();
         names.dedup();
         if names.len() != active + 1 {
@@ -277,6 +278,9 @@ mod tests {
         let mut b = core();
         b.terminals[3] = "VSS".into();
         assert!(b.validate().is_err());
+        let mut folded = core();
+        folded.terminals[3] = "n1".into();
+        assert!(folded.validate().is_err());
         let mut c = core();
         c.rows = 4;
         c.groups = vec![12];
