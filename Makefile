@@ -5,11 +5,13 @@
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-CARGO   ?= cargo
-ALTIS   := target/release/altis
-CONFIGS := signoff/primitives.toml signoff/tsense.toml
+CARGO      ?= cargo
+ALTIS      := target/release/altis
+CONFIGS    := signoff/primitives.toml signoff/tsense.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
-.PHONY: all views refresh-views test signoff clean
+.PHONY: all views refresh-views check pictures test signoff clean
 
 all: views signoff
 
@@ -28,13 +30,31 @@ views: $(ALTIS)
 refresh-views: views
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
+	cp build/placement/*.toml views/placement/
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+# Geometry checks on every array that make views built
+check: views
+	@records="$$(ls build/placement/*.toml 2>/dev/null)"; \
+	if [ -z "$$records" ]; then echo "make: no placement record was built" >&2; exit 1; fi; \
+	status=0; \
+	for record in $$records; do \
+	    $(ALTIS) check "$$(basename $$record .toml)" || status=1; \
+	done; \
+	exit $$status
+
+# Datasheet pictures, not committed
+pictures: views
+	@for record in build/placement/*.toml; do \
+	    $(PYTHON_EXE) doc/scripts/hbt_array_png.py "$$(basename $$record .toml)" || exit 1; \
+	done
+
+test: check
 	$(CARGO) test --release --locked
+	bash doc/scripts/test_scripts.sh
 
 # Both runs always go ahead; only a last line of PASS or OPEN lets make succeed
 signoff: views

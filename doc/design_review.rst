@@ -2,7 +2,7 @@
 Design review
 =============
 
-Every finding of a review of the plan or of a change to it is kept here as a row, with the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose cover belongs to a part that is not built yet names that part, and its sign-off row stands in ``signoff/pending``.
+Every finding of a review of the plan or of a change to it is kept here as a row, with the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose cover is not built yet names that cover, and a sign-off row among them stands in ``signoff/pending`` until it is built.
 
 1 Second review of the plan
 ===========================
@@ -113,3 +113,180 @@ The fixes of section 1 change the architecture, so they were reviewed before any
      - minor
      - The resolution bench computes the variance at the row's own fractional count f, with thermal noise included.
      - Locked row ``resolution``, not built yet.
+
+3 First review of the plan
+==========================
+
+The plan was reviewed before any design work by reviewers who were given only the requirements and the plan. Each hunted one kind of failure across the whole design: ordinary operation (O), limits, errors and mode changes (L), and the budgets (B). The rows keep the names and severities of the design review of the architecture, section 1, where two findings that describe one fault are merged into one row (O3 with L5, B5 with L3). The figures of the failing cases are the review's, worked from the plan and the kit. The findings and their covers are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - O1
+     - The kit fixes contacts at 0.16 µm with at least 0.18 µm between them (Cnt.a, Cnt.b), so every DRC-clean ring has a gap between each pair of contacts. A ring rule that allows no gap on any layer fails the clean array in ``altis check``, and the deleted-ring fault proves nothing because the clean copy fails as well.
+     - serious
+     - Closure and width are required of Activ under pSD and of Metal1. Along the centre line of each side, from the corner where it crosses the next side's centre line, no stretch longer than Cnt.b + 5 nm may be left without a contact. The ring generator places a contact on each such corner and spreads the remainder of a side over its gaps in 5 nm steps (architecture, section 2.5).
+     - The ring check of ``altis check`` on the clean ``hbt_array_3x3``, which ``make test`` runs on every built array. The geometry cases ``activ_gap_5nm``, ``metal1_gap_5nm``, ``ring_5nm_narrow``, ``contact_missing_side`` and ``contact_missing_corner`` in ``tests/cases/geometry/``, run by the test ``geometry_cases``. The fault ``guard_ring_deleted`` in ``signoff/primitives.toml``.
+   * - O2
+     - The nine DEM units need nine terminals, and the only way to describe them was nine matching groups of one. On a 7 µm pitch eight of those groups lie 7 µm or more from the centre against a tolerance of 5 nm, so the sensing core fails the centroid check however it is placed.
+     - serious
+     - A matching group is kept apart from the terminals, so the core is one group of nine units with nine terminals. Unit positions and the array centre are both taken from the emitter windows, because the outline of the kit cell is 0.45 µm asymmetric (architecture, sections 2.3 and 2.5).
+     - The case ``dem_nine_terminals``, the clean nine-terminal array, which passes. The cases ``centroid_10nm_off``, which fails, and ``centroid_5nm_off``, which sits at the limit and passes. The cases ``groups_1_8`` and ``groups_8_1``, which pass, and ``groups_1_8_single_off`` and ``groups_8_1_single_off``, in which the group of one is 90 nm off and fails. The case ``terminals_swapped_in_record``, in which the units check finds N3 and N4 wired to each other's units. The fault ``unit_off_centroid``, in which one active unit is swapped with the dummy beside it in the same row, moving the group centroid by 644 nm in x.
+   * - O3, L5
+     - One count of a 4608-cycle conversion is 0.167 °C at 30 °C. Against the plain count, a perfect estimator at µ = 0.4250 is off by 0.067 °C and fails a tolerance of 0.05 °C, while at µ = 0.4251 it passes.
+     - serious
+     - The reference is the residue-corrected count µ = (ones + (V_int[0] - V_int[N])/(ā + b̄))/N (architecture, section 5.2).
+     - A reducer test of the residue-corrected count on a synthetic ideal modulator at µ = 0.4250 and 0.4252, within 0.005 °C (pending item ``brief:readout:bitstream``). The comparison of the ``accuracy`` method with a 4608-cycle conversion at tt and at the slow corner. Both not built yet.
+   * - O4
+     - A unit current that rises by 1% from 1.5 V to 3.3 V gives -0.041 °C/V. Signoff fails this figure under a lone maximum, because it meets the limit only by being negative.
+     - minor
+     - A figure under a lone maximum is printed as a magnitude, and the signed value is printed under another name (architecture, section 5.2).
+     - The ``supply`` bench at tt under the locked row ``supply_sensitivity``, not built yet.
+   * - O5
+     - A clean checkout holds no GDS, LEF or generated subcircuit, so DRC, LVS and extraction fail on missing files.
+     - minor
+     - ``.ci/run`` runs ``make views`` before both sign-off runs (architecture, section 5.5).
+     - Every CI run from a clean clone.
+   * - B1
+     - The plan assumed 0.3 s per simulated cycle. In the review's runs on one thread, 18 chains of ten hv inverters (360 transistors) took 1.7 s a cycle and a 172-transistor switched-capacitor stand-in 1.15 s. At those rates the closed-loop accuracy Monte Carlo alone needs 300 to 430 core-minutes, against 60 minutes on 2 cores.
+     - serious
+     - The sensor is split into ``tsense_core`` and ``tsense_logic``. The Monte Carlo accuracy row uses 36 operating points a run on the core (0.42 s each in the review's runs), the closed-loop transient runs only at the corners on the core with a digital model of the controller, and the whole block gets fewer and shorter transistor-level runs. The geometry faults move to ``signoff/primitives.toml``, so that the wrong-ratio fault can use every core. The cost of each bench is measured and kept in the CI budget (architecture, sections 3.3, 5.2, 5.3 and 5.5).
+     - The CI budget, section 1, measured per bench for the primitives and the tsense schematic rows built so far. Timed ``signoff run`` of both configurations against 110 core-minutes from the first modulator issue on. The timed runs of the modulator benches are not built yet.
+   * - B2
+     - An offset that is not cancelled adds to α·ΔVBE and costs about 1.8 °C per mV at 125 °C after trim. An hv pmos pair of 200 µm² has a 3-sigma offset near 1.7 mV, about 3 °C, and the budget had no line for it.
+     - serious
+     - The integrator uses correlated double sampling, and the residue has a budget line of 0.05 °C (architecture, sections 3.5 and 4.1).
+     - The ``modulator`` bench at every corner under the own rows ``modulator_offset`` and ``cds_residue``, and a long-form Monte Carlo of the same bench for the datasheet. Not built yet.
+   * - B3
+     - A locked row with samples and no corners runs only at tt, so no accuracy run sees ss with wcs at 1.5 V or ff with bcs at 3.3 V.
+     - serious
+     - The locked binding row ``inaccuracy_corners`` runs the ``accuracy`` bench at the slow and fast corners at the four temperatures (architecture, section 5.2).
+     - The slow and fast entries of ``inaccuracy_corners`` in the sign-off report, not built yet.
+   * - B4
+     - A counted conversion leaves up to ±1 LSB (±0.16 °C), which repeats at a given temperature, and the trim reading carries its own. Together they come to about 0.23 °C at 3 sigma, which the ``accuracy`` method cannot see.
+     - minor
+     - The trim reading is the mean of four conversions, and a quantization line of 0.20 °C is in the budget and added in the datasheet (architecture, sections 3.7 and 4.1).
+     - A long-form run of full conversions at 30 °C and 125 °C compared with the ``accuracy`` method, for the datasheet. Not built yet.
+   * - B5, L3
+     - The current and supply budgets were taken at 30 °C. At 125 °C the reading moves 0.365 °C per mV of VBE, so the allowance of 6% current change gives 0.41 °C/V. At the fast corner the PTAT unit current is 1.45 µA, which raises the current total from 22 µA to about 31 µA.
+     - serious
+     - Supply sensitivity is budgeted at 125 °C, with at most 3.7% change of the unit current and at most 2.6 mV change of the loop amplifier's offset (57 dB). The current budget is restated at the fast corner and 125 °C (architecture, sections 3.4, 4.2 and 4.3).
+     - The locked row ``supply_sensitivity`` at 125 °C, whose bench prints the unit current and VBE at both supplies, and the locked row ``supply_current`` at the fast corner, 125 °C and 3.3 V. Not built yet.
+   * - L1
+     - At 1.5 V, -40 °C and ss, a pmos input pair at VBE = 0.756 V has 17 mV of tail room, and at 125 °C (VBE = 0.536 V) an nmos pair has 63 mV. The locked corners never combine ss, 1.5 V and -40 °C, so a headroom bench with one point per corner passes.
+     - serious
+     - The inputs of the loop amplifier are raised by equal resistors, so that an nmos pair keeps 130 mV of tail room. Headroom has two worst points, and the own row ``headroom`` runs at both temperatures and both supplies at every corner (architecture, sections 3.4, 4.6 and 5.2).
+     - The own row ``headroom`` of the ``operating_point`` bench, at least 50 mV at every point, not built yet.
+   * - L2
+     - One step wrong by 1% moves an 18-step estimate by about 0.1 °C. The first steps after reset carry the reset charge, the undefined charge of the common-mode feedback and the settling of the summing nodes, and all three are slowest at ss, 1.5 V and -40 °C.
+     - serious
+     - The window opens 8 cycles after reset and is capped at 72 cycles. A window that is not complete fails the run, and the common-mode feedback voltage at its start is printed (architecture, section 5.2).
+     - The ``modulator`` bench under the own row ``modulator_error``, and the 4608-cycle comparison repeated at the slow corner. Not built yet.
+   * - L4
+     - A gain trim in kelvin does not remove a VBE error that grows with absolute temperature. After that trim the HBT and resistor alone leave -0.60 °C at the slow corner and +0.37 °C at the fast corner at 125 °C, and the budget sums to 1.67 °C.
+     - serious
+     - The one-point trim is an offset on r = VBE/ΔVBE = α(1 - µ)/µ, and the batch calibration is fitted to a Monte Carlo mean. The review's model then leaves 0.03 °C at the corners and 0.55 °C at 3 sigma, and puts the 1:7 fault 8.6 °C off (architecture, sections 3.7, 4.1 and 5.3).
+     - Reducer tests of the trim against hand values of the ratio offset, the locked row ``inaccuracy_corners``, and the wrong-emitter-ratio fault (pending item ``brief:fault:wrong_emitter_ratio``). Not built yet.
+
+4 Review of the sensor-front-end change
+=======================================
+
+The sensor-front-end change splits build steps 5 and 6 into block issues, with five sub-cells of ``tsense_core`` under their own rows, headroom measured on nets, the trim of the readout moved into step 5b and a calibration batch that does not use the samples of CI. Because it changes the architecture, it was reviewed before design by one reviewer who was given only the requirements, the plan and the change, and the findings, worked with a behavioural model and short ngspice runs, are listed in the following table with the names and severities of the design review of the architecture, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - Suppose the unit current is 10% higher at 3.3 V than at 1.5 V. ΔVBE does not change, and r = VBE/ΔVBE shifts by ln 1.1/ln 8 = 0.046 at every temperature, which a trim removes entirely. Trimmed at each supply, the row reads 0.000 °C/V. With one trim shared by both supplies the same part gives -0.22, -0.38 and -0.64 °C/V at -40, 30 and 125 °C, so it fails the 0.5 °C/V limit at 125 °C while the row passes.
+     - serious
+     - Every supply figure is computed with one trim, taken at 30 °C and 3.3 V. The locked row uses the static method at three temperatures, the closed loop is kept for ``supply_switches`` at 125 °C, and a mirror that depends on the supply is planted with the supply bench (architecture, section 5.2).
+     - The locked row ``supply_sensitivity`` and the own row ``supply_switches`` exist, and their benches ``supply`` and ``supply_switches`` are not built yet. The planted 10% mirror step in ``make test``, which must fail 0.5 °C/V, is not built yet.
+   * - R2
+     - At ss and 125 °C, an hv nmos pair with an nmos mirror tail and an input common mode of 0.50 V leaves its tail node at 27 mV, deep in triode (0.18 µA of a 1 µA tail). Its current still holds within 1% until VDD falls to about 1.35 V, and the loop sets the output current by ΔVBE/R in any case. A margin taken on the supply therefore passes the failing case of L1.
+     - serious
+     - Stacks referred to ground are measured against a replica in the bench, driven with the probed gate voltage (architecture, section 4.6). The claim that the supply margin is no looser was withdrawn for those stacks.
+     - The own row ``headroom`` exists, and its ``operating_point`` bench is not built yet. Row ``bias_margin``, not built yet.
+   * - R3
+     - The threshold shift is fixed inside the kit's MOS subcircuits, so the ±3-sigma offset needs an ``alter`` by device name, and extraction renumbers the devices. On the extracted netlist the run either fails on a good circuit or runs with no offset. In the second case ``cds_residue`` reads 0 and a circuit without double sampling passes.
+     - serious
+     - A test pin on ``tsense_amp`` into one output net of the first stage takes a current from the bench, at a scale measured open loop. A run fails if the injected offset is below 90% of 3 sigma or if its two readings are identical bit for bit (architecture, section 5.2).
+     - The own rows ``modulator_offset`` and ``cds_residue`` exist, and their ``modulator`` bench is not built yet. The broken double sampling in ``make test`` is not built yet.
+   * - R4
+     - The ±3-sigma modulator runs, each with its own trim at 30 °C, come to 6 points × 2 offsets × 2 transients × 80 cycles. That is 32 core-minutes where 8 were planned, and with the supply rows and a whole-row fault for double sampling the total reaches 144 to 208 core-minutes.
+     - serious
+     - One run per corner holds the trim reading and both temperatures of the row, the locked supply row is static, and the double-sampling check is a test at one point. The window lengths are set from the measured cost of a ``tsense_core`` cycle. The estimate is 124 core-minutes, still above 110, and the levers that remain are named (architecture, section 5.5).
+     - The CI budget, measured as each bench is written. Not measured yet.
+   * - R5
+     - A 100 mV supply step in 1 µs is far faster than a loop at 1 µA. An hv pmos source at 0.2 µA with 1 pF from its gate to VSS deviates by +125% and is still 8.6% high after 50 µs, whatever its phase margin. With the capacitance to VDD it moves by 0.12%, so a loop with 20° of phase margin passes.
+     - serious
+     - A current step of 10% is driven into a loop net through a test pin. The overshoot must be at most 25% of the step, and the current must settle within 1% in 50 µs.
+     - Row ``bias_settling``, not built yet.
+   * - R6
+     - A loop that never starts has a final value near zero and lies within 1% of it from the first instant, so its start-up time reads 0 µs.
+     - minor
+     - Start-up is measured against the current of the started operating point, which must be within 10% of ΔVBE/R, and a run that stays below half of that current fails.
+     - Row ``bias_startup``, not built yet.
+   * - R7
+     - ``headroom`` also ran at 3.3 V, where a margin defined below 1.5 V passes for free. ``bias_current`` was specified at 3.3 V but ran the slow corner at 1.5 V.
+     - minor
+     - ``headroom`` runs at ``vdd = 1.5`` and ``bias_current`` at ``vdd = 3.3``.
+     - The ``at`` settings of the rows. The own row ``headroom`` exists but still runs at both supplies, and row ``bias_current`` is not built yet.
+
+5 Review of the four-instance units and the capacitor rotation
+==============================================================
+
+A held-out simulation of the sensing core with the kit's mismatch showed that DEM leaves an error of second order in the spread of a unit (0.47 °C at 125 °C with one npn13G2 instance a unit, 0.15 °C with four) and that the spread of the MIM ratio costs 0.34 °C without rotation. The resulting change to four-instance units and a rotating VBE capacitor was reviewed before design by one reviewer who was given only the requirements, the plan, the change and the study, and the findings are listed in the following table with the names and severities of the design review of the architecture, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - Under rotation the static α is ⟨Csum - C_j0⟩/⟨C_j1⟩, which is exactly 9 for any capacitances. A bench that takes α from a fixed split of 9 + 1 fails a circuit that rotates correctly (about 0.42 °C, where the bench has 0.35 °C of budget). A bench that takes 9 passes a frozen pointer, which brings back about 0.33 °C.
+     - serious
+     - The static method uses α = 9 and states why. The rotation is shown in the closed loop with one unit of each side enlarged by 5%, which must stay within 0.05 °C of the plain run over whole periods of ten cycles, and with a frozen bit-1 capacitor pointer, which must read more than 1 °C off. A model test checks for random bitstreams that every unit serves once in each ten cycles of each kind (architecture, section 3.5).
+     - The rotation test in ``make test`` and the test of the Verilog model of the controller, not built yet.
+   * - S2
+     - The core is one matching group, and the mean of its 36 instances is the centre for any assignment of instances to units. Swapping one instance of unit 0 at (2,2) with one of unit 1 at (2,3) moves the centroids of both units by 1.45 µm and passes. So does a generator that mirrors pairs about an axis instead of the centre, which leaves units up to 15.5 µm off.
+     - serious
+     - The instances that one terminal reaches must also have their centroid within 5 nm of the centre (architecture, section 2.5). ``hbt_array_9x4`` is a test cell of its own, with a fault that swaps one instance between two units, and unit cases cover the swap and the axis mirror.
+     - The per-terminal centroid of ``altis check`` on ``hbt_array_9x4``, its command fault and the unit cases for the swap and the axis mirror. Not built yet.
+   * - S3
+     - As a 9:1 ratio list the nine units share one bottom plate and cannot rotate. As ten groups of one, nine of them lie 7 µm or more from the centre, so a correct array fails the centroid check, as in finding O2.
+     - serious
+     - ``CapArray`` keeps matching groups apart from terminals, as ``HbtArray`` does. Each side of the sensor's arrays is one group of ten with ten bottom-plate terminals and one top plate (architecture, sections 2.3 and 3.3).
+     - The ``cap_array`` test cell through ``altis check`` and sign-off, not built yet (pending item ``brief:primitive:cap_array``).
+   * - S4
+     - The work item for the sensing core still asked for the 3 by 3 array and a fixed 9:1 split and expected 0.55 °C. A core at 0.47 °C would have met that expectation against a budget line of 0.20 °C.
+     - serious
+     - The item was withdrawn before work began and filed again with ``hbt_array_9x4``, the rotating arrays, α = 9 and an expected figure near 0.15 °C (0.11 °C over the 12 samples of CI).
+     - The accuracy rows on the schematic. The locked rows ``inaccuracy`` and ``inaccuracy_corners`` and the own rows ``inaccuracy_static`` and ``inaccuracy_static_corners`` exist, and their ``accuracy`` bench is not built yet.
+   * - S5
+     - With the bit-1 capacitor ring empty, nothing is integrated in bit-1 cycles and BS sticks at 1. With the bit-0 ring empty, α becomes 10 and the reading is about 11 °C low at 125 °C after trim. The logic bench holds ``tsense_logic`` to the Verilog model, so a controller without rotation passes every row.
+     - serious
+     - Both rings are in the Verilog model, among the inputs of the core and under RST_N. Each corrects itself as the DEM pointers do, and reset from an empty ring and from a ring with two bits set is tested (architecture, sections 3.2, 3.3 and 3.6).
+     - The own rows ``logic``, ``reset_release``, ``reset_slack`` and ``pointer_faults`` exist, and their ``logic`` and ``logic_reset`` benches are not built yet. The test of the Verilog model is not built yet.
+   * - S6
+     - The corner line stayed at 0.05 °C while the study gives 0.09 °C at the hbt corners at 125 °C. The logic area and the CI estimate left out the added pointers, switches and devices.
+     - minor
+     - The corner line is 0.10 °C (design target 0.90 °C), the logic area 10,000 µm² (area target 48,500 µm²) and the CI estimate 146 core-minutes, past the target of 110, with the levers named (architecture, sections 4.1, 4.5 and 5.5).
+     - The CI budget, measured as each bench is written. Not measured yet.
+
+The reviewer also worked through the following and found them sound: the collector-substrate leakage (85 pA an instance at 125 °C, which the calibration absorbs), the settling of the larger unit nodes (under 1 µs against 15 µs), exact charge under rotation with bottom-plate sampling, and the coprime periods of the DEM and capacitor pointers (every pairing within 90 cycles).

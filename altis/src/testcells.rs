@@ -19,8 +19,14 @@ pub fn hbt_array_3x3() -> HbtArray {
     }
 }
 
-pub fn build(lib: &mut Library) -> Result<Vec<String>, String> {
+// A built test cell, with its placement record if it is an array
+pub struct Built {
+    pub name: String,
+    pub placement: Option<String>,
+}
+
+pub fn build(lib: &mut Library) -> Result<Vec<Built>, String> {
     let array = hbt_array_3x3();
     array.build(lib)?;
-    Ok(vec![array.name])
+    Ok(vec![Built { name: array.name.clone(), placement: Some(array.placement()?) }])
 }

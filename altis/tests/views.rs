@@ -152,7 +152,7 @@ fn spice_writes_child_subcircuits() {
 #[test]
 fn spice_view_matches_the_schematic() {
     let mut lib = Library::default();
-    let names = testcells::build(&mut lib).unwrap();
+    let names: Vec<String> = testcells::build(&mut lib).unwrap().into_iter().map(|b| b.name).collect();
     assert!(names.contains(&"hbt_array_3x3".to_string()));
     for name in names {
         let built = netlist::parse(&spice::subcircuit(&lib, &name).unwrap()).unwrap();

@@ -8,6 +8,7 @@ pub struct Slot {
     pub row: usize,
     pub group: usize,
     pub rule: String,
+    pub reflects: Option<(usize, usize)>,
 }
 
 // doubled, to stay integer
@@ -43,7 +44,7 @@ pub fn assign(cols: usize, rows: usize, groups: &[usize]) -> Result<Vec<Slot>, S
 
     if has_centre {
         let group = *odd.first().ok_or("a grid with a centre unit needs one group of odd size")?;
-        slots.push(Slot { col: cols / 2, row: rows / 2, group, rule: "centre unit".into() });
+        slots.push(Slot { col: cols / 2, row: rows / 2, group, rule: "centre unit".into(), reflects: None });
         need[group] -= 1;
     }
 
@@ -67,12 +68,19 @@ pub fn assign(cols: usize, rows: usize, groups: &[usize]) -> Result<Vec<Slot>, S
             .filter(|&g| need[g] >= 2)
             .max_by_key(|&g| (need[g], std::cmp::Reverse(g)))
             .ok_or("no group is left to take a pair")?;
-        slots.push(Slot { col: first.0, row: first.1, group, rule: format!("pair {index}, nearest the centre first") });
+        slots.push(Slot {
+            col: first.0,
+            row: first.1,
+            group,
+            rule: format!("pair {index}, pairs taken nearest the centre first"),
+            reflects: None,
+        });
         slots.push(Slot {
             col: second.0,
             row: second.1,
             group,
             rule: format!("point reflection of ({},{})", first.0, first.1),
+            reflects: Some(first),
         });
         need[group] -= 2;
     }
@@ -125,8 +133,8 @@ mod tests {
     #[test]
     fn off_centre_group_is_seen() {
         let slots = vec![
-            Slot { col: 0, row: 0, group: 0, rule: String::new() },
-            Slot { col: 1, row: 0, group: 1, rule: String::new() },
+            Slot { col: 0, row: 0, group: 0, rule: String::new(), reflects: None },
+            Slot { col: 1, row: 0, group: 1, rule: String::new(), reflects: None },
         ];
         assert_eq!(centroid(2, 1, &slots, 0).unwrap(), (-1.0, 0.0));
         assert_eq!(centroid(2, 1, &slots, 1).unwrap(), (1.0, 0.0));

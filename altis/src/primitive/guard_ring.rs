@@ -20,7 +20,7 @@ impl RingKind {
         }
     }
 
-    fn tag(&self) -> &'static str {
+    pub fn tag(&self) -> &'static str {
         match self {
             RingKind::Substrate => "psub",
         }
@@ -63,44 +63,67 @@ impl GuardRing {
         Ok(())
     }
 
-    // one side at exactly Cnt.b
-    fn contact_row(side: &Rect, along_x: bool, end_clearance: i64) -> Vec<Rect> {
-        let (start, stop, across) = if along_x {
-            (side.x0 + end_clearance, side.x1 - end_clearance, side.centre().y)
-        } else {
-            (side.y0 + end_clearance, side.y1 - end_clearance, side.centre().x)
-        };
-        let length = stop - start;
+    // Contacts of one row between `start` and `stop`, each end lead between
+    // `lead_min` and `lead_max`, every gap Cnt.b or at most one grid step
+    // more. The remainder goes to the leads first, then spread over the gaps.
+    fn row(start: i64, stop: i64, lead_min: i64, lead_max: i64) -> Result<Vec<(i64, i64)>, String> {
+        let length = stop - start - 2 * lead_min;
         if length < CNT_A {
-            return Vec::new();
+            return Err(format!("a {} nm side holds no contact", stop - start));
         }
-        let pitch = CNT_A + CNT_B;
-        let count = (length - CNT_A) / pitch + 1;
-        let slack = length - (count - 1) * pitch - CNT_A;
-        let first = start + (slack / 2 / GRID) * GRID;
-        (0..count)
-            .map(|k| {
-                let a = first + k * pitch;
-                if along_x {
-                    Rect::new(a, across - CNT_A / 2, a + CNT_A, across + CNT_A / 2)
-                } else {
-                    Rect::new(across - CNT_A / 2, a, across + CNT_A / 2, a + CNT_A)
-                }
-            })
-            .collect()
+        let count = (length - CNT_A) / (CNT_A + CNT_B) + 1;
+        let remainder = length - count * CNT_A - (count - 1) * CNT_B;
+        let gaps = count - 1;
+        let to_leads = remainder.min(2 * (lead_max - lead_min));
+        let to_gaps = remainder - to_leads;
+        if to_gaps > gaps * GRID || remainder % GRID != 0 {
+            return Err(format!(
+                "a {} nm side leaves {remainder} nm that {count} contacts cannot take within Cnt.b + {GRID} nm",
+                stop - start
+            ));
+        }
+        let first_lead = lead_min + (to_leads / 2 / GRID) * GRID;
+        let steps = to_gaps / GRID;
+        let mut at = start + first_lead;
+        let mut out = Vec::new();
+        for k in 0..count {
+            out.push((at, at + CNT_A));
+            let widened = (k + 1) * steps / gaps.max(1) - k * steps / gaps.max(1);
+            at += CNT_A + CNT_B + widened * GRID;
+        }
+        Ok(out)
     }
 
-    pub fn contacts(&self) -> Vec<Rect> {
-        let [bottom, top, left, right] = self.sides();
+    // A contact sits on each corner where the centre lines of two sides
+    // cross, so that no side leaves a stretch near its corner uncontacted.
+    pub fn contacts(&self) -> Result<Vec<Rect>, String> {
+        let outer = self.outer();
+        let w = self.width;
+        let centre_lead = (w - CNT_A) / 2;
         let mut out = Vec::new();
-        out.extend(Self::contact_row(&bottom, true, CNT_C));
-        out.extend(Self::contact_row(&top, true, CNT_C));
+        let rows = Self::row(outer.x0, outer.x1, centre_lead, centre_lead)?;
+        for y in [outer.y0 + centre_lead, outer.y1 - centre_lead - CNT_A] {
+            out.extend(rows.iter().map(|&(a, b)| Rect::new(a, y, b, y + CNT_A)));
+        }
+        let column_lead = centre_lead + CNT_A + CNT_B;
+        let columns = Self::row(outer.y0, outer.y1, column_lead, column_lead + GRID)?;
+        for x in [outer.x0 + centre_lead, outer.x1 - centre_lead - CNT_A] {
+            out.extend(columns.iter().map(|&(a, b)| Rect::new(x, a, x + CNT_A, b)));
+        }
+        Ok(out)
+    }
 
-        // side columns keep Cnt.b from the corner contacts of the rows
-        let clearance = CNT_B - (self.width - CNT_A) / 2;
-        out.extend(Self::contact_row(&left, false, clearance.max(0)));
-        out.extend(Self::contact_row(&right, false, clearance.max(0)));
-        out
+    // Grows the inner box in grid steps until every side can carry its row
+    pub fn fitted(self) -> Result<GuardRing, String> {
+        let mut last = String::new();
+        for step in 0..=(CNT_A + CNT_B) / GRID {
+            let ring = GuardRing { inner: self.inner.grown(step * GRID), ..self };
+            match ring.validate().and_then(|_| ring.contacts()) {
+                Ok(_) => return Ok(ring),
+                Err(e) => last = e,
+            }
+        }
+        Err(format!("guard ring around {:?} cannot carry its contact rows: {last}", self.inner))
     }
 
     pub fn cell_name(&self) -> String {
@@ -133,7 +156,7 @@ impl GuardRing {
         for side in implant.sides() {
             cell.rect(self.kind.implant(), side);
         }
-        for contact in local.contacts() {
+        for contact in local.contacts()? {
             cell.rect(CONT, contact);
         }
         lib.add(cell)?;
@@ -149,24 +172,66 @@ mod tests {
         GuardRing { kind: RingKind::Substrate, inner: Rect::new(0, 0, 10000, 8000), width: 600, implant_margin: 200 }
     }
 
+    // gaps between neighbours along one axis, for contacts sharing the other
+    fn gaps(contacts: &[Rect], along_x: bool) -> Vec<i64> {
+        let mut spans: Vec<(i64, i64)> =
+            contacts.iter().map(|c| if along_x { (c.x0, c.x1) } else { (c.y0, c.y1) }).collect();
+        spans.sort();
+        spans.windows(2).map(|p| p[1].0 - p[0].1).collect()
+    }
+
     #[test]
-    fn contact_rows_keep_cnt_b() {
-        let r = ring();
-        let contacts = r.contacts();
-        assert!(!contacts.is_empty());
-        for (i, a) in contacts.iter().enumerate() {
-            assert_eq!(a.width(), CNT_A);
-            assert_eq!(a.height(), CNT_A);
-            for b in &contacts[i + 1..] {
-                let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
-                let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
-                assert!(dx >= CNT_B || dy >= CNT_B, "contacts {a:?} and {b:?} closer than Cnt.b");
+    fn contact_rows_keep_cnt_b_to_one_step_more() {
+        for width in [300, 600, 1000] {
+            let r = GuardRing { width, ..ring() }.fitted().unwrap();
+            assert!(r.inner.width() - 10000 <= 2 * (CNT_A + CNT_B), "width {width}: grown too far");
+            let contacts = r.contacts().unwrap();
+            let outer = r.outer();
+            for (i, a) in contacts.iter().enumerate() {
+                assert_eq!((a.width(), a.height()), (CNT_A, CNT_A));
+                for b in &contacts[i + 1..] {
+                    let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
+                    let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
+                    assert!(dx >= CNT_B || dy >= CNT_B, "contacts {a:?} and {b:?} closer than Cnt.b");
+                }
+            }
+
+            // along each centre line, from corner point to corner point
+            let middle = width / 2;
+            let lines = [
+                (outer.y0 + middle, true),
+                (outer.y1 - middle, true),
+                (outer.x0 + middle, false),
+                (outer.x1 - middle, false),
+            ];
+            for (line, along_x) in lines {
+                let on: Vec<Rect> = contacts
+                    .iter()
+                    .filter(|c| if along_x { c.y0 < line && line < c.y1 } else { c.x0 < line && line < c.x1 })
+                    .copied()
+                    .collect();
+                let gaps = gaps(&on, along_x);
+                assert!(gaps.len() > 10, "width {width}: line {line} holds {} contacts", on.len());
+                assert!(gaps.iter().all(|g| (CNT_B..=CNT_B + GRID).contains(g)), "width {width}: gaps {gaps:?}");
+                let (first, last) = if along_x {
+                    (on.iter().map(|c| c.x0).min().unwrap(), on.iter().map(|c| c.x1).max().unwrap())
+                } else {
+                    (on.iter().map(|c| c.y0).min().unwrap(), on.iter().map(|c| c.y1).max().unwrap())
+                };
+                let (start, stop) = if along_x { (outer.x0, outer.x1) } else { (outer.y0, outer.y1) };
+                assert!(first < start + middle && last > stop - middle, "width {width}: corner left open");
             }
         }
-        let bottom: Vec<&Rect> = contacts.iter().filter(|c| c.y1 <= r.outer().y0 + r.width).collect();
-        for pair in bottom.windows(2) {
-            assert_eq!(pair[1].x0 - pair[0].x1, CNT_B);
-        }
+    }
+
+    #[test]
+    fn short_sides_are_refused_or_grown() {
+        let tight = GuardRing { inner: Rect::new(0, 0, 3000, 2000), width: 300, ..ring() };
+        let fitted = tight.fitted().unwrap();
+        assert!(fitted.inner.width() >= 3000 && fitted.inner.height() >= 2000);
+        assert!(fitted.contacts().is_ok());
+        let none = GuardRing { inner: Rect::new(0, 0, 100, 100), ..ring() };
+        assert!(none.contacts().is_err());
     }
 
     #[test]
@@ -187,7 +252,7 @@ mod tests {
     #[test]
     fn every_even_width_draws_on_the_grid() {
         for width in (CNT_A + 2 * CNT_C..=1200).step_by(10) {
-            let r = GuardRing { width: width as i64, ..ring() };
+            let r = GuardRing { width: width as i64, ..ring() }.fitted().unwrap();
             let mut lib = Library::default();
             let (name, _) = r.build(&mut lib).unwrap();
             let cell = lib.get(&name).unwrap();
@@ -197,7 +262,7 @@ mod tests {
 
     #[test]
     fn ring_is_its_own_cell_with_the_kind_layers() {
-        let r = GuardRing { inner: Rect::new(-3000, 1000, 7000, 9000), ..ring() };
+        let r = GuardRing { inner: Rect::new(-3000, 1000, 7000, 9000), ..ring() }.fitted().unwrap();
         let mut lib = Library::default();
         let (name, at) = r.build(&mut lib).unwrap();
         assert_eq!(at, Point::new(-3000, 1000));

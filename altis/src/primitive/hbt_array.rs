@@ -111,7 +111,10 @@ impl HbtArray {
                         origin,
                         group: Some(slot.group),
                         terminal: Some(self.terminals[index].clone()),
-                        rule: slot.rule.clone(),
+                        rule: match slot.reflects {
+                            Some((c, r)) => format!("point reflection of ({},{})", c + d, r + d),
+                            None => slot.rule.clone(),
+                        },
                     });
                 } else {
                     units.push(Unit { col, row, origin, group: None, terminal: None, rule: "dummy ring".into() });
@@ -131,19 +134,60 @@ impl HbtArray {
         )
     }
 
-    pub fn guard_ring(&self) -> GuardRing {
+    pub fn guard_ring(&self) -> Result<GuardRing, String> {
         GuardRing {
             kind: RingKind::Substrate,
             inner: self.tie_box().grown(RING_GAP),
             width: self.guard_ring_width,
             implant_margin: NPNG2_C,
         }
+        .fitted()
     }
 
     // lower-left corner to the origin
-    pub fn offset(&self) -> Point {
-        let outer = self.guard_ring().outer().grown(NPNG2_C);
-        Point::new(-outer.x0, -outer.y0)
+    pub fn offset(&self) -> Result<Point, String> {
+        let outer = self.guard_ring()?.outer().grown(NPNG2_C);
+        Ok(Point::new(-outer.x0, -outer.y0))
+    }
+
+    // Placement record: every unit with its drawn origin (the emitter window
+    // centre) in the built cell, its group, its terminal and the rule that
+    // placed it. Written as TOML by hand, so that its order is fixed.
+    pub fn placement(&self) -> Result<String, String> {
+        let units = self.units()?;
+        let offset = self.offset()?;
+        let (nx, ny) = self.grid();
+        let quote = |s: &str| format!("\"{}\"", s.replace('\\', "\\\\").replace('"', "\\\""));
+        let mut out = String::new();
+        out.push_str(&format!(
+            "# Placement record of {}, written by `altis build` from its HbtArray\n\
+             # description (altis/src/primitive/hbt_array.rs). Generated: do not edit.\n\n",
+            self.name
+        ));
+        out.push_str(&format!("cell = {}\n", quote(&self.name)));
+        out.push_str("primitive = \"HbtArray\"\n");
+        out.push_str(&format!("device = {}\n", quote(npn13g2::MODEL)));
+        out.push_str("origin = \"emitter window centre\"\n");
+        out.push_str(&format!("ground = {}\n", quote(&self.ground)));
+        let groups: Vec<String> = self.groups.iter().map(|g| g.to_string()).collect();
+        out.push_str(&format!("groups = [{}]\n", groups.join(", ")));
+        out.push_str(&format!("grid = [{nx}, {ny}]\n"));
+        out.push_str(&format!("pitch_nm = [{PITCH_X}, {PITCH_Y}]\n"));
+        let ring = self.guard_ring()?;
+        out.push_str(&format!("ring_kind = {}\n", quote(ring.kind.tag())));
+        out.push_str(&format!("ring_width_nm = {}\n", ring.width));
+        for u in &units {
+            out.push_str("\n[[unit]]\n");
+            out.push_str(&format!("grid = [{}, {}]\n", u.col, u.row));
+            out.push_str(&format!("origin_nm = [{}, {}]\n", u.origin.x + offset.x, u.origin.y + offset.y));
+            match u.group {
+                Some(g) => out.push_str(&format!("group = {g}\n")),
+                None => out.push_str("group = \"dummy\"\n"),
+            }
+            out.push_str(&format!("terminal = {}\n", quote(u.terminal.as_deref().unwrap_or(&self.ground))));
+            out.push_str(&format!("rule = {}\n", quote(&u.rule)));
+        }
+        Ok(out)
     }
 
     pub fn build(&self, lib: &mut Library) -> Result<(), String> {
@@ -156,7 +200,7 @@ impl HbtArray {
         }
         cell.port(&self.ground, PinUse::Ground);
 
-        let ring = self.guard_ring();
+        let ring = self.guard_ring()?;
         let (ring_cell, ring_at) = ring.build(lib)?;
         cell.place("RING", &ring_cell, ring_at, &[]);
         let outer = ring.outer();
@@ -209,7 +253,7 @@ impl HbtArray {
         let [bottom, ..] = ring.sides();
         cell.pin(gnd, METAL1, bottom);
 
-        let offset = self.offset();
+        let offset = self.offset()?;
         cell.shift(offset.x, offset.y);
         lib.add(cell)
     }

@@ -1,0 +1,287 @@
+// ==============================================================================
+// region.rs: rectilinear regions on a compressed grid
+// ==============================================================================
+
+use std::collections::VecDeque;
+
+use crate::geom::Rect;
+
+// Cells between neighbouring grid lines are wholly in or out. The grid is
+// padded by an empty cell on every side, so the border is always outside.
+#[derive(Clone, Debug)]
+pub struct Region {
+    xs: Vec<i64>,
+    ys: Vec<i64>,
+    inside: Vec<bool>,
+}
+
+fn lines(values: impl Iterator<Item = i64>) -> Vec<i64> {
+    let mut v: Vec<i64> = values.collect();
+    v.sort();
+    v.dedup();
+    if let (Some(&first), Some(&last)) = (v.first(), v.last()) {
+        v.insert(0, first - 1);
+        v.push(last + 1);
+    } else {
+        v = vec![0, 1];
+    }
+    v
+}
+
+// cell holding coordinate v, if any
+fn locate(lines: &[i64], v: i64) -> Option<usize> {
+    if v < lines[0] || v >= *lines.last()? {
+        return None;
+    }
+    Some(lines.partition_point(|&l| l <= v) - 1)
+}
+
+impl Region {
+    fn nx(&self) -> usize {
+        self.xs.len() - 1
+    }
+
+    fn ny(&self) -> usize {
+        self.ys.len() - 1
+    }
+
+    fn index(&self, i: usize, j: usize) -> usize {
+        j * self.nx() + i
+    }
+
+    pub fn from_rects(rects: &[Rect]) -> Region {
+        let xs = lines(rects.iter().flat_map(|r| [r.x0, r.x1]));
+        let ys = lines(rects.iter().flat_map(|r| [r.y0, r.y1]));
+        let mut region = Region { inside: vec![false; (xs.len() - 1) * (ys.len() - 1)], xs, ys };
+        for r in rects.iter().filter(|r| r.width() > 0 && r.height() > 0) {
+            let (i0, i1) = (region.xs.partition_point(|&l| l < r.x0), region.xs.partition_point(|&l| l < r.x1));
+            let (j0, j1) = (region.ys.partition_point(|&l| l < r.y0), region.ys.partition_point(|&l| l < r.y1));
+            for j in j0..j1 {
+                for i in i0..i1 {
+                    let k = region.index(i, j);
+                    region.inside[k] = true;
+                }
+            }
+        }
+        region
+    }
+
+    pub fn contains(&self, x: i64, y: i64) -> bool {
+        match (locate(&self.xs, x), locate(&self.ys, y)) {
+            (Some(i), Some(j)) => self.inside[self.index(i, j)],
+            _ => false,
+        }
+    }
+
+    pub fn intersect(&self, other: &Region) -> Region {
+        let xs = lines(self.xs.iter().chain(&other.xs).copied());
+        let ys = lines(self.ys.iter().chain(&other.ys).copied());
+        let mut inside = Vec::with_capacity((xs.len() - 1) * (ys.len() - 1));
+        for j in 0..ys.len() - 1 {
+            for i in 0..xs.len() - 1 {
+                inside.push(self.contains(xs[i], ys[j]) && other.contains(xs[i], ys[j]));
+            }
+        }
+        Region { xs, ys, inside }
+    }
+
+    // Lower-left corners of the s by s squares that fit inside. A band
+    // exactly s wide leaves no area, so erode by one step less than a width.
+    pub fn erode(&self, s: i64) -> Region {
+        let (nx, ny) = (self.nx(), self.ny());
+        let mut sum = vec![0i64; (nx + 1) * (ny + 1)];
+        for j in 0..ny {
+            for i in 0..nx {
+                let here = i64::from(self.inside[self.index(i, j)]);
+                sum[(j + 1) * (nx + 1) + i + 1] =
+                    here + sum[j * (nx + 1) + i + 1] + sum[(j + 1) * (nx + 1) + i] - sum[j * (nx + 1) + i];
+            }
+        }
+        let count = |i0: usize, i1: usize, j0: usize, j1: usize| {
+            sum[j1 * (nx + 1) + i1] - sum[j0 * (nx + 1) + i1] - sum[j1 * (nx + 1) + i0] + sum[j0 * (nx + 1) + i0]
+        };
+
+        // cells met by (p, p + s) for p in (a, b)
+        let span = |lines: &[i64], a: i64, b: i64| -> Option<(usize, usize)> {
+            let first = lines.partition_point(|&l| l < b).checked_sub(1)?;
+            let last = lines.partition_point(|&l| l <= a + s).checked_sub(1)?;
+            (last < lines.len() - 1 && first <= last).then_some((first, last + 1))
+        };
+
+        let xs = lines(self.xs.iter().flat_map(|&x| [x, x - s]));
+        let ys = lines(self.ys.iter().flat_map(|&y| [y, y - s]));
+        let mut inside = Vec::with_capacity((xs.len() - 1) * (ys.len() - 1));
+        for j in 0..ys.len() - 1 {
+            let rows = span(&self.ys, ys[j], ys[j + 1]);
+            for i in 0..xs.len() - 1 {
+                let fits = match (span(&self.xs, xs[i], xs[i + 1]), rows) {
+                    (Some((i0, i1)), Some((j0, j1))) => {
+                        count(i0, i1, j0, j1) == ((i1 - i0) * (j1 - j0)) as i64
+                    }
+                    _ => false,
+                };
+                inside.push(fits);
+            }
+        }
+        Region { xs, ys, inside }
+    }
+
+    fn neighbours(&self, k: usize) -> impl Iterator<Item = usize> + '_ {
+        let (i, j) = (k % self.nx(), k / self.nx());
+        let mut out = Vec::with_capacity(4);
+        if i > 0 {
+            out.push(k - 1);
+        }
+        if i + 1 < self.nx() {
+            out.push(k + 1);
+        }
+        if j > 0 {
+            out.push(k - self.nx());
+        }
+        if j + 1 < self.ny() {
+            out.push(k + self.nx());
+        }
+        out.into_iter()
+    }
+
+    fn flood(&self, seeds: &[usize], passable: &dyn Fn(usize) -> bool) -> Vec<bool> {
+        let mut seen = vec![false; self.inside.len()];
+        let mut queue: VecDeque<usize> = VecDeque::new();
+        for &k in seeds {
+            if passable(k) && !seen[k] {
+                seen[k] = true;
+                queue.push_back(k);
+            }
+        }
+        while let Some(k) = queue.pop_front() {
+            for n in self.neighbours(k) {
+                if passable(n) && !seen[n] {
+                    seen[n] = true;
+                    queue.push_back(n);
+                }
+            }
+        }
+        seen
+    }
+
+    // Edge-connected parts, each a list of cells
+    pub fn components(&self) -> Vec<Vec<usize>> {
+        let mut done = vec![false; self.inside.len()];
+        let mut out = Vec::new();
+        for k in 0..self.inside.len() {
+            if self.inside[k] && !done[k] {
+                let seen = self.flood(&[k], &|c| self.inside[c]);
+                let part: Vec<usize> = (0..seen.len()).filter(|&c| seen[c]).collect();
+                for &c in &part {
+                    done[c] = true;
+                }
+                out.push(part);
+            }
+        }
+        out
+    }
+
+    pub fn component_at(&self, x: i64, y: i64) -> Option<Vec<usize>> {
+        let (i, j) = (locate(&self.xs, x)?, locate(&self.ys, y)?);
+        let k = self.index(i, j);
+        self.components().into_iter().find(|part| part.contains(&k))
+    }
+
+    fn border(&self) -> Vec<usize> {
+        let (nx, ny) = (self.nx(), self.ny());
+        (0..self.inside.len()).filter(|&k| k % nx == 0 || k % nx == nx - 1 || k / nx == 0 || k / nx == ny - 1).collect()
+    }
+
+    // Cells outside `part` that the outside cannot reach
+    fn holes(&self, part: &[usize]) -> Vec<bool> {
+        let mut wall = vec![false; self.inside.len()];
+        for &k in part {
+            wall[k] = true;
+        }
+        let outside = self.flood(&self.border(), &|c| !wall[c]);
+        (0..wall.len()).map(|k| !wall[k] && !outside[k]).collect()
+    }
+
+    // True when every point lies in a hole of `part`
+    pub fn encloses(&self, part: &[usize], points: &[(i64, i64)]) -> bool {
+        let holes = self.holes(part);
+        points.iter().all(|&(x, y)| match (locate(&self.xs, x), locate(&self.ys, y)) {
+            (Some(i), Some(j)) => holes[self.index(i, j)],
+            _ => false,
+        })
+    }
+
+    // Bounding box of the hole of `part` that holds the point
+    pub fn hole_around(&self, part: &[usize], x: i64, y: i64) -> Option<Rect> {
+        let holes = self.holes(part);
+        let start = self.index(locate(&self.xs, x)?, locate(&self.ys, y)?);
+        if !holes[start] {
+            return None;
+        }
+        let cells = self.flood(&[start], &|c| holes[c]);
+        self.bbox((0..cells.len()).filter(|&k| cells[k]))
+    }
+
+    pub fn bbox(&self, cells: impl IntoIterator<Item = usize>) -> Option<Rect> {
+        let mut out: Option<Rect> = None;
+        for k in cells {
+            let (i, j) = (k % self.nx(), k / self.nx());
+            let r = Rect::new(self.xs[i], self.ys[j], self.xs[i + 1], self.ys[j + 1]);
+            out = Some(out.map_or(r, |b| b.union(&r)));
+        }
+        out
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn frame(outer: Rect, width: i64) -> Vec<Rect> {
+        outer.frame(width).to_vec()
+    }
+
+    #[test]
+    fn erosion_keeps_bands_at_least_as_wide() {
+        let ring = Region::from_rects(&frame(Rect::new(0, 0, 10000, 8000), 600));
+        let centre = [(5000, 4000)];
+        for (s, closed) in [(595, true), (599, true), (600, false), (605, false)] {
+            let eroded = ring.erode(s);
+            let shifted = [(centre[0].0 - s / 2, centre[0].1 - s / 2)];
+            let found = eroded.components().iter().any(|part| eroded.encloses(part, &shifted));
+            assert_eq!(found, closed, "square {s}");
+        }
+    }
+
+    #[test]
+    fn a_gap_opens_the_ring() {
+        let mut sides = frame(Rect::new(0, 0, 10000, 8000), 600);
+        let left = sides.remove(2);
+        sides.extend(left.subtract(&[Rect::new(0, 3000, 600, 3005)]));
+        let ring = Region::from_rects(&sides);
+        let part = ring.component_at(100, 100).unwrap();
+        assert!(!ring.encloses(&part, &[(5000, 4000)]));
+        let closed = Region::from_rects(&frame(Rect::new(0, 0, 10000, 8000), 600));
+        let part = closed.component_at(100, 100).unwrap();
+        assert!(closed.encloses(&part, &[(5000, 4000)]));
+        assert_eq!(closed.hole_around(&part, 5000, 4000), Some(Rect::new(600, 600, 9400, 7400)));
+    }
+
+    #[test]
+    fn intersection_and_separate_parts() {
+        let a = Region::from_rects(&[Rect::new(0, 0, 100, 100), Rect::new(300, 0, 400, 100)]);
+        let b = Region::from_rects(&[Rect::new(50, 0, 350, 100)]);
+        let both = a.intersect(&b);
+        assert!(both.contains(60, 50) && both.contains(320, 50) && !both.contains(200, 50));
+        assert_eq!(both.components().len(), 2);
+    }
+
+    #[test]
+    fn points_outside_or_on_the_wall_are_not_enclosed() {
+        let ring = Region::from_rects(&frame(Rect::new(0, 0, 1000, 1000), 100));
+        let part = ring.component_at(50, 50).unwrap();
+        assert!(!ring.encloses(&part, &[(500, 500), (5000, 500)]));
+        assert!(!ring.encloses(&part, &[(50, 500)]));
+        assert!(ring.encloses(&part, &[(500, 500), (150, 850)]));
+    }
+}

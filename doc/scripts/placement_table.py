@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# placement_table.py: placement record as a Markdown table
+# ==============================================================================
+
+import argparse
+import sys
+
+try:
+    import tomllib
+except ModuleNotFoundError:
+    import tomli as tomllib
+
+UNIT_KEYS = ("grid", "origin_nm", "group", "terminal", "rule")
+
+HEADER = ("grid", "origin x (µm)", "origin y (µm)", "group", "terminal", "rule")
+
+
+class RecordError(Exception):
+    pass
+
+
+# ==============================================================================
+# Record
+# ==============================================================================
+
+def is_pair(value):
+    return (isinstance(value, list) and len(value) == 2
+            and all(isinstance(item, int) for item in value))
+
+
+def check_unit(path, index, unit):
+    where = f"record {path}, unit {index}"
+    if not isinstance(unit, dict):
+        raise RecordError(f"{where} is not a table")
+
+    missing = [key for key in UNIT_KEYS if key not in unit]
+    if missing:
+        raise RecordError(f"{where} lacks {', '.join(missing)}")
+
+    for key in ("grid", "origin_nm"):
+        if not is_pair(unit[key]):
+            raise RecordError(f"{where}: {key} is not a pair of integers")
+
+    group = unit["group"]
+    if group != "dummy" and (not isinstance(group, int) or isinstance(group, bool)):
+        raise RecordError(f"{where}: group must be an integer or \"dummy\"")
+
+    for key in ("terminal", "rule"):
+        if not isinstance(unit[key], str):
+            raise RecordError(f"{where}: {key} is not a string")
+
+
+def read_record(path):
+    try:
+        with open(path, "rb") as stream:
+            record = tomllib.load(stream)
+    except OSError as error:
+        raise RecordError(f"cannot read record {path}: {error.strerror}")
+    except ValueError as error:
+        # Invalid UTF-8 raises UnicodeDecodeError, not TOMLDecodeError.
+        raise RecordError(f"record {path} is not valid TOML: {error}")
+
+    if not isinstance(record.get("cell"), str):
+        raise RecordError(f"record {path} names no cell")
+
+    units = record.get("unit")
+    if not isinstance(units, list) or not units:
+        raise RecordError(f"record {path} holds no [[unit]] table")
+
+    for index, unit in enumerate(units):
+        check_unit(path, index, unit)
+    return record
+
+
+# ==============================================================================
+# Table
+# ==============================================================================
+
+def cell_text(value):
+    return str(value).replace("|", "\\|")
+
+
+def table_rows(units):
+    for unit in units:
+        column, row = unit["grid"]
+        x, y = unit["origin_nm"]
+        yield (f"({column},{row})", f"{x / 1000:.3f}", f"{y / 1000:.3f}",
+               unit["group"], unit["terminal"], unit["rule"])
+
+
+def write_table(path, record, stream):
+    print(f"Placement of `{record['cell']}`, generated from `{path}`.", file=stream)
+    print(file=stream)
+    print("| " + " | ".join(HEADER) + " |", file=stream)
+    print("|" + "---|" * len(HEADER), file=stream)
+    for row in table_rows(record["unit"]):
+        print("| " + " | ".join(cell_text(item) for item in row) + " |", file=stream)
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="Print a placement record as a Markdown table.")
+    parser.add_argument("record", help="placement record, e.g. build/placement/hbt_array_3x3.toml")
+    args = parser.parse_args()
+
+    try:
+        record = read_record(args.record)
+    except RecordError as error:
+        print(f"placement_table: {error}", file=sys.stderr)
+        return 1
+
+    write_table(args.record, record, sys.stdout)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

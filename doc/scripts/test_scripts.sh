@@ -1,0 +1,77 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# test_scripts.sh: checks of the document scripts
+# ==============================================================================
+
+set -euo pipefail
+
+cd "$(dirname "$0")/../.."
+
+PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
+CELL=${1:-hbt_array_3x3}
+GDS=build/gds/$CELL.gds
+RECORD=build/placement/$CELL.toml
+
+TMP=$(mktemp -d)
+trap 'rm -rf "$TMP"' EXIT
+
+fail() {
+    echo "FAIL: $*" >&2
+    exit 1
+}
+
+expect_failure() {
+    local name=$1
+    shift
+    if "$@" >"$TMP/out" 2>"$TMP/err"; then
+        fail "$name: exit status 0"
+    fi
+    [[ -s $TMP/err ]] || fail "$name: no message"
+    echo "ok   $name: $(head -n 1 "$TMP/err")"
+}
+
+# ==============================================================================
+# Normal runs
+# ==============================================================================
+
+[[ -f $GDS && -f $RECORD ]] || fail "$GDS or $RECORD missing, build the cell first"
+
+"$PYTHON_EXE" doc/scripts/hbt_array_png.py "$CELL" --out "$TMP/$CELL.png"
+[[ -s $TMP/$CELL.png ]] || fail "picture missing or empty"
+echo "ok   picture: $(stat -c %s "$TMP/$CELL.png") bytes"
+
+python3 doc/scripts/placement_table.py "$RECORD" >"$TMP/table.md"
+units=$(grep -c '^\[\[unit\]\]' "$RECORD")
+rows=$(( $(grep -c '^|' "$TMP/table.md") - 2 ))
+[[ $rows -eq $units ]] || fail "table has $rows rows for $units units"
+echo "ok   table: $rows rows for $units units"
+
+# ==============================================================================
+# Bad inputs
+# ==============================================================================
+
+sed 's/^\[\[unit\]\]$/[[unit]/' "$RECORD" >"$TMP/garbled.toml"
+awk '/^terminal/ && !done { done = 1; next } { print }' "$RECORD" >"$TMP/no_terminal.toml"
+sed 's/^cell = .*/cell = "no_such_cell"/' "$RECORD" >"$TMP/other_cell.toml"
+echo "not a stream" >"$TMP/junk.gds"
+
+expect_failure "picture, missing GDS" \
+    "$PYTHON_EXE" doc/scripts/hbt_array_png.py "$CELL" --gds "$TMP/none.gds" --out "$TMP/a.png"
+expect_failure "picture, missing record" \
+    "$PYTHON_EXE" doc/scripts/hbt_array_png.py "$CELL" --record "$TMP/none.toml" --out "$TMP/a.png"
+expect_failure "picture, garbled record" \
+    "$PYTHON_EXE" doc/scripts/hbt_array_png.py "$CELL" --record "$TMP/garbled.toml" --out "$TMP/a.png"
+expect_failure "picture, unreadable GDS" \
+    "$PYTHON_EXE" doc/scripts/hbt_array_png.py "$CELL" --gds "$TMP/junk.gds" --out "$TMP/a.png"
+expect_failure "picture, cell not in GDS" \
+    "$PYTHON_EXE" doc/scripts/hbt_array_png.py no_such_cell --gds "$GDS" --record "$TMP/other_cell.toml" --out "$TMP/a.png"
+
+expect_failure "table, missing record" \
+    python3 doc/scripts/placement_table.py "$TMP/none.toml"
+expect_failure "table, garbled record" \
+    python3 doc/scripts/placement_table.py "$TMP/garbled.toml"
+expect_failure "table, unit without terminal" \
+    python3 doc/scripts/placement_table.py "$TMP/no_terminal.toml"
+
+[[ ! -e $TMP/a.png ]] || fail "picture written from bad inputs"
+echo "all checks passed"

@@ -11,9 +11,11 @@ Two commands set everything up on a fresh machine with the tools listed in secti
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/` and runs `signoff run` on `signoff/primitives.toml` and `signoff/tsense.toml` |
-| `make test` | runs the unit tests, the device XOR tests against the kit, the comparison of each generated subcircuit with its schematic and the ngspice comparisons with hand values |
+| `make test` | runs `altis check` on every array that `make views` built, the unit tests, the geometry cases, the device XOR tests against the kit, the comparison of each generated subcircuit with its schematic, the ngspice comparisons with hand values and the tests of the document scripts |
 
-`make refresh-views` copies the generated SPICE and LEF views into `views/`, where they are committed. Sign-off holds the committed views equal to the ones just built.
+`make refresh-views` copies the generated SPICE, LEF and placement records into `views/`, where they are committed. Sign-off holds the committed views equal to the ones just built.
+
+`altis check CELL` reads `build/gds/CELL.gds` with gds21 and the placement record `build/placement/CELL.toml`, and runs three geometry checks. The units check traces every pin through the drawn metal and vias to the units it reaches and compares them with the record. The centroid check holds each matching group, as found through its terminals, within 5 nm of the array centre, both taken from the emitter windows. The ring check asks Activ under pSD and Metal1 each to close a ring at least as wide as described around every unit, with no stretch of more than Cnt.b + 5 nm without a contact along the centre line of any side. A failing check prints the cell, the check and the cause, and the command exits non-zero. `make check` runs it alone. `make pictures` draws each array as a PNG under `build/doc/` with KLayout.
 
 ## 2 Tools
 
@@ -25,9 +27,10 @@ The project needs the following tools on the machine.
 | Rust (cargo) | the library and the `altis` command |
 | ngspice | benches and the hand comparisons of `make test` |
 | KLayout, Magic, Netgen | DRC, extraction and LVS, called by `signoff` |
+| KLayout Python module (`$PYTHON_EXE`) | the array pictures of the datasheet |
 | ihp-sg13g2 under `$PDK_ROOT` | layer map, rules, models and reference cells, read in place |
 
-The GDS and LEF writers use the crates gds21 and lef21 at version 3.0.0-pre.2, which is the version that the registry serves. The tests read the limits files with the crate toml.
+The GDS and LEF writers use the crates gds21 and lef21 at version 3.0.0-pre.2, which is the version that the registry serves. The placement records and the tests are read with the crate toml.
 
 ## 3 Layout
 
@@ -35,12 +38,12 @@ The repository is laid out as follows.
 
 | path | contents |
 |---|---|
-| `altis/` | library crate and `altis` command (`altis build --out DIR`) |
+| `altis/` | library crate and `altis` command (`altis build --out DIR`, `altis check CELL`) |
 | `design/` | hand-written schematics, one file a cell, against which LVS runs |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the copied limits and the pending list |
-| `views/` | committed small views (generated SPICE and LEF) |
-| `doc/` | design review, CI budget and design notes |
-| `tests/` | own test inputs, files taken from elsewhere and fault patches |
+| `views/` | committed small views (generated SPICE, LEF and placement records) |
+| `doc/` | datasheets, design review, CI budget and the scripts that draw the datasheet pictures and tables |
+| `tests/` | own test inputs (`tests/cases/`), files taken from elsewhere and fault patches (`tests/faults/`) |
 
 Items that are not met or not built yet stand in `signoff/pending`, which CI prints.
