@@ -3,6 +3,7 @@
 // ==============================================================================
 
 use std::path::PathBuf;
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 use altis::bench;
 use altis::cell::Library;
@@ -46,8 +47,13 @@ struct Run {
     temp_c: f64,
 }
 
+// Tests run on threads of one process and may ask for the same corner and
+// temperature at once, so every run takes a folder of its own.
+static RUNS: AtomicUsize = AtomicUsize::new(0);
+
 fn run(corner: &str, temp: f64) -> Run {
-    let dir = std::env::temp_dir().join(format!("altis_dvbe_{}_{corner}_{temp}", std::process::id()));
+    let n = RUNS.fetch_add(1, Ordering::SeqCst);
+    let dir = std::env::temp_dir().join(format!("altis_dvbe_{}_{n}_{corner}_{temp}", std::process::id()));
     let out = bench::ngspice(&dir, &deck(corner, temp)).unwrap();
     std::fs::remove_dir_all(&dir).ok();
     let figure = |name: &str| bench::figure(&out, name).unwrap();
