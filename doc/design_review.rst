@@ -247,7 +247,7 @@ The sensor-front-end change splits build steps 5 and 6 into block issues, with f
 5 Review of the four-instance units and the capacitor rotation
 ==============================================================
 
-A held-out simulation of the sensing core with the kit's mismatch showed that DEM leaves an error of second order in the spread of a unit (0.47 °C at 125 °C with one npn13G2 instance a unit, 0.15 °C with four) and that the spread of the MIM ratio costs 0.34 °C without rotation. The resulting change to four-instance units and a rotating VBE capacitor was reviewed before design by one reviewer who was given only the requirements, the plan, the change and the study, and the findings are listed in the following table with the names and severities of the design review of the architecture, section 3.
+A simulation of the sensing core with the kit's mismatch, which the review cites as held out, showed that DEM leaves an error of second order in the spread of a unit (0.47 °C at 125 °C with one npn13G2 instance a unit, 0.15 °C with four) and that the spread of the MIM ratio costs 0.34 °C without rotation. The resulting change to four-instance units and a rotating VBE capacitor was reviewed before design by one reviewer who was given only the requirements, the plan, the change and the study, and the findings are listed in the following table with the names and severities of the design review of the architecture, section 3.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,9 @@
-# The contact nearest the middle of the right side removed
+# The contact nearest the middle of the right side removed, which leaves a
+# gap, a contact and a gap without contact (180 + 160 + 185 nm)
 array  = "hbt_array_3x3"
 expect = "fail"
 check  = "ring"
-says   = "right side:"
+says   = "right side: 525 nm without a contact"
 
 [[edit]]
 op    = "drop_contact"

@@ -65,7 +65,7 @@ The LEF obstruction of each metal layer covers all of its metal except the pin s
 | centroid | the units that each group's terminals reach have their centroid within 5 nm of the array centre in x and y, where the array centre is the middle of the outermost emitter windows |
 | ring | Activ under pSD and Metal1 each close a ring at least as wide as the record's `ring_width_nm` around every unit, and no stretch of more than Cnt.b + 5 nm (185 nm) along the centre line of a side, counted from the corner where it meets the next centre line, is without a contact |
 
-The width is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every unit. A side's stretches are measured between the contacts that its centre line crosses. The clean test cell gives the following results in `make test` at the commit that adds the checks.
+The width is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every unit. A side's stretches are measured between the contacts that its centre line crosses. The clean test cell gives the following results in `make test` from a clean clone at commit 2b6e6dd.
 
 | check | result |
 |---|---|
@@ -95,13 +95,13 @@ The cases in `tests/cases/geometry/` build the test cell, damage the layout or t
 | `no_gds`, `garbled_gds`, `gds_without_cell` | GDS missing, cut off halfway, or holding another cell name | input fails |
 | `garbled_record` | record with an unclosed table header | input fails |
 
-Every case gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none. Two planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. In `unit_off_centroid` the first active unit and the dummy to its left trade places, and the centroid check reports the group 644.4 nm off in x (5.80 µm / 9). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm. The units check fails as well, because the emitter bars then reach no ground pin.
+Every case gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none. Two planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. Both are caught in the sign-off run at commit 2b6e6dd. Run by hand on a patched copy at the same commit, the checks print the following. In `unit_off_centroid` the first active unit and the dummy to its left trade places, and the centroid check reports the group at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin.
 
 The ring check has a known limit. It finds the sides from the hole of the ring around the first unit, so a ring whose Activ touched the substrate ties would be read as the tie around that unit and would fail, though it might be sound. The generator keeps 0.4 µm between them.
 
 ## 5 Figures
 
-The figures below come from `signoff run signoff/primitives.toml` on the extracted layout at commit 8ab9aab. The bench `hbt_dvbe` forces 1 µA into N0 and 1 µA into N1 to N8 tied (125 nA a unit), at the temperature of each corner. The excess is ΔVBE over (kT/q)·ln 8 at the simulator's temperature, less one.
+The figures below come from `signoff run signoff/primitives.toml` on the extracted layout at commit 8ab9aab. The run at commit 2b6e6dd, after the contact rows of the guard ring were respaced, gives the same excess at every corner (4.095% at slow and 1.221% at fast are the values that it prints) and the same area. The bench `hbt_dvbe` forces 1 µA into N0 and 1 µA into N1 to N8 tied (125 nA a unit), at the temperature of each corner. The excess is ΔVBE over (kT/q)·ln 8 at the simulator's temperature, less one.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
