@@ -238,6 +238,76 @@ mod tests {
         assert!(rectangles(&[(0, 0), (100, 0), (0, 0)]).is_err());
     }
 
+    fn boundary(layer: i16, r: Rect) -> GdsElement {
+        let xy = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)]
+            .iter()
+            .map(|&(x, y)| GdsPoint::new(x as i32, y as i32))
+            .collect();
+        GdsElement::GdsBoundary(gds21::GdsBoundary { layer, datatype: 0, xy, ..Default::default() })
+    }
+
+    fn strans(reflected: bool, angle: f64, mag: Option<f64>) -> Option<GdsStrans> {
+        Some(GdsStrans { reflected, abs_mag: false, abs_angle: false, mag, angle: Some(angle) })
+    }
+
+    // child rectangle placed turned, mirrored and arrayed
+    fn written(tag: &str, top_elems: Vec<GdsElement>) -> std::path::PathBuf {
+        let mut lib = GdsLibrary::new("t");
+        let mut child = GdsStruct::new("child");
+        child.elems.push(boundary(1, Rect::new(0, 0, 100, 50)));
+        child.elems.push(GdsElement::GdsPath(gds21::GdsPath { layer: 2, datatype: 0, ..Default::default() }));
+        let mut top = GdsStruct::new("top");
+        top.elems = top_elems;
+        lib.structs.push(child);
+        lib.structs.push(top);
+        let dir = std::env::temp_dir().join(format!("altis_layout_{}_{tag}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("t.gds");
+        lib.save(&path).unwrap();
+        path
+    }
+
+    fn sref(x: i32, y: i32, s: Option<GdsStrans>) -> GdsElement {
+        GdsElement::GdsStructRef(gds21::GdsStructRef { name: "child".into(), xy: GdsPoint::new(x, y), strans: s, ..Default::default() })
+    }
+
+    #[test]
+    fn references_turned_mirrored_and_arrayed() {
+        let aref = GdsElement::GdsArrayRef(gds21::GdsArrayRef {
+            name: "child".into(),
+            xy: [GdsPoint::new(0, 5000), GdsPoint::new(1000, 5000), GdsPoint::new(0, 5000)],
+            cols: 2,
+            rows: 1,
+            strans: None,
+            ..Default::default()
+        });
+        let path = written("placed", vec![sref(1000, 0, strans(false, 90.0, None)), sref(3000, 0, strans(true, 0.0, None)), aref]);
+        let flat = read(&path, "top", &[Layer::new(1, 0)]).unwrap();
+        let mut got = flat.on(Layer::new(1, 0)).to_vec();
+        got.sort_by_key(|r| (r.x0, r.y0));
+        let want = [
+            Rect::new(0, 5000, 100, 5050),
+            Rect::new(500, 5000, 600, 5050),
+            Rect::new(950, 0, 1000, 100),
+            Rect::new(3000, -50, 3100, 0),
+        ];
+        assert_eq!(got, want);
+
+        // a path on a layer that is read is refused; elsewhere it is passed by
+        assert!(read(&path, "top", &[Layer::new(2, 0)]).unwrap_err().contains("path"));
+        std::fs::remove_dir_all(path.parent().unwrap()).ok();
+    }
+
+    #[test]
+    fn scaled_or_skew_references_are_refused() {
+        for (s, cause) in [(strans(false, 0.0, Some(2.0)), "magnified"), (strans(false, 45.0, None), "turned")] {
+            let path = written(cause, vec![sref(0, 0, s)]);
+            let err = read(&path, "top", &[Layer::new(1, 0)]).unwrap_err();
+            assert!(err.contains(cause), "{err}");
+            std::fs::remove_dir_all(path.parent().unwrap()).ok();
+        }
+    }
+
     #[test]
     fn transforms_compose() {
         let turn = Transform { reflect: false, turns: 1, dx: 100, dy: 0 };

@@ -1,5 +1,5 @@
-# The contact nearest the middle of the right side removed, which leaves a
-# gap, a contact and a gap without contact (180 + 160 + 185 nm)
+# The contact nearest the middle of the right side removed, which leaves one
+# stretch of two gaps and the removed contact (180 + 160 + 185 nm)
 array  = "hbt_array_3x3"
 expect = "fail"
 check  = "ring"
