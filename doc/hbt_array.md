@@ -95,7 +95,7 @@ The cases in `tests/cases/geometry/` build the test cell, damage the layout or t
 | `no_gds`, `garbled_gds`, `gds_without_cell` | GDS missing, cut off halfway, or holding another cell name | input fails |
 | `garbled_record` | record with an unclosed table header | input fails |
 
-Every case gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none. Two planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. Both are caught in the sign-off run at commit 2b6e6dd. Run by hand on a patched copy at the same commit, the checks print the following. In `unit_off_centroid` the first active unit and the dummy to its left trade places, and the centroid check reports the group at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin.
+In `make test` of the clean-clone CI run at commit ada90ef every case gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none. Two planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. Both are caught in the sign-off run at commit 2b6e6dd. Run by hand on a patched copy at the same commit, the checks print the following. In `unit_off_centroid` the first active unit and the dummy to its left trade places, and the centroid check reports the group at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin.
 
 The ring check has a known limit. It finds the sides from the hole of the ring around the first unit, so a ring whose Activ touched the substrate ties would be read as the tie around that unit and would fail, though it might be sound. The generator keeps 0.4 µm between them.
 
