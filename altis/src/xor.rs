@@ -5,8 +5,6 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use gds21::{GdsElement, GdsLibrary};
-
 use crate::geom::Point;
 use crate::tech::Layer;
 
@@ -27,102 +25,9 @@ pub fn from_gds(path: &Path, cell: &str) -> Result<Polygons, String> {
 }
 
 pub fn read_gds(path: &Path, cell: &str) -> Result<(Polygons, Texts), String> {
-    let lib = GdsLibrary::open(path).map_err(|e| format!("reading {}: {e}", path.display()))?;
-    let mut out = Polygons::new();
-    let mut texts = Texts::new();
-    collect(&lib, cell, &Trans::IDENTITY, &mut out, &mut texts, 0)?;
-    Ok((out, texts))
-}
-
-// Placement of a reference: reflection about x first, then rotation, then offset
-#[derive(Clone, Copy, Debug)]
-struct Trans {
-    xx: i64,
-    xy: i64,
-    yx: i64,
-    yy: i64,
-    dx: i64,
-    dy: i64,
-}
-
-impl Trans {
-    const IDENTITY: Trans = Trans { xx: 1, xy: 0, yx: 0, yy: 1, dx: 0, dy: 0 };
-
-    fn apply(&self, x: i64, y: i64) -> Point {
-        Point::new(self.xx * x + self.xy * y + self.dx, self.yx * x + self.yy * y + self.dy)
-    }
-
-    fn of_reference(strans: Option<&gds21::GdsStrans>, x: i64, y: i64) -> Result<Trans, String> {
-        let (reflected, angle, mag) = match strans {
-            Some(t) => (t.reflected, t.angle.unwrap_or(0.0), t.mag.unwrap_or(1.0)),
-            None => (false, 0.0, 1.0),
-        };
-        if mag != 1.0 || angle.rem_euclid(90.0) != 0.0 {
-            return Err(format!("magnification {mag} or angle {angle} is not handled"));
-        }
-        let (c, s) = match (angle.rem_euclid(360.0) / 90.0) as i64 {
-            0 => (1, 0),
-            1 => (0, 1),
-            2 => (-1, 0),
-            _ => (0, -1),
-        };
-        let r = if reflected { -1 } else { 1 };
-        Ok(Trans { xx: c, xy: -s * r, yx: s, yy: c * r, dx: x, dy: y })
-    }
-
-    fn then(&self, outer: &Trans) -> Trans {
-        Trans {
-            xx: outer.xx * self.xx + outer.xy * self.yx,
-            xy: outer.xx * self.xy + outer.xy * self.yy,
-            yx: outer.yx * self.xx + outer.yy * self.yx,
-            yy: outer.yx * self.xy + outer.yy * self.yy,
-            dx: outer.xx * self.dx + outer.xy * self.dy + outer.dx,
-            dy: outer.yx * self.dx + outer.yy * self.dy + outer.dy,
-        }
-    }
-}
-
-fn collect(
-    lib: &GdsLibrary,
-    name: &str,
-    at: &Trans,
-    out: &mut Polygons,
-    texts: &mut Texts,
-    depth: usize,
-) -> Result<(), String> {
-    if depth > 32 {
-        return Err(format!("cell {name}: references nest too deep"));
-    }
-    let s = lib.structs.iter().find(|s| s.name == name).ok_or_else(|| format!("cell {name} is not in the GDS"))?;
-    for elem in &s.elems {
-        match elem {
-            GdsElement::GdsBoundary(b) => {
-                let mut pts: Vec<Point> = b.xy.iter().map(|p| at.apply(p.x as i64, p.y as i64)).collect();
-                if pts.len() > 1 && pts.first() == pts.last() {
-                    pts.pop();
-                }
-                out.entry(Layer::new(b.layer, b.datatype)).or_default().push(pts);
-            }
-            GdsElement::GdsBox(b) => {
-                let pts = b.xy[..4].iter().map(|p| at.apply(p.x as i64, p.y as i64)).collect();
-                out.entry(Layer::new(b.layer, b.boxtype)).or_default().push(pts);
-            }
-            GdsElement::GdsStructRef(r) => {
-                let local = Trans::of_reference(r.strans.as_ref(), r.xy.x as i64, r.xy.y as i64)
-                    .map_err(|e| format!("cell {name}: reference to {}: {e}", r.name))?;
-                collect(lib, &r.name, &local.then(at), out, texts, depth + 1)?;
-            }
-            GdsElement::GdsTextElem(t) => {
-                let p = at.apply(t.xy.x as i64, t.xy.y as i64);
-                texts.push((Layer::new(t.layer, t.texttype), p, t.string.clone()));
-            }
-            GdsElement::GdsArrayRef(r) => {
-                return Err(format!("cell {name}: array reference to {} is not handled", r.name));
-            }
-            _ => {}
-        }
-    }
-    Ok(())
+    let drawing = crate::gds::read(path, cell, None)?;
+    let texts = drawing.texts.into_iter().map(|t| (t.layer, t.at, t.string)).collect();
+    Ok((drawing.polygons, texts))
 }
 
 // interiors on one scan line

@@ -299,13 +299,20 @@ fn longest_stretch(spans: &mut [(i64, i64)], from: i64, to: i64) -> (i64, i64) {
 
 // Width in nm of the widest closed ring around the doubled unit centres,
 // in grid steps below `under`
+// A point of the region on a closed band at least `width` nm wide around
+// the doubled unit centres, if there is one. The region is eroded by a square
+// one grid step narrower, so that a band exactly that wide keeps some area.
+fn ring_point(region: &Region, units: &[(i64, i64)], width: i64) -> Option<(i64, i64)> {
+    let square = 2 * (width - GRID);
+    let anchors: Vec<(i64, i64)> = units.iter().map(|&(x, y)| (x - square / 2, y - square / 2)).collect();
+    let eroded = region.erode(square);
+    let part = eroded.components().into_iter().find(|part| eroded.encloses(part, &anchors))?;
+    let corner = eroded.bbox(part.iter().copied().take(1))?;
+    Some((corner.x0 + square / 2 + 1, corner.y0 + square / 2 + 1))
+}
+
 fn widest_ring(region: &Region, units: &[(i64, i64)], under: i64) -> Option<i64> {
-    let closed = |w: i64| {
-        let square = 2 * (w - GRID);
-        let anchors: Vec<(i64, i64)> = units.iter().map(|&(x, y)| (x - square / 2, y - square / 2)).collect();
-        let eroded = region.erode(square);
-        eroded.components().iter().any(|part| eroded.encloses(part, &anchors))
-    };
+    let closed = |w: i64| ring_point(region, units, w).is_some();
     let (mut low, mut high) = (2 * GRID, under - GRID);
     if high < low || !closed(low) {
         return None;
@@ -326,9 +333,7 @@ fn ring(record: &Record, flat: &Flat, found: &[Found]) -> Outcome {
         flat.on(layer).iter().map(|r| Rect::new(2 * r.x0, 2 * r.y0, 2 * r.x1, 2 * r.y1)).collect()
     };
     let width = record.ring_width;
-    let square = 2 * (width - GRID);
     let units: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
-    let anchors: Vec<(i64, i64)> = units.iter().map(|&(x, y)| (x - square / 2, y - square / 2)).collect();
     let mut lines = Vec::new();
     let mut passed = true;
 
@@ -336,13 +341,10 @@ fn ring(record: &Record, flat: &Flat, found: &[Found]) -> Outcome {
     let metal = Region::from_rects(&doubled(METAL1));
     let mut diffusion_ring = None;
     for (name, region) in [("Activ under pSD", &activ), ("Metal1", &metal)] {
-        let eroded = region.erode(square);
-        let loop_part = eroded.components().into_iter().find(|part| eroded.encloses(part, &anchors));
-        match loop_part {
-            Some(part) => {
+        match ring_point(region, &units, width) {
+            Some(point) => {
                 if name == "Activ under pSD" {
-                    let cell = eroded.bbox(part.iter().copied().take(1)).unwrap();
-                    diffusion_ring = Some((cell.x0 + square / 2 + 1, cell.y0 + square / 2 + 1));
+                    diffusion_ring = Some(point);
                 }
                 lines.push(format!("{name} closes a ring at least {width} nm wide around {} units", units.len()));
             }
