@@ -54,7 +54,9 @@ pictures: views
 
 test: check
 	$(CARGO) test --release --locked
-	bash doc/scripts/test_scripts.sh
+	@for record in build/placement/*.toml; do \
+	    bash doc/scripts/test_scripts.sh "$$(basename $$record .toml)" || exit 1; \
+	done
 
 # Both runs always go ahead; only a last line of PASS or OPEN lets make succeed
 signoff: views

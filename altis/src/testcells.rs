@@ -11,6 +11,22 @@ pub fn hbt_array_3x3() -> HbtArray {
         name: "hbt_array_3x3".into(),
         cols: 3,
         rows: 3,
+        instances: 1,
+        groups: vec![9],
+        terminals: (0..9).map(|k| format!("N{k}")).collect(),
+        ground: "VSS".into(),
+        dummy_ring: 1,
+        guard_ring_width: 600,
+    }
+}
+
+// sensing core of four-instance units
+pub fn hbt_array_9x4() -> HbtArray {
+    HbtArray {
+        name: "hbt_array_9x4".into(),
+        cols: 6,
+        rows: 6,
+        instances: 4,
         groups: vec![9],
         terminals: (0..9).map(|k| format!("N{k}")).collect(),
         ground: "VSS".into(),
@@ -26,7 +42,10 @@ pub struct Built {
 }
 
 pub fn build(lib: &mut Library) -> Result<Vec<Built>, String> {
-    let array = hbt_array_3x3();
-    array.build(lib)?;
-    Ok(vec![Built { name: array.name.clone(), placement: Some(array.placement()?) }])
+    let mut built = Vec::new();
+    for array in [hbt_array_3x3(), hbt_array_9x4()] {
+        array.build(lib)?;
+        built.push(Built { name: array.name.clone(), placement: Some(array.placement()?) });
+    }
+    Ok(built)
 }

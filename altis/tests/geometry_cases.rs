@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 
 use altis::cell::Library;
 use altis::geom::{Rect, Shape};
-use altis::primitive::hbt_array::HbtArray;
+use altis::primitive::hbt_array::{HbtArray, Instance};
 use altis::tech::sg13g2::{ACTIV, CONT, METAL1};
 use altis::tech::Layer;
 use altis::{check, gds, testcells};
@@ -46,6 +46,7 @@ fn read_case(path: &Path) -> Case {
     let t: Table = std::fs::read_to_string(path).unwrap().parse().unwrap_or_else(|e| panic!("case {name}: {e}"));
     let mut array = match text(&t, "array", &name).as_str() {
         "hbt_array_3x3" => testcells::hbt_array_3x3(),
+        "hbt_array_9x4" => testcells::hbt_array_9x4(),
         other => panic!("case {name}: no test array {other}"),
     };
     if let Some(groups) = t.get("groups").and_then(Value::as_array) {
@@ -103,11 +104,58 @@ struct Built {
     top_name: Option<String>,
 }
 
+// ------------------------------------------------------------------------------
+// Other assignments, drawn and recorded alike
+// ------------------------------------------------------------------------------
+
+fn grid_of(edit: &Table, key: &str) -> (usize, usize) {
+    let grid = edit[key].as_array().unwrap();
+    (grid[0].as_integer().unwrap() as usize, grid[1].as_integer().unwrap() as usize)
+}
+
+// two instances exchange their unit
+fn swap_instances(instances: &mut [Instance], first: (usize, usize), second: (usize, usize)) {
+    let at = |p: (usize, usize)| instances.iter().position(|i| (i.col, i.row) == p).unwrap();
+    let (a, b) = (at(first), at(second));
+    let (role_a, role_b) = ((instances[a].unit, instances[a].group, instances[a].terminal.clone()), (instances[b].unit, instances[b].group, instances[b].terminal.clone()));
+    (instances[a].unit, instances[a].group, instances[a].terminal) = role_b;
+    (instances[b].unit, instances[b].group, instances[b].terminal) = role_a;
+}
+
+// Pairs reflected about the vertical axis through the centre instead of
+// the centre point, dealt out to the units nearest the centre first
+fn mirror_about_axis(array: &HbtArray, instances: &mut [Instance]) {
+    let (cols, rows, d) = (array.cols, array.rows, array.dummy_ring);
+    let mut pairs: Vec<(usize, usize)> = (0..rows).flat_map(|r| (0..cols / 2).map(move |c| (c, r))).collect();
+    pairs.sort_by_key(|&(c, r)| {
+        let (x, y) = (2 * c as i64 - (cols as i64 - 1), 2 * r as i64 - (rows as i64 - 1));
+        (x * x + y * y, r, c)
+    });
+    for (k, (c, r)) in pairs.into_iter().enumerate() {
+        let unit = k % array.terminals.len();
+        for col in [c, cols - 1 - c] {
+            let i = instances.iter_mut().find(|i| (i.col, i.row) == (col + d, r + d)).unwrap();
+            i.unit = Some(unit);
+            i.group = Some(0);
+            i.terminal = Some(array.terminals[unit].clone());
+            i.rule = format!("axis pair {k}");
+        }
+    }
+}
+
 fn build(case: &Case) -> Built {
     let array = &case.array;
+    let mut instances = array.instances().unwrap();
+    for edit in &case.edits {
+        match text(edit, "op", &case.name).as_str() {
+            "swap_instances" => swap_instances(&mut instances, grid_of(edit, "first"), grid_of(edit, "second")),
+            "mirror_about_axis" => mirror_about_axis(array, &mut instances),
+            _ => {}
+        }
+    }
     let mut lib = Library::default();
-    array.build(&mut lib).unwrap();
-    let mut record = array.placement().unwrap();
+    array.draw(&mut lib, &instances).unwrap();
+    let mut record = array.record(&instances).unwrap();
     let ring = array.guard_ring().unwrap();
     let ring_cell = ring.cell_name();
     let local = altis::primitive::guard_ring::GuardRing { inner: ring.inner.shifted(-ring.inner.x0, -ring.inner.y0), ..ring };
@@ -211,6 +259,7 @@ fn build(case: &Case) -> Built {
             "delete_gds" => out.delete_gds = true,
             "garble_gds" => out.garble_gds = true,
             "rename_top" => out.top_name = Some(text(edit, "name", n)),
+            "swap_instances" | "mirror_about_axis" => {}
             other => panic!("case {n}: no edit {other}"),
         }
     }

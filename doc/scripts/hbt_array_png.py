@@ -30,6 +30,7 @@ LAYERS = [
     ("Metal1",  8,        0,        0x2060ff,   5),
     ("Metal2",  10,       0,        0xc000c0,   8),
     ("Metal3",  30,       0,        0xff7000,   11),
+    ("Metal4",  50,       0,        0x00a0a0,   9),
     ("Cont",    6,        0,        0x000000,   0),
     ("EmWind",  33,       0,        0xff0000,   0),
 ]
@@ -51,7 +52,7 @@ def read_units(path, cell):
 
     if record["cell"] != cell:
         raise Failure(f"record {path} describes cell {record['cell']!r}, not {cell!r}")
-    return record["unit"]
+    return record["instance"]
 
 
 def open_layout(path, cell):
@@ -79,7 +80,7 @@ def check_origins(units, top):
     for unit in units:
         x, y = unit["origin_nm"]
         if not frame.contains(db.DPoint(x * 1e-3, y * 1e-3)):
-            raise Failure(f"unit {unit['grid']} has its origin outside {top.name}")
+            raise Failure(f"instance {unit['grid']} has its origin outside {top.name}")
 
 
 def unit_label(unit):

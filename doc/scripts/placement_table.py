@@ -11,9 +11,9 @@ try:
 except ModuleNotFoundError:
     import tomli as tomllib
 
-UNIT_KEYS = ("grid", "origin_nm", "group", "terminal", "rule")
+INSTANCE_KEYS = ("grid", "origin_nm", "unit", "group", "terminal", "rule")
 
-HEADER = ("grid", "origin x (µm)", "origin y (µm)", "group", "terminal", "rule")
+HEADER = ("grid", "origin x (µm)", "origin y (µm)", "unit", "group", "terminal", "rule")
 
 
 class RecordError(Exception):
@@ -29,25 +29,26 @@ def is_pair(value):
             and all(isinstance(item, int) for item in value))
 
 
-def check_unit(path, index, unit):
-    where = f"record {path}, unit {index}"
-    if not isinstance(unit, dict):
+def check_instance(path, index, instance):
+    where = f"record {path}, instance {index}"
+    if not isinstance(instance, dict):
         raise RecordError(f"{where} is not a table")
 
-    missing = [key for key in UNIT_KEYS if key not in unit]
+    missing = [key for key in INSTANCE_KEYS if key not in instance]
     if missing:
         raise RecordError(f"{where} lacks {', '.join(missing)}")
 
     for key in ("grid", "origin_nm"):
-        if not is_pair(unit[key]):
+        if not is_pair(instance[key]):
             raise RecordError(f"{where}: {key} is not a pair of integers")
 
-    group = unit["group"]
-    if group != "dummy" and (not isinstance(group, int) or isinstance(group, bool)):
-        raise RecordError(f"{where}: group must be an integer or \"dummy\"")
+    for key in ("unit", "group"):
+        value = instance[key]
+        if value != "dummy" and (not isinstance(value, int) or isinstance(value, bool)):
+            raise RecordError(f"{where}: {key} must be an integer or \"dummy\"")
 
     for key in ("terminal", "rule"):
-        if not isinstance(unit[key], str):
+        if not isinstance(instance[key], str):
             raise RecordError(f"{where}: {key} is not a string")
 
 
@@ -64,12 +65,12 @@ def read_record(path):
     if not isinstance(record.get("cell"), str):
         raise RecordError(f"record {path} names no cell")
 
-    units = record.get("unit")
-    if not isinstance(units, list) or not units:
-        raise RecordError(f"record {path} holds no [[unit]] table")
+    instances = record.get("instance")
+    if not isinstance(instances, list) or not instances:
+        raise RecordError(f"record {path} holds no [[instance]] table")
 
-    for index, unit in enumerate(units):
-        check_unit(path, index, unit)
+    for index, instance in enumerate(instances):
+        check_instance(path, index, instance)
     return record
 
 
@@ -81,12 +82,12 @@ def cell_text(value):
     return str(value).replace("|", "\\|")
 
 
-def table_rows(units):
-    for unit in units:
-        column, row = unit["grid"]
-        x, y = unit["origin_nm"]
-        yield (f"({column},{row})", f"{x / 1000:.3f}", f"{y / 1000:.3f}",
-               unit["group"], unit["terminal"], unit["rule"])
+def table_rows(instances):
+    for instance in instances:
+        column, row = instance["grid"]
+        x, y = instance["origin_nm"]
+        yield (f"({column},{row})", f"{x / 1000:.3f}", f"{y / 1000:.3f}", instance["unit"],
+               instance["group"], instance["terminal"], instance["rule"])
 
 
 def write_table(path, record, stream):
@@ -94,7 +95,7 @@ def write_table(path, record, stream):
     print(file=stream)
     print("| " + " | ".join(HEADER) + " |", file=stream)
     print("|" + "---|" * len(HEADER), file=stream)
-    for row in table_rows(record["unit"]):
+    for row in table_rows(record["instance"]):
         print("| " + " | ".join(cell_text(item) for item in row) + " |", file=stream)
 
 

@@ -41,16 +41,16 @@ expect_failure() {
 echo "ok   picture: $(stat -c %s "$TMP/$CELL.png") bytes"
 
 python3 doc/scripts/placement_table.py "$RECORD" >"$TMP/table.md"
-units=$(grep -c '^\[\[unit\]\]' "$RECORD")
+instances=$(grep -c '^\[\[instance\]\]' "$RECORD")
 rows=$(( $(grep -c '^|' "$TMP/table.md") - 2 ))
-[[ $rows -eq $units ]] || fail "table has $rows rows for $units units"
-echo "ok   table: $rows rows for $units units"
+[[ $rows -eq $instances ]] || fail "table has $rows rows for $instances instances"
+echo "ok   table: $rows rows for $instances instances"
 
 # ==============================================================================
 # Bad inputs
 # ==============================================================================
 
-sed 's/^\[\[unit\]\]$/[[unit]/' "$RECORD" >"$TMP/garbled.toml"
+sed 's/^\[\[instance\]\]$/[[instance]/' "$RECORD" >"$TMP/garbled.toml"
 awk '/^terminal/ && !done { done = 1; next } { print }' "$RECORD" >"$TMP/no_terminal.toml"
 sed 's/^cell = .*/cell = "no_such_cell"/' "$RECORD" >"$TMP/other_cell.toml"
 echo "not a stream" >"$TMP/junk.gds"
@@ -70,7 +70,7 @@ expect_failure "table, missing record" \
     python3 doc/scripts/placement_table.py "$TMP/none.toml"
 expect_failure "table, garbled record" \
     python3 doc/scripts/placement_table.py "$TMP/garbled.toml"
-expect_failure "table, unit without terminal" \
+expect_failure "table, instance without terminal" \
     python3 doc/scripts/placement_table.py "$TMP/no_terminal.toml"
 
 [[ ! -e $TMP/a.png ]] || fail "picture written from bad inputs"

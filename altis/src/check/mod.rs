@@ -212,69 +212,87 @@ fn on(name: &Result<Option<String>, String>) -> String {
 
 fn units(record: &Record, found: &[Found], wiring: &[String]) -> Outcome {
     let mut lines: Vec<String> = wiring.to_vec();
-    for u in &record.units {
+    for u in &record.instances {
         let at = (2 * u.origin.0, 2 * u.origin.1);
         let Some(f) = found.iter().find(|f| f.centre == at) else {
-            lines.push(format!("recorded unit {:?} has no emitter window at {}", u.grid, nm(at)));
+            lines.push(format!("recorded instance {:?} has no emitter window at {}", u.grid, nm(at)));
             continue;
         };
         let want = Ok(Some(u.terminal.clone()));
         for (what, got) in [("collector", &f.collector), ("base", &f.base)] {
             if *got != want {
-                lines.push(format!("unit {:?} at {}: {what} {}, the record gives {}", u.grid, nm(at), on(got), u.terminal));
+                lines.push(format!("instance {:?} at {}: {what} {}, the record gives {}", u.grid, nm(at), on(got), u.terminal));
             }
         }
         if f.emitter != Ok(Some(record.ground.clone())) {
-            lines.push(format!("unit {:?} at {}: emitter {}, not on {}", u.grid, nm(at), on(&f.emitter), record.ground));
+            lines.push(format!("instance {:?} at {}: emitter {}, not on {}", u.grid, nm(at), on(&f.emitter), record.ground));
         }
     }
     for f in found {
-        if !record.units.iter().any(|u| (2 * u.origin.0, 2 * u.origin.1) == f.centre) {
+        if !record.instances.iter().any(|u| (2 * u.origin.0, 2 * u.origin.1) == f.centre) {
             lines.push(format!("emitter window at {} is not in the record", nm(f.centre)));
         }
     }
     let passed = lines.is_empty();
     if passed {
-        lines.push(format!("{} units at their recorded origins and on their recorded terminals", found.len()));
+        lines.push(format!("{} instances at their recorded origins and on their recorded terminals", found.len()));
     }
     Outcome { check: "units", passed, lines }
 }
 
-// Group members are the units that the group's terminals reach in the layout
+// Offset in nm of the mean of doubled centres from the array centre, given
+// as the sum of the outermost doubled centres
+fn offset(members: &[(i64, i64)], centre: (i64, i64)) -> (f64, f64) {
+    let n = members.len() as f64;
+    let off = |sum: i64, mid: i64| (sum as f64 / n - mid as f64 / 2.0) / 2.0;
+    (off(members.iter().map(|m| m.0).sum(), centre.0), off(members.iter().map(|m| m.1).sum(), centre.1))
+}
+
+// Members of a set are the instances that its terminals reach in the layout
+fn centred(what: &str, members: &[(i64, i64)], size: usize, noun: &str, centre: (i64, i64), lines: &mut Vec<String>) -> bool {
+    if members.is_empty() {
+        lines.push(format!("{what}: no {noun} is wired to its terminals"));
+        return false;
+    }
+    let (dx, dy) = offset(members, centre);
+    let count = if members.len() == size { String::new() } else { format!(" ({} of {size} {noun}s found)", members.len()) };
+    if dx.abs() > CENTROID_LIMIT_NM || dy.abs() > CENTROID_LIMIT_NM {
+        lines.push(format!(
+            "{what} centroid is {dx:.1} nm in x and {dy:.1} nm in y off the array centre{count}, limit {CENTROID_LIMIT_NM} nm"
+        ));
+        false
+    } else if !count.is_empty() {
+        lines.push(format!("{what}{count}"));
+        false
+    } else {
+        lines.push(format!("{what} of {size} {noun}s: centroid {dx:.1} nm, {dy:.1} nm off the array centre"));
+        true
+    }
+}
+
+// Every group, and every unit of several instances, about the middle of the
+// outermost emitter windows
 fn centroid(record: &Record, found: &[Found]) -> Outcome {
     let xs = found.iter().map(|f| f.centre.0);
     let ys = found.iter().map(|f| f.centre.1);
     let centre = (xs.clone().min().unwrap() + xs.max().unwrap(), ys.clone().min().unwrap() + ys.max().unwrap());
+    let reached = |terminals: &BTreeSet<&str>| -> Vec<(i64, i64)> {
+        found.iter().filter(|f| matches!(&f.collector, Ok(Some(n)) if terminals.contains(n.as_str()))).map(|f| f.centre).collect()
+    };
+    let per_unit = record.instances_per_unit;
     let mut lines = Vec::new();
     let mut passed = true;
     for (g, &size) in record.groups.iter().enumerate() {
         let terminals: BTreeSet<&str> =
-            record.units.iter().filter(|u| u.group == Some(g)).map(|u| u.terminal.as_str()).collect();
-        let members: Vec<(i64, i64)> = found
-            .iter()
-            .filter(|f| matches!(&f.collector, Ok(Some(n)) if terminals.contains(n.as_str())))
-            .map(|f| f.centre)
-            .collect();
-        if members.is_empty() {
-            passed = false;
-            lines.push(format!("group {g}: no unit is wired to its terminals"));
-            continue;
-        }
-        let n = members.len() as f64;
-        let off = |sum: i64, mid: i64| (sum as f64 / n - mid as f64 / 2.0) / 2.0;
-        let dx = off(members.iter().map(|m| m.0).sum(), centre.0);
-        let dy = off(members.iter().map(|m| m.1).sum(), centre.1);
-        let count = if members.len() == size { String::new() } else { format!(" ({} of {size} units found)", members.len()) };
-        if dx.abs() > CENTROID_LIMIT_NM || dy.abs() > CENTROID_LIMIT_NM {
-            passed = false;
-            lines.push(format!(
-                "group {g} centroid is {dx:.1} nm in x and {dy:.1} nm in y off the array centre{count}, limit {CENTROID_LIMIT_NM} nm"
-            ));
-        } else if !count.is_empty() {
-            passed = false;
-            lines.push(format!("group {g}{count}"));
-        } else {
-            lines.push(format!("group {g} of {size}: centroid {dx:.1} nm, {dy:.1} nm off the array centre"));
+            record.instances.iter().filter(|u| u.group == Some(g)).map(|u| u.terminal.as_str()).collect();
+        passed &= centred(&format!("group {g}"), &reached(&terminals), size * per_unit, "instance", centre, &mut lines);
+    }
+    if per_unit > 1 {
+        let units: BTreeSet<(usize, &str)> =
+            record.instances.iter().filter_map(|i| i.unit.map(|u| (u, i.terminal.as_str()))).collect();
+        for (u, terminal) in units {
+            let what = format!("unit {u} on {terminal}");
+            passed &= centred(&what, &reached(&BTreeSet::from([terminal])), per_unit, "instance", centre, &mut lines);
         }
     }
     Outcome { check: "centroid", passed, lines }
@@ -346,7 +364,7 @@ fn ring(record: &Record, flat: &Flat, found: &[Found]) -> Outcome {
                 if name == "Activ under pSD" {
                     diffusion_ring = Some(point);
                 }
-                lines.push(format!("{name} closes a ring at least {width} nm wide around {} units", units.len()));
+                lines.push(format!("{name} closes a ring at least {width} nm wide around {} instances", units.len()));
             }
             None => {
                 passed = false;
@@ -354,7 +372,7 @@ fn ring(record: &Record, flat: &Flat, found: &[Found]) -> Outcome {
                     Some(w) => format!("the widest closed one is {w} nm wide"),
                     None => "none is closed".into(),
                 };
-                lines.push(format!("{name} forms no closed ring {width} nm wide around the {} units; {cause}", units.len()));
+                lines.push(format!("{name} forms no closed ring {width} nm wide around the {} instances; {cause}", units.len()));
             }
         }
     }

@@ -2,14 +2,16 @@
 // record.rs: placement record reader
 // ==============================================================================
 
+use std::collections::BTreeSet;
 use std::path::Path;
 
 use toml::{Table, Value};
 
 #[derive(Clone, Debug, PartialEq)]
-pub struct RecordUnit {
+pub struct RecordInstance {
     pub grid: (i64, i64),
     pub origin: (i64, i64),
+    pub unit: Option<usize>,
     pub group: Option<usize>,
     pub terminal: String,
     pub rule: String,
@@ -20,13 +22,26 @@ pub struct Record {
     pub cell: String,
     pub ground: String,
     pub groups: Vec<usize>,
+    pub instances_per_unit: usize,
     pub ring_width: i64,
-    pub units: Vec<RecordUnit>,
+    pub instances: Vec<RecordInstance>,
 }
 
-const TOP_KEYS: [&str; 11] =
-    ["cell", "primitive", "device", "origin", "ground", "groups", "grid", "pitch_nm", "ring_kind", "ring_width_nm", "unit"];
-const UNIT_KEYS: [&str; 5] = ["grid", "origin_nm", "group", "terminal", "rule"];
+const TOP_KEYS: [&str; 12] = [
+    "cell",
+    "primitive",
+    "device",
+    "origin",
+    "ground",
+    "groups",
+    "instances",
+    "grid",
+    "pitch_nm",
+    "ring_kind",
+    "ring_width_nm",
+    "instance",
+];
+const INSTANCE_KEYS: [&str; 6] = ["grid", "origin_nm", "unit", "group", "terminal", "rule"];
 
 fn string(table: &Table, key: &str, at: &str) -> Result<String, String> {
     match table.get(key) {
@@ -72,55 +87,82 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
             .collect::<Result<Vec<usize>, String>>()?,
         _ => return Err("record: groups is missing or empty".into()),
     };
+    let instances_per_unit = match table.get("instances") {
+        Some(Value::Integer(n)) if *n > 0 => *n as usize,
+        _ => return Err("record: instances is missing or not a positive integer".into()),
+    };
     let ring_width = match table.get("ring_width_nm") {
         Some(Value::Integer(w)) if *w > 0 => *w,
         _ => return Err("record: ring_width_nm is missing or not a positive integer".into()),
     };
 
-    let entries = match table.get("unit") {
+    let entries = match table.get("instance") {
         Some(Value::Array(a)) if !a.is_empty() => a,
-        _ => return Err("record: no [[unit]] is listed".into()),
+        _ => return Err("record: no [[instance]] is listed".into()),
     };
-    let mut units = Vec::new();
+    let role = |t: &Table, key: &str, at: &str| -> Result<Option<usize>, String> {
+        match t.get(key) {
+            Some(Value::String(s)) if s == "dummy" => Ok(None),
+            Some(Value::Integer(k)) if *k >= 0 => Ok(Some(*k as usize)),
+            Some(other) => Err(format!("{at}: {key} {other} is neither a number nor \"dummy\"")),
+            None => Err(format!("{at}: {key} is missing")),
+        }
+    };
+    let mut instances = Vec::new();
     for (n, entry) in entries.iter().enumerate() {
-        let at = format!("record, unit {n}");
+        let at = format!("record, instance {n}");
         let t = entry.as_table().ok_or_else(|| format!("{at}: not a table"))?;
-        unknown(t, &UNIT_KEYS, &at)?;
-        let group = match t.get("group") {
-            Some(Value::String(s)) if s == "dummy" => None,
-            Some(Value::Integer(g)) if *g >= 0 && (*g as usize) < groups.len() => Some(*g as usize),
-            Some(other) => return Err(format!("{at}: group {other} is neither a listed group nor \"dummy\"")),
-            None => return Err(format!("{at}: group is missing")),
-        };
-        units.push(RecordUnit {
+        unknown(t, &INSTANCE_KEYS, &at)?;
+        let group = role(t, "group", &at)?;
+        if let Some(g) = group.filter(|&g| g >= groups.len()) {
+            return Err(format!("{at}: group {g} is not a listed group"));
+        }
+        let unit = role(t, "unit", &at)?;
+        if unit.is_some() != group.is_some() {
+            return Err(format!("{at}: unit and group must both be numbers or both \"dummy\""));
+        }
+        instances.push(RecordInstance {
             grid: pair(t, "grid", &at)?,
             origin: pair(t, "origin_nm", &at)?,
+            unit,
             group,
             terminal: string(t, "terminal", &at)?,
             rule: string(t, "rule", &at)?,
         });
     }
 
-    // sizes and terminals agree with the groups
+    // units, sizes and terminals agree with the groups
+    let units: BTreeSet<usize> = instances.iter().filter_map(|i| i.unit).collect();
+    for &u in &units {
+        let members: Vec<&RecordInstance> = instances.iter().filter(|i| i.unit == Some(u)).collect();
+        if members.len() != instances_per_unit {
+            return Err(format!("record: unit {u} lists {} instances, instances gives {instances_per_unit}", members.len()));
+        }
+        if members.iter().any(|m| m.terminal != members[0].terminal || m.group != members[0].group) {
+            return Err(format!("record: the instances of unit {u} differ in terminal or group"));
+        }
+        if instances.iter().any(|i| i.terminal == members[0].terminal && i.unit != Some(u)) {
+            return Err(format!("record: terminal {} belongs to more than one unit", members[0].terminal));
+        }
+    }
     for (g, &size) in groups.iter().enumerate() {
-        let listed = units.iter().filter(|u| u.group == Some(g)).count();
+        let listed = instances.iter().filter(|i| i.group == Some(g)).filter_map(|i| i.unit).collect::<BTreeSet<_>>().len();
         if listed != size {
             return Err(format!("record: group {g} lists {listed} units, groups gives {size}"));
         }
     }
-    for u in &units {
-        let same = units.iter().filter(|v| v.terminal == u.terminal);
-        if u.group.is_none() && u.terminal != ground {
-            return Err(format!("record: dummy at {:?} is on {}, not on the ground {ground}", u.grid, u.terminal));
+    for i in &instances {
+        if i.unit.is_none() && i.terminal != ground {
+            return Err(format!("record: dummy at {:?} is on {}, not on the ground {ground}", i.grid, i.terminal));
         }
-        if u.group.is_some() && (u.terminal == ground || same.clone().any(|v| v.group != u.group)) {
-            return Err(format!("record: terminal {} belongs to more than one group", u.terminal));
+        if i.unit.is_some() && i.terminal == ground {
+            return Err(format!("record: unit {} is on the ground {ground}", i.unit.unwrap_or(0)));
         }
-        if units.iter().filter(|v| v.grid == u.grid || v.origin == u.origin).count() > 1 {
-            return Err(format!("record: two units share grid {:?} or origin {:?}", u.grid, u.origin));
+        if instances.iter().filter(|v| v.grid == i.grid || v.origin == i.origin).count() > 1 {
+            return Err(format!("record: two instances share grid {:?} or origin {:?}", i.grid, i.origin));
         }
     }
-    Ok(Record { cell: name, ground, groups, ring_width, units })
+    Ok(Record { cell: name, ground, groups, instances_per_unit, ring_width, instances })
 }
 
 pub fn read(path: &Path, cell: &str) -> Result<Record, String> {
@@ -136,58 +178,113 @@ mod tests {
 cell = "a"
 ground = "VSS"
 groups = [1, 2]
+instances = 1
 ring_width_nm = 600
 
-[[unit]]
+[[instance]]
 grid = [0, 0]
 origin_nm = [0, 0]
+unit = 0
 group = 1
 terminal = "N0"
 rule = "pair 0"
 
-[[unit]]
+[[instance]]
 grid = [1, 0]
 origin_nm = [100, 0]
+unit = 1
 group = 0
 terminal = "N1"
 rule = "centre unit"
 
-[[unit]]
+[[instance]]
 grid = [2, 0]
 origin_nm = [200, 0]
+unit = 2
 group = 1
 terminal = "N2"
 rule = "point reflection of (0,0)"
 
-[[unit]]
+[[instance]]
 grid = [3, 0]
 origin_nm = [300, 0]
+unit = "dummy"
 group = "dummy"
 terminal = "VSS"
 rule = "dummy ring"
+"#;
+
+    // two units of two instances in one group
+    const PAIRS: &str = r#"
+cell = "a"
+ground = "VSS"
+groups = [2]
+instances = 2
+ring_width_nm = 600
+
+[[instance]]
+grid = [0, 0]
+origin_nm = [0, 0]
+unit = 0
+group = 0
+terminal = "N0"
+rule = "pair 0"
+
+[[instance]]
+grid = [1, 0]
+origin_nm = [100, 0]
+unit = 1
+group = 0
+terminal = "N1"
+rule = "pair 1"
+
+[[instance]]
+grid = [2, 0]
+origin_nm = [200, 0]
+unit = 1
+group = 0
+terminal = "N1"
+rule = "point reflection of (1,0)"
+
+[[instance]]
+grid = [3, 0]
+origin_nm = [300, 0]
+unit = 0
+group = 0
+terminal = "N0"
+rule = "point reflection of (0,0)"
 "#;
 
     #[test]
     fn reads_a_record() {
         let r = parse(GOOD, "a").unwrap();
         assert_eq!(r.groups, vec![1, 2]);
-        assert_eq!(r.units.len(), 4);
-        assert_eq!(r.units[3].group, None);
-        assert_eq!(r.units[1].origin, (100, 0));
+        assert_eq!(r.instances.len(), 4);
+        assert_eq!(r.instances[3].group, None);
+        assert_eq!(r.instances[1].origin, (100, 0));
+        let p = parse(PAIRS, "a").unwrap();
+        assert_eq!(p.instances_per_unit, 2);
+        assert_eq!(p.instances.iter().filter(|i| i.unit == Some(1)).count(), 2);
     }
 
     #[test]
     fn bad_records_fail() {
         let cases = [
             (GOOD.replace("ring_width_nm = 600", ""), "ring_width_nm"),
+            (GOOD.replace("instances = 1", ""), "instances is missing"),
             (GOOD.replace("group = 0", "group = 2"), "group 2"),
             (GOOD.replace("groups = [1, 2]", "groups = [2, 1]"), "lists"),
             (GOOD.replace("terminal = \"VSS\"", "terminal = \"N5\""), "dummy"),
+            (GOOD.replace("unit = \"dummy\"", "unit = 3"), "both"),
             (GOOD.replace("origin_nm = [100, 0]", "origin_nm = [0, 0]"), "share"),
-            (GOOD.replace("terminal = \"N2\"", "terminal = \"N1\""), "more than one group"),
+            (GOOD.replace("terminal = \"N2\"", "terminal = \"N1\""), "more than one unit"),
             (GOOD.replace("rule = \"centre unit\"", "rule = \"centre unit\"\nangle = 3"), "unknown key"),
-            (GOOD.replace("[[unit]]", "[[unit"), "garbled"),
+            (GOOD.replace("[[instance]]", "[[instance"), "garbled"),
+            (GOOD.replace("[[instance]]", "[[unit]]"), "unknown key unit"),
             (GOOD.replace("origin_nm = [100, 0]", "origin_nm = [100]"), "pair"),
+            (PAIRS.replace("instances = 2", "instances = 4"), "unit 0 lists 2 instances"),
+            (PAIRS.replacen("terminal = \"N0\"", "terminal = \"N2\"", 1), "differ"),
+            (PAIRS.replacen("unit = 1", "unit = 0", 1), "lists 3 instances"),
         ];
         for (text, cause) in cases {
             let err = parse(&text, "a").unwrap_err();

@@ -14,6 +14,7 @@ pub struct HbtArray {
     pub name: String,
     pub cols: usize,
     pub rows: usize,
+    pub instances: usize,
     pub groups: Vec<usize>,
     pub terminals: Vec<String>,
     pub ground: String,
@@ -21,11 +22,13 @@ pub struct HbtArray {
     pub guard_ring_width: i64,
 }
 
+// One npn13G2 of the grid; dummies have no unit
 #[derive(Clone, Debug, PartialEq)]
-pub struct Unit {
+pub struct Instance {
     pub col: usize,
     pub row: usize,
     pub origin: Point,
+    pub unit: Option<usize>,
     pub group: Option<usize>,
     pub terminal: Option<String>,
     pub rule: String,
@@ -48,13 +51,19 @@ const TRACK_FIRST_X: i64 = 1000;
 
 // Kept under 0.39 um tall, so the pad itself is no wide line for Mn.e
 const NODE_M2_HEIGHT: i64 = 260;
-const NODE_M2: Rect = Rect {
-    x0: NODE_VIA1_X - MN_C1,
-    y0: EMITTER_M2.y1 + MN_E,
-    x1: TRACK_FIRST_X + (MAX_ACTIVE_ROWS as i64 - 1) * TRACK_PITCH + VN_A / 2 + VN_C1,
-    y1: EMITTER_M2.y1 + MN_E + NODE_M2_HEIGHT,
-};
-const MAX_ACTIVE_ROWS: usize = 3;
+
+// One Metal3 track per active row in each column; six tracks end 2.8 um
+// short of the next column's first
+const MAX_ACTIVE_ROWS: usize = 6;
+
+fn node_m2(tracks: usize) -> Rect {
+    Rect {
+        x0: NODE_VIA1_X - MN_C1,
+        y0: EMITTER_M2.y1 + MN_E,
+        x1: TRACK_FIRST_X + (tracks as i64 - 1) * TRACK_PITCH + VN_A / 2 + VN_C1,
+        y1: EMITTER_M2.y1 + MN_E + NODE_M2_HEIGHT,
+    }
+}
 
 // Space between the substrate ties and the guard ring, chosen so that the
 // two pSD rings abut and leave no pSD notch
@@ -64,13 +73,19 @@ const PIN_REACH: i64 = 1000;
 
 impl HbtArray {
     pub fn validate(&self) -> Result<(), String> {
-        let active = self.cols * self.rows;
-        if self.terminals.len() != active {
+        let units = self.terminals.len();
+        if self.instances == 0 {
+            return Err(format!("{}: a unit needs at least one instance", self.name));
+        }
+        if self.cols * self.rows != units * self.instances {
             return Err(format!(
-                "{}: {} terminals for {active} active units; every active unit needs its own",
-                self.name,
-                self.terminals.len()
+                "{}: {} terminals of {} instances each do not fill the {}x{} grid; every active unit needs its own",
+                self.name, units, self.instances, self.cols, self.rows
             ));
+        }
+        let grouped: usize = self.groups.iter().sum();
+        if grouped != units {
+            return Err(format!("{}: groups hold {grouped} units but there are {units}", self.name));
         }
         if self.rows > MAX_ACTIVE_ROWS {
             return Err(format!("{}: {} active rows, the track plan holds {MAX_ACTIVE_ROWS}", self.name, self.rows));
@@ -80,7 +95,7 @@ impl HbtArray {
         names.push(self.ground.to_lowercase());
         names.sort();
         names.dedup();
-        if names.len() != active + 1 {
+        if names.len() != units + 1 {
             return Err(format!("{}: terminal names repeat or equal the ground", self.name));
         }
         Ok(())
@@ -90,38 +105,59 @@ impl HbtArray {
         (self.cols + 2 * self.dummy_ring, self.rows + 2 * self.dummy_ring)
     }
 
-    // roles before the shift to the origin
-    pub fn units(&self) -> Result<Vec<Unit>, String> {
+    // matching group of a unit, groups taking units in order
+    fn group_of(&self, unit: usize) -> Option<usize> {
+        let mut end = 0;
+        self.groups.iter().position(|&size| {
+            end += size;
+            unit < end
+        })
+    }
+
+    // Units of one instance are placed by group and numbered along the grid.
+    // Units of several instances are placed each as its own group of
+    // point-symmetric pairs, and then taken into the matching groups in order.
+    pub fn instances(&self) -> Result<Vec<Instance>, String> {
         self.validate()?;
-        let slots: Vec<Slot> = centroid::assign(self.cols, self.rows, &self.groups)?;
+        let single = self.instances == 1;
+        let slots: Vec<Slot> = if single {
+            centroid::assign(self.cols, self.rows, &self.groups)?
+        } else {
+            centroid::assign(self.cols, self.rows, &vec![self.instances; self.terminals.len()])?
+        };
         let (nx, ny) = self.grid();
         let d = self.dummy_ring;
-        let mut units = Vec::new();
+        let mut out = Vec::new();
         for row in 0..ny {
             for col in 0..nx {
                 let origin = Point::new(col as i64 * PITCH_X, row as i64 * PITCH_Y);
                 let inside = col >= d && col < d + self.cols && row >= d && row < d + self.rows;
-                if inside {
-                    let (c, r) = (col - d, row - d);
-                    let index = r * self.cols + c;
-                    let slot = slots.iter().find(|s| s.col == c && s.row == r).ok_or("slot missing")?;
-                    units.push(Unit {
-                        col,
-                        row,
-                        origin,
-                        group: Some(slot.group),
-                        terminal: Some(self.terminals[index].clone()),
-                        rule: match slot.reflects {
-                            Some((c, r)) => format!("point reflection of ({},{})", c + d, r + d),
-                            None => slot.rule.clone(),
-                        },
-                    });
-                } else {
-                    units.push(Unit { col, row, origin, group: None, terminal: None, rule: "dummy ring".into() });
+                if !inside {
+                    out.push(Instance { col, row, origin, unit: None, group: None, terminal: None, rule: "dummy ring".into() });
+                    continue;
                 }
+                let (c, r) = (col - d, row - d);
+                let slot = slots.iter().find(|s| s.col == c && s.row == r).ok_or("slot missing")?;
+                let (unit, group) = if single {
+                    (r * self.cols + c, slot.group)
+                } else {
+                    (slot.group, self.group_of(slot.group).ok_or("unit without a group")?)
+                };
+                out.push(Instance {
+                    col,
+                    row,
+                    origin,
+                    unit: Some(unit),
+                    group: Some(group),
+                    terminal: Some(self.terminals[unit].clone()),
+                    rule: match slot.reflects {
+                        Some((c, r)) => format!("point reflection of ({},{})", c + d, r + d),
+                        None => slot.rule.clone(),
+                    },
+                });
             }
         }
-        Ok(units)
+        Ok(out)
     }
 
     fn tie_box(&self) -> Rect {
@@ -150,11 +186,18 @@ impl HbtArray {
         Ok(Point::new(-outer.x0, -outer.y0))
     }
 
-    // Placement record: every unit with its drawn origin (the emitter window
-    // centre) in the built cell, its group, its terminal and the rule that
-    // placed it. Written as TOML by hand, so that its order is fixed.
     pub fn placement(&self) -> Result<String, String> {
-        let units = self.units()?;
+        self.record(&self.instances()?)
+    }
+
+    pub fn build(&self, lib: &mut Library) -> Result<(), String> {
+        self.draw(lib, &self.instances()?)
+    }
+
+    // Placement record: every instance with its drawn origin (the emitter
+    // window centre) in the built cell, its unit, group and terminal, and the
+    // rule that placed it. Written as TOML by hand, so that its order is fixed.
+    pub fn record(&self, instances: &[Instance]) -> Result<String, String> {
         let offset = self.offset()?;
         let (nx, ny) = self.grid();
         let quote = |s: &str| format!("\"{}\"", s.replace('\\', "\\\\").replace('"', "\\\""));
@@ -171,27 +214,28 @@ impl HbtArray {
         out.push_str(&format!("ground = {}\n", quote(&self.ground)));
         let groups: Vec<String> = self.groups.iter().map(|g| g.to_string()).collect();
         out.push_str(&format!("groups = [{}]\n", groups.join(", ")));
+        out.push_str(&format!("instances = {}\n", self.instances));
         out.push_str(&format!("grid = [{nx}, {ny}]\n"));
         out.push_str(&format!("pitch_nm = [{PITCH_X}, {PITCH_Y}]\n"));
         let ring = self.guard_ring()?;
         out.push_str(&format!("ring_kind = {}\n", quote(ring.kind.tag())));
         out.push_str(&format!("ring_width_nm = {}\n", ring.width));
-        for u in &units {
-            out.push_str("\n[[unit]]\n");
-            out.push_str(&format!("grid = [{}, {}]\n", u.col, u.row));
-            out.push_str(&format!("origin_nm = [{}, {}]\n", u.origin.x + offset.x, u.origin.y + offset.y));
-            match u.group {
-                Some(g) => out.push_str(&format!("group = {g}\n")),
-                None => out.push_str("group = \"dummy\"\n"),
-            }
-            out.push_str(&format!("terminal = {}\n", quote(u.terminal.as_deref().unwrap_or(&self.ground))));
-            out.push_str(&format!("rule = {}\n", quote(&u.rule)));
+        for i in instances {
+            out.push_str("\n[[instance]]\n");
+            out.push_str(&format!("grid = [{}, {}]\n", i.col, i.row));
+            out.push_str(&format!("origin_nm = [{}, {}]\n", i.origin.x + offset.x, i.origin.y + offset.y));
+            let role = |v: Option<usize>| v.map_or("\"dummy\"".to_string(), |k| k.to_string());
+            out.push_str(&format!("unit = {}\n", role(i.unit)));
+            out.push_str(&format!("group = {}\n", role(i.group)));
+            out.push_str(&format!("terminal = {}\n", quote(i.terminal.as_deref().unwrap_or(&self.ground))));
+            out.push_str(&format!("rule = {}\n", quote(&i.rule)));
         }
         Ok(out)
     }
 
-    pub fn build(&self, lib: &mut Library) -> Result<(), String> {
-        let units = self.units()?;
+    // A terminal of one instance is a Metal3 pin at the top; a terminal of
+    // several is a Metal4 bus above the ring, joining its instances' tracks
+    pub fn draw(&self, lib: &mut Library, instances: &[Instance]) -> Result<(), String> {
         lib.add(npn13g2::layout()?)?;
 
         let mut cell = Cell::new(&self.name);
@@ -207,22 +251,22 @@ impl HbtArray {
         let top = outer.y1 + NPNG2_C + PIN_REACH;
         let gnd = self.ground.as_str();
 
-        // units and their collector-base straps
-        for u in &units {
-            let (ox, oy) = (u.origin.x, u.origin.y);
-            let name = format!("Q{}_{}", u.col, u.row);
+        // instances and their collector-base straps
+        for i in instances {
+            let (ox, oy) = (i.origin.x, i.origin.y);
+            let name = format!("Q{}_{}", i.col, i.row);
             cell.rect(METAL1, STRAP_M1.shifted(ox, oy));
-            match &u.terminal {
-                Some(node) => cell.place(&name, npn13g2::CELL, u.origin, &[node, node, gnd, gnd]),
+            match &i.terminal {
+                Some(node) => cell.place(&name, npn13g2::CELL, i.origin, &[node, node, gnd, gnd]),
                 None => {
-                    cell.place(&name, npn13g2::CELL, u.origin, &[gnd; 4]);
+                    cell.place(&name, npn13g2::CELL, i.origin, &[gnd; 4]);
                     let via = Rect::centred(NODE_VIA1_X + V1_A / 2, 0, V1_A, V1_A)?;
                     cell.rect(VIA1, via.shifted(ox, oy));
                 }
             }
         }
 
-        // emitter bars, one per unit row, tied to the ring at both ends
+        // emitter bars, one per grid row, tied to the ring at both ends
         let (_, ny) = self.grid();
         for row in 0..ny {
             let oy = row as i64 * PITCH_Y;
@@ -234,19 +278,49 @@ impl HbtArray {
             }
         }
 
-        // collector-base nodes up to Metal3 pins on the top edge
-        for u in units.iter().filter(|u| u.terminal.is_some()) {
-            let node = u.terminal.as_ref().unwrap();
-            let (ox, oy) = (u.origin.x, u.origin.y);
-            let from_top = self.dummy_ring + self.rows - 1 - u.row;
+        // buses, in terminal order upwards from the ring
+        let reach = |node: &str| instances.iter().filter(|i| i.terminal.as_deref() == Some(node)).count();
+        let bus_base = outer.y1 + NPNG2_C + MN_E;
+        let bus_y0 = |k: usize| bus_base + k as i64 * TRACK_PITCH;
+        let shared: Vec<usize> = (0..self.terminals.len()).filter(|&k| reach(&self.terminals[k]) > 1).collect();
+
+        // collector-base nodes up to Metal3 tracks
+        let node_pad = node_m2(self.rows);
+        let mut track_span: Option<(i64, i64)> = None;
+        for i in instances.iter().filter(|i| i.terminal.is_some()) {
+            let node = i.terminal.as_ref().unwrap();
+            let (ox, oy) = (i.origin.x, i.origin.y);
+            let from_top = self.dummy_ring + self.rows - 1 - i.row;
             let track_x = TRACK_FIRST_X + TRACK_PITCH * from_top as i64;
             cell.rect(VIA1, Rect::new(NODE_VIA1_X, NODE_VIA1_Y, NODE_VIA1_X + V1_A, NODE_VIA1_Y + V1_A).shifted(ox, oy));
-            cell.rect(METAL2, NODE_M2.shifted(ox, oy));
-            let via2_y = NODE_M2.centre().y;
+            cell.rect(METAL2, node_pad.shifted(ox, oy));
+            let via2_y = node_pad.centre().y;
             cell.rect(VIA2, Rect::centred(track_x, via2_y, VN_A, VN_A)?.shifted(ox, oy));
             let x0 = ox + track_x - TRACK_WIDTH / 2;
-            cell.rect(METAL3, Rect::new(x0, oy + NODE_M2.y0, x0 + TRACK_WIDTH, top));
-            cell.pin(node, METAL3, Rect::new(x0, top - PIN_LENGTH, x0 + TRACK_WIDTH, top));
+            let k = self.terminals.iter().position(|t| t == node).ok_or("terminal not described")?;
+            match shared.iter().position(|&s| s == k) {
+                None => {
+                    cell.rect(METAL3, Rect::new(x0, oy + node_pad.y0, x0 + TRACK_WIDTH, top));
+                    cell.pin(node, METAL3, Rect::new(x0, top - PIN_LENGTH, x0 + TRACK_WIDTH, top));
+                }
+                Some(bus) => {
+                    let y0 = bus_y0(bus);
+                    cell.rect(METAL3, Rect::new(x0, oy + node_pad.y0, x0 + TRACK_WIDTH, y0 + TRACK_WIDTH));
+                    cell.rect(VIA3, Rect::centred(ox + track_x, y0 + TRACK_WIDTH / 2, VN_A, VN_A)?);
+                    let (low, high) = track_span.unwrap_or((x0, x0 + TRACK_WIDTH));
+                    track_span = Some((low.min(x0), high.max(x0 + TRACK_WIDTH)));
+                }
+            }
+        }
+
+        // bus bars out to the right edge, each with its pin there
+        if let Some((left, _)) = track_span {
+            let right = outer.x1 + NPNG2_C;
+            for (bus, &k) in shared.iter().enumerate() {
+                let y0 = bus_y0(bus);
+                cell.rect(METAL4, Rect::new(left, y0, right, y0 + TRACK_WIDTH));
+                cell.pin(&self.terminals[k], METAL4, Rect::new(right - PIN_LENGTH, y0, right, y0 + TRACK_WIDTH));
+            }
         }
 
         // ground pin on the bottom side of the ring
@@ -269,7 +343,7 @@ mod tests {
 
     #[test]
     fn sixteen_dummies_around_nine() {
-        let units = core().units().unwrap();
+        let units = core().instances().unwrap();
         assert_eq!(units.len(), 25);
         assert_eq!(units.iter().filter(|u| u.group.is_none()).count(), 16);
         let terminals: Vec<_> = units.iter().filter_map(|u| u.terminal.clone()).collect();
@@ -277,7 +351,7 @@ mod tests {
     }
 
     // Centroids in doubled nm, so that a half-pitch centre stays an integer
-    fn doubled_mean(units: &[&Unit]) -> (i64, i64) {
+    fn doubled_mean(units: &[&Instance]) -> (i64, i64) {
         let n = units.len() as i64;
         (units.iter().map(|u| 2 * u.origin.x).sum::<i64>() / n, units.iter().map(|u| 2 * u.origin.y).sum::<i64>() / n)
     }
@@ -286,10 +360,10 @@ mod tests {
     fn every_group_centred_on_the_emitter_windows() {
         for groups in [vec![9], vec![1, 8], vec![8, 1]] {
             let array = HbtArray { groups: groups.clone(), ..core() };
-            let units = array.units().unwrap();
-            let all: Vec<&Unit> = units.iter().collect();
+            let units = array.instances().unwrap();
+            let all: Vec<&Instance> = units.iter().collect();
             for (g, &size) in groups.iter().enumerate() {
-                let members: Vec<&Unit> = units.iter().filter(|u| u.group == Some(g)).collect();
+                let members: Vec<&Instance> = units.iter().filter(|u| u.group == Some(g)).collect();
                 assert_eq!(members.len(), size, "group {g} of {groups:?}");
                 assert_eq!(doubled_mean(&members), doubled_mean(&all), "group {g} of {groups:?} is off centre");
             }
@@ -326,9 +400,96 @@ mod tests {
         folded.terminals[3] = "n1".into();
         assert!(folded.validate().is_err());
         let mut c = core();
-        c.rows = 4;
-        c.groups = vec![12];
-        c.terminals = (0..12).map(|k| format!("N{k}")).collect();
-        assert!(c.validate().is_err());
+        c.rows = 7;
+        c.groups = vec![21];
+        c.terminals = (0..21).map(|k| format!("N{k}")).collect();
+        assert!(c.validate().unwrap_err().contains("track plan"));
+    }
+
+    // ------------------------------------------------------------------------------
+    // Four-instance units
+    // ------------------------------------------------------------------------------
+
+    fn core_9x4() -> HbtArray {
+        crate::testcells::hbt_array_9x4()
+    }
+
+    #[test]
+    fn twenty_eight_dummies_around_thirty_six() {
+        let instances = core_9x4().instances().unwrap();
+        assert_eq!(instances.len(), 64);
+        assert_eq!(instances.iter().filter(|i| i.unit.is_none()).count(), 28);
+        for unit in 0..9 {
+            let members: Vec<&Instance> = instances.iter().filter(|i| i.unit == Some(unit)).collect();
+            assert_eq!(members.len(), 4, "unit {unit}");
+            assert!(members.iter().all(|m| m.terminal.as_deref() == Some(format!("N{unit}").as_str()) && m.group == Some(0)));
+        }
+    }
+
+    // each unit is two pairs, each pair reflected through the centre
+    #[test]
+    fn every_unit_is_two_point_symmetric_pairs() {
+        let array = core_9x4();
+        let (nx, ny) = array.grid();
+        let instances = array.instances().unwrap();
+        let all: Vec<&Instance> = instances.iter().collect();
+        for unit in 0..9 {
+            let members: Vec<&Instance> = instances.iter().filter(|i| i.unit == Some(unit)).collect();
+            for m in &members {
+                let mirror = (nx - 1 - m.col, ny - 1 - m.row);
+                assert!(members.iter().any(|o| (o.col, o.row) == mirror), "unit {unit} lacks the reflection of ({},{})", m.col, m.row);
+            }
+            assert_eq!(doubled_mean(&members), doubled_mean(&all), "unit {unit} is off centre");
+            let reflected = members.iter().filter(|m| m.rule.starts_with("point reflection")).count();
+            assert_eq!(reflected, 2, "unit {unit}");
+        }
+    }
+
+    // unequal groups of units in both orders, each unit still centred
+    #[test]
+    fn groups_of_units_both_orders() {
+        for groups in [vec![1, 8], vec![8, 1]] {
+            let array = HbtArray { groups: groups.clone(), ..core_9x4() };
+            let instances = array.instances().unwrap();
+            for (g, &size) in groups.iter().enumerate() {
+                let count = instances.iter().filter(|i| i.group == Some(g)).count();
+                assert_eq!(count, 4 * size, "group {g} of {groups:?}");
+            }
+            assert_eq!(instances.iter().find(|i| i.unit == Some(0)).unwrap().group, Some(0));
+            assert_eq!(instances.iter().find(|i| i.unit == Some(8)).unwrap().group, Some(groups.len() - 1));
+        }
+    }
+
+    // a terminal of several instances becomes one Metal4 pin, one instance a Metal3 pin
+    #[test]
+    fn pins_by_instance_count() {
+        for (array, layer) in [(core(), METAL3), (core_9x4(), METAL4)] {
+            let mut lib = Library::default();
+            array.build(&mut lib).unwrap();
+            let cell = lib.get(&array.name).unwrap();
+            for terminal in &array.terminals {
+                let pins: Vec<_> = cell.pins.iter().filter(|p| &p.name == terminal).collect();
+                assert_eq!(pins.len(), 1, "{} {terminal}", array.name);
+                assert_eq!(pins[0].layer, layer, "{} {terminal}", array.name);
+            }
+        }
+    }
+
+    #[test]
+    fn bad_instance_counts_fail() {
+        let mut odd = core_9x4();
+        odd.instances = 3;
+        odd.terminals = (0..12).map(|k| format!("N{k}")).collect();
+        odd.groups = vec![12];
+        assert!(odd.instances().unwrap_err().contains("odd size"));
+        let mut short = core_9x4();
+        short.instances = 2;
+        assert!(short.validate().unwrap_err().contains("do not fill"));
+        let mut none = core_9x4();
+        none.instances = 0;
+        assert!(none.validate().is_err());
+        let mut grouped = core_9x4();
+        grouped.groups = vec![4, 4];
+        assert!(grouped.validate().unwrap_err().contains("groups hold 8 units"));
     }
 }

@@ -2,7 +2,7 @@
 array  = "hbt_array_3x3"
 expect = "fail"
 check  = "ring"
-says   = "Metal1 forms no closed ring 600 nm wide around the 25 units; the widest closed one is 595 nm wide"
+says   = "Metal1 forms no closed ring 600 nm wide around the 25 instances; the widest closed one is 595 nm wide"
 
 [[edit]]
 op     = "narrow"
