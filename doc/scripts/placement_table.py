@@ -99,6 +99,30 @@ def write_table(path, record, stream):
         print("| " + " | ".join(cell_text(item) for item in row) + " |", file=stream)
 
 
+# Grid map: one cell per grid position, top row first, holding the terminal
+# of the unit there or d for a dummy
+def write_map(path, record, stream):
+    cells = {}
+    for instance in record["instance"]:
+        position = tuple(instance["grid"])
+        if position in cells:
+            raise RecordError(f"record {path} places two instances at {position}")
+        cells[position] = "d" if instance["unit"] == "dummy" else instance["terminal"]
+
+    columns = max(column for column, _ in cells) + 1
+    rows = max(row for _, row in cells) + 1
+    if len(cells) != columns * rows:
+        raise RecordError(f"record {path} leaves {columns * rows - len(cells)} grid positions empty")
+
+    print(f"Grid of `{record['cell']}`, top row first, generated from `{path}`.", file=stream)
+    print(file=stream)
+    print("| row | " + " | ".join(str(column) for column in range(columns)) + " |", file=stream)
+    print("|" + "---|" * (columns + 1), file=stream)
+    for row in reversed(range(rows)):
+        line = [cell_text(cells[(column, row)]) for column in range(columns)]
+        print(f"| {row} | " + " | ".join(line) + " |", file=stream)
+
+
 # ==============================================================================
 # Main
 # ==============================================================================
@@ -106,15 +130,18 @@ def write_table(path, record, stream):
 def main():
     parser = argparse.ArgumentParser(description="Print a placement record as a Markdown table.")
     parser.add_argument("record", help="placement record, e.g. build/placement/hbt_array_3x3.toml")
+    parser.add_argument("--map", action="store_true", help="print the grid map instead of the list")
     args = parser.parse_args()
 
     try:
         record = read_record(args.record)
+        if args.map:
+            write_map(args.record, record, sys.stdout)
+        else:
+            write_table(args.record, record, sys.stdout)
     except RecordError as error:
         print(f"placement_table: {error}", file=sys.stderr)
         return 1
-
-    write_table(args.record, record, sys.stdout)
     return 0
 
 

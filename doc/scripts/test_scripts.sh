@@ -46,6 +46,14 @@ rows=$(( $(grep -c '^|' "$TMP/table.md") - 2 ))
 [[ $rows -eq $instances ]] || fail "table has $rows rows for $instances instances"
 echo "ok   table: $rows rows for $instances instances"
 
+python3 doc/scripts/placement_table.py --map "$RECORD" >"$TMP/map.md"
+read -r columns grid_rows < <(sed -n 's/^grid = \[\([0-9]*\), \([0-9]*\)\]$/\1 \2/p' "$RECORD")
+map_rows=$(( $(grep -c '^|' "$TMP/map.md") - 2 ))
+map_columns=$(( $(head -n 3 "$TMP/map.md" | tail -n 1 | tr -cd '|' | wc -c) - 2 ))
+[[ $map_rows -eq $grid_rows && $map_columns -eq $columns ]] \
+    || fail "map is $map_columns by $map_rows for a $columns by $grid_rows grid"
+echo "ok   map: $map_columns by $map_rows"
+
 # ==============================================================================
 # Bad inputs
 # ==============================================================================
@@ -53,6 +61,7 @@ echo "ok   table: $rows rows for $instances instances"
 sed 's/^\[\[instance\]\]$/[[instance]/' "$RECORD" >"$TMP/garbled.toml"
 awk '/^terminal/ && !done { done = 1; next } { print }' "$RECORD" >"$TMP/no_terminal.toml"
 sed 's/^cell = .*/cell = "no_such_cell"/' "$RECORD" >"$TMP/other_cell.toml"
+awk '/^grid = \[0, 0\]$/ { $0 = "grid = [0, 1]" } { print }' "$RECORD" >"$TMP/twice.toml"
 echo "not a stream" >"$TMP/junk.gds"
 
 expect_failure "picture, missing GDS" \
@@ -70,6 +79,8 @@ expect_failure "table, missing record" \
     python3 doc/scripts/placement_table.py "$TMP/none.toml"
 expect_failure "table, garbled record" \
     python3 doc/scripts/placement_table.py "$TMP/garbled.toml"
+expect_failure "map, two instances on one position" \
+    python3 doc/scripts/placement_table.py --map "$TMP/twice.toml"
 expect_failure "table, instance without terminal" \
     python3 doc/scripts/placement_table.py "$TMP/no_terminal.toml"
 

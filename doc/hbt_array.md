@@ -1,83 +1,175 @@
 # HbtArray datasheet
 
-`HbtArray` places npn13G2 units (one emitter, le = 0.9 µm, we = 0.07 µm) on a square grid, assigns the active units to matching groups by a computed common-centroid rule, surrounds them with dummy units and closes the array with a p+ substrate guard ring. The test cell `hbt_array_3x3` is the array of the sensor's sensing core.
+`HbtArray` places npn13G2 instances (one emitter, le = 0.9 µm, we = 0.07 µm) on a square grid, joins them into units of one or more parallel instances, assigns the units to matching groups by a computed common-centroid rule, surrounds them with dummy instances and closes the array with a p+ substrate guard ring. Two test cells are signed off. `hbt_array_9x4` is the array of the sensor's sensing core, nine units of four instances. `hbt_array_3x3` is the same core with one instance a unit.
 
 ## 1 Construction
 
 Each unit is an instance of the native device cell `altis_npn13g2`. Its layers equal the kit's reference cell `npn13G2` on every layer that device recognition reads, which a unit test checks by XOR. The device cell carries its SPICE card (model `npn13G2`, le and we taken from the rules table), and each instance carries the nets of its four terminals, so the SPICE view is written from the placed units. An instance is named by its grid position, `Q<column>_<row>`, counted from the lower-left dummy. Neighbouring units share their substrate ties (npnG2.f), so the pitch is 5.80 µm in x and 6.21 µm in y. The emitter window centre is the origin of each unit.
 
-The active units form one matching group of nine. Each has its own collector-base terminal, joined by a Metal1 strap beside the emitter and brought up on its own Metal3 track to a pin on the top edge. The sixteen dummy units have collector, base and emitter on VSS. Every emitter row is one Metal2 bar, tied at both ends to the guard ring.
+In both test cells the active units form one matching group of nine, and each unit has its own collector-base terminal. Every active instance joins collector and base with a Metal1 strap beside the emitter and is brought up on a Metal3 track of its own, one track per active row in each column. A terminal of one instance ends in a pin on the top edge. The tracks of a terminal of several instances end on a Metal4 bus of that terminal above the guard ring, one bus per terminal in terminal order, and each bus carries its pin at the right edge. The dummy instances have collector, base and emitter on VSS. Every emitter row is one Metal2 bar, tied at both ends to the guard ring.
+
+A unit of several instances is placed as a group of its own by the same rule as the matching groups, so each unit is two point-symmetric pairs and its centroid is the array centre. The units are then taken into the matching groups in order. The kit gives each npn13G2 instance an independent area factor of 10% (1 sigma), so the saturation current of a four-instance unit spreads by 5% and that of eight such units by 1.8%.
 
 The guard ring is a cell of its own, named from its kind and size (`altis_ring_psub_<width>x<height>_w<ring width>_m<implant margin>` in nm), so that it has a GDS view apart from the array. It is 0.6 µm wide, lies 0.4 µm outside the substrate ties, and is covered by Metal1 along its whole length. A contact row runs along the centre line of every side. A contact sits on each corner where two centre lines cross, and the gaps between contacts are Cnt.b or one 5 nm step more, because the remainder of a side is spread over its gaps. A side too short to take its remainder that way grows the ring in 5 nm steps, which the 3x3 array does not need. The ring width must be a multiple of 10 nm, so that the contact rows lie on the 5 nm grid. Its pSD abuts the pSD of the substrate ties, so no pSD notch is left. The ring holds no device and therefore has no subcircuit in the SPICE view.
 
 ## 2 Ports
 
-The test cell has the following ports, in the order of the subcircuit. The LEF pin use is carried in the description with each port.
+The test cells have the following ports, in the order of the subcircuit. The LEF pin use is carried in the description with each port.
 
 | port | layer | LEF use | function |
 |---|---|---|---|
-| N0 to N8 | Metal3, top edge | ANALOG | collector and base of active unit k |
+| N0 to N8 of `hbt_array_3x3` | Metal3, top edge | ANALOG | collector and base of active unit k |
+| N0 to N8 of `hbt_array_9x4` | Metal4, right end of bus k | ANALOG | collector and base of the four instances of unit k |
 | VSS | Metal1, bottom side of the guard ring | GROUND | emitters, dummies, substrate and guard ring |
 
 The LEF obstruction of each metal layer covers all of its metal except the pin shapes, so every pin is open to a router.
 
 ## 3 Placement
 
-`altis build` writes the placement record `build/placement/hbt_array_3x3.toml` from the same description as the views, and the copy in `views/placement/` is held equal to it by sign-off. The origin of a unit is the centre of its emitter window, in nm in the cell's coordinates. Grid positions count from the lower-left dummy. The active units are taken as point-symmetric pairs, nearest the centre first, and the centre unit goes to the group of odd size. The record of the test cell is shown in the following table, which `doc/scripts/placement_table.py` generates from the committed record.
+`altis build` writes the placement record `build/placement/CELL.toml` of each test cell from the same description as the views, and the copy in `views/placement/` is held equal to it by sign-off. The record lists every instance with its grid position, its origin, its unit and group (or `dummy`), its terminal and the rule that placed it. The origin is the centre of the emitter window, in nm in the cell's coordinates. Grid positions count from the lower-left dummy. Instances are taken as point-symmetric pairs, nearest the centre first, and a centre instance, where the grid has one, goes to the group of odd size. The pairs are dealt to the unit or group that needs the most, the lower index first on a tie, so the nine units of `hbt_array_9x4` take pairs 0 to 8 and then pairs 9 to 17 in the same order.
 
-| grid | origin x (µm) | origin y (µm) | group | terminal | rule |
-|---|---|---|---|---|---|
-| (0,0) | 4.350 | 4.330 | dummy | VSS | dummy ring |
-| (1,0) | 10.150 | 4.330 | dummy | VSS | dummy ring |
-| (2,0) | 15.950 | 4.330 | dummy | VSS | dummy ring |
-| (3,0) | 21.750 | 4.330 | dummy | VSS | dummy ring |
-| (4,0) | 27.550 | 4.330 | dummy | VSS | dummy ring |
-| (0,1) | 4.350 | 10.540 | dummy | VSS | dummy ring |
-| (1,1) | 10.150 | 10.540 | 0 | N0 | pair 2, pairs taken nearest the centre first |
-| (2,1) | 15.950 | 10.540 | 0 | N1 | pair 0, pairs taken nearest the centre first |
-| (3,1) | 21.750 | 10.540 | 0 | N2 | pair 3, pairs taken nearest the centre first |
-| (4,1) | 27.550 | 10.540 | dummy | VSS | dummy ring |
-| (0,2) | 4.350 | 16.750 | dummy | VSS | dummy ring |
-| (1,2) | 10.150 | 16.750 | 0 | N3 | pair 1, pairs taken nearest the centre first |
-| (2,2) | 15.950 | 16.750 | 0 | N4 | centre unit |
-| (3,2) | 21.750 | 16.750 | 0 | N5 | point reflection of (1,2) |
-| (4,2) | 27.550 | 16.750 | dummy | VSS | dummy ring |
-| (0,3) | 4.350 | 22.960 | dummy | VSS | dummy ring |
-| (1,3) | 10.150 | 22.960 | 0 | N6 | point reflection of (3,1) |
-| (2,3) | 15.950 | 22.960 | 0 | N7 | point reflection of (2,1) |
-| (3,3) | 21.750 | 22.960 | 0 | N8 | point reflection of (1,1) |
-| (4,3) | 27.550 | 22.960 | dummy | VSS | dummy ring |
-| (0,4) | 4.350 | 29.170 | dummy | VSS | dummy ring |
-| (1,4) | 10.150 | 29.170 | dummy | VSS | dummy ring |
-| (2,4) | 15.950 | 29.170 | dummy | VSS | dummy ring |
-| (3,4) | 21.750 | 29.170 | dummy | VSS | dummy ring |
-| (4,4) | 27.550 | 29.170 | dummy | VSS | dummy ring |
+The grid of `hbt_array_9x4` is shown below, top row first, with the terminal of each active instance and `d` for a dummy. `doc/scripts/placement_table.py --map` generates it from the committed record.
 
-`make pictures` draws the array with `doc/scripts/hbt_array_png.py` into `build/doc/hbt_array_3x3.png`, which is not committed. It shows Activ, pSD, TRANS, Cont, Metal1 to Metal3 and the emitter windows, and labels each unit with its terminal and group, or `d` for a dummy.
+| row | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| 7 | d | d | d | d | d | d | d | d |
+| 6 | d | N8 | N4 | N0 | N8 | N3 | N7 | d |
+| 5 | d | N6 | N7 | N3 | N2 | N6 | N5 | d |
+| 4 | d | N2 | N5 | N1 | N0 | N4 | N1 | d |
+| 3 | d | N1 | N4 | N0 | N1 | N5 | N2 | d |
+| 2 | d | N5 | N6 | N2 | N3 | N7 | N6 | d |
+| 1 | d | N7 | N3 | N8 | N0 | N4 | N8 | d |
+| 0 | d | d | d | d | d | d | d | d |
+
+The record of `hbt_array_9x4` is shown in the following table, which `doc/scripts/placement_table.py` generates from the committed record.
+
+| grid | origin x (µm) | origin y (µm) | unit | group | terminal | rule |
+|---|---|---|---|---|---|---|
+| (0,0) | 4.350 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (1,0) | 10.150 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (2,0) | 15.950 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (3,0) | 21.750 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (4,0) | 27.550 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (5,0) | 33.350 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (6,0) | 39.150 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (7,0) | 44.950 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (0,1) | 4.350 | 10.540 | dummy | dummy | VSS | dummy ring |
+| (1,1) | 10.150 | 10.540 | 7 | 0 | N7 | pair 16, pairs taken nearest the centre first |
+| (2,1) | 15.950 | 10.540 | 3 | 0 | N3 | pair 12, pairs taken nearest the centre first |
+| (3,1) | 21.750 | 10.540 | 8 | 0 | N8 | pair 8, pairs taken nearest the centre first |
+| (4,1) | 27.550 | 10.540 | 0 | 0 | N0 | pair 9, pairs taken nearest the centre first |
+| (5,1) | 33.350 | 10.540 | 4 | 0 | N4 | pair 13, pairs taken nearest the centre first |
+| (6,1) | 39.150 | 10.540 | 8 | 0 | N8 | pair 17, pairs taken nearest the centre first |
+| (7,1) | 44.950 | 10.540 | dummy | dummy | VSS | dummy ring |
+| (0,2) | 4.350 | 16.750 | dummy | dummy | VSS | dummy ring |
+| (1,2) | 10.150 | 16.750 | 5 | 0 | N5 | pair 14, pairs taken nearest the centre first |
+| (2,2) | 15.950 | 16.750 | 6 | 0 | N6 | pair 6, pairs taken nearest the centre first |
+| (3,2) | 21.750 | 16.750 | 2 | 0 | N2 | pair 2, pairs taken nearest the centre first |
+| (4,2) | 27.550 | 16.750 | 3 | 0 | N3 | pair 3, pairs taken nearest the centre first |
+| (5,2) | 33.350 | 16.750 | 7 | 0 | N7 | pair 7, pairs taken nearest the centre first |
+| (6,2) | 39.150 | 16.750 | 6 | 0 | N6 | pair 15, pairs taken nearest the centre first |
+| (7,2) | 44.950 | 16.750 | dummy | dummy | VSS | dummy ring |
+| (0,3) | 4.350 | 22.960 | dummy | dummy | VSS | dummy ring |
+| (1,3) | 10.150 | 22.960 | 1 | 0 | N1 | pair 10, pairs taken nearest the centre first |
+| (2,3) | 15.950 | 22.960 | 4 | 0 | N4 | pair 4, pairs taken nearest the centre first |
+| (3,3) | 21.750 | 22.960 | 0 | 0 | N0 | pair 0, pairs taken nearest the centre first |
+| (4,3) | 27.550 | 22.960 | 1 | 0 | N1 | pair 1, pairs taken nearest the centre first |
+| (5,3) | 33.350 | 22.960 | 5 | 0 | N5 | pair 5, pairs taken nearest the centre first |
+| (6,3) | 39.150 | 22.960 | 2 | 0 | N2 | pair 11, pairs taken nearest the centre first |
+| (7,3) | 44.950 | 22.960 | dummy | dummy | VSS | dummy ring |
+| (0,4) | 4.350 | 29.170 | dummy | dummy | VSS | dummy ring |
+| (1,4) | 10.150 | 29.170 | 2 | 0 | N2 | point reflection of (6,3) |
+| (2,4) | 15.950 | 29.170 | 5 | 0 | N5 | point reflection of (5,3) |
+| (3,4) | 21.750 | 29.170 | 1 | 0 | N1 | point reflection of (4,3) |
+| (4,4) | 27.550 | 29.170 | 0 | 0 | N0 | point reflection of (3,3) |
+| (5,4) | 33.350 | 29.170 | 4 | 0 | N4 | point reflection of (2,3) |
+| (6,4) | 39.150 | 29.170 | 1 | 0 | N1 | point reflection of (1,3) |
+| (7,4) | 44.950 | 29.170 | dummy | dummy | VSS | dummy ring |
+| (0,5) | 4.350 | 35.380 | dummy | dummy | VSS | dummy ring |
+| (1,5) | 10.150 | 35.380 | 6 | 0 | N6 | point reflection of (6,2) |
+| (2,5) | 15.950 | 35.380 | 7 | 0 | N7 | point reflection of (5,2) |
+| (3,5) | 21.750 | 35.380 | 3 | 0 | N3 | point reflection of (4,2) |
+| (4,5) | 27.550 | 35.380 | 2 | 0 | N2 | point reflection of (3,2) |
+| (5,5) | 33.350 | 35.380 | 6 | 0 | N6 | point reflection of (2,2) |
+| (6,5) | 39.150 | 35.380 | 5 | 0 | N5 | point reflection of (1,2) |
+| (7,5) | 44.950 | 35.380 | dummy | dummy | VSS | dummy ring |
+| (0,6) | 4.350 | 41.590 | dummy | dummy | VSS | dummy ring |
+| (1,6) | 10.150 | 41.590 | 8 | 0 | N8 | point reflection of (6,1) |
+| (2,6) | 15.950 | 41.590 | 4 | 0 | N4 | point reflection of (5,1) |
+| (3,6) | 21.750 | 41.590 | 0 | 0 | N0 | point reflection of (4,1) |
+| (4,6) | 27.550 | 41.590 | 8 | 0 | N8 | point reflection of (3,1) |
+| (5,6) | 33.350 | 41.590 | 3 | 0 | N3 | point reflection of (2,1) |
+| (6,6) | 39.150 | 41.590 | 7 | 0 | N7 | point reflection of (1,1) |
+| (7,6) | 44.950 | 41.590 | dummy | dummy | VSS | dummy ring |
+| (0,7) | 4.350 | 47.800 | dummy | dummy | VSS | dummy ring |
+| (1,7) | 10.150 | 47.800 | dummy | dummy | VSS | dummy ring |
+| (2,7) | 15.950 | 47.800 | dummy | dummy | VSS | dummy ring |
+| (3,7) | 21.750 | 47.800 | dummy | dummy | VSS | dummy ring |
+| (4,7) | 27.550 | 47.800 | dummy | dummy | VSS | dummy ring |
+| (5,7) | 33.350 | 47.800 | dummy | dummy | VSS | dummy ring |
+| (6,7) | 39.150 | 47.800 | dummy | dummy | VSS | dummy ring |
+| (7,7) | 44.950 | 47.800 | dummy | dummy | VSS | dummy ring |
+
+The record of `hbt_array_3x3` follows, generated in the same way.
+
+| grid | origin x (µm) | origin y (µm) | unit | group | terminal | rule |
+|---|---|---|---|---|---|---|
+| (0,0) | 4.350 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (1,0) | 10.150 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (2,0) | 15.950 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (3,0) | 21.750 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (4,0) | 27.550 | 4.330 | dummy | dummy | VSS | dummy ring |
+| (0,1) | 4.350 | 10.540 | dummy | dummy | VSS | dummy ring |
+| (1,1) | 10.150 | 10.540 | 0 | 0 | N0 | pair 2, pairs taken nearest the centre first |
+| (2,1) | 15.950 | 10.540 | 1 | 0 | N1 | pair 0, pairs taken nearest the centre first |
+| (3,1) | 21.750 | 10.540 | 2 | 0 | N2 | pair 3, pairs taken nearest the centre first |
+| (4,1) | 27.550 | 10.540 | dummy | dummy | VSS | dummy ring |
+| (0,2) | 4.350 | 16.750 | dummy | dummy | VSS | dummy ring |
+| (1,2) | 10.150 | 16.750 | 3 | 0 | N3 | pair 1, pairs taken nearest the centre first |
+| (2,2) | 15.950 | 16.750 | 4 | 0 | N4 | centre unit |
+| (3,2) | 21.750 | 16.750 | 5 | 0 | N5 | point reflection of (1,2) |
+| (4,2) | 27.550 | 16.750 | dummy | dummy | VSS | dummy ring |
+| (0,3) | 4.350 | 22.960 | dummy | dummy | VSS | dummy ring |
+| (1,3) | 10.150 | 22.960 | 6 | 0 | N6 | point reflection of (3,1) |
+| (2,3) | 15.950 | 22.960 | 7 | 0 | N7 | point reflection of (2,1) |
+| (3,3) | 21.750 | 22.960 | 8 | 0 | N8 | point reflection of (1,1) |
+| (4,3) | 27.550 | 22.960 | dummy | dummy | VSS | dummy ring |
+| (0,4) | 4.350 | 29.170 | dummy | dummy | VSS | dummy ring |
+| (1,4) | 10.150 | 29.170 | dummy | dummy | VSS | dummy ring |
+| (2,4) | 15.950 | 29.170 | dummy | dummy | VSS | dummy ring |
+| (3,4) | 21.750 | 29.170 | dummy | dummy | VSS | dummy ring |
+| (4,4) | 27.550 | 29.170 | dummy | dummy | VSS | dummy ring |
+
+`make pictures` draws each array with `doc/scripts/hbt_array_png.py` into `build/doc/CELL.png`, which is not committed. It shows Activ, pSD, TRANS, Cont, Metal1 to Metal4 and the emitter windows, and labels each instance with its terminal and group, or `d` for a dummy.
 
 ## 4 Geometry checks
 
-`altis check hbt_array_3x3` reads the built GDS with gds21 and the record, and runs the three checks below. `make test` runs it on every array that `make views` builds.
+`altis check CELL` reads the built GDS with gds21 and the record, and runs the three checks below. `make test` runs it on every array that `make views` builds.
 
 | check | passes when |
 |---|---|
-| units | every recorded unit has an emitter window at its origin, no window is unrecorded, and the collector and base of each unit reach the recorded terminal (the emitter reaches VSS) through the drawn metal and vias |
-| centroid | the units that each group's terminals reach have their centroid within 5 nm of the array centre in x and y, where the array centre is the middle of the outermost emitter windows |
-| ring | Activ under pSD and Metal1 each close a ring at least as wide as the record's `ring_width_nm` around every unit, and no stretch of more than Cnt.b + 5 nm (185 nm) along the centre line of a side, counted from the corner where it meets the next centre line, is without a contact |
+| units | every recorded instance has an emitter window at its origin, no window is unrecorded, and the collector and base of each instance reach the recorded terminal (the emitter reaches VSS) through the drawn metal and vias |
+| centroid | the instances that each group's terminals reach have their centroid within 5 nm of the array centre in x and y, where the array centre is the middle of the outermost emitter windows, and so do the instances that each terminal reaches where a unit is several instances |
+| ring | Activ under pSD and Metal1 each close a ring at least as wide as the record's `ring_width_nm` around every instance, and no stretch of more than Cnt.b + 5 nm (185 nm) along the centre line of a side, counted from the corner where it meets the next centre line, is without a contact |
 
-The width is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every unit. A side's stretches are measured between the contacts that its centre line crosses. The clean test cell gives the following results in `make test` from a clean clone at commit 2b6e6dd.
+The centroid of a whole group is the array centre for any assignment of instances to the units inside it, so a unit of several instances is checked on its own as well. The width is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every instance. A side's stretches are measured between the contacts that its centre line crosses. The clean test cells give the following results in `make test` at commit 05fcd3c.
 
-| check | result |
-|---|---|
-| units | 25 units, 9 terminals and VSS as recorded |
-| centroid | group 0 (9 units) 0.0 nm off in x and in y |
-| ring | both layers closed at 600 nm; 91 contacts on the bottom and top sides and 97 on the left and right, longest stretch 185 nm |
+| check | `hbt_array_3x3` | `hbt_array_9x4` |
+|---|---|---|
+| units | 25 instances, 9 terminals and VSS as recorded | 64 instances, 9 terminals and VSS as recorded |
+| centroid | group 0 (9 instances) 0.0 nm off in x and in y | group 0 (36 instances) and each of the nine units (4 instances) 0.0 nm off in x and in y |
+| ring | both layers closed at 600 nm; 91 contacts on the bottom and top sides and 97 on the left and right, longest stretch 185 nm | both layers closed at 600 nm; 143 contacts on the bottom and top sides and 152 on the left and right, longest stretch 185 nm |
 
-The cases in `tests/cases/geometry/` build the test cell, damage the layout or the record, and compare the verdict of `altis check` with the one that the case expects. The figures in the messages agree with hand values: a unit moved 90 nm gives 90/9 = 10.0 nm for a group of nine and 90.0 nm for a group of one, a missing contact in a side leaves two gaps and a contact (180 + 160 + 180 to 185 nm), and a missing corner contact leaves half a contact and one gap (80 + 180 nm).
+The cases in `tests/cases/geometry/` build a test cell, damage the layout or the record, or draw and record it from another assignment, and compare the verdict of `altis check` with the one that the case expects. The figures in the messages agree with hand values: a unit moved 90 nm gives 90/9 = 10.0 nm for a group of nine and 90.0 nm for a group of one, an instance moved 25 nm gives 25/4 = 6.25 nm for its unit of four, an instance exchanged with its neighbour in the row moves both units by a quarter of the 5.80 µm pitch (1450 nm), a missing contact in a side leaves two gaps and a contact (180 + 160 + 180 to 185 nm), and a missing corner contact leaves half a contact and one gap (80 + 180 nm).
 
 | case | damage | expected verdict |
 |---|---|---|
 | `dem_nine_terminals` | none, one group of nine units on nine terminals | pass |
+| `nine_units_of_four` | none, `hbt_array_9x4` as built | pass |
+| `unit_5nm_off` | one instance of unit 0 of `hbt_array_9x4` moved 20 nm, unit 5.0 nm off | pass |
+| `unit_past_limit` | that instance moved 25 nm, unit 6.25 nm off, group 0.7 nm off | centroid fails for unit 0 |
+| `instance_swapped_between_units` | the instances of units 0 and 1 at (3,3) and (4,3) exchanged in layout and record | centroid fails for units 0 and 1 (±1450 nm), the group passes |
+| `pairs_mirrored_about_axis` | pairs reflected about the vertical axis instead of the centre, in layout and record | centroid fails for eight units, units 3 and 5 worst at ∓9315 nm in y |
 | `groups_1_8`, `groups_8_1` | none, groups of one and eight in both orders | pass |
 | `centroid_5nm_off` | centre unit moved 45 nm, group 5.0 nm off | pass |
 | `centroid_past_limit` | centre unit moved 50 nm, group 5.6 nm off | centroid fails |
@@ -95,7 +187,7 @@ The cases in `tests/cases/geometry/` build the test cell, damage the layout or t
 | `no_gds`, `garbled_gds`, `gds_without_cell` | GDS missing, cut off halfway, or holding another cell name | input fails |
 | `garbled_record` | record with an unclosed table header | input fails |
 
-In `make test` of the clean-clone CI run at commit ada90ef every case gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none. Two planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. Both are caught in the sign-off run at commit 2b6e6dd. Run by hand on a patched copy at the same commit, the checks print the following. In `unit_off_centroid` the first active unit and the dummy to its left trade places, and the centroid check reports the group at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin.
+In `make test` at commit 05fcd3c every case gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none. Three planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. All three are caught in the sign-off run at commit 05fcd3c. Run by hand on a patched copy, the checks print the following. In `unit_off_centroid` the first active instance and the dummy to its left trade places, and the centroid check reports the group of `hbt_array_3x3` at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9), and the group of `hbt_array_9x4` at -161.1 nm (5.80 µm / 36). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin. In `instance_swapped` the generator gives the instance of unit 0 at active position (2,2) to unit 1 and the one of unit 1 beside it to unit 0, and writes the record to match. The units check and the group pass, and the centroid check reports units 0 and 1 at +1450.0 and -1450.0 nm in x. The review's version of this fault, which passed the centroid check of the whole group, is finding S2 of the design review.
 
 The ring check has a known limit. It finds the sides from the hole of the ring around the first unit, so a ring whose Activ touched the substrate ties would be read as the tie around that unit and would fail, though it might be sound. The generator keeps 0.4 µm between them.
 
@@ -113,6 +205,32 @@ The figures below come from `signoff run signoff/primitives.toml` on the extract
 | area (µm²) | 1114.9 | | | at most 1225 |
 
 `make test` runs the same bench on the generated view and holds the excess at 30 °C to the bounds of the `hbt_dvbe` row, which it reads from the limits file. It also holds the ratio of ΔVBE at 125 °C and -40 °C within 5% of the ratio of absolute temperatures, and the excess at -40, 30 and 125 °C within 0.2 percentage points of the model-card decomposition of section 6.
+
+The bench `hbt_dvbe_9x4` makes the same measurement on `hbt_array_9x4`, with 1 µA into the four instances of N0 (250 nA each) and 1 µA into the 32 instances of N1 to N8. Its figures below come from `signoff run signoff/primitives.toml` on the extracted layout at commit 05fcd3c, which gives the `hbt_array_3x3` figures above unchanged. The hand value of VBE is the one-instance VBE of `hbt_array_3x3` less nf(T)·(kT/q)·ln 4, with nf(T) of section 6.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| temperature (°C) | 30 | 125 | -40 | |
+| ΔVBE (mV) | 55.623 | 74.308 | 42.276 | |
+| (kT/q)·ln 8 (mV) | 54.32 | 71.35 | 41.78 | |
+| excess over (kT/q)·ln 8 (%) | 2.394 | 4.152 | 1.191 | 0 to 5 |
+| VBE of N0 at 1 µA (mV) | 624.0 | 483.3 | 724.0 | none |
+| hand value of VBE of N0 (mV) | 624.2 | 483.7 | 724.1 | |
+| area (µm²) | 2831.8 | | | at most 3115 |
+
+Every run of either bench prints the ngspice warning that the temperature limiting function received NaN. It comes from the self-heating limit of the kit's npn13G2 card, which is switched on (selft = 1), and it is shown once a run. The operating point still converges, and its figures agree with the hand values above and with the model-card decomposition of section 6.
+
+The area is 49.3 µm by 57.44 µm. It exceeds the estimate of the architecture (about 1,300 µm² over the 3 by 3 core) by about 400 µm², of which 250 µm² is the 5.06 µm high band of the nine Metal4 buses above the ring.
+
+The row `hbt_dvbe_9x4_spread` runs the bench on 12 mismatch samples at tt (30 °C), with the kit's mismatch sections and seeds 1 to 12. The unit averages 4 independent area factors of 10% and the group 32, so the hand value of the spread is (kT/q)·√(0.1²/4 + 0.1²/32) = 26.12 mV × 0.0530 = 1.385 mV. The limits lie a factor of 1.5 either side of it.
+
+| figure | extracted layout | hand value | limit |
+|---|---|---|---|
+| sigma of ΔVBE, 12 samples (mV) | 1.175 | 1.385 | 0.924 to 2.078 |
+| mean of ΔVBE, 12 samples (mV) | 56.40 | 55.62 (typical run) | none |
+| least and greatest ΔVBE (mV) | 54.17 and 57.95 | | |
+
+The mean lies 0.78 mV above the typical run, which is 2.3 times the standard error of a 12-sample mean (1.175/√12 = 0.34 mV). The shift that mismatch itself causes in the mean is second order, (kT/q)·(0.1²/4 - 0.1²/32)/2 = 0.03 mV. The same samples on the schematic (`signoff sim` with `--schematic`) give a sigma of 1.194 mV and a mean of 55.62 mV, because the extracted netlist lists the instances in another order and each seed then draws other factors for each instance. `make test` runs the bench on the generated view with seeds 1 to 12 and the kit's `hbt_typ_mismatch` section, holds the sample sigma within a factor of 1.5 of the hand value and the excess of the mean within the `hbt_dvbe_9x4` row, and checks that one seed repeats its draws and two seeds differ.
 
 ## 6 Excess of ΔVBE
 
