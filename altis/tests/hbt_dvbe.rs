@@ -107,18 +107,27 @@ fn run(section: &str, temp: f64) -> Run {
 // Hand values
 // ------------------------------------------------------------------------------
 
-#[test]
-fn dvbe_within_the_row_of_the_hand_value() {
-    let (min, max) = row_bounds("hbt_dvbe");
+// typical run at 30 C against the hand value and the bounds of the array's row
+fn within_the_row(array: Array) {
+    let (min, max) = row_bounds(array.bench());
     let hand = bench::delta_vbe(30.0, 8.0) * 1e3;
-    let simulated = run("hbt_typ", 30.0);
+    let simulated = run_array(array, "hbt_typ", 30.0, None);
+    assert_eq!(simulated.temp_c, 30.0);
+    let difference = simulated.vbe_mv - simulated.vbe_group_mv;
+    assert!((difference - simulated.dvbe_mv).abs() < 0.01, "VBE {difference} mV apart against delta VBE {}", simulated.dvbe_mv);
     let excess = (simulated.dvbe_mv / hand - 1.0) * 100.0;
     assert!((excess - simulated.excess_pct).abs() < 0.01, "bench excess {} against {excess}", simulated.excess_pct);
     assert!(
         (min..=max).contains(&excess),
-        "delta VBE {:.3} mV is {excess:.2}% over the hand value {hand:.3} mV, outside {min} to {max}%",
+        "{}: delta VBE {:.3} mV is {excess:.2}% over the hand value {hand:.3} mV, outside {min} to {max}%",
+        array.cell(),
         simulated.dvbe_mv
     );
+}
+
+#[test]
+fn dvbe_within_the_row_of_the_hand_value() {
+    within_the_row(Array::Single);
 }
 
 #[test]
@@ -182,19 +191,7 @@ fn spread_formula_at_30c() {
 
 #[test]
 fn four_instance_dvbe_within_the_row_of_the_hand_value() {
-    let (min, max) = row_bounds("hbt_dvbe_9x4");
-    let hand = bench::delta_vbe(30.0, 8.0) * 1e3;
-    let simulated = run_array(Array::Four, "hbt_typ", 30.0, None);
-    assert_eq!(simulated.temp_c, 30.0);
-    let difference = simulated.vbe_mv - simulated.vbe_group_mv;
-    assert!((difference - simulated.dvbe_mv).abs() < 0.01, "VBE {difference} mV apart against delta VBE {}", simulated.dvbe_mv);
-    let excess = (simulated.dvbe_mv / hand - 1.0) * 100.0;
-    assert!((excess - simulated.excess_pct).abs() < 0.01, "bench excess {} against {excess}", simulated.excess_pct);
-    assert!(
-        (min..=max).contains(&excess),
-        "delta VBE {:.3} mV is {excess:.2}% over the hand value {hand:.3} mV, outside {min} to {max}%",
-        simulated.dvbe_mv
-    );
+    within_the_row(Array::Four);
 }
 
 #[test]

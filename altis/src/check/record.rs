@@ -174,95 +174,52 @@ pub fn read(path: &Path, cell: &str) -> Result<Record, String> {
 mod tests {
     use super::*;
 
-    const GOOD: &str = r#"
-cell = "a"
-ground = "VSS"
-groups = [1, 2]
-instances = 1
-ring_width_nm = 600
+    // one [[instance]] table per entry of unit, group, terminal and rule,
+    // along x at a 100 nm pitch
+    fn record(header: &str, entries: &[(&str, &str, &str, &str)]) -> String {
+        let mut text = format!("cell = \"a\"\nground = \"VSS\"\n{header}ring_width_nm = 600\n");
+        for (x, (unit, group, terminal, rule)) in entries.iter().enumerate() {
+            text.push_str(&format!(
+                "\n[[instance]]\ngrid = [{x}, 0]\norigin_nm = [{}, 0]\nunit = {unit}\ngroup = {group}\nterminal = \"{terminal}\"\nrule = \"{rule}\"\n",
+                100 * x
+            ));
+        }
+        text
+    }
 
-[[instance]]
-grid = [0, 0]
-origin_nm = [0, 0]
-unit = 0
-group = 1
-terminal = "N0"
-rule = "pair 0"
-
-[[instance]]
-grid = [1, 0]
-origin_nm = [100, 0]
-unit = 1
-group = 0
-terminal = "N1"
-rule = "centre unit"
-
-[[instance]]
-grid = [2, 0]
-origin_nm = [200, 0]
-unit = 2
-group = 1
-terminal = "N2"
-rule = "point reflection of (0,0)"
-
-[[instance]]
-grid = [3, 0]
-origin_nm = [300, 0]
-unit = "dummy"
-group = "dummy"
-terminal = "VSS"
-rule = "dummy ring"
-"#;
+    fn good() -> String {
+        record(
+            "groups = [1, 2]\ninstances = 1\n",
+            &[
+                ("0", "1", "N0", "pair 0"),
+                ("1", "0", "N1", "centre unit"),
+                ("2", "1", "N2", "point reflection of (0,0)"),
+                ("\"dummy\"", "\"dummy\"", "VSS", "dummy ring"),
+            ],
+        )
+    }
 
     // two units of two instances in one group
-    const PAIRS: &str = r#"
-cell = "a"
-ground = "VSS"
-groups = [2]
-instances = 2
-ring_width_nm = 600
-
-[[instance]]
-grid = [0, 0]
-origin_nm = [0, 0]
-unit = 0
-group = 0
-terminal = "N0"
-rule = "pair 0"
-
-[[instance]]
-grid = [1, 0]
-origin_nm = [100, 0]
-unit = 1
-group = 0
-terminal = "N1"
-rule = "pair 1"
-
-[[instance]]
-grid = [2, 0]
-origin_nm = [200, 0]
-unit = 1
-group = 0
-terminal = "N1"
-rule = "point reflection of (1,0)"
-
-[[instance]]
-grid = [3, 0]
-origin_nm = [300, 0]
-unit = 0
-group = 0
-terminal = "N0"
-rule = "point reflection of (0,0)"
-"#;
+    fn pairs() -> String {
+        record(
+            "groups = [2]\ninstances = 2\n",
+            &[
+                ("0", "0", "N0", "pair 0"),
+                ("1", "0", "N1", "pair 1"),
+                ("1", "0", "N1", "point reflection of (1,0)"),
+                ("0", "0", "N0", "point reflection of (0,0)"),
+            ],
+        )
+    }
 
     #[test]
     fn reads_a_record() {
-        let r = parse(GOOD, "a").unwrap();
+        let r = parse(&good(), "a").unwrap();
         assert_eq!(r.groups, vec![1, 2]);
         assert_eq!(r.instances.len(), 4);
         assert_eq!(r.instances[3].group, None);
         assert_eq!(r.instances[1].origin, (100, 0));
-        let p = parse(PAIRS, "a").unwrap();
+        let p = parse(&pairs(), "a").unwrap();
         assert_eq!(p.instances_per_unit, 2);
         assert_eq!(p.instances.iter().filter(|i| i.unit == Some(1)).count(), 2);
     }
@@ -270,26 +227,26 @@ rule = "point reflection of (0,0)"
     #[test]
     fn bad_records_fail() {
         let cases = [
-            (GOOD.replace("ring_width_nm = 600", ""), "ring_width_nm"),
-            (GOOD.replace("instances = 1", ""), "instances is missing"),
-            (GOOD.replace("group = 0", "group = 2"), "group 2"),
-            (GOOD.replace("groups = [1, 2]", "groups = [2, 1]"), "lists"),
-            (GOOD.replace("terminal = \"VSS\"", "terminal = \"N5\""), "dummy"),
-            (GOOD.replace("unit = \"dummy\"", "unit = 3"), "both"),
-            (GOOD.replace("origin_nm = [100, 0]", "origin_nm = [0, 0]"), "share"),
-            (GOOD.replace("terminal = \"N2\"", "terminal = \"N1\""), "more than one unit"),
-            (GOOD.replace("rule = \"centre unit\"", "rule = \"centre unit\"\nangle = 3"), "unknown key"),
-            (GOOD.replace("[[instance]]", "[[instance"), "garbled"),
-            (GOOD.replace("[[instance]]", "[[unit]]"), "unknown key unit"),
-            (GOOD.replace("origin_nm = [100, 0]", "origin_nm = [100]"), "pair"),
-            (PAIRS.replace("instances = 2", "instances = 4"), "unit 0 lists 2 instances"),
-            (PAIRS.replacen("terminal = \"N0\"", "terminal = \"N2\"", 1), "differ"),
-            (PAIRS.replacen("unit = 1", "unit = 0", 1), "lists 3 instances"),
+            (good().replace("ring_width_nm = 600", ""), "ring_width_nm"),
+            (good().replace("instances = 1", ""), "instances is missing"),
+            (good().replace("group = 0", "group = 2"), "group 2"),
+            (good().replace("groups = [1, 2]", "groups = [2, 1]"), "lists"),
+            (good().replace("terminal = \"VSS\"", "terminal = \"N5\""), "dummy"),
+            (good().replace("unit = \"dummy\"", "unit = 3"), "both"),
+            (good().replace("origin_nm = [100, 0]", "origin_nm = [0, 0]"), "share"),
+            (good().replace("terminal = \"N2\"", "terminal = \"N1\""), "more than one unit"),
+            (good().replace("rule = \"centre unit\"", "rule = \"centre unit\"\nangle = 3"), "unknown key"),
+            (good().replace("[[instance]]", "[[instance"), "garbled"),
+            (good().replace("[[instance]]", "[[unit]]"), "unknown key unit"),
+            (good().replace("origin_nm = [100, 0]", "origin_nm = [100]"), "pair"),
+            (pairs().replace("instances = 2", "instances = 4"), "unit 0 lists 2 instances"),
+            (pairs().replacen("terminal = \"N0\"", "terminal = \"N2\"", 1), "differ"),
+            (pairs().replacen("unit = 1", "unit = 0", 1), "lists 3 instances"),
         ];
         for (text, cause) in cases {
             let err = parse(&text, "a").unwrap_err();
             assert!(err.contains(cause), "expected '{cause}' in '{err}'");
         }
-        assert!(parse(GOOD, "b").unwrap_err().contains("not b"));
+        assert!(parse(&good(), "b").unwrap_err().contains("not b"));
     }
 }

@@ -4,17 +4,19 @@ The CPU time of every step of `.ci/run` is measured when the step is added and k
 
 ## 1 Measured steps
 
-The figures below were measured on an 8-core machine from a clean clone (user plus system time of each command, with `PDK=ihp-sg13g2`). The first four rows are from commit 8ab9aab, and the rows for `make test` once built, the primitives sign-off and the whole run are from commit 2b6e6dd, which adds the geometry checks, their cases and the two geometry faults.
+The figures below were measured on an 8-core machine from a clean clone (user plus system time of each command, with `PDK=ihp-sg13g2`). The first three rows are from commit 8ab9aab. The rows for `make test` once built, the primitives sign-off and the whole run are from commit d7b36b3, which adds the test cell `hbt_array_9x4` with its bench, its 12-sample Monte Carlo row and a third geometry fault, and the Monte Carlo of `make test`. The figures of commit 2b6e6dd, before that cell, are given beside them.
 
 | step | wall time | CPU time | core-minutes |
 |---|---|---|---|
 | `cargo build --release` with an empty cargo home (crates fetched) | 27 s | 170 s | 2.8 |
 | first `make test`, which builds the test binaries | 14 s | 60 s | 1.0 |
 | `signoff run signoff/tsense.toml` (no layout or bench yet) | 1.1 s | 2.1 s | 0.04 |
-| `make test` once built (`altis check`, unit tests, geometry cases, XOR against the kit, netlist comparison, ngspice hand comparisons, document scripts) | 5.5 s | 7.5 s | 0.13 |
-| `signoff run signoff/primitives.toml` (`hbt_array_3x3`: DRC, LVS, extraction, LEF, three corners of `hbt_dvbe`, two geometry faults that each rebuild the crate) | 22.5 s | 73.5 s | 1.2 |
-| whole `.ci/run` | 57 s | 280 s | 4.7 |
+| `make test` once built (`altis check`, unit tests, geometry cases, XOR against the kit, netlist comparison, ngspice hand comparisons with 16 runs of the Monte Carlo, document scripts on both arrays) | 12.6 s | 13.6 s | 0.23 |
+| `signoff run signoff/primitives.toml` (`hbt_array_3x3` and `hbt_array_9x4`: DRC, LVS, extraction, LEF, three corners of each delta-VBE bench, 12 mismatch samples, three geometry faults that each rebuild the crate) | 40.9 s | 145 s | 2.4 |
+| whole `.ci/run` | 105 s | 445 s | 7.4 |
+
+At commit 2b6e6dd, with `hbt_array_3x3` alone, `make test` once built took 5.5 s and 7.5 s of CPU, the primitives sign-off 22.5 s and 73.5 s of CPU, and the whole run 57 s and 280 s of CPU (4.7 core-minutes). The new cell therefore costs about 72 s of CPU in sign-off. The CPU time of each step inside the sign-off run was not measured. Its own report at commit 05fcd3c gives the wall times, 17 s for DRC, 15 s for the three faults and 3 s for the 21 bench runs. Other work ran on the machine during the whole `.ci/run`, so its wall time is an upper bound.
 
 ## 2 Headroom
 
-A whole run takes 4.7 of the 110 core-minutes, most of it compiling the crate, its tests and the two patched copies of the geometry faults. The sensor's benches are not written yet, and the estimate of the architecture for them (about 100 core-minutes, with the changes of the design review's finding C11) stands until each bench is measured here.
+A whole run takes 7.4 of the 110 core-minutes, most of it compiling the crate, its tests and the three patched copies of the geometry faults. The sensor's benches are not written yet, and the estimate of the architecture for them (about 100 core-minutes, with the changes of the design review's finding C11) stands until each bench is measured here.
