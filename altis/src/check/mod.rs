@@ -249,13 +249,13 @@ fn offset(members: &[(i64, i64)], centre: (i64, i64)) -> (f64, f64) {
 }
 
 // Members of a set are the instances that its terminals reach in the layout
-fn centred(what: &str, members: &[(i64, i64)], size: usize, noun: &str, centre: (i64, i64), lines: &mut Vec<String>) -> bool {
+fn centred(what: &str, members: &[(i64, i64)], size: usize, centre: (i64, i64), lines: &mut Vec<String>) -> bool {
     if members.is_empty() {
-        lines.push(format!("{what}: no {noun} is wired to its terminals"));
+        lines.push(format!("{what}: no instance is wired to its terminals"));
         return false;
     }
     let (dx, dy) = offset(members, centre);
-    let count = if members.len() == size { String::new() } else { format!(" ({} of {size} {noun}s found)", members.len()) };
+    let count = if members.len() == size { String::new() } else { format!(" ({} of {size} instances found)", members.len()) };
     if dx.abs() > CENTROID_LIMIT_NM || dy.abs() > CENTROID_LIMIT_NM {
         lines.push(format!(
             "{what} centroid is {dx:.1} nm in x and {dy:.1} nm in y off the array centre{count}, limit {CENTROID_LIMIT_NM} nm"
@@ -265,7 +265,7 @@ fn centred(what: &str, members: &[(i64, i64)], size: usize, noun: &str, centre: 
         lines.push(format!("{what}{count}"));
         false
     } else {
-        lines.push(format!("{what} of {size} {noun}s: centroid {dx:.1} nm, {dy:.1} nm off the array centre"));
+        lines.push(format!("{what} of {size} instances: centroid {dx:.1} nm, {dy:.1} nm off the array centre"));
         true
     }
 }
@@ -285,14 +285,14 @@ fn centroid(record: &Record, found: &[Found]) -> Outcome {
     for (g, &size) in record.groups.iter().enumerate() {
         let terminals: BTreeSet<&str> =
             record.instances.iter().filter(|u| u.group == Some(g)).map(|u| u.terminal.as_str()).collect();
-        passed &= centred(&format!("group {g}"), &reached(&terminals), size * per_unit, "instance", centre, &mut lines);
+        passed &= centred(&format!("group {g}"), &reached(&terminals), size * per_unit, centre, &mut lines);
     }
     if per_unit > 1 {
         let units: BTreeSet<(usize, &str)> =
             record.instances.iter().filter_map(|i| i.unit.map(|u| (u, i.terminal.as_str()))).collect();
         for (u, terminal) in units {
             let what = format!("unit {u} on {terminal}");
-            passed &= centred(&what, &reached(&BTreeSet::from([terminal])), per_unit, "instance", centre, &mut lines);
+            passed &= centred(&what, &reached(&BTreeSet::from([terminal])), per_unit, centre, &mut lines);
         }
     }
     Outcome { check: "centroid", passed, lines }
@@ -461,6 +461,25 @@ mod tests {
         let mut spans = vec![(100, 260), (300, 460)];
         assert_eq!(longest_stretch(&mut spans, 0, 900), (440, 460));
         assert_eq!(longest_stretch(&mut [], 0, 900), (900, 0));
+    }
+
+    // four doubled centres about (0, 0), given as the sum of the outermost
+    #[test]
+    fn units_short_of_instances_or_off_centre_fail() {
+        let square = [(-2900, -2900), (2900, 2900), (-2900, 2900), (2900, -2900)];
+        let mut lines = Vec::new();
+        assert!(centred("unit 0", &square, 4, (0, 0), &mut lines));
+        assert!(!centred("unit 0", &square[..3], 4, (0, 0), &mut lines));
+        assert!(lines[1].contains("(3 of 4 instances found)"), "{}", lines[1]);
+        assert!(!centred("unit 0", &[], 4, (0, 0), &mut lines));
+        assert!(lines[2].contains("no instance"), "{}", lines[2]);
+
+        // one instance a column over, in both directions
+        for (shift, want) in [(5800, 1450.0), (-5800, -1450.0)] {
+            let mut moved = square;
+            moved[0].0 += 2 * shift;
+            assert_eq!(offset(&moved, (0, 0)), (want, 0.0));
+        }
     }
 
     #[test]

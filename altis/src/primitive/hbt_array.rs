@@ -286,7 +286,7 @@ impl HbtArray {
 
         // collector-base nodes up to Metal3 tracks
         let node_pad = node_m2(self.rows);
-        let mut track_span: Option<(i64, i64)> = None;
+        let mut bus_left: Option<i64> = None;
         for i in instances.iter().filter(|i| i.terminal.is_some()) {
             let node = i.terminal.as_ref().unwrap();
             let (ox, oy) = (i.origin.x, i.origin.y);
@@ -307,14 +307,13 @@ impl HbtArray {
                     let y0 = bus_y0(bus);
                     cell.rect(METAL3, Rect::new(x0, oy + node_pad.y0, x0 + TRACK_WIDTH, y0 + TRACK_WIDTH));
                     cell.rect(VIA3, Rect::centred(ox + track_x, y0 + TRACK_WIDTH / 2, VN_A, VN_A)?);
-                    let (low, high) = track_span.unwrap_or((x0, x0 + TRACK_WIDTH));
-                    track_span = Some((low.min(x0), high.max(x0 + TRACK_WIDTH)));
+                    bus_left = Some(bus_left.map_or(x0, |left| left.min(x0)));
                 }
             }
         }
 
         // bus bars out to the right edge, each with its pin there
-        if let Some((left, _)) = track_span {
+        if let Some(left) = bus_left {
             let right = outer.x1 + NPNG2_C;
             for (bus, &k) in shared.iter().enumerate() {
                 let y0 = bus_y0(bus);
