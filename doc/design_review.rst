@@ -267,7 +267,7 @@ A simulation of the sensing core with the kit's mismatch, which the review cites
      - The core is one matching group, and the mean of its 36 instances is the centre for any assignment of instances to units. Swapping one instance of unit 0 at (2,2) with one of unit 1 at (2,3) moves the centroids of both units by 1.45 µm and passes. So does a generator that mirrors pairs about an axis instead of the centre, which leaves units up to 15.5 µm off.
      - serious
      - The instances that one terminal reaches must also have their centroid within 5 nm of the centre (architecture, section 2.5). ``hbt_array_9x4`` is a test cell of its own, with a fault that swaps one instance between two units, and unit cases cover the swap and the axis mirror.
-     - The per-unit centroid of ``altis check`` on ``hbt_array_9x4``, the fault ``instance_swapped`` (caught in the sign-off run at commit 05fcd3c, units 0 and 1 at ±1450 nm), and the cases ``instance_swapped_between_units`` (grid positions (3,3) and (4,3) of the full grid, ±1450 nm) and ``pairs_mirrored_about_axis`` in ``make test``. With the generator's order of pairs the axis mirror leaves units 3 and 5 worst, 9.3 µm off. The 15.5 µm of the failing case belongs to a dealing that puts both pairs of a unit in one outer row.
+     - The per-unit centroid of ``altis check`` on ``hbt_array_9x4``, the fault ``instance_swapped`` (caught in the sign-off run of the clean-clone CI run at commit d7b36b3, units 0 and 1 at ±1450 nm), and the cases ``instance_swapped_between_units`` (grid positions (3,3) and (4,3) of the full grid, ±1450 nm) and ``pairs_mirrored_about_axis`` in ``make test``. With the generator's order of pairs the axis mirror leaves units 3 and 5 worst, 9.3 µm off. The 15.5 µm of the failing case belongs to a dealing that puts both pairs of a unit in one outer row.
    * - S3
      - As a 9:1 ratio list the nine units share one bottom plate and cannot rotate. As ten groups of one, nine of them lie 7 µm or more from the centre, so a correct array fails the centroid check, as in finding O2.
      - serious

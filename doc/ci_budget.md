@@ -15,7 +15,7 @@ The figures below were measured on an 8-core machine from a clean clone (user pl
 | `signoff run signoff/primitives.toml` (`hbt_array_3x3` and `hbt_array_9x4`: DRC, LVS, extraction, LEF, three corners of each delta-VBE bench, 12 mismatch samples, three geometry faults that each rebuild the crate) | 40.9 s | 145 s | 2.4 |
 | whole `.ci/run` | 105 s | 445 s | 7.4 |
 
-At commit 2b6e6dd, with `hbt_array_3x3` alone, `make test` once built took 5.5 s and 7.5 s of CPU, the primitives sign-off 22.5 s and 73.5 s of CPU, and the whole run 57 s and 280 s of CPU (4.7 core-minutes). The new cell therefore costs about 72 s of CPU in sign-off. The CPU time of each step inside the sign-off run was not measured. Its own report at commit 05fcd3c gives the wall times, 17 s for DRC, 15 s for the three faults and 3 s for the 21 bench runs. Other work ran on the machine during the whole `.ci/run`, so its wall time is an upper bound.
+At commit 2b6e6dd, with `hbt_array_3x3` alone, `make test` once built took 5.5 s and 7.5 s of CPU, the primitives sign-off 22.5 s and 73.5 s of CPU, and the whole run 57 s and 280 s of CPU (4.7 core-minutes). The new cell therefore costs about 72 s of CPU in sign-off. The CPU time of each step inside the sign-off run was not measured. Its own report in the clean-clone CI run at commit d7b36b3 gives the wall times, 14 s for DRC, 28 s for the three faults and 4 s for the 21 bench runs. Other work ran on the machine during that run, so its wall times are upper bounds.
 
 ## 2 Headroom
 

@@ -152,7 +152,7 @@ The record of `hbt_array_3x3` follows, generated in the same way.
 | centroid | the instances that each group's terminals reach have their centroid within 5 nm of the array centre in x and y, where the array centre is the middle of the outermost emitter windows, and so do the instances that each terminal reaches where a unit is several instances |
 | ring | Activ under pSD and Metal1 each close a ring at least as wide as the record's `ring_width_nm` around every instance, and no stretch of more than Cnt.b + 5 nm (185 nm) along the centre line of a side, counted from the corner where it meets the next centre line, is without a contact |
 
-The centroid of a whole group is the array centre for any assignment of instances to the units inside it, so a unit of several instances is checked on its own as well. The width is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every instance. A side's stretches are measured between the contacts that its centre line crosses. The clean test cells give the following results in `make test` at commit 05fcd3c.
+The centroid of a whole group is the array centre for any assignment of instances to the units inside it, so a unit of several instances is checked on its own as well. The width is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every instance. A side's stretches are measured between the contacts that its centre line crosses. The clean test cells give the following results in `make test` of the clean-clone CI run at commit d7b36b3.
 
 | check | `hbt_array_3x3` | `hbt_array_9x4` |
 |---|---|---|
@@ -187,7 +187,7 @@ The cases in `tests/cases/geometry/` build a test cell, damage the layout or the
 | `no_gds`, `garbled_gds`, `gds_without_cell` | GDS missing, cut off halfway, or holding another cell name | input fails |
 | `garbled_record` | record with an unclosed table header | input fails |
 
-In `make test` at commit 05fcd3c every case gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none. Three planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. All three are caught in the sign-off run at commit 05fcd3c. Run by hand on a patched copy, the checks print the following. In `unit_off_centroid` the first active instance and the dummy to its left trade places, and the centroid check reports the group of `hbt_array_3x3` at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9), and the group of `hbt_array_9x4` at -161.1 nm (5.80 µm / 36). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin. In `instance_swapped` the generator gives the instance of unit 0 at active position (2,2) to unit 1 and the one of unit 1 beside it to unit 0, and writes the record to match. The units check and the group pass, and the centroid check reports units 0 and 1 at +1450.0 and -1450.0 nm in x. The review's version of this fault, which passed the centroid check of the whole group, is finding S2 of the design review.
+In `make test` of the clean-clone CI run at commit d7b36b3 every case gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none. Three planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. All three are caught in the sign-off run of the same CI run. Run by hand with the patch applied, the checks print the following, for `unit_off_centroid` and `instance_swapped` on the source of commit 05fcd3c and for `guard_ring_deleted` at commit 2b6e6dd. In `unit_off_centroid` the first active instance and the dummy to its left trade places, and the centroid check reports the group of `hbt_array_3x3` at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9), and the group of `hbt_array_9x4` at -161.1 nm (5.80 µm / 36). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin. In `instance_swapped` the generator gives the instance of unit 0 at active position (2,2) to unit 1 and the one of unit 1 beside it to unit 0, and writes the record to match. The units check and the group pass, and the centroid check reports units 0 and 1 at +1450.0 and -1450.0 nm in x. The review's version of this fault, which passed the centroid check of the whole group, is finding S2 of the design review.
 
 The ring check has a known limit. It finds the sides from the hole of the ring around the first unit, so a ring whose Activ touched the substrate ties would be read as the tie around that unit and would fail, though it might be sound. The generator keeps 0.4 µm between them.
 
@@ -206,7 +206,7 @@ The figures below come from `signoff run signoff/primitives.toml` on the extract
 
 `make test` runs the same bench on the generated view and holds the excess at 30 °C to the bounds of the `hbt_dvbe` row, which it reads from the limits file. It also holds the ratio of ΔVBE at 125 °C and -40 °C within 5% of the ratio of absolute temperatures, and the excess at -40, 30 and 125 °C within 0.2 percentage points of the model-card decomposition of section 6.
 
-The bench `hbt_dvbe_9x4` makes the same measurement on `hbt_array_9x4`, with 1 µA into the four instances of N0 (250 nA each) and 1 µA into the 32 instances of N1 to N8. Its figures below come from `signoff run signoff/primitives.toml` on the extracted layout at commit 05fcd3c, which gives the `hbt_array_3x3` figures above unchanged. The hand value of VBE is the one-instance VBE of `hbt_array_3x3` less nf(T)·(kT/q)·ln 4, with nf(T) of section 6.
+The bench `hbt_dvbe_9x4` makes the same measurement on `hbt_array_9x4`, with 1 µA into the four instances of N0 (250 nA each) and 1 µA into the 32 instances of N1 to N8. Its figures below come from `signoff run signoff/primitives.toml` on the extracted layout in the clean-clone CI run at commit d7b36b3, which gives the `hbt_array_3x3` figures above unchanged. The hand value of VBE is the one-instance VBE of `hbt_array_3x3` less nf(T)·(kT/q)·ln 4, with nf(T) of section 6.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
