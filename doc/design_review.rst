@@ -182,7 +182,7 @@ The plan was reviewed before any design work by reviewers who were given only th
      - At 1.5 V, -40 °C and ss, a pmos input pair at VBE = 0.756 V has 17 mV of tail room, and at 125 °C (VBE = 0.536 V) an nmos pair has 63 mV. The locked corners never combine ss, 1.5 V and -40 °C, so a headroom bench with one point per corner passes.
      - serious
      - The inputs of the loop amplifier are raised by equal resistors, so that an nmos pair keeps 130 mV of tail room. Headroom has two worst points, and the own row ``headroom`` runs at both temperatures and both supplies at every corner (architecture, sections 3.4, 4.6 and 5.2).
-     - The own row ``headroom`` of the ``operating_point`` bench, at least 50 mV at every point, not built yet.
+     - For the bias generator, the own row ``bias_margin`` of the ``bias`` bench at 1.5 V, -40 °C and 125 °C at every corner, met on the schematic with 105 mV at its worst point (slow, -40 °C). For ``tsense_core``, the own row ``headroom`` of the ``operating_point`` bench, now at ``vdd = 1.5`` only, not built yet.
    * - L2
      - One step wrong by 1% moves an 18-step estimate by about 0.1 °C. The first steps after reset carry the reset charge, the undefined charge of the common-mode feedback and the settling of the summing nodes, and all three are slowest at ss, 1.5 V and -40 °C.
      - serious
@@ -217,7 +217,7 @@ The sensor-front-end change splits build steps 5 and 6 into block issues, with f
      - At ss and 125 °C, an hv nmos pair with an nmos mirror tail and an input common mode of 0.50 V leaves its tail node at 27 mV, deep in triode (0.18 µA of a 1 µA tail). Its current still holds within 1% until VDD falls to about 1.35 V, and the loop sets the output current by ΔVBE/R in any case. A margin taken on the supply therefore passes the failing case of L1.
      - serious
      - Stacks referred to ground are measured against a replica in the bench, driven with the probed gate voltage (architecture, section 4.6). The claim that the supply margin is no looser was withdrawn for those stacks.
-     - The own row ``headroom`` exists, and its ``operating_point`` bench is not built yet. Row ``bias_margin``, not built yet.
+     - Row ``bias_margin``, whose bench measures the amplifier tail and the cascode-gate sink against replicas, met on the schematic. The own row ``headroom`` exists, and its ``operating_point`` bench is not built yet.
    * - R3
      - The threshold shift is fixed inside the kit's MOS subcircuits, so the ±3-sigma offset needs an ``alter`` by device name, and extraction renumbers the devices. On the extracted netlist the run either fails on a good circuit or runs with no offset. In the second case ``cds_residue`` reads 0 and a circuit without double sampling passes.
      - serious
@@ -232,17 +232,17 @@ The sensor-front-end change splits build steps 5 and 6 into block issues, with f
      - A 100 mV supply step in 1 µs is far faster than a loop at 1 µA. An hv pmos source at 0.2 µA with 1 pF from its gate to VSS deviates by +125% and is still 8.6% high after 50 µs, whatever its phase margin. With the capacitance to VDD it moves by 0.12%, so a loop with 20° of phase margin passes.
      - serious
      - A current step of 10% is driven into a loop net through a test pin. The overshoot must be at most 25% of the step, and the current must settle within 1% in 50 µs.
-     - Row ``bias_settling``, not built yet.
+     - Rows ``bias_settling`` and ``bias_overshoot``, met on the schematic. The step enters at QA, the node of the single npn13G2, because a step into the other branch holds a stable state at zero current while it lasts.
    * - R6
      - A loop that never starts has a final value near zero and lies within 1% of it from the first instant, so its start-up time reads 0 µs.
      - minor
      - Start-up is measured against the current of the started operating point, which must be within 10% of ΔVBE/R, and a run that stays below half of that current fails.
-     - Row ``bias_startup``, not built yet.
+     - Row ``bias_startup``, met on the schematic. The bench stops with an error if its operating point is more than 10% off ΔVBE/R or if the loop ends below half of that current.
    * - R7
      - ``headroom`` also ran at 3.3 V, where a margin defined below 1.5 V passes for free. ``bias_current`` was specified at 3.3 V but ran the slow corner at 1.5 V.
      - minor
      - ``headroom`` runs at ``vdd = 1.5`` and ``bias_current`` at ``vdd = 3.3``.
-     - The ``at`` settings of the rows. The own row ``headroom`` exists but still runs at both supplies, and row ``bias_current`` is not built yet.
+     - The ``at`` settings of the rows: ``headroom`` now runs at ``vdd = 1.5``, and ``bias_current`` at ``vdd = 3.3``, met on the schematic.
 
 5 Review of the four-instance units and the capacitor rotation
 ==============================================================
