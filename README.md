@@ -2,7 +2,7 @@
 
 ALTIS is a Rust library of typed layout primitives for the IHP SG13G2 process. Each primitive is one Rust type whose parameters are the single description from which the library writes a SPICE subcircuit, a GDS cell and a LEF abstract. Devices are drawn natively, layer by layer, and each is compared with the kit's reference cell by an XOR on every layer that device recognition reads.
 
-The library is proved on `tsense`, a ratiometric bipolar temperature sensor with a switched-capacitor first-order delta-sigma modulator. The sensor is not designed yet. The first primitive, `HbtArray`, is signed off in two test cells. `hbt_array_9x4` is the sensing core's array of nine units of four npn13G2 instances each, with 28 dummies and a p+ guard ring, and `hbt_array_3x3` is the same core with one instance a unit and sixteen dummies.
+The library is proved on `tsense`, a ratiometric bipolar temperature sensor with a switched-capacitor first-order delta-sigma modulator. The sensor's bias generator, `tsense_bias`, is designed as a schematic with its bench and rows, which it meets on the schematic (`doc/tsense_bias.rst`). The other sub-cells are not designed yet. The first primitive, `HbtArray`, is signed off in two test cells. `hbt_array_9x4` is the sensing core's array of nine units of four npn13G2 instances each, with 28 dummies and a p+ guard ring, and `hbt_array_3x3` is the same core with one instance a unit and sixteen dummies.
 
 ## 1 Use
 
