@@ -165,6 +165,7 @@ The supply margin is how far VDD can fall below 1.5 V before IX or IY moves by 1
 ========================
 
 - The operating point at -40 °C converges only through ngspice's transient fallback. The bench then checks that IX is within 10% of ΔVBE/R and stops with an error otherwise, so a run cannot pass from a state at zero current.
+- An operating point started from the state at zero current (VBP and AD at VDD, TA, TB and QA at 0 V, as a nodeset) converged to the running state at slow -40 °C and 125 °C at 1.5 V and at fast -40 °C and 125 °C at 3.3 V. At tt, 30 °C and 3.3 V it did not converge at all, on a NaN of the npn13G2 self-heating, so that point shows no state at zero current either way. The start-up transients of every corner reach the running state.
 - The bench loads have self-heating switched off. With it, the kit's npn13G2 card stops the operating point at 125 °C on a NaN of its temperature limiting.
 - The tail current of the loop amplifier depends on the supply, 43 nA to 0.5 µA. The unit current changes by 0.57% at most from 1.5 V to 3.3 V, against 0.03% in an earlier version of the schematic whose tail came from the loop.
 - The rows run without mismatch. The input pair of 40 µm² a device has a 3-sigma offset near 4.7 mV by the Pelgrom value of the hv nmos (7 mV·µm), which moves the unit current by about 8.5%.
