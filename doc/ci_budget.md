@@ -18,7 +18,7 @@ The figures below were measured on an 8-core machine from a clean clone (user pl
 
 At commit 2b6e6dd, with `hbt_array_3x3` alone, `make test` once built took 5.5 s and 7.5 s of CPU, the primitives sign-off 22.5 s and 73.5 s of CPU, and the whole run 57 s and 280 s of CPU (4.7 core-minutes). The new cell therefore costs about 72 s of CPU in sign-off. The CPU time of each step inside the sign-off run was not measured. Its own report in the clean-clone CI run at commit d7b36b3 gives the wall times, 14 s for DRC, 28 s for the three faults and 4 s for the 21 bench runs. Other work ran on the machine during that run, so its wall times are upper bounds.
 
-The `bias` row was measured on the tree of commit eff287f with `/usr/bin/time` around `signoff run signoff/tsense.toml`, on 8 cores with little else running. A run of the deck takes about 33 s of CPU on average. Single runs timed apart from sign-off took 27 s at tt (30 °C, 3.3 V), 19 s at slow (125 °C, 1.5 V) and 38 s at fast (-40 °C, 3.3 V), three at a time on the same machine. Every run of the deck computes every figure of the bench (two operating points per supply, the supply sweep, two replica sweeps, the start-up transient and the step transient), and signoff runs it 33 times for the 45 points that the six rows ask for at the three corners. The cargo tests of `altis/tests/tsense_bias.rs` add about 5 s of CPU to `make test`.
+The `bias` row was measured on the tree of commit eff287f with `/usr/bin/time` around `signoff run signoff/tsense.toml`, on 8 cores with little else running. A run of the deck takes about 33 s of CPU on average. Single runs timed apart from sign-off took 27 s at tt (30 °C, 3.3 V), 19 s at slow (125 °C, 1.5 V) and 38 s at fast (-40 °C, 3.3 V), three at a time while a CI run shared the machine. Every run of the deck computes every figure of the bench (two operating points per supply, the supply sweep, two replica sweeps, the start-up transient and the step transient), and signoff runs it 33 times for the 45 points that the six rows ask for at the three corners. The cargo tests of `altis/tests/tsense_bias.rs` add about 5 s of CPU to `make test`.
 
 ## 2 Headroom
 
