@@ -38,7 +38,7 @@ The amplifier is an nmos pair with a pmos mirror load, and its output is VBP its
 2.2 Tail and start-up
 ---------------------
 
-The tail current comes from a string of four 20 µm long hv pmos with their gates on VSS, not from the loop. Its current grows from 43 nA at 1.5 V (slow, -40 °C) to about 0.5 µA at 3.3 V. With a tail taken from VBP, the amplifier starved whenever the loop current fell, and a loop that had been pushed above its current by a start-up device fell back to well under a nanoampere and had not recovered 250 µs later.
+The tail current comes from a string of four 20 µm long hv pmos with their gates on VSS, not from the loop. Its current grows from 43 nA at 1.5 V (slow, -40 °C) to about 0.5 µA at 3.3 V. With a tail taken from VBP, the amplifier starved whenever the loop current fell, and a loop that had been pushed above its current by a start-up device fell back to well under a nanoampere and had not recovered 250 µs later. Three start-up circuits were tried on that version, a latch held by leakage, a CMOS latch set by power-on capacitors and a release sensed on VBP, and each let the loop go before the amplifier was running.
 
 The start-up is a third input, XMX, with its gate on the tail reference VBN. When TA and TB are both below VBN, as at zero current, XMX takes the tail and pulls VBP down, and the loop starts. At the running point TA is at least 0.22 V above VBN in the cases read (typical, slow and fast corners at -40 °C), and XMX carries at most 9 pA (typical corner, -40 °C, 3.3 V, read from the device on the schematic). The start-up therefore draws nothing of its own, has no state to release, and acts again whenever the loop current collapses.
 
