@@ -148,16 +148,11 @@ set vlow_s = "$&vlow"
 dc vdd $vsupply_s $vlow_s -2m
 let ix0 = $iunit_s
 let iy0 = $iy_s
-let dx  = abs(i(vix) / ix0 - 1)
-let dy  = abs(i(viy) / iy0 - 1)
-let k = 1
-let vfail = $vlow_s
-while k < length(dx)
-  if dx[k] > 0.01 or dy[k] > 0.01
-    let vfail = v(vdd)[k]
-    break
-  end
-  let k = k + 1
+let out = (abs(i(vix) / ix0 - 1) gt 0.01) + (abs(i(viy) / iy0 - 1) gt 0.01)
+let out[0] = 0
+let vfail = vecmax((out gt 0) * v(vdd))
+if vecmax(out) < 0.5
+  let vfail = $vlow_s
 end
 let supply_margin = ($vsupply_s - vfail) * 1e3
 set supply_margin_s = "$&supply_margin"
@@ -171,14 +166,8 @@ alter vgrt dc = $vgtail_s
 dc vrt 0 $vtail_s 1m
 let ir = -i(vrt)
 let target = 0.99 * ir[length(ir) - 1]
-let k = length(ir) - 1
-while k > 0
-  if ir[k] < target
-    break
-  end
-  let k = k - 1
-end
-let tail_margin = ($vtail_s - v(rt)[k]) * 1e3
+let vknee = vecmax((ir lt target) * v(rt))
+let tail_margin = ($vtail_s - vknee) * 1e3
 set tail_margin_s = "$&tail_margin"
 
 reset
@@ -186,14 +175,8 @@ alter vgrc dc = $vgsink_s
 dc vrc 0 $vcasc_s 1m
 let ir = -i(vrc)
 let target = 0.99 * ir[length(ir) - 1]
-let k = length(ir) - 1
-while k > 0
-  if ir[k] < target
-    break
-  end
-  let k = k - 1
-end
-let sink_margin = ($vcasc_s - v(rc)[k]) * 1e3
+let vknee = vecmax((ir lt target) * v(rc))
+let sink_margin = ($vcasc_s - vknee) * 1e3
 
 let supply_margin = $supply_margin_s
 let tail_margin = $tail_margin_s
@@ -230,14 +213,7 @@ if ilast < 0.5 * iref
   echo "Error: bias: the loop did not start, $&ilast A against $&iref A"
   quit 1
 end
-let tsettle = time[k]
-while k > 0
-  if abs(iu[k] / iref - 1) > 0.01
-    let tsettle = time[k]
-    break
-  end
-  let k = k - 1
-end
+let tsettle = vecmax((abs(iu / iref - 1) gt 0.01) * time)
 let startup = (tsettle - tend) * 1e6
 if startup < 0
   let startup = 0
@@ -262,13 +238,10 @@ if step > 0
   let peak = vecmax(iu)
 end
 let overshoot = (peak - ifinal) / step * 100
-let tsettle = 20u
-while k > 0
-  if abs(iu[k] / ifinal - 1) > 0.01
-    let tsettle = time[k]
-    break
-  end
-  let k = k - 1
+let out = abs(iu / ifinal - 1) gt 0.01
+let tsettle = vecmax(out * time)
+if vecmax(out) < 0.5
+  let tsettle = 20u
 end
 let settling = (tsettle - 20u) * 1e6
 let step_pct = step / i0 * 100
