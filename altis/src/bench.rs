@@ -82,18 +82,13 @@ pub fn kit_init(root: &Path) -> Result<String, String> {
 fn card_value(text: &str, name: &str) -> Result<f64, String> {
     let mut found = Vec::new();
     for line in text.lines() {
-        let line = line.trim_start_matches(['+', '.', ' ']).trim_start_matches("param ");
         let body = line.split(';').next().unwrap_or("");
-        for part in body.split_whitespace() {
-            if let Some((key, value)) = part.split_once('=') {
+        let tight = body.split('=').map(str::trim).collect::<Vec<_>>().join("=");
+        for word in tight.split_whitespace() {
+            if let Some((key, value)) = word.trim_start_matches('+').split_once('=') {
                 if key == name {
                     found.push(value.to_string());
                 }
-            }
-        }
-        if let Some((key, value)) = body.split_once('=') {
-            if key.trim() == name && !body.trim_start().starts_with(&format!("{name}=")) {
-                found.push(value.trim().to_string());
             }
         }
     }
@@ -133,8 +128,8 @@ impl Rppd {
     }
 
     pub fn parse(corner: &str, card: &str) -> Result<Rppd, String> {
-        let model = card.find(".model res_rppd").map(|at| &card[at..]).ok_or("no res_rppd model")?;
-        let sub = &card[..card.find(".model res_rppd").unwrap()];
+        let at = card.find(".model res_rppd").ok_or("no res_rppd model")?;
+        let (sub, model) = card.split_at(at);
         // weff = w + 0.006e-6 in the subcircuit, and xw (um) in the card
         let grow = 0.006e-6 + card_value(model, "xw")? * 1e-6;
         Ok(Rppd {
