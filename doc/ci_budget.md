@@ -14,12 +14,12 @@ The figures below were measured on an 8-core machine from a clean clone (user pl
 | `make test` once built (`altis check`, unit tests, geometry cases, XOR against the kit, netlist comparison, ngspice hand comparisons with 16 runs of the Monte Carlo, document scripts on both arrays) | 12.6 s | 13.6 s | 0.23 |
 | `signoff run signoff/primitives.toml` (`hbt_array_3x3` and `hbt_array_9x4`: DRC, LVS, extraction, LEF, three corners of each delta-VBE bench, 12 mismatch samples, three geometry faults that each rebuild the crate) | 40.9 s | 145 s | 2.4 |
 | whole `.ci/run` | 105 s | 445 s | 7.4 |
-| `signoff run signoff/tsense.toml` with the `bias` bench on the schematic of `tsense_bias` (33 runs of the deck for six rows) | 152 s | 1123 s | 18.7 |
+| `signoff run signoff/tsense.toml` with the `bias` bench on the schematic of `tsense_bias` (33 runs of the deck for six rows) | 112 s | 811 s | 13.5 |
 
 At commit 2b6e6dd, with `hbt_array_3x3` alone, `make test` once built took 5.5 s and 7.5 s of CPU, the primitives sign-off 22.5 s and 73.5 s of CPU, and the whole run 57 s and 280 s of CPU (4.7 core-minutes). The new cell therefore costs about 72 s of CPU in sign-off. The CPU time of each step inside the sign-off run was not measured. Its own report in the clean-clone CI run at commit d7b36b3 gives the wall times, 14 s for DRC, 28 s for the three faults and 4 s for the 21 bench runs. Other work ran on the machine during that run, so its wall times are upper bounds.
 
-The `bias` row was measured on the tree of commit eff287f with `/usr/bin/time` around `signoff run signoff/tsense.toml`, on 8 cores with little else running. A run of the deck takes about 33 s of CPU on average. Single runs timed apart from sign-off took 27 s at tt (30 °C, 3.3 V), 19 s at slow (125 °C, 1.5 V) and 38 s at fast (-40 °C, 3.3 V), three at a time while a CI run shared the machine. Every run of the deck computes every figure of the bench (two operating points per supply, the supply sweep, two replica sweeps, the start-up transient and the step transient), and signoff runs it 33 times for the 45 points that the six rows ask for at the three corners. The cargo tests of `altis/tests/tsense_bias.rs` add about 5 s of CPU to `make test`.
+The `bias` row was measured at commit c484a4e with `/usr/bin/time` around `signoff run signoff/tsense.toml`, on 8 cores with little else running. A run of the deck takes about 25 s of CPU on average, and a single run at fast (-40 °C, 3.3 V) took 34 s. At commit eff287f, before the bench's searches were written as vector operations instead of loops of the control language, the same run took 152 s and 1123 s of CPU (18.7 core-minutes), with the same figures at all 45 points. The operating points, each preceded by a `reset`, now take most of a run, about 2 s each at -40 °C, where they converge only through ngspice's transient fallback. Every run of the deck computes every figure of the bench (two operating points per supply, the supply sweep, two replica sweeps, the start-up transient and the step transient), and signoff runs it 33 times for the 45 points that the six rows ask for at the three corners. The cargo tests of `altis/tests/tsense_bias.rs` add about 5 s of CPU to `make test`.
 
 ## 2 Headroom
 
-A whole run took 7.4 of the 110 core-minutes at commit d7b36b3, most of it compiling the crate, its tests and the three patched copies of the geometry faults. The `bias` bench adds 18.7 core-minutes, more than twice the 8 core-minutes that the architecture estimates for the resolution, operating-point, bias, amplifier and comparator benches together. The levers, in order, are a coarser time step in the start-up transient (its maximum step is 50 ns over 1.25 ms for the 1 ms ramp), the supply sweep in 2 mV steps, and decks of their own for the transient rows, so that the rows at 3.3 V do not repeat the sweeps. The sensor's benches are not written yet, and the estimate of the architecture for them (about 100 core-minutes, with the changes of the design review's finding C11) stands until each bench is measured here.
+A whole run took 7.4 of the 110 core-minutes at commit d7b36b3, most of it compiling the crate, its tests and the three patched copies of the geometry faults. The `bias` bench adds 13.5 core-minutes, well over the 8 core-minutes that the architecture estimates for the resolution, operating-point, bias, amplifier and comparator benches together. The levers, in order, are fewer resets (the replica sweeps can follow the first operating point directly), decks of their own for the transient rows, so that the rows at 3.3 V do not repeat the sweeps, and a coarser time step in the start-up transient (its maximum step is 50 ns over 1.25 ms for the 1 ms ramp). The sensor's benches are not written yet, and the estimate of the architecture for them (about 100 core-minutes, with the changes of the design review's finding C11) stands until each bench is measured here.
