@@ -4,12 +4,14 @@
 
 use std::path::{Path, PathBuf};
 
-use altis::cell::Library;
-use altis::geom::{Rect, Shape};
+use altis::cell::{Label, Library};
+use altis::device::npn13g2::{self, EMITTER_M2, PITCH_X, PITCH_Y, TIE_OUTER};
+use altis::geom::{Point, Rect, Shape};
 use altis::primitive::hbt_array::{HbtArray, Instance};
-use altis::tech::sg13g2::{ACTIV, CONT, METAL1};
+use altis::tech::sg13g2::{ACTIV, CONT, EMWIND, LABEL_DATATYPE, METAL1, METAL2_PIN, PSD, VIA1};
 use altis::tech::Layer;
 use altis::{check, gds, testcells};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef};
 use toml::{Table, Value};
 
 fn project(path: &str) -> PathBuf {
@@ -52,6 +54,9 @@ fn read_case(path: &Path) -> Case {
     if let Some(groups) = t.get("groups").and_then(Value::as_array) {
         array.groups = groups.iter().map(|g| g.as_integer().unwrap() as usize).collect();
     }
+    if let Some(width) = t.get("ring_width").and_then(Value::as_integer) {
+        array.guard_ring_width = width;
+    }
     let expect = text(&t, "expect", &name);
     assert!(expect == "pass" || expect == "fail", "case {name}: expect is pass or fail");
     let edits = t.get("edit").and_then(Value::as_array).map(|a| a.iter().map(|e| e.as_table().unwrap().clone()).collect());
@@ -74,6 +79,7 @@ fn layer(name: &str) -> Layer {
         "Activ" => ACTIV,
         "Metal1" => METAL1,
         "Cont" => CONT,
+        "pSD" => PSD,
         other => panic!("no layer {other} in the cases"),
     }
 }
@@ -143,6 +149,134 @@ fn mirror_about_axis(array: &HbtArray, instances: &mut [Instance]) {
     }
 }
 
+// Origins turned a quarter about the cell origin, orientations with them
+fn turned_record(record: &str) -> String {
+    let mut out = String::new();
+    for line in record.lines() {
+        if let Some(pair) = line.strip_prefix("origin_nm = [").and_then(|l| l.strip_suffix(']')) {
+            let (x, y) = pair.split_once(", ").unwrap();
+            let (x, y): (i64, i64) = (x.parse().unwrap(), y.parse().unwrap());
+            out.push_str(&format!("origin_nm = [{}, {x}]\n", -y));
+        } else if line == "orientation = \"R0\"" {
+            out.push_str("orientation = \"R90\"\n");
+        } else {
+            out.push_str(line);
+            out.push('\n');
+        }
+    }
+    out
+}
+
+// ------------------------------------------------------------------------------
+// Damage applied to the written GDS, for what the cell model cannot draw
+// ------------------------------------------------------------------------------
+
+fn strans(angle: f64, reflected: bool) -> Option<GdsStrans> {
+    Some(GdsStrans { reflected, abs_mag: false, abs_angle: false, mag: None, angle: Some(angle) })
+}
+
+fn rect_boundary(layer: Layer, r: Rect) -> GdsElement {
+    let xy = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.number,
+        datatype: layer.datatype,
+        xy: xy.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
+        ..Default::default()
+    })
+}
+
+fn device_at(array: &HbtArray, edit: &Table) -> GdsPoint {
+    let (col, row) = grid_of(edit, "grid");
+    let offset = array.offset().unwrap();
+    GdsPoint::new((offset.x + col as i64 * PITCH_X) as i32, (offset.y + row as i64 * PITCH_Y) as i32)
+}
+
+fn edit_gds(case: &Case, lib: &mut GdsLibrary) {
+    let cell = case.array.name.clone();
+    for edit in &case.edits {
+        let n = &case.name;
+        let top = lib.structs.iter().position(|s| s.name == cell).unwrap();
+        let is_window = |e: &GdsElement| matches!(e, GdsElement::GdsBoundary(b) if b.layer == EMWIND.number && b.datatype == EMWIND.datatype);
+        match text(edit, "op", n).as_str() {
+            // the device at a grid position placed turned or mirrored
+            "turn_device" => {
+                let at = device_at(&case.array, edit);
+                let angle = edit.get("angle").and_then(Value::as_float).unwrap_or(0.0);
+                let reflected = edit.get("reflected").and_then(Value::as_bool).unwrap_or(false);
+                let placed = lib.structs[top].elems.iter_mut().find_map(|e| match e {
+                    GdsElement::GdsStructRef(r) if r.name == npn13g2::CELL && r.xy == at => Some(r),
+                    _ => None,
+                });
+                placed.unwrap_or_else(|| panic!("case {n}: no device at the grid position")).strans = strans(angle, reflected);
+            }
+
+            // a second device on the spot of a grid position
+            "add_device" => {
+                let at = device_at(&case.array, edit);
+                let angle = edit.get("angle").and_then(Value::as_float).unwrap_or(0.0);
+                lib.structs[top].elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                    name: npn13g2::CELL.into(),
+                    xy: at,
+                    strans: if angle == 0.0 { None } else { strans(angle, false) },
+                    ..Default::default()
+                }));
+            }
+
+            // the device at a grid position drawn with a longer emitter window
+            "long_emitter" => {
+                let at = device_at(&case.array, edit);
+                let length = int(edit, "length", n);
+                let mut long = lib.structs.iter().find(|s| s.name == npn13g2::CELL).unwrap().clone();
+                long.name = format!("{}_long", npn13g2::CELL);
+                long.elems.retain(|e| !is_window(e));
+                long.elems.push(rect_boundary(EMWIND, Rect::centred(0, 0, 70, length).unwrap()));
+                let name = long.name.clone();
+                lib.structs.push(long);
+                let top = lib.structs.iter().position(|s| s.name == cell).unwrap();
+                for e in lib.structs[top].elems.iter_mut() {
+                    if let GdsElement::GdsStructRef(r) = e {
+                        if r.name == npn13g2::CELL && r.xy == at {
+                            r.name = name.clone();
+                        }
+                    }
+                }
+            }
+
+            // the window of the device cell written as a polygon with an
+            // extra point halfway along its bottom edge
+            "window_polygon" => {
+                let device = lib.structs.iter_mut().find(|s| s.name == npn13g2::CELL).unwrap();
+                let window = device.elems.iter_mut().find(|e| is_window(e)).unwrap();
+                let GdsElement::GdsBoundary(b) = window else { unreachable!() };
+                let (x0, y0, x1, y1) = (b.xy[0].x.min(b.xy[2].x), b.xy[0].y.min(b.xy[2].y), b.xy[0].x.max(b.xy[2].x), b.xy[0].y.max(b.xy[2].y));
+                b.xy = [(x0, y0), ((x0 + x1) / 2, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]
+                    .iter()
+                    .map(|&(x, y)| GdsPoint::new(x, y))
+                    .collect();
+            }
+
+            // every pin text of the top cell on the label datatype
+            "label_datatype" => {
+                for e in lib.structs[top].elems.iter_mut() {
+                    if let GdsElement::GdsTextElem(t) = e {
+                        t.texttype = LABEL_DATATYPE;
+                    }
+                }
+            }
+
+            // the whole cell placed a quarter turned in a new top cell
+            "turn_array" => {
+                let body = format!("{cell}_body");
+                lib.structs[top].name = body.clone();
+                let mut turned = GdsStruct::new(&cell);
+                turned.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: body, strans: strans(90.0, false), ..Default::default() }));
+                lib.structs.push(turned);
+            }
+            _ => {}
+        }
+    }
+}
+
 fn build(case: &Case) -> Built {
     let array = &case.array;
     let mut instances = array.instances().unwrap();
@@ -160,7 +294,16 @@ fn build(case: &Case) -> Built {
     let ring_cell = ring.cell_name();
     let local = altis::primitive::guard_ring::GuardRing { inner: ring.inner.shifted(-ring.inner.x0, -ring.inner.y0), ..ring };
     let sides = local.sides();
-    let mut out = Built { lib: Library::default(), record: String::new(), delete_gds: false, garble_gds: false, top_name: None };
+    let offset = array.offset().unwrap();
+    let outer = ring.outer().shifted(offset.x, offset.y);
+    let inner = ring.inner.shifted(offset.x, offset.y);
+    let mut out = Built {
+        lib: Library::default(),
+        record: String::new(),
+        delete_gds: false,
+        garble_gds: false,
+        top_name: None,
+    };
 
     for edit in &case.edits {
         let n = &case.name;
@@ -255,6 +398,71 @@ fn build(case: &Case) -> Built {
                 let tb = format!("terminal = \"{b}\"");
                 record = record.replace(&ta, marker).replace(&tb, &ta).replace(marker, &tb);
             }
+            // one side of the ring's Metal1 moved inwards, drawn over the
+            // whole height so that the ring stays closed
+            "move_side" => {
+                let side = local.sides()[side_index(&text(edit, "side", n))];
+                let by = int(edit, "by", n);
+                let o = local.outer();
+                let moved = match text(edit, "side", n).as_str() {
+                    "left" => Rect::new(side.x0 + by, o.y0, side.x1 + by, o.y1),
+                    "right" => Rect::new(side.x0 - by, o.y0, side.x1 - by, o.y1),
+                    other => panic!("case {n}: move_side takes left or right, not {other}"),
+                };
+                cut(&mut lib, &ring_cell, METAL1, side);
+                let cell = lib.cells.iter_mut().find(|c| c.name == ring_cell).unwrap();
+                cell.rect(METAL1, moved);
+            }
+
+            // Via1 between the emitter rails and the ring removed, the ground
+            // pin deleted and ground texts put on the rails instead
+            "float_ring" => {
+                let ground = array.ground.clone();
+                let ends = [outer.x0 + ring.width / 2, outer.x1 - ring.width / 2];
+                let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
+                top.drawn.retain(|d| !(d.layer == VIA1 && ends.contains(&d.shape.bbox().centre().x)));
+                top.pins.retain(|p| p.name != ground);
+                let (_, rows) = array.grid();
+                for row in 0..rows as i64 {
+                    let y = offset.y + row * PITCH_Y + (EMITTER_M2.y0 + EMITTER_M2.y1) / 2;
+                    top.labels.push(Label { text: ground.clone(), layer: METAL2_PIN, at: Point::new(ends[0], y) });
+                }
+            }
+
+            // Activ and pSD square outside the right side, `gap` away from it
+            "tap" => {
+                let (size, gap) = (int(edit, "size", n), int(edit, "gap", n));
+                let y = (outer.y0 + outer.y1) / 2;
+                let tap = Rect::new(outer.x1 + gap, y - size / 2, outer.x1 + gap + size, y + size / 2);
+                let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
+                top.rect(ACTIV, tap);
+                top.rect(PSD, tap);
+            }
+
+            // Activ and pSD strap from the ring's left side towards the
+            // substrate tie of the dummy in column 0 of a row, ending `gap`
+            // short of it
+            "strap" => {
+                let (width, gap, row) = (int(edit, "width", n), int(edit, "gap", n), int(edit, "row", n));
+                let y = offset.y + row * PITCH_Y;
+                let tie = offset.x + TIE_OUTER.x0;
+                let strap = Rect::new(inner.x0, y - width / 2, tie - gap, y + width / 2);
+                let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
+                top.rect(ACTIV, strap);
+                top.rect(PSD, strap);
+            }
+
+            "record_replace" => {
+                let (from, to) = (text(edit, "from", n), text(edit, "to", n));
+                assert!(record.contains(&from), "case {n}: the record holds no '{from}'");
+                record = record.replacen(&from, &to, 1);
+            }
+
+            // whole array turned a quarter, its record turned alike
+            "turn_array" => record = turned_record(&record),
+
+            // drawn in edit_gds
+            "turn_device" | "add_device" | "long_emitter" | "window_polygon" | "label_datatype" => {}
             "record_text" => record = text(edit, "text", n),
             "delete_gds" => out.delete_gds = true,
             "garble_gds" => out.garble_gds = true,
@@ -275,6 +483,7 @@ fn run(case: &Case, dir: &Path) -> Result<String, String> {
     let gds_path = dir.join(format!("{cell}.gds"));
     let record_path = dir.join(format!("{cell}.toml"));
     let mut lib = gds::library(&built.lib, cell).unwrap();
+    edit_gds(case, &mut lib);
     if let Some(name) = &built.top_name {
         lib.structs.iter_mut().find(|s| &s.name == cell).unwrap().name = name.clone();
     }
@@ -290,6 +499,12 @@ fn run(case: &Case, dir: &Path) -> Result<String, String> {
 
     let (lines, passed) = check::report(cell, &gds_path, &record_path);
     let all = lines.join("\n");
+    for line in &lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if let Some(pair) = words.windows(2).find(|w| w[0] == w[1] && w[0].chars().all(char::is_alphabetic)) {
+            return Err(format!("'{}' is doubled in\n{line}", pair[0]));
+        }
+    }
     if case.expect_pass {
         return if passed { Ok("passes".into()) } else { Err(format!("expected a pass, got\n{all}")) };
     }

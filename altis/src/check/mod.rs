@@ -13,30 +13,65 @@ use crate::geom::{Rect, GRID};
 use crate::tech::sg13g2::*;
 use crate::tech::Layer;
 use layout::Flat;
-use record::Record;
+use record::{Record, ORIENTATIONS};
 use region::Region;
 
 pub const CENTROID_LIMIT_NM: f64 = 5.0;
 pub const CONTACT_SPACING_LIMIT: i64 = CNT_B + GRID;
 
 #[derive(Clone, Debug, PartialEq)]
+pub struct Line {
+    pub passed: bool,
+    pub text: String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
 pub struct Outcome {
     pub check: &'static str,
-    pub passed: bool,
-    pub lines: Vec<String>,
+    pub lines: Vec<Line>,
+}
+
+impl Outcome {
+    fn new(check: &'static str) -> Outcome {
+        Outcome { check, lines: Vec::new() }
+    }
+
+    fn pass(&mut self, text: String) {
+        self.lines.push(Line { passed: true, text });
+    }
+
+    fn fail(&mut self, text: String) {
+        self.lines.push(Line { passed: false, text });
+    }
+
+    pub fn passed(&self) -> bool {
+        self.lines.iter().all(|l| l.passed)
+    }
 }
 
 // ------------------------------------------------------------------------------
 // Units found in the layout
 // ------------------------------------------------------------------------------
 
-// Coordinates are doubled, so that every window centre is a whole number
+// Coordinates are doubled, so that every window centre is a whole number.
+// The quarter turn is read from the side of the window that the collector
+// contacts lie on, up for R0.
 #[derive(Clone, Debug)]
 struct Found {
     centre: (i64, i64),
+    size: (i64, i64),
+    turns: Result<u8, String>,
     collector: Result<Option<String>, String>,
     base: Result<Option<String>, String>,
     emitter: Result<Option<String>, String>,
+}
+
+// Emitter window of each known device at R0, width by height
+fn window_of(device: &str) -> Option<(i64, i64)> {
+    match device {
+        "npn13G2" => Some((NPN13G2_WE, NPN13G2_A)),
+        _ => None,
+    }
 }
 
 fn touching(a: &Rect, b: &Rect) -> bool {
@@ -104,7 +139,10 @@ impl Nets {
 
         // pins by their text
         for text in &flat.texts {
-            let Some(metal) = METALS.iter().find(|m| m.0 == text.layer || m.1 == text.layer).map(|m| m.0) else {
+            let labelled = |m: &&(Layer, Layer, &str)| {
+                m.0 == text.layer || m.1 == text.layer || text.layer == Layer::new(m.0.number, LABEL_DATATYPE)
+            };
+            let Some(metal) = METALS.iter().find(labelled).map(|m| m.0) else {
                 continue;
             };
             let p = text.at;
@@ -152,25 +190,70 @@ impl Nets {
     }
 }
 
-fn find_units(flat: &Flat, nets: &mut Nets) -> Result<Vec<Found>, String> {
+fn overlap(a: &Rect, b: &Rect) -> bool {
+    a.x0.max(b.x0) < a.x1.min(b.x1) && a.y0.max(b.y0) < a.y1.min(b.y1)
+}
+
+// Quarter turn from where the collector contacts lie about the doubled
+// window centre
+fn turns_of(centre: (i64, i64), collector: &[Rect], base: &[Rect]) -> Result<u8, String> {
+    let side = |rects: &[Rect]| -> Option<u8> {
+        let b = rects.iter().skip(1).fold(*rects.first()?, |b, r| b.union(r));
+        let (dx, dy) = (b.x0 + b.x1 - centre.0, b.y0 + b.y1 - centre.1);
+        Some(match (dx.abs() > dy.abs(), dx > 0, dy > 0) {
+            (false, _, true) => 0,
+            (true, false, _) => 1,
+            (false, _, false) => 2,
+            (true, true, _) => 3,
+        })
+    };
+    let c = side(collector).ok_or("collector has no contact")?;
+    let b = side(base).ok_or("base has no contact")?;
+    if (c + 2) % 4 != b {
+        return Err(format!("collector and base contacts are not on opposite sides of the emitter window ({} and {})", ORIENTATIONS[c as usize], ORIENTATIONS[b as usize]));
+    }
+    Ok(c)
+}
+
+// Devices found from their emitter windows, and the faults of the windows
+// themselves. Touching pieces of window are one window; windows that overlap
+// are two devices on one spot.
+fn find_units(flat: &Flat, nets: &mut Nets) -> Result<(Vec<Found>, Vec<String>), String> {
+    let pieces = flat.on(EMWIND);
+    if pieces.is_empty() {
+        return Err("the cell holds no emitter window".into());
+    }
+    let mut faults = Vec::new();
+    for (k, a) in pieces.iter().enumerate() {
+        if let Some(b) = pieces[k + 1..].iter().find(|b| overlap(a, b)) {
+            let (x, y) = (a.x0.max(b.x0), a.y0.max(b.y0));
+            faults.push(format!("emitter windows overlap at ({x}, {y}), two devices on one spot"));
+        }
+    }
+
+    let windows = Region::from_rects(pieces);
     let mut out = Vec::new();
-    for window in flat.on(EMWIND) {
+    for part in windows.components() {
+        let Some(window) = windows.bbox(part.iter().copied()) else { continue };
         let centre = (window.x0 + window.x1, window.y0 + window.y1);
+        if windows.area(&part) != window.width() * window.height() {
+            faults.push(format!("the emitter window around {} is not a rectangle", nm(centre)));
+            continue;
+        }
         let inside = |r: &Rect| 2 * r.x0 <= centre.0 && centre.0 <= 2 * r.x1 && 2 * r.y0 <= centre.1 && centre.1 <= 2 * r.y1;
-        let device = flat
-            .on(TRANS)
-            .iter()
-            .find(|r| inside(r))
-            .ok_or_else(|| format!("the emitter window at ({}, {}) has no TRANS around it", centre.0 / 2, centre.1 / 2))?;
-        let contacts = |above: bool| -> Vec<Rect> {
-            flat.on(CONT)
-                .iter()
-                .filter(|c| c.x0 >= device.x0 && c.x1 <= device.x1 && c.y0 >= device.y0 && c.y1 <= device.y1)
-                .filter(|c| if above { c.y0 >= window.y1 } else { c.y1 <= window.y0 })
-                .copied()
-                .collect()
+        let Some(device) = flat.on(TRANS).iter().find(|r| inside(r)) else {
+            faults.push(format!("the emitter window at {} has no TRANS around it", nm(centre)));
+            continue;
         };
-        let terminal = |nets: &mut Nets, rects: Vec<Rect>, what: &str| -> Result<Option<String>, String> {
+        let contacts: Vec<Rect> = flat
+            .on(CONT)
+            .iter()
+            .filter(|c| c.x0 >= device.x0 && c.x1 <= device.x1 && c.y0 >= device.y0 && c.y1 <= device.y1)
+            .copied()
+            .collect();
+        let (collector, base): (Vec<Rect>, Vec<Rect>) =
+            contacts.into_iter().partition(|c| flat.on(ACTIV).iter().any(|a| overlap(a, c)));
+        let terminal = |nets: &mut Nets, rects: &[Rect], what: &str| -> Result<Option<String>, String> {
             let first = *rects.first().ok_or_else(|| format!("{what} has no contact"))?;
             let name = nets.name_at(&first, what)?;
             for r in &rects[1..] {
@@ -182,15 +265,14 @@ fn find_units(flat: &Flat, nets: &mut Nets) -> Result<Vec<Found>, String> {
         };
         out.push(Found {
             centre,
-            collector: terminal(nets, contacts(true), "collector"),
-            base: terminal(nets, contacts(false), "base"),
-            emitter: nets.name_at(window, "emitter"),
+            size: (window.width(), window.height()),
+            turns: turns_of(centre, &collector, &base),
+            collector: terminal(nets, &collector, "collector"),
+            base: terminal(nets, &base, "base"),
+            emitter: nets.name_at(&window, "emitter"),
         });
     }
-    if out.is_empty() {
-        return Err("the cell holds no emitter window".into());
-    }
-    Ok(out)
+    Ok((out, faults))
 }
 
 fn nm(doubled: (i64, i64)) -> String {
@@ -198,10 +280,11 @@ fn nm(doubled: (i64, i64)) -> String {
     format!("({}, {})", half(doubled.0), half(doubled.1))
 }
 
-fn on(name: &Result<Option<String>, String>) -> String {
+// The errors of a terminal start with its name
+fn on(what: &str, name: &Result<Option<String>, String>) -> String {
     match name {
-        Ok(Some(n)) => format!("on {n}"),
-        Ok(None) => "on no pin".into(),
+        Ok(Some(n)) => format!("{what} on {n}"),
+        Ok(None) => format!("{what} on no pin"),
         Err(e) => e.clone(),
     }
 }
@@ -210,34 +293,61 @@ fn on(name: &Result<Option<String>, String>) -> String {
 // Checks
 // ------------------------------------------------------------------------------
 
-fn units(record: &Record, found: &[Found], wiring: &[String]) -> Outcome {
-    let mut lines: Vec<String> = wiring.to_vec();
+fn units(record: &Record, found: &[Found], faults: &[String]) -> Outcome {
+    let mut out = Outcome::new("units");
+    for fault in faults {
+        out.fail(fault.clone());
+    }
+    let Some(window) = window_of(&record.device) else {
+        out.fail(format!("no emitter window is known for device {}", record.device));
+        return out;
+    };
     for u in &record.instances {
         let at = (2 * u.origin.0, 2 * u.origin.1);
         let Some(f) = found.iter().find(|f| f.centre == at) else {
-            lines.push(format!("recorded instance {:?} has no emitter window at {}", u.grid, nm(at)));
+            out.fail(format!("recorded instance {:?} has no emitter window at {}", u.grid, nm(at)));
             continue;
         };
-        let want = Ok(Some(u.terminal.clone()));
+        let here = format!("instance {:?} at {}", u.grid, nm(at));
+        let orientation = ORIENTATIONS[u.turns as usize];
+        let want = if u.turns % 2 == 0 { window } else { (window.1, window.0) };
+        if f.size != want {
+            out.fail(format!(
+                "{here}: emitter window {} by {} nm, an {} at {orientation} has {} by {} nm",
+                f.size.0, f.size.1, record.device, want.0, want.1
+            ));
+        }
+        match &f.turns {
+            Ok(t) if *t == u.turns => {}
+            Ok(t) => out.fail(format!(
+                "{here}: collector faces as at {}, the record gives {orientation}",
+                ORIENTATIONS[*t as usize]
+            )),
+            Err(e) => out.fail(format!("{here}: {e}")),
+        }
+        let terminal = Ok(Some(u.terminal.clone()));
         for (what, got) in [("collector", &f.collector), ("base", &f.base)] {
-            if *got != want {
-                lines.push(format!("instance {:?} at {}: {what} {}, the record gives {}", u.grid, nm(at), on(got), u.terminal));
+            if *got != terminal {
+                out.fail(format!("{here}: {}, the record gives {}", on(what, got), u.terminal));
             }
         }
         if f.emitter != Ok(Some(record.ground.clone())) {
-            lines.push(format!("instance {:?} at {}: emitter {}, not on {}", u.grid, nm(at), on(&f.emitter), record.ground));
+            out.fail(format!("{here}: {}, not on {}", on("emitter", &f.emitter), record.ground));
         }
     }
     for f in found {
         if !record.instances.iter().any(|u| (2 * u.origin.0, 2 * u.origin.1) == f.centre) {
-            lines.push(format!("emitter window at {} is not in the record", nm(f.centre)));
+            out.fail(format!("emitter window at {} is not in the record", nm(f.centre)));
         }
     }
-    let passed = lines.is_empty();
-    if passed {
-        lines.push(format!("{} instances at their recorded origins and on their recorded terminals", found.len()));
+    if out.lines.is_empty() {
+        out.pass(format!(
+            "{} instances at their recorded origins and orientations, with {} windows, on their recorded terminals",
+            found.len(),
+            record.device
+        ));
     }
-    Outcome { check: "units", passed, lines }
+    out
 }
 
 // Offset in nm of the mean of doubled centres from the array centre, given
@@ -249,53 +359,53 @@ fn offset(members: &[(i64, i64)], centre: (i64, i64)) -> (f64, f64) {
 }
 
 // Members of a set are the instances that its terminals reach in the layout
-fn centred(what: &str, members: &[(i64, i64)], size: usize, centre: (i64, i64), lines: &mut Vec<String>) -> bool {
+fn centred(what: &str, members: &[(i64, i64)], size: usize, centre: (i64, i64), out: &mut Outcome) {
     if members.is_empty() {
-        lines.push(format!("{what}: no instance is wired to its terminals"));
-        return false;
+        out.fail(format!("{what}: no instance is wired to its terminals"));
+        return;
     }
     let (dx, dy) = offset(members, centre);
     let count = if members.len() == size { String::new() } else { format!(" ({} of {size} instances found)", members.len()) };
     if dx.abs() > CENTROID_LIMIT_NM || dy.abs() > CENTROID_LIMIT_NM {
-        lines.push(format!(
+        out.fail(format!(
             "{what} centroid is {dx:.1} nm in x and {dy:.1} nm in y off the array centre{count}, limit {CENTROID_LIMIT_NM} nm"
         ));
-        false
     } else if !count.is_empty() {
-        lines.push(format!("{what}{count}"));
-        false
+        out.fail(format!("{what}{count}"));
     } else {
-        lines.push(format!("{what} of {size} instances: centroid {dx:.1} nm, {dy:.1} nm off the array centre"));
-        true
+        out.pass(format!("{what} of {size} instances: centroid {dx:.1} nm, {dy:.1} nm off the array centre"));
     }
 }
 
 // Every group, and every unit of several instances, about the middle of the
 // outermost emitter windows
 fn centroid(record: &Record, found: &[Found]) -> Outcome {
+    let mut out = Outcome::new("centroid");
     let xs = found.iter().map(|f| f.centre.0);
     let ys = found.iter().map(|f| f.centre.1);
-    let centre = (xs.clone().min().unwrap() + xs.max().unwrap(), ys.clone().min().unwrap() + ys.max().unwrap());
+    let (Some(x0), Some(x1), Some(y0), Some(y1)) = (xs.clone().min(), xs.max(), ys.clone().min(), ys.max()) else {
+        out.fail("no emitter window is a device".into());
+        return out;
+    };
+    let centre = (x0 + x1, y0 + y1);
     let reached = |terminals: &BTreeSet<&str>| -> Vec<(i64, i64)> {
         found.iter().filter(|f| matches!(&f.collector, Ok(Some(n)) if terminals.contains(n.as_str()))).map(|f| f.centre).collect()
     };
     let per_unit = record.instances_per_unit;
-    let mut lines = Vec::new();
-    let mut passed = true;
     for (g, &size) in record.groups.iter().enumerate() {
         let terminals: BTreeSet<&str> =
             record.instances.iter().filter(|u| u.group == Some(g)).map(|u| u.terminal.as_str()).collect();
-        passed &= centred(&format!("group {g}"), &reached(&terminals), size * per_unit, centre, &mut lines);
+        centred(&format!("group {g}"), &reached(&terminals), size * per_unit, centre, &mut out);
     }
     if per_unit > 1 {
         let units: BTreeSet<(usize, &str)> =
             record.instances.iter().filter_map(|i| i.unit.map(|u| (u, i.terminal.as_str()))).collect();
         for (u, terminal) in units {
             let what = format!("unit {u} on {terminal}");
-            passed &= centred(&what, &reached(&BTreeSet::from([terminal])), per_unit, centre, &mut lines);
+            centred(&what, &reached(&BTreeSet::from([terminal])), per_unit, centre, &mut out);
         }
     }
-    Outcome { check: "centroid", passed, lines }
+    out
 }
 
 // Stretches of the centre line from `from` to `to` left without a contact
@@ -315,22 +425,31 @@ fn longest_stretch(spans: &mut [(i64, i64)], from: i64, to: i64) -> (i64, i64) {
     worst
 }
 
-// Width in nm of the widest closed ring around the doubled unit centres,
-// in grid steps below `under`
-// A point of the region on a closed band at least `width` nm wide around
-// the doubled unit centres, if there is one. The region is eroded by a square
-// one grid step narrower, so that a band exactly that wide keeps some area.
-fn ring_point(region: &Region, units: &[(i64, i64)], width: i64) -> Option<(i64, i64)> {
+// A closed band at least `width` nm wide around the doubled unit centres,
+// found by eroding the region with a square one grid step narrower, so that
+// a band exactly that wide keeps some area
+struct Loop {
+    point: (i64, i64),
+    part: Vec<usize>,
+    inner: Option<Rect>,
+}
+
+fn ring_loop(region: &Region, units: &[(i64, i64)], width: i64) -> Option<Loop> {
     let square = 2 * (width - GRID);
     let anchors: Vec<(i64, i64)> = units.iter().map(|&(x, y)| (x - square / 2, y - square / 2)).collect();
     let eroded = region.erode(square);
-    let part = eroded.components().into_iter().find(|part| eroded.encloses(part, &anchors))?;
-    let corner = eroded.bbox(part.iter().copied().take(1))?;
-    Some((corner.x0 + square / 2 + 1, corner.y0 + square / 2 + 1))
+    let band = eroded.components().into_iter().find(|part| eroded.encloses(part, &anchors))?;
+    let corner = eroded.bbox(band.iter().copied().take(1))?;
+    let point = (corner.x0 + square / 2 + 1, corner.y0 + square / 2 + 1);
+    let part = region.component_at(point.0, point.1)?;
+    let inner = region.inner_box(&part);
+    Some(Loop { point, part, inner })
 }
 
+// Width in nm of the widest closed ring around the doubled unit centres,
+// in grid steps below `under`
 fn widest_ring(region: &Region, units: &[(i64, i64)], under: i64) -> Option<i64> {
-    let closed = |w: i64| ring_point(region, units, w).is_some();
+    let closed = |w: i64| ring_loop(region, units, w).is_some();
     let (mut low, mut high) = (2 * GRID, under - GRID);
     if high < low || !closed(low) {
         return None;
@@ -346,74 +465,160 @@ fn widest_ring(region: &Region, units: &[(i64, i64)], under: i64) -> Option<i64>
     Some(low)
 }
 
-fn ring(record: &Record, flat: &Flat, found: &[Found]) -> Outcome {
+// Depth of each side (bottom, top, left, right) that the region covers
+// along the whole length of the inner box
+fn side_depths(region: &Region, inner: &Rect) -> [i64; 4] {
+    let reach = |lines: Vec<i64>, edge: i64, swept: &dyn Fn(i64) -> Rect| -> i64 {
+        let mut depth = 0;
+        for line in lines {
+            if !region.covers(&swept(line)) {
+                break;
+            }
+            depth = (line - edge).abs();
+        }
+        depth
+    };
+    let below: Vec<i64> = region.lines_y().iter().rev().copied().filter(|&y| y < inner.y0).collect();
+    let above: Vec<i64> = region.lines_y().iter().copied().filter(|&y| y > inner.y1).collect();
+    let left: Vec<i64> = region.lines_x().iter().rev().copied().filter(|&x| x < inner.x0).collect();
+    let right: Vec<i64> = region.lines_x().iter().copied().filter(|&x| x > inner.x1).collect();
+    let i = *inner;
+    [
+        reach(below, i.y0, &|y| Rect::new(i.x0, y, i.x1, i.y0)),
+        reach(above, i.y1, &|y| Rect::new(i.x0, i.y1, i.x1, y)),
+        reach(left, i.x0, &|x| Rect::new(x, i.y0, i.x0, i.y1)),
+        reach(right, i.x1, &|x| Rect::new(i.x1, i.y0, x, i.y1)),
+    ]
+}
+
+const SIDES: [&str; 4] = ["bottom", "top", "left", "right"];
+
+// Contacts along the centre line of each side of the Activ loop, and every
+// contact of a side under the ring's Activ and Metal1
+fn contact_rows(out: &mut Outcome, inner: &Rect, activ: &Region, metal: Option<&Region>, contacts: &[Rect]) {
+    let [bottom, top, left, right] = side_depths(activ, inner);
+    if [bottom, top, left, right].contains(&0) {
+        out.fail("a side of the ring of Activ under pSD does not run the whole length of the hole".into());
+        return;
+    }
+    let i = *inner;
+    let (x0, x1, y0, y1) = (i.x0 - left, i.x1 + right, i.y0 - bottom, i.y1 + top);
+    let lines = [(i.y0 - bottom / 2, true), (i.y1 + top / 2, true), (i.x0 - left / 2, false), (i.x1 + right / 2, false)];
+    let bands = [
+        Rect::new(x0, y0, x1, i.y0),
+        Rect::new(x0, i.y1, x1, y1),
+        Rect::new(x0, y0, i.x0, y1),
+        Rect::new(i.x1, y0, x1, y1),
+    ];
+    let (from_x, to_x) = (lines[2].0, lines[3].0);
+    let (from_y, to_y) = (lines[0].0, lines[1].0);
+    let limit = 2 * CONTACT_SPACING_LIMIT;
+    let mut ring_contacts = BTreeSet::new();
+    let mut bare_sides = 0;
+    for ((side, (line, along_x)), band) in SIDES.iter().zip(lines).zip(bands) {
+        let mut spans: Vec<(i64, i64)> = contacts
+            .iter()
+            .filter(|c| if along_x { c.y0 < line && line < c.y1 } else { c.x0 < line && line < c.x1 })
+            .map(|c| if along_x { (c.x0, c.x1) } else { (c.y0, c.y1) })
+            .collect();
+        let (from, to) = if along_x { (from_x, to_x) } else { (from_y, to_y) };
+        let crossing = spans.len();
+        let (stretch, at) = longest_stretch(&mut spans, from, to);
+        if stretch > limit {
+            let axis = if along_x { "x" } else { "y" };
+            out.fail(format!(
+                "{side} side: {} nm without a contact from {axis} = {} nm, limit Cnt.b + {GRID} nm = {CONTACT_SPACING_LIMIT} nm",
+                stretch as f64 / 2.0,
+                at as f64 / 2.0
+            ));
+        } else {
+            out.pass(format!("{side} side: {crossing} contacts, longest stretch {} nm", stretch as f64 / 2.0));
+        }
+
+        let mine: Vec<&Rect> = contacts.iter().filter(|c| overlap(c, &band)).collect();
+        ring_contacts.extend(mine.iter().map(|c| (c.x0, c.y0)));
+        let bare = mine.iter().filter(|c| !activ.covers(c)).count();
+        if bare > 0 {
+            bare_sides += 1;
+            out.fail(format!("{side} side: {bare} of {} contacts not covered by the ring's Activ under pSD", mine.len()));
+        }
+        if let Some(metal) = metal {
+            let bare = mine.iter().filter(|c| !metal.covers(c)).count();
+            if bare > 0 {
+                bare_sides += 1;
+                out.fail(format!("{side} side: {bare} of {} contacts not covered by the ring's Metal1", mine.len()));
+            }
+        }
+    }
+    if bare_sides == 0 && metal.is_some() {
+        out.pass(format!("every one of {} ring contacts lies under the ring's Activ under pSD and Metal1", ring_contacts.len()));
+    }
+}
+
+// Net of the Metal1 shape under a point given in doubled nm
+fn ring_net(nets: &mut Nets, point: (i64, i64)) -> Option<BTreeSet<String>> {
+    let (x, y) = (point.0.div_euclid(2), point.1.div_euclid(2));
+    let k = (0..nets.shapes.len()).find(|&k| {
+        let (layer, r) = nets.shapes[k];
+        layer == METAL1 && r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1
+    })?;
+    let root = nets.root(k);
+    Some(nets.names.get(&root).cloned().unwrap_or_default())
+}
+
+fn ring(record: &Record, flat: &Flat, found: &[Found], nets: &mut Nets) -> Outcome {
     let doubled = |layer: Layer| -> Vec<Rect> {
         flat.on(layer).iter().map(|r| Rect::new(2 * r.x0, 2 * r.y0, 2 * r.x1, 2 * r.y1)).collect()
     };
     let width = record.ring_width;
     let units: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
-    let mut lines = Vec::new();
-    let mut passed = true;
+    let mut out = Outcome::new("ring");
 
     let activ = Region::from_rects(&doubled(ACTIV)).intersect(&Region::from_rects(&doubled(PSD)));
     let metal = Region::from_rects(&doubled(METAL1));
-    let mut diffusion_ring = None;
+    let mut loops = Vec::new();
     for (name, region) in [("Activ under pSD", &activ), ("Metal1", &metal)] {
-        match ring_point(region, &units, width) {
-            Some(point) => {
-                if name == "Activ under pSD" {
-                    diffusion_ring = Some(point);
-                }
-                lines.push(format!("{name} closes a ring at least {width} nm wide around {} instances", units.len()));
-            }
+        let found = ring_loop(region, &units, width);
+        match &found {
+            Some(_) => out.pass(format!("{name} closes a ring at least {width} nm wide around {} instances", units.len())),
             None => {
-                passed = false;
                 let cause = match widest_ring(region, &units, width) {
                     Some(w) => format!("the widest closed one is {w} nm wide"),
                     None => "none is closed".into(),
                 };
-                lines.push(format!("{name} forms no closed ring {width} nm wide around the {} instances; {cause}", units.len()));
+                out.fail(format!("{name} forms no closed ring {width} nm wide around the {} instances; {cause}", units.len()));
             }
+        }
+        loops.push(found);
+    }
+    let metal_loop = loops.pop().flatten();
+    let activ_loop = loops.pop().flatten();
+
+    // ring tied to ground
+    let ground = &record.ground;
+    if let Some(ring) = &metal_loop {
+        match ring_net(nets, ring.point) {
+            Some(names) if names.len() == 1 && names.contains(ground) => out.pass(format!("the ring's Metal1 is on {ground}")),
+            Some(names) if names.is_empty() => out.fail(format!("the ring's Metal1 is on no pin, not on {ground}")),
+            Some(names) => out.fail(format!(
+                "the ring's Metal1 is on pins {}, not on {ground} alone",
+                names.into_iter().collect::<Vec<_>>().join(" and ")
+            )),
+            None => out.fail("the ring's Metal1 was not found among the traced shapes".into()),
         }
     }
 
-    // contact row along the centre line of each side
-    if let Some((x, y)) = diffusion_ring {
-        let part = activ.component_at(x, y).unwrap_or_default();
-        let outer = activ.bbox(part.iter().copied());
-        let inner = activ.hole_around(&part, units[0].0, units[0].1);
-        if let (Some(outer), Some(inner)) = (outer, inner) {
-            let (left, right) = ((outer.x0 + inner.x0) / 2, (inner.x1 + outer.x1) / 2);
-            let (bottom, top) = ((outer.y0 + inner.y0) / 2, (inner.y1 + outer.y1) / 2);
-            let contacts = doubled(CONT);
-            let limit = 2 * CONTACT_SPACING_LIMIT;
-            for (side, line, along_x) in [("bottom", bottom, true), ("top", top, true), ("left", left, false), ("right", right, false)] {
-                let mut spans: Vec<(i64, i64)> = contacts
-                    .iter()
-                    .filter(|c| if along_x { c.y0 < line && line < c.y1 } else { c.x0 < line && line < c.x1 })
-                    .map(|c| if along_x { (c.x0, c.x1) } else { (c.y0, c.y1) })
-                    .collect();
-                let (from, to) = if along_x { (left, right) } else { (bottom, top) };
-                let count = spans.len();
-                let (stretch, at) = longest_stretch(&mut spans, from, to);
-                if stretch > limit {
-                    passed = false;
-                    let axis = if along_x { "x" } else { "y" };
-                    lines.push(format!(
-                        "{side} side: {} nm without a contact from {axis} = {} nm, limit Cnt.b + {GRID} nm = {CONTACT_SPACING_LIMIT} nm",
-                        stretch as f64 / 2.0,
-                        at as f64 / 2.0
-                    ));
-                } else {
-                    lines.push(format!("{side} side: {count} contacts, longest stretch {} nm", stretch as f64 / 2.0));
-                }
+    // contact rows along the sides of the Activ loop
+    if let Some(ring) = &activ_loop {
+        match ring.inner {
+            Some(inner) => {
+                let own_metal = metal_loop.as_ref().map(|m| metal.part(&m.part));
+                contact_rows(&mut out, &inner, &activ.part(&ring.part), own_metal.as_ref(), &doubled(CONT));
             }
-        } else {
-            passed = false;
-            lines.push("the ring of Activ under pSD has no hole around the units".into());
+            None => out.fail("the ring of Activ under pSD has no hole around the units".into()),
         }
     }
-    Outcome { check: "ring", passed, lines }
+    out
 }
 
 // ------------------------------------------------------------------------------
@@ -427,25 +632,27 @@ pub fn run(cell: &str, gds: &Path, record: &Path) -> Result<Vec<Outcome>, String
     layers.extend(VIAS.iter().map(|v| v.0));
     let flat = layout::read(gds, cell, &layers)?;
     let mut nets = Nets::build(&flat);
-    let found = find_units(&flat, &mut nets)?;
-    Ok(vec![units(&record, &found, &nets.faults()), centroid(&record, &found), ring(&record, &flat, &found)])
+    let (found, mut faults) = find_units(&flat, &mut nets)?;
+    faults.extend(nets.faults());
+    let units = units(&record, &found, &faults);
+    let centroid = centroid(&record, &found);
+    let ring = ring(&record, &flat, &found, &mut nets);
+    Ok(vec![units, centroid, ring])
 }
 
-// Report lines and whether every check passed
+// Report lines, each with its own verdict, and whether every check passed
 pub fn report(cell: &str, gds: &Path, record: &Path) -> (Vec<String>, bool) {
     match run(cell, gds, record) {
         Err(e) => (vec![format!("altis check {cell}: input: {}", e.replace('\n', " "))], false),
         Ok(outcomes) => {
             let mut out = Vec::new();
             for o in &outcomes {
-                let verdict = if o.passed { "pass" } else { "FAIL" };
                 for line in &o.lines {
-                    let line = line.replace('\n', " ");
-                    out.push(format!("altis check {cell}: {}: {verdict}: {line}", o.check));
+                    let verdict = if line.passed { "pass" } else { "FAIL" };
+                    out.push(format!("altis check {cell}: {}: {verdict}: {}", o.check, line.text.replace('\n', " ")));
                 }
             }
-            let all = outcomes.iter().all(|o| o.passed);
-            (out, all)
+            (out, outcomes.iter().all(Outcome::passed))
         }
     }
 }
@@ -467,12 +674,14 @@ mod tests {
     #[test]
     fn units_short_of_instances_or_off_centre_fail() {
         let square = [(-2900, -2900), (2900, 2900), (-2900, 2900), (2900, -2900)];
-        let mut lines = Vec::new();
-        assert!(centred("unit 0", &square, 4, (0, 0), &mut lines));
-        assert!(!centred("unit 0", &square[..3], 4, (0, 0), &mut lines));
-        assert!(lines[1].contains("(3 of 4 instances found)"), "{}", lines[1]);
-        assert!(!centred("unit 0", &[], 4, (0, 0), &mut lines));
-        assert!(lines[2].contains("no instance"), "{}", lines[2]);
+        let mut out = Outcome::new("centroid");
+        centred("unit 0", &square, 4, (0, 0), &mut out);
+        centred("unit 0", &square[..3], 4, (0, 0), &mut out);
+        centred("unit 0", &[], 4, (0, 0), &mut out);
+        let verdicts: Vec<bool> = out.lines.iter().map(|l| l.passed).collect();
+        assert_eq!(verdicts, [true, false, false]);
+        assert!(out.lines[1].text.contains("(3 of 4 instances found)"), "{}", out.lines[1].text);
+        assert!(out.lines[2].text.contains("no instance"), "{}", out.lines[2].text);
 
         // one instance a column over, in both directions
         for (shift, want) in [(5800, 1450.0), (-5800, -1450.0)] {

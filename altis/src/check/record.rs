@@ -11,6 +11,7 @@ use toml::{Table, Value};
 pub struct RecordInstance {
     pub grid: (i64, i64),
     pub origin: (i64, i64),
+    pub turns: u8,
     pub unit: Option<usize>,
     pub group: Option<usize>,
     pub terminal: String,
@@ -20,6 +21,7 @@ pub struct RecordInstance {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Record {
     pub cell: String,
+    pub device: String,
     pub ground: String,
     pub groups: Vec<usize>,
     pub instances_per_unit: usize,
@@ -41,7 +43,34 @@ const TOP_KEYS: [&str; 12] = [
     "ring_width_nm",
     "instance",
 ];
-const INSTANCE_KEYS: [&str; 6] = ["grid", "origin_nm", "unit", "group", "terminal", "rule"];
+const INSTANCE_KEYS: [&str; 7] = ["grid", "origin_nm", "orientation", "unit", "group", "terminal", "rule"];
+
+// Devices, origins and rings that the checks can find in a layout
+pub const DEVICES: [&str; 1] = ["npn13G2"];
+pub const ORIGIN: &str = "emitter window centre";
+pub const RING_KINDS: [&str; 1] = ["psub"];
+
+// Unmirrored placements; a mirrored npn13G2 reads as the turn that puts its
+// collector on the same side
+pub const ORIENTATIONS: [&str; 4] = ["R0", "R90", "R180", "R270"];
+
+// GDS coordinates are 32-bit
+const GDS_LIMIT: i64 = i32::MAX as i64;
+
+fn in_gds(value: i64, key: &str, at: &str) -> Result<i64, String> {
+    if value < -GDS_LIMIT - 1 || value > GDS_LIMIT {
+        return Err(format!("{at}: {key} holds {value}, outside the 32-bit coordinates of a GDS"));
+    }
+    Ok(value)
+}
+
+fn one_of(table: &Table, key: &str, known: &[&str], at: &str) -> Result<String, String> {
+    let value = string(table, key, at)?;
+    if !known.contains(&value.as_str()) {
+        return Err(format!("{at}: {key} \"{value}\" is not one the checks read ({})", known.join(", ")));
+    }
+    Ok(value)
+}
 
 fn string(table: &Table, key: &str, at: &str) -> Result<String, String> {
     match table.get(key) {
@@ -76,6 +105,15 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
     if name != cell {
         return Err(format!("record is of cell {name}, not {cell}"));
     }
+    let device = one_of(&table, "device", &DEVICES, "record")?;
+    one_of(&table, "origin", &[ORIGIN], "record")?;
+    one_of(&table, "ring_kind", &RING_KINDS, "record")?;
+    string(&table, "primitive", "record")?;
+    for key in ["grid", "pitch_nm"] {
+        let (a, b) = pair(&table, key, "record")?;
+        in_gds(a, key, "record")?;
+        in_gds(b, key, "record")?;
+    }
     let ground = string(&table, "ground", "record")?;
     let groups = match table.get("groups") {
         Some(Value::Array(a)) if !a.is_empty() => a
@@ -92,7 +130,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         _ => return Err("record: instances is missing or not a positive integer".into()),
     };
     let ring_width = match table.get("ring_width_nm") {
-        Some(Value::Integer(w)) if *w > 0 => *w,
+        Some(Value::Integer(w)) if *w > 0 => in_gds(*w, "ring_width_nm", "record")?,
         _ => return Err("record: ring_width_nm is missing or not a positive integer".into()),
     };
 
@@ -121,9 +159,15 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         if unit.is_some() != group.is_some() {
             return Err(format!("{at}: unit and group must both be numbers or both \"dummy\""));
         }
+        let origin = pair(t, "origin_nm", &at)?;
+        in_gds(origin.0, "origin_nm", &at)?;
+        in_gds(origin.1, "origin_nm", &at)?;
+        let orientation = one_of(t, "orientation", &ORIENTATIONS, &at)?;
+        let turns = ORIENTATIONS.iter().position(|o| *o == orientation).unwrap_or(0) as u8;
         instances.push(RecordInstance {
             grid: pair(t, "grid", &at)?,
-            origin: pair(t, "origin_nm", &at)?,
+            origin,
+            turns,
             unit,
             group,
             terminal: string(t, "terminal", &at)?,
@@ -162,7 +206,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
             return Err(format!("record: two instances share grid {:?} or origin {:?}", i.grid, i.origin));
         }
     }
-    Ok(Record { cell: name, ground, groups, instances_per_unit, ring_width, instances })
+    Ok(Record { cell: name, device, ground, groups, instances_per_unit, ring_width, instances })
 }
 
 pub fn read(path: &Path, cell: &str) -> Result<Record, String> {
@@ -177,10 +221,13 @@ mod tests {
     // one [[instance]] table per entry of unit, group, terminal and rule,
     // along x at a 100 nm pitch
     fn record(header: &str, entries: &[(&str, &str, &str, &str)]) -> String {
-        let mut text = format!("cell = \"a\"\nground = \"VSS\"\n{header}ring_width_nm = 600\n");
+        let mut text = format!(
+            "cell = \"a\"\nprimitive = \"HbtArray\"\ndevice = \"npn13G2\"\norigin = \"emitter window centre\"\n\
+             ground = \"VSS\"\n{header}grid = [4, 1]\npitch_nm = [100, 100]\nring_kind = \"psub\"\nring_width_nm = 600\n"
+        );
         for (x, (unit, group, terminal, rule)) in entries.iter().enumerate() {
             text.push_str(&format!(
-                "\n[[instance]]\ngrid = [{x}, 0]\norigin_nm = [{}, 0]\nunit = {unit}\ngroup = {group}\nterminal = \"{terminal}\"\nrule = \"{rule}\"\n",
+                "\n[[instance]]\ngrid = [{x}, 0]\norigin_nm = [{}, 0]\norientation = \"R0\"\nunit = {unit}\ngroup = {group}\nterminal = \"{terminal}\"\nrule = \"{rule}\"\n",
                 100 * x
             ));
         }
@@ -242,11 +289,38 @@ mod tests {
             (pairs().replace("instances = 2", "instances = 4"), "unit 0 lists 2 instances"),
             (pairs().replacen("terminal = \"N0\"", "terminal = \"N2\"", 1), "differ"),
             (pairs().replacen("unit = 1", "unit = 0", 1), "lists 3 instances"),
+            (good().replace("device = \"npn13G2\"", "device = \"pnpMPA\""), "device \"pnpMPA\" is not one"),
+            (good().replace("device = \"npn13G2\"\n", ""), "device is missing"),
+            (good().replace("origin = \"emitter window centre\"", "origin = \"cell corner\""), "origin \"cell corner\""),
+            (good().replace("ring_kind = \"psub\"", "ring_kind = \"nwell\""), "ring_kind \"nwell\""),
+            (good().replacen("orientation = \"R0\"", "orientation = \"R45\"", 1), "orientation \"R45\""),
+            (good().replacen("orientation = \"R0\"\n", "", 1), "orientation is missing"),
+            (good().replace("primitive = \"HbtArray\"\n", ""), "primitive is missing"),
+            (good().replace("pitch_nm = [100, 100]", "pitch_nm = [100, 4294967296]"), "pitch_nm holds 4294967296"),
         ];
         for (text, cause) in cases {
             let err = parse(&text, "a").unwrap_err();
             assert!(err.contains(cause), "expected '{cause}' in '{err}'");
         }
         assert!(parse(&good(), "b").unwrap_err().contains("not b"));
+    }
+
+    // One past the 32-bit range at either end, and the wrapping value of
+    // the probe, which doubled gave a plausible origin
+    #[test]
+    fn values_past_a_gds_coordinate_fail() {
+        let origin = |x: i64| good().replace("origin_nm = [100, 0]", &format!("origin_nm = [{x}, 0]"));
+        for x in [2147483648, -2147483649, -9223372036854759858] {
+            let err = parse(&origin(x), "a").unwrap_err();
+            assert!(err.contains(&format!("instance 1: origin_nm holds {x}")), "{err}");
+        }
+        for x in [2147483647, -2147483648] {
+            assert_eq!(parse(&origin(x), "a").unwrap().instances[1].origin, (x, 0));
+        }
+        let err = parse(&good().replace("ring_width_nm = 600", "ring_width_nm = 2147483648"), "a").unwrap_err();
+        assert!(err.contains("ring_width_nm holds 2147483648"), "{err}");
+        let turned = good().replacen("orientation = \"R0\"", "orientation = \"R270\"", 2);
+        let r = parse(&turned, "a").unwrap();
+        assert_eq!((r.instances[0].turns, r.instances[1].turns, r.instances[2].turns), (3, 3, 0));
     }
 }

@@ -2,7 +2,7 @@
 // region.rs: rectilinear regions on a compressed grid
 // ==============================================================================
 
-use std::collections::VecDeque;
+use std::collections::{BTreeMap, VecDeque};
 
 use crate::geom::Rect;
 
@@ -211,15 +211,98 @@ impl Region {
         })
     }
 
-    // Bounding box of the hole of `part` that holds the point
-    pub fn hole_around(&self, part: &[usize], x: i64, y: i64) -> Option<Rect> {
-        let holes = self.holes(part);
-        let start = self.index(locate(&self.xs, x)?, locate(&self.ys, y)?);
-        if !holes[start] {
-            return None;
+    // Inner box of a closed band. Each side's inner edge is where the band
+    // ends when entered from outside, taken where most of the side's length
+    // agrees, so that taps and straps on short stretches do not move it.
+    pub fn inner_box(&self, part: &[usize]) -> Option<Rect> {
+        let mut mask = vec![false; self.inside.len()];
+        for &k in part {
+            mask[k] = true;
         }
-        let cells = self.flood(&[start], &|c| holes[c]);
-        self.bbox((0..cells.len()).filter(|&k| cells[k]))
+        let (nx, ny) = (self.nx(), self.ny());
+        let majority = |votes: Vec<(i64, i64)>| -> Option<i64> {
+            let mut tally: BTreeMap<i64, i64> = BTreeMap::new();
+            for (edge, length) in votes {
+                *tally.entry(edge).or_default() += length;
+            }
+            tally.into_iter().max_by_key(|&(edge, length)| (length, -edge)).map(|(edge, _)| edge)
+        };
+
+        // end of the first run met walking along `steps`
+        let run_end = |steps: &mut dyn Iterator<Item = usize>| -> Option<usize> {
+            let mut started = None;
+            for k in steps {
+                match (started, mask[k]) {
+                    (None, true) => started = Some(k),
+                    (Some(_), false) => return Some(k),
+                    _ => {}
+                }
+            }
+            None
+        };
+        let (mut bottom, mut top, mut left, mut right) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
+        for i in 0..nx {
+            let length = self.xs[i + 1] - self.xs[i];
+            if let Some(k) = run_end(&mut (0..ny).map(|j| self.index(i, j))) {
+                bottom.push((self.ys[k / nx], length));
+            }
+            if let Some(k) = run_end(&mut (0..ny).rev().map(|j| self.index(i, j))) {
+                top.push((self.ys[k / nx + 1], length));
+            }
+        }
+        for j in 0..ny {
+            let length = self.ys[j + 1] - self.ys[j];
+            if let Some(k) = run_end(&mut (0..nx).map(|i| self.index(i, j))) {
+                left.push((self.xs[k % nx], length));
+            }
+            if let Some(k) = run_end(&mut (0..nx).rev().map(|i| self.index(i, j))) {
+                right.push((self.xs[k % nx + 1], length));
+            }
+        }
+        let (x0, y0, x1, y1) = (majority(left)?, majority(bottom)?, majority(right)?, majority(top)?);
+        (x0 < x1 && y0 < y1).then(|| Rect::new(x0, y0, x1, y1))
+    }
+
+    // True when every cell under the rectangle is inside
+    pub fn covers(&self, r: &Rect) -> bool {
+        if r.width() <= 0 || r.height() <= 0 {
+            return false;
+        }
+        let (Some(i0), Some(j0)) = (locate(&self.xs, r.x0), locate(&self.ys, r.y0)) else {
+            return false;
+        };
+        let (Some(i1), Some(j1)) = (locate(&self.xs, r.x1 - 1), locate(&self.ys, r.y1 - 1)) else {
+            return false;
+        };
+        (j0..=j1).all(|j| (i0..=i1).all(|i| self.inside[self.index(i, j)]))
+    }
+
+    // Region of some of its cells
+    pub fn part(&self, cells: &[usize]) -> Region {
+        let mut inside = vec![false; self.inside.len()];
+        for &k in cells {
+            inside[k] = self.inside[k];
+        }
+        Region { xs: self.xs.clone(), ys: self.ys.clone(), inside }
+    }
+
+    // Grid lines, each a place where the region may change
+    pub fn lines_x(&self) -> &[i64] {
+        &self.xs
+    }
+
+    pub fn lines_y(&self) -> &[i64] {
+        &self.ys
+    }
+
+    pub fn area(&self, cells: &[usize]) -> i64 {
+        cells
+            .iter()
+            .map(|&k| {
+                let (i, j) = (k % self.nx(), k / self.nx());
+                (self.xs[i + 1] - self.xs[i]) * (self.ys[j + 1] - self.ys[j])
+            })
+            .sum()
     }
 
     pub fn bbox(&self, cells: impl IntoIterator<Item = usize>) -> Option<Rect> {
@@ -264,7 +347,7 @@ mod tests {
         let closed = Region::from_rects(&frame(Rect::new(0, 0, 10000, 8000), 600));
         let part = closed.component_at(100, 100).unwrap();
         assert!(closed.encloses(&part, &[(5000, 4000)]));
-        assert_eq!(closed.hole_around(&part, 5000, 4000), Some(Rect::new(600, 600, 9400, 7400)));
+        assert_eq!(closed.inner_box(&part), Some(Rect::new(600, 600, 9400, 7400)));
     }
 
     #[test]
@@ -274,6 +357,37 @@ mod tests {
         let both = a.intersect(&b);
         assert!(both.contains(60, 50) && both.contains(320, 50) && !both.contains(200, 50));
         assert_eq!(both.components().len(), 2);
+    }
+
+    // a tap outside the bottom side, a strap in from the left side to a frame
+    // inside, and a tap at the lower-left corner
+    #[test]
+    fn inner_box_ignores_taps_and_straps() {
+        let mut shapes = frame(Rect::new(0, 0, 10000, 8000), 600);
+        shapes.push(Rect::new(4000, -1000, 5000, 0));
+        shapes.push(Rect::new(600, 3000, 2000, 4000));
+        shapes.extend(frame(Rect::new(2000, 2000, 4000, 6000), 500));
+        shapes.push(Rect::new(-1000, -1000, 0, 300));
+        let region = Region::from_rects(&shapes);
+        let part = region.component_at(100, 100).unwrap();
+        assert_eq!(region.inner_box(&part), Some(Rect::new(600, 600, 9400, 7400)));
+        let bar = Region::from_rects(&[Rect::new(0, 0, 1000, 100)]);
+        assert_eq!(bar.inner_box(&bar.component_at(50, 50).unwrap()), None);
+    }
+
+    #[test]
+    fn cover_and_area() {
+        let ring = Region::from_rects(&frame(Rect::new(0, 0, 1000, 1000), 100));
+        assert!(ring.covers(&Rect::new(0, 0, 1000, 100)));
+        assert!(!ring.covers(&Rect::new(0, 0, 1000, 105)));
+        assert!(!ring.covers(&Rect::new(-5, 0, 100, 100)));
+        assert!(!ring.covers(&Rect::new(50, 50, 50, 60)));
+        let part = ring.component_at(50, 50).unwrap();
+        assert_eq!(ring.area(&part), 1000 * 1000 - 800 * 800);
+        let cross = Region::from_rects(&[Rect::new(0, 40, 100, 60), Rect::new(40, 0, 60, 100)]);
+        let part = cross.component_at(50, 50).unwrap();
+        assert_eq!(cross.area(&part), 100 * 20 + 2 * 40 * 20);
+        assert_eq!(cross.bbox(part.iter().copied()), Some(Rect::new(0, 0, 100, 100)));
     }
 
     #[test]

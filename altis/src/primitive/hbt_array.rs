@@ -224,6 +224,7 @@ impl HbtArray {
             out.push_str("\n[[instance]]\n");
             out.push_str(&format!("grid = [{}, {}]\n", i.col, i.row));
             out.push_str(&format!("origin_nm = [{}, {}]\n", i.origin.x + offset.x, i.origin.y + offset.y));
+            out.push_str("orientation = \"R0\"\n");
             let role = |v: Option<usize>| v.map_or("\"dummy\"".to_string(), |k| k.to_string());
             out.push_str(&format!("unit = {}\n", role(i.unit)));
             out.push_str(&format!("group = {}\n", role(i.group)));

@@ -65,6 +65,10 @@ pub const VIAS: [(Layer, Layer, Layer); 6] = [
     (TOPVIA2, TOPMETAL1, TOPMETAL2),
 ];
 
+// Datatype of the kit's label layers (Metal1 text on 8/25), where its LVS
+// reads net names
+pub const LABEL_DATATYPE: i16 = 25;
+
 pub fn pin_layer(metal: Layer) -> Option<Layer> {
     METALS.iter().find(|m| m.0 == metal).map(|m| m.1)
 }
