@@ -15,7 +15,7 @@ Two commands set everything up on a fresh machine with the tools listed in secti
 
 `make refresh-views` copies the generated SPICE, LEF and placement records into `views/`, where they are committed. Sign-off holds the committed views equal to the ones just built.
 
-`altis check CELL` reads `build/gds/CELL.gds` with gds21 and the placement record `build/placement/CELL.toml`, and runs three geometry checks. The units check traces every pin through the drawn metal and vias to the units it reaches and compares them with the record. The centroid check holds each matching group, as found through its terminals, within 5 nm of the array centre, both taken from the emitter windows. The ring check asks Activ under pSD and Metal1 each to close a ring at least as wide as described around every unit, with no stretch of more than Cnt.b + 5 nm without a contact along the centre line of any side. A failing check prints the cell, the check and the cause, and the command exits non-zero. `make check` runs it alone. `make pictures` draws each array as a PNG under `build/doc/` with KLayout.
+`altis check CELL` reads `build/gds/CELL.gds` with gds21 and the placement record `build/placement/CELL.toml`, and runs three geometry checks. The units check matches every device, found from its emitter window, one to one with the record by origin, window size and orientation, and traces every pin through the drawn metal and vias to the units it reaches. The centroid check holds each matching group, as found through its terminals, within 5 nm of the array centre, both taken from the emitter windows. The ring check asks Activ under pSD and Metal1 each to close a ring at least as wide as described around every unit, its Metal1 to be on the ground net, every contact of a side to lie under both layers, and no stretch of more than Cnt.b + 5 nm along the centre line of any side to be without a contact. Every report line carries its own verdict, and the command exits non-zero when any line fails. `make check` runs it alone. `make pictures` draws each array as a PNG under `build/doc/` with KLayout.
 
 ## 2 Tools
 

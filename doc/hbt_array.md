@@ -26,7 +26,7 @@ The LEF obstruction of each metal layer covers all of its metal except the pin s
 
 ## 3 Placement
 
-`altis build` writes the placement record `build/placement/CELL.toml` of each test cell from the same description as the views, and the copy in `views/placement/` is held equal to it by sign-off. The record lists every instance with its grid position, its origin, its unit and group (or `dummy`), its terminal and the rule that placed it. The origin is the centre of the emitter window, in nm in the cell's coordinates. Grid positions count from the lower-left dummy. Instances are taken as point-symmetric pairs, nearest the centre first, and a centre instance, where the grid has one, goes to the group of odd size. The pairs are dealt to the unit or group that needs the most, the lower index first on a tie, so the nine units of `hbt_array_9x4` take pairs 0 to 8 and then pairs 9 to 17 in the same order.
+`altis build` writes the placement record `build/placement/CELL.toml` of each test cell from the same description as the views, and the copy in `views/placement/` is held equal to it by sign-off. The record lists every instance with its grid position, its origin, its orientation, its unit and group (or `dummy`), its terminal and the rule that placed it. The origin is the centre of the emitter window, in nm in the cell's coordinates. The generator places every instance unturned, at `R0`. Grid positions count from the lower-left dummy. Instances are taken as point-symmetric pairs, nearest the centre first, and a centre instance, where the grid has one, goes to the group of odd size. The pairs are dealt to the unit or group that needs the most, the lower index first on a tie, so the nine units of `hbt_array_9x4` take pairs 0 to 8 and then pairs 9 to 17 in the same order.
 
 The grid of `hbt_array_9x4` is shown below, top row first, with the terminal of each active instance and `d` for a dummy. `doc/scripts/placement_table.py --map` generates it from the committed record.
 
@@ -144,23 +144,43 @@ The record of `hbt_array_3x3` follows, generated in the same way.
 
 ## 4 Geometry checks
 
-`altis check CELL` reads the built GDS with gds21 and the record, and runs the three checks below. `make test` runs it on every array that `make views` builds.
+`altis check CELL` reads the built GDS with gds21 and the record, and runs the three checks below. `make test` runs it on every array that `make views` builds. Each report line carries its own verdict, and the command fails when any line fails.
 
-| check | passes when |
-|---|---|
-| units | every recorded instance has an emitter window at its origin, no window is unrecorded, and the collector and base of each instance reach the recorded terminal (the emitter reaches VSS) through the drawn metal and vias |
-| centroid | the instances that each group's terminals reach have their centroid within 5 nm of the array centre in x and y, where the array centre is the middle of the outermost emitter windows, and so do the instances that each terminal reaches where a unit is several instances |
-| ring | Activ under pSD and Metal1 each close a ring at least as wide as the record's `ring_width_nm` around every instance, and no stretch of more than Cnt.b + 5 nm (185 nm) along the centre line of a side, counted from the corner where it meets the next centre line, is without a contact |
+### 4.1 What each check reads
 
-The centroid of a whole group is the array centre for any assignment of instances to the units inside it, so a unit of several instances is checked on its own as well. The width is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every instance. A side's stretches are measured between the contacts that its centre line crosses. The clean test cells give the following results in `make test` of the clean-clone CI run at commit d7b36b3.
+The record is read first. Its keys are fixed, and an unknown key, a coordinate or width outside the 32-bit range of a GDS, a device other than `npn13G2`, an origin other than the emitter window centre, a ring kind other than `psub` or an orientation other than `R0`, `R90`, `R180` or `R270` is refused as an input fault that names the key. The grid size and the pitch are read for their form only.
+
+Metal and via shapes are joined into nets, and each net is named by the texts on it. A text names a net when it lies on the drawing, pin or label datatype of a metal (Metal1 text on 8/0, 8/2 or 8/25), the last being where the kit's layer map puts net names for its LVS.
+
+The checks read the layout as follows.
+
+| check | reads | passes when |
+|---|---|---|
+| units | every emitter window, touching pieces merged into one, with the TRANS around it, its contacts (on Activ for the collector, off Activ for the base) and the net of each terminal | windows do not overlap, each is a rectangle of 70 by 900 nm in the record's orientation, the collector lies on the side that the orientation gives and the base opposite, every window matches one record entry at its origin and every entry one window, collector and base reach the recorded terminal and the emitter reaches the ground |
+| centroid | the instances that each group's terminals reach, and the middle of the outermost emitter windows | every group, and every unit of several instances, has its centroid within 5 nm of that middle in x and y |
+| ring | Activ under pSD, Metal1, contacts and the net of the ring's Metal1 | both layers close a ring at least `ring_width_nm` wide around every instance, the ring's Metal1 is on the ground alone, no stretch of more than Cnt.b + 5 nm (185 nm) along the centre line of a side is without a contact, and every contact of a side lies under the ring's Activ under pSD and under its Metal1 |
+
+The orientation is read from the side of the window on which the collector contacts lie, so an npn13G2 mirrored about its emitter's long axis reads as unturned and one mirrored about the short axis reads as `R180`. Both are the same device geometry as those turns, apart from the kit's text labels. The width of a ring is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every instance. The sides are taken from the ring of Activ under pSD itself. The inner edge of each side is where the ring ends when entered from outside, taken where most of the side's length agrees, and its depth is what the ring covers along the whole length of that edge. A tap outside the ring or a strap from the ring to a substrate tie inside it therefore moves no side.
+
+### 4.2 What the checks do not judge
+
+Design rules, such as the enclosure of a contact by Metal1 or Activ, are judged by DRC in sign-off, not here. A contact counts as covered when it lies wholly under the layer. A device of another kind than npn13G2 is refused, because the checks know only its window. The orientation cannot tell a mirrored placement from the turn with the same collector side. A ring whose substrate ties abut it along most of a side is read with the ties as part of that side. The grid and pitch of the record are not compared with the layout, because an origin that the units check finds at a window already fixes each instance.
+
+### 4.3 Results
+
+The clean test cells give the following results in `make test` at commit bf0b786.
 
 | check | `hbt_array_3x3` | `hbt_array_9x4` |
 |---|---|---|
-| units | 25 instances, 9 terminals and VSS as recorded | 64 instances, 9 terminals and VSS as recorded |
+| units | 25 instances at their origins and orientations, 9 terminals and VSS as recorded | 64 instances at their origins and orientations, 9 terminals and VSS as recorded |
 | centroid | group 0 (9 instances) 0.0 nm off in x and in y | group 0 (36 instances) and each of the nine units (4 instances) 0.0 nm off in x and in y |
-| ring | both layers closed at 600 nm; 91 contacts on the bottom and top sides and 97 on the left and right, longest stretch 185 nm | both layers closed at 600 nm; 143 contacts on the bottom and top sides and 152 on the left and right, longest stretch 185 nm |
+| ring | both layers closed at 600 nm, Metal1 on VSS, 91 contacts on the bottom and top centre lines and 97 on the left and right, longest stretch 185 nm, all 372 ring contacts under Activ and Metal1 | both layers closed at 600 nm, Metal1 on VSS, 143 contacts on the bottom and top centre lines and 152 on the left and right, longest stretch 185 nm, all 586 ring contacts under Activ and Metal1 |
 
-The cases in `tests/cases/geometry/` build a test cell, damage the layout or the record, or draw and record it from another assignment, and compare the verdict of `altis check` with the one that the case expects. The figures in the messages agree with hand values: a unit moved 90 nm gives 90/9 = 10.0 nm for a group of nine and 90.0 nm for a group of one, an instance moved 25 nm gives 25/4 = 6.25 nm for its unit of four, an instance exchanged with its neighbour in the row moves both units by a quarter of the 5.80 µm pitch (1450 nm), a missing contact in a side leaves two gaps and a contact (180 + 160 + 180 to 185 nm), and a missing corner contact leaves half a contact and one gap (80 + 180 nm).
+### 4.4 Cases
+
+The cases in `tests/cases/geometry/` build a test cell, damage the layout or the record, or draw and record it from another assignment, and compare the verdict of `altis check` with the one that the case expects. Damage that the cell model cannot draw (a turned or mirrored device, a second device, a changed device cell, other text datatypes, a turned array) is applied to the written GDS. The test also fails any message in which a word is doubled. The figures in the messages agree with hand values. A unit moved 90 nm gives 90/9 = 10.0 nm for a group of nine and 90.0 nm for a group of one. An instance moved 25 nm gives 25/4 = 6.25 nm for its unit of four. An instance exchanged with its neighbour in the row moves both units by a quarter of the 5.80 µm pitch (1450 nm). A missing contact in a side leaves two gaps and a contact (180 + 160 + 180 to 185 nm), and a missing corner contact leaves half a contact and one gap (80 + 180 nm). A side of 97 contacts on its centre line has 99 in its band, because the second contact of each corner row reaches into it, and a side whose Metal1 is moved away keeps the 4 that the full-length Metal1 of the adjacent sides still covers. The ring contacts of a clean cell number the contacts on the four centre lines less the 4 corner contacts, which lie on two lines (2 × 91 + 2 × 97 − 4 = 372 and 2 × 143 + 2 × 152 − 4 = 586), and KLayout counts the same 586 contacts of `hbt_array_9x4` in the frame between the outer box of its ring and that box shrunk by 600 nm.
+
+The cases and their verdicts are listed below.
 
 | case | damage | expected verdict |
 |---|---|---|
@@ -175,21 +195,41 @@ The cases in `tests/cases/geometry/` build a test cell, damage the layout or the
 | `centroid_past_limit` | centre unit moved 50 nm, group 5.6 nm off | centroid fails |
 | `centroid_10nm_off` | centre unit moved 90 nm, group 10.0 nm off | centroid fails |
 | `groups_1_8_single_off`, `groups_8_1_single_off` | the group of one moved 90 nm, in both orders | centroid fails for that group |
+| `npn_turned_on_dummy` | a second npn13G2 turned 90° on the lower-left dummy | units fails, windows overlap |
+| `npn_placed_twice` | the centre device placed twice on one spot | units fails, windows overlap |
+| `emitter_twice_as_long` | the centre unit drawn with a 1.8 µm emitter | units fails, 70 by 1800 nm against 70 by 900 nm |
+| `emitter_10nm_long` | the centre unit drawn with a 910 nm emitter | units fails, 70 by 910 nm |
+| `centre_unit_mirrored` | the centre unit mirrored about x | units fails, collector as at `R180` |
+| `window_with_extra_vertex` | the window written as a polygon with a collinear extra point | pass |
+| `array_turned_90` | `hbt_array_9x4` placed a quarter turned, record turned alike | pass |
 | `activ_gap_5nm` | 5 nm slit across the left side in Activ | ring fails, widest closed Activ ring 500 nm (the substrate ties) |
 | `metal1_gap_5nm` | 5 nm slit across the top side in Metal1 | ring fails, no closed Metal1 ring |
 | `ring_5nm_narrow` | ring 595 nm wide in Activ and Metal1 | ring fails, widest closed ring 595 nm |
 | `metal1_5nm_narrow` | ring 595 nm wide in Metal1 only | ring fails for Metal1 |
+| `narrow_ring` | ring 400 nm wide, narrower than the substrate ties | pass |
+| `ring_floating` | Via1 from the emitter rails to the ring removed, ground pin deleted, VSS texts on the rails | ring fails, Metal1 on no pin |
+| `ring_metal1_side_in_2um` | Metal1 of the left side moved 2 µm inwards, still closed and 600 nm wide | ring fails, 95 of 99 contacts not under Metal1 |
+| `ring_metal1_side_in_220nm` | Metal1 of the right side moved 220 nm inwards, its edge on the contacts' edge | pass |
+| `ring_metal1_side_in_225nm` | the same, moved 225 nm | ring fails, 95 of 99 contacts not under Metal1 |
+| `tap_touching_ring`, `tap_apart_from_ring` | a 1 µm substrate tap abutting the right side, and 5 nm from it | pass |
+| `strap_to_dummy_tie`, `strap_short_of_dummy_tie` | a 1 µm strap from the left side to the tie of the dummy at (0,2), and 5 nm short of it | pass |
+| `strap_to_tie_narrow_ring` | that strap on the 400 nm ring, which the ties outlast in the erosion | pass |
 | `contact_missing_side` | middle contact of the right side removed | ring fails, 525 nm stretch |
 | `contact_missing_corner` | lower-left corner contact removed | ring fails, 260 nm stretch |
+| `contact_gap_one_step_past` | middle contact of the left side moved 5 nm | ring fails, 190 nm stretch |
 | `contact_gap_past_limit` | middle contact of the left side moved 10 nm | ring fails, 195 nm stretch |
 | `terminals_swapped_in_record` | record gives N3 and N4 to each other's units | units fails |
 | `unit_moved_off_record` | a dummy moved 10 nm in the layout only | units fails |
+| `origin_wraps_when_doubled` | an origin of -9223372036854759858 nm in the record | input fails, naming `origin_nm` |
+| `ring_kind_nwell`, `device_not_npn` | ring kind `nwell` or device `pnpMPA` in the record | input fails, naming the key |
 | `no_gds`, `garbled_gds`, `gds_without_cell` | GDS missing, cut off halfway, or holding another cell name | input fails |
 | `garbled_record` | record with an unclosed table header | input fails |
 
-In `make test` of the clean-clone CI run at commit d7b36b3 every case gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none. Three planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. All three are caught in the sign-off run of the same CI run. Run by hand with the patch applied, the checks print the following, for `unit_off_centroid` and `instance_swapped` on the source of commit 05fcd3c and for `guard_ring_deleted` at commit 2b6e6dd. In `unit_off_centroid` the first active instance and the dummy to its left trade places, and the centroid check reports the group of `hbt_array_3x3` at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9), and the group of `hbt_array_9x4` at -161.1 nm (5.80 µm / 36). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin. In `instance_swapped` the generator gives the instance of unit 0 at active position (2,2) to unit 1 and the one of unit 1 beside it to unit 0, and writes the record to match. The units check and the group pass, and the centroid check reports units 0 and 1 at +1450.0 and -1450.0 nm in x. The review's version of this fault, which passed the centroid check of the whole group, is finding S2 of the design review.
+Before these repairs, the `altis` of commit 342358c, run on the same cases with the orientation key taken out of each record, let the cases `ring_floating`, `ring_metal1_side_in_2um`, `centre_unit_mirrored` and `emitter_twice_as_long` pass all three checks. It failed `npn_placed_twice` only in the centroid check, and it failed the sound cells of `tap_touching_ring`, `strap_to_dummy_tie`, `pins_on_label_datatype`, `window_with_extra_vertex` and `array_turned_90`. Every case now gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none.
 
-The ring check has a known limit. It finds the sides from the hole of the ring around the first unit, so a ring whose Activ touched the substrate ties would be read as the tie around that unit and would fail, though it might be sound. The generator keeps 0.4 µm between them.
+### 4.5 Faults
+
+Three planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. All three are caught in the sign-off run of the same CI run. Run by hand with the patch applied, the checks print the following, for `unit_off_centroid` and `instance_swapped` on the source of commit 05fcd3c and for `guard_ring_deleted` at commit 2b6e6dd. In `unit_off_centroid` the first active instance and the dummy to its left trade places, and the centroid check reports the group of `hbt_array_3x3` at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9), and the group of `hbt_array_9x4` at -161.1 nm (5.80 µm / 36). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin. In `instance_swapped` the generator gives the instance of unit 0 at active position (2,2) to unit 1 and the one of unit 1 beside it to unit 0, and writes the record to match. The units check and the group pass, and the centroid check reports units 0 and 1 at +1450.0 and -1450.0 nm in x. The review's version of this fault, which passed the centroid check of the whole group, is finding S2 of the design review.
 
 ## 5 Figures
 
