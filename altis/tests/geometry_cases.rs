@@ -33,6 +33,7 @@ struct Case {
     expect_pass: bool,
     check: String,
     says: String,
+    holds: String,
 }
 
 fn text(t: &Table, key: &str, case: &str) -> String {
@@ -66,6 +67,7 @@ fn read_case(path: &Path) -> Case {
         expect_pass: expect == "pass",
         check: t.get("check").and_then(Value::as_str).unwrap_or("").to_string(),
         says: t.get("says").and_then(Value::as_str).unwrap_or("").to_string(),
+        holds: t.get("holds").and_then(Value::as_str).unwrap_or("").to_string(),
         name,
     }
 }
@@ -509,6 +511,14 @@ fn run(case: &Case, dir: &Path) -> Result<String, String> {
         return if passed { Ok("passes".into()) } else { Err(format!("expected a pass, got\n{all}")) };
     }
     let wanted = format!("altis check {cell}: {}: ", case.check);
+
+    // a part of the failing check that holds keeps its own pass
+    if !case.holds.is_empty() {
+        let kept = format!("{wanted}pass: ");
+        if !lines.iter().any(|l| l.starts_with(&kept) && l.contains(&case.holds)) {
+            return Err(format!("expected '{}' to pass within the failing {}, got\n{all}", case.holds, case.check));
+        }
+    }
     let hit = lines.iter().find(|l| l.starts_with(&wanted) && !l.contains(": pass: ") && l.contains(&case.says));
     match hit {
         Some(line) if !passed => Ok(format!("fails as expected\n    {line}")),

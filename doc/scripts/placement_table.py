@@ -11,9 +11,9 @@ try:
 except ModuleNotFoundError:
     import tomli as tomllib
 
-INSTANCE_KEYS = ("grid", "origin_nm", "unit", "group", "terminal", "rule")
+INSTANCE_KEYS = ("grid", "origin_nm", "orientation", "unit", "group", "terminal", "rule")
 
-HEADER = ("grid", "origin x (µm)", "origin y (µm)", "unit", "group", "terminal", "rule")
+HEADER = ("grid", "origin x (µm)", "origin y (µm)", "orientation", "unit", "group", "terminal", "rule")
 
 
 class RecordError(Exception):
@@ -47,7 +47,7 @@ def check_instance(path, index, instance):
         if value != "dummy" and (not isinstance(value, int) or isinstance(value, bool)):
             raise RecordError(f"{where}: {key} must be an integer or \"dummy\"")
 
-    for key in ("terminal", "rule"):
+    for key in ("orientation", "terminal", "rule"):
         if not isinstance(instance[key], str):
             raise RecordError(f"{where}: {key} is not a string")
 
@@ -86,8 +86,8 @@ def table_rows(instances):
     for instance in instances:
         column, row = instance["grid"]
         x, y = instance["origin_nm"]
-        yield (f"({column},{row})", f"{x / 1000:.3f}", f"{y / 1000:.3f}", instance["unit"],
-               instance["group"], instance["terminal"], instance["rule"])
+        yield (f"({column},{row})", f"{x / 1000:.3f}", f"{y / 1000:.3f}", instance["orientation"],
+               instance["unit"], instance["group"], instance["terminal"], instance["rule"])
 
 
 def write_table(path, record, stream):

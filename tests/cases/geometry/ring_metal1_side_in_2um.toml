@@ -3,6 +3,7 @@
 array  = "hbt_array_3x3"
 expect = "fail"
 check  = "ring"
+holds  = "the ring's Metal1 is on VSS"
 says   = "left side: 95 of 99 contacts not covered by the ring's Metal1"
 
 [[edit]]

@@ -43,102 +43,102 @@ The grid of `hbt_array_9x4` is shown below, top row first, with the terminal of 
 
 The record of `hbt_array_9x4` is shown in the following table, which `doc/scripts/placement_table.py` generates from the committed record.
 
-| grid | origin x (µm) | origin y (µm) | unit | group | terminal | rule |
-|---|---|---|---|---|---|---|
-| (0,0) | 4.350 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (1,0) | 10.150 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (2,0) | 15.950 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (3,0) | 21.750 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (4,0) | 27.550 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (5,0) | 33.350 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (6,0) | 39.150 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (7,0) | 44.950 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (0,1) | 4.350 | 10.540 | dummy | dummy | VSS | dummy ring |
-| (1,1) | 10.150 | 10.540 | 7 | 0 | N7 | pair 16, pairs taken nearest the centre first |
-| (2,1) | 15.950 | 10.540 | 3 | 0 | N3 | pair 12, pairs taken nearest the centre first |
-| (3,1) | 21.750 | 10.540 | 8 | 0 | N8 | pair 8, pairs taken nearest the centre first |
-| (4,1) | 27.550 | 10.540 | 0 | 0 | N0 | pair 9, pairs taken nearest the centre first |
-| (5,1) | 33.350 | 10.540 | 4 | 0 | N4 | pair 13, pairs taken nearest the centre first |
-| (6,1) | 39.150 | 10.540 | 8 | 0 | N8 | pair 17, pairs taken nearest the centre first |
-| (7,1) | 44.950 | 10.540 | dummy | dummy | VSS | dummy ring |
-| (0,2) | 4.350 | 16.750 | dummy | dummy | VSS | dummy ring |
-| (1,2) | 10.150 | 16.750 | 5 | 0 | N5 | pair 14, pairs taken nearest the centre first |
-| (2,2) | 15.950 | 16.750 | 6 | 0 | N6 | pair 6, pairs taken nearest the centre first |
-| (3,2) | 21.750 | 16.750 | 2 | 0 | N2 | pair 2, pairs taken nearest the centre first |
-| (4,2) | 27.550 | 16.750 | 3 | 0 | N3 | pair 3, pairs taken nearest the centre first |
-| (5,2) | 33.350 | 16.750 | 7 | 0 | N7 | pair 7, pairs taken nearest the centre first |
-| (6,2) | 39.150 | 16.750 | 6 | 0 | N6 | pair 15, pairs taken nearest the centre first |
-| (7,2) | 44.950 | 16.750 | dummy | dummy | VSS | dummy ring |
-| (0,3) | 4.350 | 22.960 | dummy | dummy | VSS | dummy ring |
-| (1,3) | 10.150 | 22.960 | 1 | 0 | N1 | pair 10, pairs taken nearest the centre first |
-| (2,3) | 15.950 | 22.960 | 4 | 0 | N4 | pair 4, pairs taken nearest the centre first |
-| (3,3) | 21.750 | 22.960 | 0 | 0 | N0 | pair 0, pairs taken nearest the centre first |
-| (4,3) | 27.550 | 22.960 | 1 | 0 | N1 | pair 1, pairs taken nearest the centre first |
-| (5,3) | 33.350 | 22.960 | 5 | 0 | N5 | pair 5, pairs taken nearest the centre first |
-| (6,3) | 39.150 | 22.960 | 2 | 0 | N2 | pair 11, pairs taken nearest the centre first |
-| (7,3) | 44.950 | 22.960 | dummy | dummy | VSS | dummy ring |
-| (0,4) | 4.350 | 29.170 | dummy | dummy | VSS | dummy ring |
-| (1,4) | 10.150 | 29.170 | 2 | 0 | N2 | point reflection of (6,3) |
-| (2,4) | 15.950 | 29.170 | 5 | 0 | N5 | point reflection of (5,3) |
-| (3,4) | 21.750 | 29.170 | 1 | 0 | N1 | point reflection of (4,3) |
-| (4,4) | 27.550 | 29.170 | 0 | 0 | N0 | point reflection of (3,3) |
-| (5,4) | 33.350 | 29.170 | 4 | 0 | N4 | point reflection of (2,3) |
-| (6,4) | 39.150 | 29.170 | 1 | 0 | N1 | point reflection of (1,3) |
-| (7,4) | 44.950 | 29.170 | dummy | dummy | VSS | dummy ring |
-| (0,5) | 4.350 | 35.380 | dummy | dummy | VSS | dummy ring |
-| (1,5) | 10.150 | 35.380 | 6 | 0 | N6 | point reflection of (6,2) |
-| (2,5) | 15.950 | 35.380 | 7 | 0 | N7 | point reflection of (5,2) |
-| (3,5) | 21.750 | 35.380 | 3 | 0 | N3 | point reflection of (4,2) |
-| (4,5) | 27.550 | 35.380 | 2 | 0 | N2 | point reflection of (3,2) |
-| (5,5) | 33.350 | 35.380 | 6 | 0 | N6 | point reflection of (2,2) |
-| (6,5) | 39.150 | 35.380 | 5 | 0 | N5 | point reflection of (1,2) |
-| (7,5) | 44.950 | 35.380 | dummy | dummy | VSS | dummy ring |
-| (0,6) | 4.350 | 41.590 | dummy | dummy | VSS | dummy ring |
-| (1,6) | 10.150 | 41.590 | 8 | 0 | N8 | point reflection of (6,1) |
-| (2,6) | 15.950 | 41.590 | 4 | 0 | N4 | point reflection of (5,1) |
-| (3,6) | 21.750 | 41.590 | 0 | 0 | N0 | point reflection of (4,1) |
-| (4,6) | 27.550 | 41.590 | 8 | 0 | N8 | point reflection of (3,1) |
-| (5,6) | 33.350 | 41.590 | 3 | 0 | N3 | point reflection of (2,1) |
-| (6,6) | 39.150 | 41.590 | 7 | 0 | N7 | point reflection of (1,1) |
-| (7,6) | 44.950 | 41.590 | dummy | dummy | VSS | dummy ring |
-| (0,7) | 4.350 | 47.800 | dummy | dummy | VSS | dummy ring |
-| (1,7) | 10.150 | 47.800 | dummy | dummy | VSS | dummy ring |
-| (2,7) | 15.950 | 47.800 | dummy | dummy | VSS | dummy ring |
-| (3,7) | 21.750 | 47.800 | dummy | dummy | VSS | dummy ring |
-| (4,7) | 27.550 | 47.800 | dummy | dummy | VSS | dummy ring |
-| (5,7) | 33.350 | 47.800 | dummy | dummy | VSS | dummy ring |
-| (6,7) | 39.150 | 47.800 | dummy | dummy | VSS | dummy ring |
-| (7,7) | 44.950 | 47.800 | dummy | dummy | VSS | dummy ring |
+| grid | origin x (µm) | origin y (µm) | orientation | unit | group | terminal | rule |
+|---|---|---|---|---|---|---|---|
+| (0,0) | 4.350 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,0) | 10.150 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (2,0) | 15.950 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (3,0) | 21.750 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (4,0) | 27.550 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (5,0) | 33.350 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (6,0) | 39.150 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (7,0) | 44.950 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,1) | 4.350 | 10.540 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,1) | 10.150 | 10.540 | R0 | 7 | 0 | N7 | pair 16, pairs taken nearest the centre first |
+| (2,1) | 15.950 | 10.540 | R0 | 3 | 0 | N3 | pair 12, pairs taken nearest the centre first |
+| (3,1) | 21.750 | 10.540 | R0 | 8 | 0 | N8 | pair 8, pairs taken nearest the centre first |
+| (4,1) | 27.550 | 10.540 | R0 | 0 | 0 | N0 | pair 9, pairs taken nearest the centre first |
+| (5,1) | 33.350 | 10.540 | R0 | 4 | 0 | N4 | pair 13, pairs taken nearest the centre first |
+| (6,1) | 39.150 | 10.540 | R0 | 8 | 0 | N8 | pair 17, pairs taken nearest the centre first |
+| (7,1) | 44.950 | 10.540 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,2) | 4.350 | 16.750 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,2) | 10.150 | 16.750 | R0 | 5 | 0 | N5 | pair 14, pairs taken nearest the centre first |
+| (2,2) | 15.950 | 16.750 | R0 | 6 | 0 | N6 | pair 6, pairs taken nearest the centre first |
+| (3,2) | 21.750 | 16.750 | R0 | 2 | 0 | N2 | pair 2, pairs taken nearest the centre first |
+| (4,2) | 27.550 | 16.750 | R0 | 3 | 0 | N3 | pair 3, pairs taken nearest the centre first |
+| (5,2) | 33.350 | 16.750 | R0 | 7 | 0 | N7 | pair 7, pairs taken nearest the centre first |
+| (6,2) | 39.150 | 16.750 | R0 | 6 | 0 | N6 | pair 15, pairs taken nearest the centre first |
+| (7,2) | 44.950 | 16.750 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,3) | 4.350 | 22.960 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,3) | 10.150 | 22.960 | R0 | 1 | 0 | N1 | pair 10, pairs taken nearest the centre first |
+| (2,3) | 15.950 | 22.960 | R0 | 4 | 0 | N4 | pair 4, pairs taken nearest the centre first |
+| (3,3) | 21.750 | 22.960 | R0 | 0 | 0 | N0 | pair 0, pairs taken nearest the centre first |
+| (4,3) | 27.550 | 22.960 | R0 | 1 | 0 | N1 | pair 1, pairs taken nearest the centre first |
+| (5,3) | 33.350 | 22.960 | R0 | 5 | 0 | N5 | pair 5, pairs taken nearest the centre first |
+| (6,3) | 39.150 | 22.960 | R0 | 2 | 0 | N2 | pair 11, pairs taken nearest the centre first |
+| (7,3) | 44.950 | 22.960 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,4) | 4.350 | 29.170 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,4) | 10.150 | 29.170 | R0 | 2 | 0 | N2 | point reflection of (6,3) |
+| (2,4) | 15.950 | 29.170 | R0 | 5 | 0 | N5 | point reflection of (5,3) |
+| (3,4) | 21.750 | 29.170 | R0 | 1 | 0 | N1 | point reflection of (4,3) |
+| (4,4) | 27.550 | 29.170 | R0 | 0 | 0 | N0 | point reflection of (3,3) |
+| (5,4) | 33.350 | 29.170 | R0 | 4 | 0 | N4 | point reflection of (2,3) |
+| (6,4) | 39.150 | 29.170 | R0 | 1 | 0 | N1 | point reflection of (1,3) |
+| (7,4) | 44.950 | 29.170 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,5) | 4.350 | 35.380 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,5) | 10.150 | 35.380 | R0 | 6 | 0 | N6 | point reflection of (6,2) |
+| (2,5) | 15.950 | 35.380 | R0 | 7 | 0 | N7 | point reflection of (5,2) |
+| (3,5) | 21.750 | 35.380 | R0 | 3 | 0 | N3 | point reflection of (4,2) |
+| (4,5) | 27.550 | 35.380 | R0 | 2 | 0 | N2 | point reflection of (3,2) |
+| (5,5) | 33.350 | 35.380 | R0 | 6 | 0 | N6 | point reflection of (2,2) |
+| (6,5) | 39.150 | 35.380 | R0 | 5 | 0 | N5 | point reflection of (1,2) |
+| (7,5) | 44.950 | 35.380 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,6) | 4.350 | 41.590 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,6) | 10.150 | 41.590 | R0 | 8 | 0 | N8 | point reflection of (6,1) |
+| (2,6) | 15.950 | 41.590 | R0 | 4 | 0 | N4 | point reflection of (5,1) |
+| (3,6) | 21.750 | 41.590 | R0 | 0 | 0 | N0 | point reflection of (4,1) |
+| (4,6) | 27.550 | 41.590 | R0 | 8 | 0 | N8 | point reflection of (3,1) |
+| (5,6) | 33.350 | 41.590 | R0 | 3 | 0 | N3 | point reflection of (2,1) |
+| (6,6) | 39.150 | 41.590 | R0 | 7 | 0 | N7 | point reflection of (1,1) |
+| (7,6) | 44.950 | 41.590 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,7) | 4.350 | 47.800 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,7) | 10.150 | 47.800 | R0 | dummy | dummy | VSS | dummy ring |
+| (2,7) | 15.950 | 47.800 | R0 | dummy | dummy | VSS | dummy ring |
+| (3,7) | 21.750 | 47.800 | R0 | dummy | dummy | VSS | dummy ring |
+| (4,7) | 27.550 | 47.800 | R0 | dummy | dummy | VSS | dummy ring |
+| (5,7) | 33.350 | 47.800 | R0 | dummy | dummy | VSS | dummy ring |
+| (6,7) | 39.150 | 47.800 | R0 | dummy | dummy | VSS | dummy ring |
+| (7,7) | 44.950 | 47.800 | R0 | dummy | dummy | VSS | dummy ring |
 
 The record of `hbt_array_3x3` follows, generated in the same way.
 
-| grid | origin x (µm) | origin y (µm) | unit | group | terminal | rule |
-|---|---|---|---|---|---|---|
-| (0,0) | 4.350 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (1,0) | 10.150 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (2,0) | 15.950 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (3,0) | 21.750 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (4,0) | 27.550 | 4.330 | dummy | dummy | VSS | dummy ring |
-| (0,1) | 4.350 | 10.540 | dummy | dummy | VSS | dummy ring |
-| (1,1) | 10.150 | 10.540 | 0 | 0 | N0 | pair 2, pairs taken nearest the centre first |
-| (2,1) | 15.950 | 10.540 | 1 | 0 | N1 | pair 0, pairs taken nearest the centre first |
-| (3,1) | 21.750 | 10.540 | 2 | 0 | N2 | pair 3, pairs taken nearest the centre first |
-| (4,1) | 27.550 | 10.540 | dummy | dummy | VSS | dummy ring |
-| (0,2) | 4.350 | 16.750 | dummy | dummy | VSS | dummy ring |
-| (1,2) | 10.150 | 16.750 | 3 | 0 | N3 | pair 1, pairs taken nearest the centre first |
-| (2,2) | 15.950 | 16.750 | 4 | 0 | N4 | centre unit |
-| (3,2) | 21.750 | 16.750 | 5 | 0 | N5 | point reflection of (1,2) |
-| (4,2) | 27.550 | 16.750 | dummy | dummy | VSS | dummy ring |
-| (0,3) | 4.350 | 22.960 | dummy | dummy | VSS | dummy ring |
-| (1,3) | 10.150 | 22.960 | 6 | 0 | N6 | point reflection of (3,1) |
-| (2,3) | 15.950 | 22.960 | 7 | 0 | N7 | point reflection of (2,1) |
-| (3,3) | 21.750 | 22.960 | 8 | 0 | N8 | point reflection of (1,1) |
-| (4,3) | 27.550 | 22.960 | dummy | dummy | VSS | dummy ring |
-| (0,4) | 4.350 | 29.170 | dummy | dummy | VSS | dummy ring |
-| (1,4) | 10.150 | 29.170 | dummy | dummy | VSS | dummy ring |
-| (2,4) | 15.950 | 29.170 | dummy | dummy | VSS | dummy ring |
-| (3,4) | 21.750 | 29.170 | dummy | dummy | VSS | dummy ring |
-| (4,4) | 27.550 | 29.170 | dummy | dummy | VSS | dummy ring |
+| grid | origin x (µm) | origin y (µm) | orientation | unit | group | terminal | rule |
+|---|---|---|---|---|---|---|---|
+| (0,0) | 4.350 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,0) | 10.150 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (2,0) | 15.950 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (3,0) | 21.750 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (4,0) | 27.550 | 4.330 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,1) | 4.350 | 10.540 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,1) | 10.150 | 10.540 | R0 | 0 | 0 | N0 | pair 2, pairs taken nearest the centre first |
+| (2,1) | 15.950 | 10.540 | R0 | 1 | 0 | N1 | pair 0, pairs taken nearest the centre first |
+| (3,1) | 21.750 | 10.540 | R0 | 2 | 0 | N2 | pair 3, pairs taken nearest the centre first |
+| (4,1) | 27.550 | 10.540 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,2) | 4.350 | 16.750 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,2) | 10.150 | 16.750 | R0 | 3 | 0 | N3 | pair 1, pairs taken nearest the centre first |
+| (2,2) | 15.950 | 16.750 | R0 | 4 | 0 | N4 | centre unit |
+| (3,2) | 21.750 | 16.750 | R0 | 5 | 0 | N5 | point reflection of (1,2) |
+| (4,2) | 27.550 | 16.750 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,3) | 4.350 | 22.960 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,3) | 10.150 | 22.960 | R0 | 6 | 0 | N6 | point reflection of (3,1) |
+| (2,3) | 15.950 | 22.960 | R0 | 7 | 0 | N7 | point reflection of (2,1) |
+| (3,3) | 21.750 | 22.960 | R0 | 8 | 0 | N8 | point reflection of (1,1) |
+| (4,3) | 27.550 | 22.960 | R0 | dummy | dummy | VSS | dummy ring |
+| (0,4) | 4.350 | 29.170 | R0 | dummy | dummy | VSS | dummy ring |
+| (1,4) | 10.150 | 29.170 | R0 | dummy | dummy | VSS | dummy ring |
+| (2,4) | 15.950 | 29.170 | R0 | dummy | dummy | VSS | dummy ring |
+| (3,4) | 21.750 | 29.170 | R0 | dummy | dummy | VSS | dummy ring |
+| (4,4) | 27.550 | 29.170 | R0 | dummy | dummy | VSS | dummy ring |
 
 `make pictures` draws each array with `doc/scripts/hbt_array_png.py` into `build/doc/CELL.png`, which is not committed. It shows Activ, pSD, TRANS, Cont, Metal1 to Metal4 and the emitter windows, and labels each instance with its terminal and group, or `d` for a dummy.
 
@@ -229,7 +229,7 @@ Before these repairs, the `altis` of commit 342358c, run on the same cases with 
 
 ### 4.5 Faults
 
-Three planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. All three are caught in the sign-off run of the same CI run. Run by hand with the patch applied, the checks print the following, for `unit_off_centroid` and `instance_swapped` on the source of commit 05fcd3c and for `guard_ring_deleted` at commit 2b6e6dd. In `unit_off_centroid` the first active instance and the dummy to its left trade places, and the centroid check reports the group of `hbt_array_3x3` at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9), and the group of `hbt_array_9x4` at -161.1 nm (5.80 µm / 36). In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin. In `instance_swapped` the generator gives the instance of unit 0 at active position (2,2) to unit 1 and the one of unit 1 beside it to unit 0, and writes the record to match. The units check and the group pass, and the centroid check reports units 0 and 1 at +1450.0 and -1450.0 nm in x. The review's version of this fault, which passed the centroid check of the whole group, is finding S2 of the design review.
+Three planted faults in `signoff/primitives.toml` rebuild the views with a patch from `tests/faults/` and run `make check`. All three are caught in `signoff run signoff/primitives.toml` on a clean clone of commit bf0b786, which ends in SIGNOFF PASS, and their logs there print the following. In `unit_off_centroid` the first active instance and the dummy to its left trade places, and the centroid check reports the group of `hbt_array_3x3` at -644.4 nm in x, which is one pitch over nine units (5.80 µm / 9), and the group of `hbt_array_9x4` at -161.1 nm (5.80 µm / 36), with unit 7 at -1450.0 nm. The ring lines of the same run still pass, each with its own verdict. In `guard_ring_deleted` the ring is not placed, and the ring check finds no closed Metal1 ring and an Activ ring of only 500 nm (the substrate ties). The units check fails as well, because the emitter bars then reach no ground pin. In `instance_swapped` the generator gives the instance of unit 0 at active position (2,2) to unit 1 and the one of unit 1 beside it to unit 0, and writes the record to match. The units check and the group pass, and the centroid check reports units 0 and 1 at +1450.0 and -1450.0 nm in x. The review's version of this fault, which passed the centroid check of the whole group, is finding S2 of the design review.
 
 ## 5 Figures
 
