@@ -66,14 +66,6 @@ struct Found {
     emitter: Result<Option<String>, String>,
 }
 
-// Emitter window of each known device at R0, width by height
-fn window_of(device: &str) -> Option<(i64, i64)> {
-    match device {
-        "npn13G2" => Some((NPN13G2_WE, NPN13G2_A)),
-        _ => None,
-    }
-}
-
 fn touching(a: &Rect, b: &Rect) -> bool {
     let dx = a.x1.min(b.x1) - a.x0.max(b.x0);
     let dy = a.y1.min(b.y1) - a.y0.max(b.y0);
@@ -190,10 +182,6 @@ impl Nets {
     }
 }
 
-fn overlap(a: &Rect, b: &Rect) -> bool {
-    a.x0.max(b.x0) < a.x1.min(b.x1) && a.y0.max(b.y0) < a.y1.min(b.y1)
-}
-
 // Quarter turn from where the collector contacts lie about the doubled
 // window centre
 fn turns_of(centre: (i64, i64), collector: &[Rect], base: &[Rect]) -> Result<u8, String> {
@@ -225,7 +213,7 @@ fn find_units(flat: &Flat, nets: &mut Nets) -> Result<(Vec<Found>, Vec<String>),
     }
     let mut faults = Vec::new();
     for (k, a) in pieces.iter().enumerate() {
-        if let Some(b) = pieces[k + 1..].iter().find(|b| overlap(a, b)) {
+        if let Some(b) = pieces[k + 1..].iter().find(|b| a.overlaps(b)) {
             let (x, y) = (a.x0.max(b.x0), a.y0.max(b.y0));
             faults.push(format!("emitter windows overlap at ({x}, {y}), two devices on one spot"));
         }
@@ -252,7 +240,7 @@ fn find_units(flat: &Flat, nets: &mut Nets) -> Result<(Vec<Found>, Vec<String>),
             .copied()
             .collect();
         let (collector, base): (Vec<Rect>, Vec<Rect>) =
-            contacts.into_iter().partition(|c| flat.on(ACTIV).iter().any(|a| overlap(a, c)));
+            contacts.into_iter().partition(|c| flat.on(ACTIV).iter().any(|a| a.overlaps(c)));
         let terminal = |nets: &mut Nets, rects: &[Rect], what: &str| -> Result<Option<String>, String> {
             let first = *rects.first().ok_or_else(|| format!("{what} has no contact"))?;
             let name = nets.name_at(&first, what)?;
@@ -298,10 +286,7 @@ fn units(record: &Record, found: &[Found], faults: &[String]) -> Outcome {
     for fault in faults {
         out.fail(fault.clone());
     }
-    let Some(window) = window_of(&record.device) else {
-        out.fail(format!("no emitter window is known for device {}", record.device));
-        return out;
-    };
+    let window = record.window;
     for u in &record.instances {
         let at = (2 * u.origin.0, 2 * u.origin.1);
         let Some(f) = found.iter().find(|f| f.centre == at) else {
@@ -434,13 +419,18 @@ struct Loop {
     inner: Option<Rect>,
 }
 
-fn ring_loop(region: &Region, units: &[(i64, i64)], width: i64) -> Option<Loop> {
+// Doubled point on the eroded band, if one encloses every unit
+fn band_point(region: &Region, units: &[(i64, i64)], width: i64) -> Option<(i64, i64)> {
     let square = 2 * (width - GRID);
     let anchors: Vec<(i64, i64)> = units.iter().map(|&(x, y)| (x - square / 2, y - square / 2)).collect();
     let eroded = region.erode(square);
     let band = eroded.components().into_iter().find(|part| eroded.encloses(part, &anchors))?;
     let corner = eroded.bbox(band.iter().copied().take(1))?;
-    let point = (corner.x0 + square / 2 + 1, corner.y0 + square / 2 + 1);
+    Some((corner.x0 + square / 2 + 1, corner.y0 + square / 2 + 1))
+}
+
+fn ring_loop(region: &Region, units: &[(i64, i64)], width: i64) -> Option<Loop> {
+    let point = band_point(region, units, width)?;
     let part = region.component_at(point.0, point.1)?;
     let inner = region.inner_box(&part);
     Some(Loop { point, part, inner })
@@ -449,7 +439,7 @@ fn ring_loop(region: &Region, units: &[(i64, i64)], width: i64) -> Option<Loop> 
 // Width in nm of the widest closed ring around the doubled unit centres,
 // in grid steps below `under`
 fn widest_ring(region: &Region, units: &[(i64, i64)], under: i64) -> Option<i64> {
-    let closed = |w: i64| ring_loop(region, units, w).is_some();
+    let closed = |w: i64| band_point(region, units, w).is_some();
     let (mut low, mut high) = (2 * GRID, under - GRID);
     if high < low || !closed(low) {
         return None;
@@ -465,38 +455,12 @@ fn widest_ring(region: &Region, units: &[(i64, i64)], under: i64) -> Option<i64>
     Some(low)
 }
 
-// Depth of each side (bottom, top, left, right) that the region covers
-// along the whole length of the inner box
-fn side_depths(region: &Region, inner: &Rect) -> [i64; 4] {
-    let reach = |lines: Vec<i64>, edge: i64, swept: &dyn Fn(i64) -> Rect| -> i64 {
-        let mut depth = 0;
-        for line in lines {
-            if !region.covers(&swept(line)) {
-                break;
-            }
-            depth = (line - edge).abs();
-        }
-        depth
-    };
-    let below: Vec<i64> = region.lines_y().iter().rev().copied().filter(|&y| y < inner.y0).collect();
-    let above: Vec<i64> = region.lines_y().iter().copied().filter(|&y| y > inner.y1).collect();
-    let left: Vec<i64> = region.lines_x().iter().rev().copied().filter(|&x| x < inner.x0).collect();
-    let right: Vec<i64> = region.lines_x().iter().copied().filter(|&x| x > inner.x1).collect();
-    let i = *inner;
-    [
-        reach(below, i.y0, &|y| Rect::new(i.x0, y, i.x1, i.y0)),
-        reach(above, i.y1, &|y| Rect::new(i.x0, i.y1, i.x1, y)),
-        reach(left, i.x0, &|x| Rect::new(x, i.y0, i.x0, i.y1)),
-        reach(right, i.x1, &|x| Rect::new(i.x1, i.y0, x, i.y1)),
-    ]
-}
-
 const SIDES: [&str; 4] = ["bottom", "top", "left", "right"];
 
 // Contacts along the centre line of each side of the Activ loop, and every
 // contact of a side under the ring's Activ and Metal1
 fn contact_rows(out: &mut Outcome, inner: &Rect, activ: &Region, metal: Option<&Region>, contacts: &[Rect]) {
-    let [bottom, top, left, right] = side_depths(activ, inner);
+    let [bottom, top, left, right] = activ.side_depths(inner);
     if [bottom, top, left, right].contains(&0) {
         out.fail("a side of the ring of Activ under pSD does not run the whole length of the hole".into());
         return;
@@ -535,7 +499,7 @@ fn contact_rows(out: &mut Outcome, inner: &Rect, activ: &Region, metal: Option<&
             out.pass(format!("{side} side: {crossing} contacts, longest stretch {} nm", stretch as f64 / 2.0));
         }
 
-        let mine: Vec<&Rect> = contacts.iter().filter(|c| overlap(c, &band)).collect();
+        let mine: Vec<&Rect> = contacts.iter().filter(|c| c.overlaps(&band)).collect();
         ring_contacts.extend(mine.iter().map(|c| (c.x0, c.y0)));
         let bare = mine.iter().filter(|c| !activ.covers(c)).count();
         if bare > 0 {
@@ -553,17 +517,6 @@ fn contact_rows(out: &mut Outcome, inner: &Rect, activ: &Region, metal: Option<&
     if bare_sides == 0 && metal.is_some() {
         out.pass(format!("every one of {} ring contacts lies under the ring's Activ under pSD and Metal1", ring_contacts.len()));
     }
-}
-
-// Net of the Metal1 shape under a point given in doubled nm
-fn ring_net(nets: &mut Nets, point: (i64, i64)) -> Option<BTreeSet<String>> {
-    let (x, y) = (point.0.div_euclid(2), point.1.div_euclid(2));
-    let k = (0..nets.shapes.len()).find(|&k| {
-        let (layer, r) = nets.shapes[k];
-        layer == METAL1 && r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1
-    })?;
-    let root = nets.root(k);
-    Some(nets.names.get(&root).cloned().unwrap_or_default())
 }
 
 fn ring(record: &Record, flat: &Flat, found: &[Found], nets: &mut Nets) -> Outcome {
@@ -597,14 +550,12 @@ fn ring(record: &Record, flat: &Flat, found: &[Found], nets: &mut Nets) -> Outco
     // ring tied to ground
     let ground = &record.ground;
     if let Some(ring) = &metal_loop {
-        match ring_net(nets, ring.point) {
-            Some(names) if names.len() == 1 && names.contains(ground) => out.pass(format!("the ring's Metal1 is on {ground}")),
-            Some(names) if names.is_empty() => out.fail(format!("the ring's Metal1 is on no pin, not on {ground}")),
-            Some(names) => out.fail(format!(
-                "the ring's Metal1 is on pins {}, not on {ground} alone",
-                names.into_iter().collect::<Vec<_>>().join(" and ")
-            )),
-            None => out.fail("the ring's Metal1 was not found among the traced shapes".into()),
+        let (x, y) = (ring.point.0.div_euclid(2), ring.point.1.div_euclid(2));
+        let net = nets.name_at(&Rect::new(x, y, x + 1, y + 1), "the ring's Metal1");
+        if net == Ok(Some(ground.clone())) {
+            out.pass(format!("the ring's Metal1 is on {ground}"));
+        } else {
+            out.fail(format!("{}, not on {ground}", on("the ring's Metal1", &net)));
         }
     }
 

@@ -7,6 +7,8 @@ use std::path::Path;
 
 use toml::{Table, Value};
 
+use crate::tech::sg13g2::{NPN13G2_A, NPN13G2_WE};
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct RecordInstance {
     pub grid: (i64, i64),
@@ -22,6 +24,7 @@ pub struct RecordInstance {
 pub struct Record {
     pub cell: String,
     pub device: String,
+    pub window: (i64, i64),
     pub ground: String,
     pub groups: Vec<usize>,
     pub instances_per_unit: usize,
@@ -45,8 +48,9 @@ const TOP_KEYS: [&str; 12] = [
 ];
 const INSTANCE_KEYS: [&str; 7] = ["grid", "origin_nm", "orientation", "unit", "group", "terminal", "rule"];
 
-// Devices, origins and rings that the checks can find in a layout
-pub const DEVICES: [&str; 1] = ["npn13G2"];
+// Devices that the checks can find in a layout, each with its emitter
+// window at R0 (width by height), and the origins and rings they read
+pub const DEVICES: [(&str, (i64, i64)); 1] = [("npn13G2", (NPN13G2_WE, NPN13G2_A))];
 pub const ORIGIN: &str = "emitter window centre";
 pub const RING_KINDS: [&str; 1] = ["psub"];
 
@@ -105,7 +109,9 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
     if name != cell {
         return Err(format!("record is of cell {name}, not {cell}"));
     }
-    let device = one_of(&table, "device", &DEVICES, "record")?;
+    let names: Vec<&str> = DEVICES.iter().map(|d| d.0).collect();
+    let device = one_of(&table, "device", &names, "record")?;
+    let window = DEVICES.iter().find(|d| d.0 == device).map_or((0, 0), |d| d.1);
     one_of(&table, "origin", &[ORIGIN], "record")?;
     one_of(&table, "ring_kind", &RING_KINDS, "record")?;
     string(&table, "primitive", "record")?;
@@ -206,7 +212,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
             return Err(format!("record: two instances share grid {:?} or origin {:?}", i.grid, i.origin));
         }
     }
-    Ok(Record { cell: name, device, ground, groups, instances_per_unit, ring_width, instances })
+    Ok(Record { cell: name, device, window, ground, groups, instances_per_unit, ring_width, instances })
 }
 
 pub fn read(path: &Path, cell: &str) -> Result<Record, String> {

@@ -286,13 +286,30 @@ impl Region {
         Region { xs: self.xs.clone(), ys: self.ys.clone(), inside }
     }
 
-    // Grid lines, each a place where the region may change
-    pub fn lines_x(&self) -> &[i64] {
-        &self.xs
-    }
-
-    pub fn lines_y(&self) -> &[i64] {
-        &self.ys
+    // Depth of each side (bottom, top, left, right) of a band around
+    // `inner` that the region covers along the whole length of that side
+    pub fn side_depths(&self, inner: &Rect) -> [i64; 4] {
+        let reach = |lines: Vec<i64>, edge: i64, swept: &dyn Fn(i64) -> Rect| -> i64 {
+            let mut depth = 0;
+            for line in lines {
+                if !self.covers(&swept(line)) {
+                    break;
+                }
+                depth = (line - edge).abs();
+            }
+            depth
+        };
+        let i = *inner;
+        let below: Vec<i64> = self.ys.iter().rev().copied().filter(|&y| y < i.y0).collect();
+        let above: Vec<i64> = self.ys.iter().copied().filter(|&y| y > i.y1).collect();
+        let left: Vec<i64> = self.xs.iter().rev().copied().filter(|&x| x < i.x0).collect();
+        let right: Vec<i64> = self.xs.iter().copied().filter(|&x| x > i.x1).collect();
+        [
+            reach(below, i.y0, &|y| Rect::new(i.x0, y, i.x1, i.y0)),
+            reach(above, i.y1, &|y| Rect::new(i.x0, i.y1, i.x1, y)),
+            reach(left, i.x0, &|x| Rect::new(x, i.y0, i.x0, i.y1)),
+            reach(right, i.x1, &|x| Rect::new(i.x1, i.y0, x, i.y1)),
+        ]
     }
 
     pub fn area(&self, cells: &[usize]) -> i64 {
@@ -371,6 +388,7 @@ mod tests {
         let region = Region::from_rects(&shapes);
         let part = region.component_at(100, 100).unwrap();
         assert_eq!(region.inner_box(&part), Some(Rect::new(600, 600, 9400, 7400)));
+        assert_eq!(region.side_depths(&Rect::new(600, 600, 9400, 7400)), [600, 600, 600, 600]);
         let bar = Region::from_rects(&[Rect::new(0, 0, 1000, 100)]);
         assert_eq!(bar.inner_box(&bar.component_at(50, 50).unwrap()), None);
     }

@@ -4,7 +4,7 @@ array  = "hbt_array_3x3"
 expect = "fail"
 check  = "ring"
 holds  = "Metal1 closes a ring at least 600 nm wide"
-says   = "the ring's Metal1 is on no pin, not on VSS"
+says   = "the ring's Metal1 on no pin, not on VSS"
 
 [[edit]]
 op = "float_ring"
