@@ -10,19 +10,38 @@ use crate::tech::Layer;
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum RingKind {
     Substrate,
+    NWell,
 }
 
 impl RingKind {
-    // implant over the Activ
-    pub fn implant(&self) -> Layer {
+    // pSD along the ring for a substrate tie; an n-well tie is Activ
+    // without pSD, inside a well that covers the ring and all it holds
+    pub fn implant(&self) -> Option<Layer> {
         match self {
-            RingKind::Substrate => PSD,
+            RingKind::Substrate => Some(PSD),
+            RingKind::NWell => None,
+        }
+    }
+
+    pub fn well(&self) -> Option<Layer> {
+        match self {
+            RingKind::Substrate => None,
+            RingKind::NWell => Some(NWELL),
+        }
+    }
+
+    // pSD overlap of the contacts, or well enclosure of the tie
+    pub fn least_margin(&self) -> i64 {
+        match self {
+            RingKind::Substrate => CNT_G2.max(PSD_C1),
+            RingKind::NWell => NW_E,
         }
     }
 
     pub fn tag(&self) -> &'static str {
         match self {
             RingKind::Substrate => "psub",
+            RingKind::NWell => "nwell",
         }
     }
 }
@@ -54,8 +73,9 @@ impl GuardRing {
         if self.width % (2 * GRID) != 0 {
             return Err(format!("guard ring {} nm wide does not centre its contacts on the 5 nm grid", self.width));
         }
-        if self.implant_margin < CNT_G2.max(PSD_C1) {
-            return Err(format!("implant margin {} nm is under Cnt.g2", self.implant_margin));
+        if self.implant_margin < self.kind.least_margin() {
+            let rule = if self.kind == RingKind::Substrate { "Cnt.g2" } else { "NW.e" };
+            return Err(format!("implant margin {} nm is under {rule}", self.implant_margin));
         }
         if !self.inner.on_grid() || self.implant_margin % GRID != 0 {
             return Err("guard ring off the 5 nm grid".into());
@@ -153,8 +173,13 @@ impl GuardRing {
             width: self.width + 2 * self.implant_margin,
             ..local
         };
-        for side in implant.sides() {
-            cell.rect(self.kind.implant(), side);
+        if let Some(layer) = self.kind.implant() {
+            for side in implant.sides() {
+                cell.rect(layer, side);
+            }
+        }
+        if let Some(layer) = self.kind.well() {
+            cell.rect(layer, implant.outer());
         }
         for contact in local.contacts()? {
             cell.rect(CONT, contact);
@@ -258,6 +283,20 @@ mod tests {
             let cell = lib.get(&name).unwrap();
             assert!(cell.drawn.iter().all(|d| d.shape.on_grid()), "width {width} leaves a shape off the grid");
         }
+    }
+
+    #[test]
+    fn well_ring_covers_what_it_holds() {
+        let r = GuardRing { kind: RingKind::NWell, implant_margin: NW_E, ..ring() }.fitted().unwrap();
+        let mut lib = Library::default();
+        let (name, at) = r.build(&mut lib).unwrap();
+        let cell = lib.get(&name).unwrap();
+        let layers: std::collections::BTreeSet<Layer> = cell.drawn.iter().map(|d| d.layer).collect();
+        assert_eq!(layers, [ACTIV, CONT, METAL1, NWELL].into_iter().collect());
+        let well: Vec<Rect> = cell.drawn.iter().filter(|d| d.layer == NWELL).map(|d| d.shape.bbox()).collect();
+        assert_eq!(well, vec![r.outer().grown(NW_E).shifted(-at.x, -at.y)]);
+        let short = GuardRing { kind: RingKind::NWell, implant_margin: NW_E - GRID, ..ring() };
+        assert!(short.validate().unwrap_err().contains("NW.e"));
     }
 
     #[test]

@@ -14,34 +14,48 @@ pub const GATPOLY:       Layer = Layer::new(5, 0);
 pub const CONT:          Layer = Layer::new(6, 0);
 pub const NSD:           Layer = Layer::new(7, 0);
 pub const NSD_BLOCK:     Layer = Layer::new(7, 21);
+pub const GATPOLY_FILL:  Layer = Layer::new(5, 22);
 pub const METAL1:        Layer = Layer::new(8, 0);
 pub const METAL1_PIN:    Layer = Layer::new(8, 2);
 pub const METAL2:        Layer = Layer::new(10, 0);
 pub const METAL2_PIN:    Layer = Layer::new(10, 2);
 pub const PSD:           Layer = Layer::new(14, 0);
+pub const RES:           Layer = Layer::new(24, 0);
 pub const VIA1:          Layer = Layer::new(19, 0);
 pub const TRANS:         Layer = Layer::new(26, 0);
+pub const IND:           Layer = Layer::new(27, 0);
+pub const SALBLOCK:      Layer = Layer::new(28, 0);
 pub const VIA2:          Layer = Layer::new(29, 0);
 pub const METAL3:        Layer = Layer::new(30, 0);
 pub const METAL3_PIN:    Layer = Layer::new(30, 2);
 pub const NWELL:         Layer = Layer::new(31, 0);
+pub const NBULAY:        Layer = Layer::new(32, 0);
 pub const EMWIND:        Layer = Layer::new(33, 0);
 pub const MIM:           Layer = Layer::new(36, 0);
+pub const SUBSTRATE:     Layer = Layer::new(40, 0);
+pub const THICKGATEOX:   Layer = Layer::new(44, 0);
+pub const PWELL_BLOCK:   Layer = Layer::new(46, 21);
 pub const VIA3:          Layer = Layer::new(49, 0);
 pub const METAL4:        Layer = Layer::new(50, 0);
 pub const METAL4_PIN:    Layer = Layer::new(50, 2);
 pub const HEATTRANS:     Layer = Layer::new(51, 0);
+pub const DIGISUB:       Layer = Layer::new(60, 0);
 pub const TEXT:          Layer = Layer::new(63, 0);
 pub const VIA4:          Layer = Layer::new(66, 0);
+pub const RECOG_ESD:     Layer = Layer::new(99, 30);
+pub const RECOG_DIODE:   Layer = Layer::new(99, 31);
+pub const EXTBLOCK:      Layer = Layer::new(111, 0);
 pub const METAL5:        Layer = Layer::new(67, 0);
 pub const METAL5_PIN:    Layer = Layer::new(67, 2);
 pub const TOPVIA1:       Layer = Layer::new(125, 0);
 pub const TOPMETAL1:     Layer = Layer::new(126, 0);
 pub const TOPMETAL1_PIN: Layer = Layer::new(126, 2);
+pub const POLYRES:       Layer = Layer::new(128, 0);
 pub const VMIM:          Layer = Layer::new(129, 0);
 pub const TOPVIA2:       Layer = Layer::new(133, 0);
 pub const TOPMETAL2:     Layer = Layer::new(134, 0);
 pub const TOPMETAL2_PIN: Layer = Layer::new(134, 2);
+pub const EMWIHV:        Layer = Layer::new(156, 0);
 pub const PR_BOUNDARY:   Layer = Layer::new(189, 0);
 
 // Metal layers in routing order, with their pin datatype and LEF name
@@ -82,13 +96,32 @@ pub fn lef_name(metal: Layer) -> Option<&'static str> {
 // ------------------------------------------------------------------------------
 
 // Front end
+pub const NW_C:       i64 = 310;  // NW.c      NWell enclosure of P+Activ not in ThickGateOx
+pub const NW_C1:      i64 = 620;  // NW.c1     NWell enclosure of P+Activ in ThickGateOx
+pub const NW_E:       i64 = 240;  // NW.e      NWell enclosure of an NWell tie not in ThickGateOx
 pub const ACT_A:      i64 = 150;  // Act.a     min Activ width
 pub const ACT_B:      i64 = 210;  // Act.b     min Activ space
+pub const TGO_A:      i64 = 270;  // TGO.a     ThickGateOx extension over Activ
+pub const TGO_B:      i64 = 270;  // TGO.b     ThickGateOx space to Activ outside it
+pub const TGO_C:      i64 = 340;  // TGO.c     ThickGateOx extension over GatPoly over Activ
+pub const GAT_A:      i64 = 130;  // Gat.a     min GatPoly width
+pub const GAT_A3:     i64 = 450;  // Gat.a3    min GatPoly width of a 3.3 V NFET
+pub const GAT_A4:     i64 = 400;  // Gat.a4    min GatPoly width of a 3.3 V PFET
+pub const GAT_B:      i64 = 180;  // Gat.b     min GatPoly space
+pub const GAT_C:      i64 = 180;  // Gat.c     GatPoly end cap over Activ
+pub const GAT_D:      i64 = 70;   // Gat.d     min GatPoly space to Activ
+pub const PSD_C:      i64 = 180;  // pSD.c     pSD enclosure of P+Activ in NWell
+pub const PSD_D:      i64 = 180;  // pSD.d     pSD space to unrelated N+Activ in PWell
+pub const PSD_I:      i64 = 300;  // pSD.i     pSD enclosure of a PFET gate not in ThickGateOx
+pub const PSD_I1:     i64 = 400;  // pSD.i1    pSD enclosure of a PFET gate in ThickGateOx
 pub const PSD_A:      i64 = 310;  // pSD.a     min pSD width
 pub const PSD_C1:     i64 = 30;   // pSD.c1    pSD enclosure of P+Activ in PWell
 pub const CNT_A:      i64 = 160;  // Cnt.a     Cont width
 pub const CNT_B:      i64 = 180;  // Cnt.b     min Cont space
 pub const CNT_C:      i64 = 70;   // Cnt.c     Activ enclosure of Cont
+pub const CNT_D:      i64 = 70;   // Cnt.d     GatPoly enclosure of Cont
+pub const CNT_E:      i64 = 140;  // Cnt.e     Cont on GatPoly space to Activ
+pub const CNT_F:      i64 = 110;  // Cnt.f     Cont on Activ space to GatPoly
 pub const CNT_G2:     i64 = 90;   // Cnt.g2    pSD overlap of Cont on pSD-Activ
 
 // Metal1 to Metal5 and vias
