@@ -337,11 +337,54 @@ fn differences<K: Ord>(
     Some(text)
 }
 
+fn is_mos(model: &str) -> bool {
+    ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"].contains(&model)
+}
+
+fn param_of(device: &FlatDevice, key: &str) -> Result<f64, String> {
+    let value = device.params.iter().find(|(k, _)| k == key).map(|(_, v)| v.as_str()).unwrap_or("1");
+    value.parse::<f64>().map_err(|_| format!("{} {key}={value} is not a number", device.model))
+}
+
+// Shorted MOS dummies dropped and parallel MOS fingers merged by width and
+// finger count, with source and drain interchangeable, as the sign-off LVS
+// reduces both netlists before it compares them. Other devices stay as they
+// are, so the npn13G2 dummies of an array are still compared.
+pub fn reduce(flat: &[FlatDevice]) -> Result<Vec<FlatDevice>, String> {
+    let mut merged: BTreeMap<(String, Vec<String>, Vec<(String, String)>), (f64, f64)> = BTreeMap::new();
+    let mut out = Vec::new();
+    for device in flat {
+        if !is_mos(&device.model) || device.terminals.len() != 4 {
+            out.push(device.clone());
+            continue;
+        }
+        if device.terminals.iter().all(|t| *t == device.terminals[0]) {
+            continue;
+        }
+        let mut terminals = device.terminals.clone();
+        if terminals[0] > terminals[2] {
+            terminals.swap(0, 2);
+        }
+        let rest: Vec<(String, String)> = device.params.iter().filter(|(k, _)| k != "w" && k != "ng").cloned().collect();
+        let entry = merged.entry((device.model.clone(), terminals, rest)).or_insert((0.0, 0.0));
+        entry.0 += param_of(device, "w")?;
+        entry.1 += param_of(device, "ng")?;
+    }
+    for ((model, terminals, rest), (w, ng)) in merged {
+        let mut params = rest;
+        params.push(("w".into(), canonical(w)));
+        params.push(("ng".into(), canonical(ng)));
+        params.sort();
+        out.push(FlatDevice { model, params, terminals });
+    }
+    Ok(out)
+}
+
 // Compare nets first: equal devices imply equal nets, and the net counts show
 // a miswired terminal more plainly than two device lines do
 pub fn compare(built: &Netlist, built_top: &str, schematic: &Netlist, schematic_top: &str) -> Result<(), String> {
-    let ours = built.flatten(built_top).map_err(|e| format!("built {built_top}: {e}"))?;
-    let theirs = schematic.flatten(schematic_top).map_err(|e| format!("schematic {schematic_top}: {e}"))?;
+    let ours = built.flatten(built_top).and_then(|f| reduce(&f)).map_err(|e| format!("built {built_top}: {e}"))?;
+    let theirs = schematic.flatten(schematic_top).and_then(|f| reduce(&f)).map_err(|e| format!("schematic {schematic_top}: {e}"))?;
     let report: Vec<String> = [
         differences("net", &nets(&ours), &nets(&theirs), |net| net.clone()),
         differences("device", &devices(&ours), &devices(&theirs), line),
@@ -385,6 +428,59 @@ xq1 b b vss vss npn13g2 le=0.9u we=0.07u
     // ------------------------------------------------------------------------------
     // Equal netlists
     // ------------------------------------------------------------------------------
+
+    // ------------------------------------------------------------------------------
+    // Reduction
+    // ------------------------------------------------------------------------------
+
+    const FINGERS: &str = "\
+.subckt top d0 d1 g vss
+xm0 d0 g vss vss sg13_lv_nmos w=4u l=1u ng=2
+xm1 vss g d0 vss sg13_lv_nmos w=4u l=1u ng=2
+xm2 d1 g vss vss sg13_lv_nmos w=4u l=1u ng=2
+xm3 vss vss vss vss sg13_lv_nmos w=4u l=1u ng=2
+.ends top
+";
+
+    #[test]
+    fn fingers_merge_and_dummies_drop() {
+        let merged = "\
+.subckt top d0 d1 g vss
+xm0 d0 g vss vss sg13_lv_nmos w=8u l=1u ng=4
+xm1 d1 g vss vss sg13_lv_nmos w=4u l=1u ng=2
+.ends top
+";
+        compare(&netlist(FINGERS), "top", &netlist(merged), "top").unwrap();
+        compare(&netlist(merged), "top", &netlist(FINGERS), "top").unwrap();
+    }
+
+    #[test]
+    fn unequal_widths_and_lengths_differ() {
+        let wider = FINGERS.replace("xm2 d1 g vss vss sg13_lv_nmos w=4u", "xm2 d1 g vss vss sg13_lv_nmos w=4.04u");
+        for [a, b] in [differ(FINGERS, &wider)] {
+            assert!(a.contains("w=4") && b.contains("w=4"), "{a}\n{b}");
+        }
+        let longer = FINGERS.replace("xm1 vss g d0 vss sg13_lv_nmos w=4u l=1u", "xm1 vss g d0 vss sg13_lv_nmos w=4u l=1.1u");
+        let [a, _] = differ(FINGERS, &longer);
+        assert!(a.contains("l=1.100000e-6"), "{a}");
+    }
+
+    #[test]
+    fn gate_on_the_drain_is_no_parallel_finger() {
+        let moved = FINGERS.replace("xm1 vss g d0 vss", "xm1 vss d0 d0 vss");
+        let [a, b] = differ(FINGERS, &moved);
+        assert!(a.contains("net") && b.contains("net"), "{a}\n{b}");
+    }
+
+    #[test]
+    fn garbled_width_fails_the_reduction() {
+        let flat = vec![FlatDevice {
+            model: "sg13_hv_pmos".into(),
+            params: vec![("w".into(), "wide".into())],
+            terminals: vec!["a".into(), "g".into(), "b".into(), "b".into()],
+        }];
+        assert!(reduce(&flat).unwrap_err().contains("wide"));
+    }
 
     #[test]
     fn real_view_matches_schematic() {

@@ -3,7 +3,9 @@
 // ==============================================================================
 
 use crate::cell::Library;
+use crate::device::mos::{Flavour, Polarity};
 use crate::primitive::hbt_array::HbtArray;
+use crate::primitive::mos_array::{MosMirror, MosPair, Plan};
 
 // sensing core of the sensor
 pub fn hbt_array_3x3() -> HbtArray {
@@ -35,6 +37,82 @@ pub fn hbt_array_9x4() -> HbtArray {
     }
 }
 
+// cascoded hv pmos sources of the bias generator, 1:1:2
+pub fn mirror_hv() -> MosMirror {
+    MosMirror {
+        name: "mirror_hv".into(),
+        polarity: Polarity::P,
+        flavour: Flavour::Hv,
+        w: 2000,
+        l: 2000,
+        cascode_l: Some(1000),
+        ratios: vec![1, 1, 2],
+        unit_fingers: 4,
+        outputs: vec!["D0".into(), "D1".into(), "D2".into()],
+        gate: "G".into(),
+        cascode_gate: "GC".into(),
+        rail: "VDD".into(),
+        ring_width: 600,
+    }
+}
+
+pub fn mirror_lv() -> MosMirror {
+    MosMirror {
+        name: "mirror_lv".into(),
+        polarity: Polarity::N,
+        flavour: Flavour::Lv,
+        w: 2000,
+        l: 1000,
+        cascode_l: None,
+        ratios: vec![1, 2],
+        unit_fingers: 4,
+        outputs: vec!["D0".into(), "D1".into()],
+        gate: "G".into(),
+        cascode_gate: "GC".into(),
+        rail: "VSS".into(),
+        ring_width: 600,
+    }
+}
+
+// input pair of the integrator amplifier, 200 um2 a side
+pub fn pair_hv() -> MosPair {
+    MosPair {
+        name: "pair_hv".into(),
+        polarity: Polarity::P,
+        flavour: Flavour::Hv,
+        w: 10000,
+        l: 2500,
+        islands: 4,
+        quad: true,
+        inputs: ["INP".into(), "INN".into()],
+        drains: ["DA".into(), "DB".into()],
+        tail: "TAIL".into(),
+        rail: "VDD".into(),
+        ring_width: 600,
+    }
+}
+
+pub fn pair_lv() -> MosPair {
+    MosPair {
+        name: "pair_lv".into(),
+        polarity: Polarity::N,
+        flavour: Flavour::Lv,
+        w: 4000,
+        l: 1000,
+        islands: 2,
+        quad: false,
+        inputs: ["INP".into(), "INN".into()],
+        drains: ["DA".into(), "DB".into()],
+        tail: "TAIL".into(),
+        rail: "VSS".into(),
+        ring_width: 600,
+    }
+}
+
+pub fn mos_plans() -> Result<Vec<Plan>, String> {
+    Ok(vec![mirror_hv().plan()?, mirror_lv().plan()?, pair_hv().plan()?, pair_lv().plan()?])
+}
+
 // A built test cell, with its placement record if it is an array
 pub struct Built {
     pub name: String,
@@ -46,6 +124,10 @@ pub fn build(lib: &mut Library) -> Result<Vec<Built>, String> {
     for array in [hbt_array_3x3(), hbt_array_9x4()] {
         array.build(lib)?;
         built.push(Built { name: array.name.clone(), placement: Some(array.placement()?) });
+    }
+    for plan in mos_plans()? {
+        let record = plan.build(lib)?;
+        built.push(Built { name: plan.name.clone(), placement: Some(record) });
     }
     Ok(built)
 }

@@ -1,0 +1,804 @@
+// ==============================================================================
+// mos_array.rs: MOS mirrors and differential pairs in rows of islands
+// ==============================================================================
+
+use crate::cell::{Cell, Library, PinUse};
+use crate::device::mos::{Flavour, Head, Mos, Polarity};
+use crate::geom::{Point, Rect};
+use crate::primitive::guard_ring::{GuardRing, RingKind};
+use crate::tech::sg13g2::*;
+
+// Every slot is an island of two fingers on one drain strip, with its two
+// outer strips on its own Activ, so that islands of different groups can sit
+// side by side and a cascode row can copy the row below it exactly.
+const FINGERS: usize = 2;
+
+// Metal1 over strips and Metal2 tracks, wide enough for a Via1 with the end
+// cap enclosure on every side and still no wide line
+const STRIP_METAL: i64 = V1_A + 2 * V1_C1;
+const TRACK: i64 = V1_A + 2 * V1_C1;
+const TRACK_PITCH: i64 = TRACK + MN_B;
+const RISER: i64 = VN_A + 2 * VN_C1;
+const RISER_PITCH: i64 = RISER + MN_B;
+const PIN_LENGTH: i64 = 600;
+
+// rows face each other across the poly end caps
+const ROW_GAP: i64 = 2 * GAT_C + GAT_B;
+
+// ring clearance beyond the devices' own implant, well and oxide boxes
+const RING_CLEARANCE: i64 = 300;
+const RING_MARGIN: i64 = 200;
+
+// ------------------------------------------------------------------------------
+// Plan shared by mirrors and pairs
+// ------------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Island {
+    pub group: Option<usize>,
+    pub unit: Option<usize>,
+    pub outer: String,
+    pub centre: String,
+    pub gate: String,
+    pub rule: String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub device: Mos,
+    pub head: Head,
+    pub islands: Vec<Island>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Plan {
+    pub name: String,
+    pub primitive: &'static str,
+    pub polarity: Polarity,
+    pub flavour: Flavour,
+    pub rows: Vec<Row>,
+    pub ports: Vec<String>,
+    pub rail: String,
+    pub terminals: Vec<String>,
+    pub groups: Vec<usize>,
+    pub unit_fingers: usize,
+    pub ring_width: i64,
+}
+
+// One finger as the record lists it
+#[derive(Clone, Debug, PartialEq)]
+pub struct Finger {
+    pub col: usize,
+    pub row: usize,
+    pub origin: Point,
+    pub mirrored: bool,
+    pub unit: Option<usize>,
+    pub group: Option<usize>,
+    pub terminal: String,
+    pub rule: String,
+}
+
+// Half of a row of slots, spread so that every group keeps pace with its
+// share; the row is this half and its mirror image, so every group has its
+// centroid on the row's centre.
+pub fn interdigitate(slots: &[usize]) -> Result<Vec<usize>, String> {
+    if slots.is_empty() || slots.contains(&0) {
+        return Err(format!("slot counts {slots:?} leave a group empty"));
+    }
+    if let Some(g) = slots.iter().position(|&n| n % 2 == 1) {
+        return Err(format!("group {g} has {} slots, and a mirrored row needs an even count", slots[g]));
+    }
+    let half: Vec<usize> = slots.iter().map(|n| n / 2).collect();
+    let total: usize = half.iter().sum();
+    let mut placed = vec![0usize; half.len()];
+    let mut order = Vec::new();
+    for step in 1..=total {
+        // largest lag behind the even share, lowest group on a tie
+        let lag = |g: usize| (half[g] * step) as i64 - (placed[g] * total) as i64;
+        let g = (0..half.len())
+            .filter(|&g| placed[g] < half[g])
+            .max_by_key(|&g| (lag(g), std::cmp::Reverse(g)))
+            .ok_or("no group left")?;
+        placed[g] += 1;
+        order.push(g);
+    }
+    let mut row = order.clone();
+    row.extend(order.iter().rev());
+    Ok(row)
+}
+
+impl Plan {
+    fn validate(&self) -> Result<(), String> {
+        if self.rows.is_empty() || self.rows.len() > 2 {
+            return Err(format!("{}: {} rows, and the track plan holds one or two", self.name, self.rows.len()));
+        }
+        for (r, row) in self.rows.iter().enumerate() {
+            row.device.validate()?;
+            if row.device.fingers != FINGERS {
+                return Err(format!("{}: islands have {FINGERS} fingers", self.name));
+            }
+            let tracks = self.tracks(r).len() as i64;
+            if tracks * TRACK_PITCH - MN_B > row.device.w {
+                return Err(format!(
+                    "{}: {tracks} tracks do not fit over a finger {} nm wide",
+                    self.name, row.device.w
+                ));
+            }
+            if row.islands.len() != self.rows[0].islands.len() {
+                return Err(format!("{}: rows of unequal length", self.name));
+            }
+        }
+        Ok(())
+    }
+
+    // Nets that a row's strips carry to tracks over it, ports in port order
+    // and then the internal nets, which the first row alone carries to join
+    // the islands of one group
+    fn tracks(&self, r: usize) -> Vec<String> {
+        let row = &self.rows[r];
+        let mut out: Vec<String> = Vec::new();
+        for island in row.islands.iter().filter(|i| i.group.is_some()) {
+            for net in [&island.outer, &island.centre] {
+                if (r == 0 || !self.joined(net)) && !out.contains(net) {
+                    out.push(net.clone());
+                }
+            }
+        }
+        out.sort_by_key(|net| (self.ports.iter().position(|p| p == net).unwrap_or(usize::MAX), net.clone()));
+        out
+    }
+
+    fn gate_tracks(&self, row: &Row) -> Vec<String> {
+        let mut out: Vec<String> = Vec::new();
+        for island in row.islands.iter().filter(|i| i.group.is_some()) {
+            if !out.contains(&island.gate) {
+                out.push(island.gate.clone());
+            }
+        }
+        out.sort_by_key(|net| self.ports.iter().position(|p| p == net).unwrap_or(usize::MAX));
+        out
+    }
+
+    // internal nets, joined strip to strip between the rows
+    fn joined(&self, net: &str) -> bool {
+        !self.ports.iter().any(|p| p == net)
+    }
+
+    fn pitch(&self) -> i64 {
+        let widest = self.rows.iter().map(|r| r.device.strip_x(FINGERS) + CNT_A + CNT_C).max().unwrap_or(0);
+        widest + ACT_B
+    }
+
+    fn row_y(&self, r: usize) -> i64 {
+        self.rows[..r].iter().map(|row| row.device.w + ROW_GAP).sum()
+    }
+
+    fn island_origin(&self, r: usize, k: usize) -> Point {
+        let device = &self.rows[r].device;
+        let width = device.strip_x(FINGERS) + CNT_A + CNT_C;
+        let centre = k as i64 * self.pitch() + self.pitch() / 2;
+        Point::new(centre - width / 2, self.row_y(r))
+    }
+
+    // strip centre x in the island's frame
+    fn strip_centre(device: &Mos, j: usize) -> i64 {
+        device.strip_x(j) + CNT_A / 2
+    }
+
+    pub fn fingers(&self) -> Result<Vec<Finger>, String> {
+        self.validate()?;
+        let mut out = Vec::new();
+        for (r, row) in self.rows.iter().enumerate() {
+            let geometry = row.device.geometry()?;
+            for (k, island) in row.islands.iter().enumerate() {
+                let at = self.island_origin(r, k);
+                for (f, gate) in geometry.gates.iter().enumerate() {
+                    let c = gate.centre();
+                    out.push(Finger {
+                        col: k * FINGERS + f,
+                        row: r,
+                        origin: Point::new(at.x + c.x, at.y + c.y),
+                        mirrored: row.head == Head::Above,
+                        unit: island.unit,
+                        group: island.group,
+                        terminal: island.group.map_or(self.rail.clone(), |g| self.terminals[g].clone()),
+                        rule: island.rule.clone(),
+                    });
+                }
+            }
+        }
+        Ok(out)
+    }
+
+    // ring around every device box and gate wire, before the shift to the origin
+    fn ring(&self, lib: &Library, cells: &[(Point, String)], wires: &[Rect]) -> Result<GuardRing, String> {
+        let mut inner: Option<Rect> = None;
+        for (at, name) in cells {
+            let b = lib.bbox(name)?.shifted(at.x, at.y);
+            inner = Some(inner.map_or(b, |i| i.union(&b)));
+        }
+        for w in wires {
+            inner = Some(inner.map_or(*w, |i| i.union(w)));
+        }
+        let kind = match self.polarity {
+            Polarity::N => RingKind::Substrate,
+            Polarity::P => RingKind::NWell,
+        };
+        let margin = match kind {
+            RingKind::Substrate => RING_MARGIN,
+            RingKind::NWell => NW_E,
+        };
+        let inner = inner.ok_or("no device to ring")?.grown(RING_CLEARANCE + margin);
+        GuardRing { kind, inner, width: self.ring_width, implant_margin: margin }.fitted()
+    }
+
+    // Builds the cell and returns its placement record
+    pub fn build(&self, lib: &mut Library) -> Result<String, String> {
+        self.validate()?;
+        let mut cell = Cell::new(&self.name);
+        for port in &self.ports {
+            let usage = if *port == self.rail {
+                if self.polarity == Polarity::N {
+                    PinUse::Ground
+                } else {
+                    PinUse::Power
+                }
+            } else {
+                PinUse::Analog
+            };
+            cell.port(port, usage);
+        }
+
+        // islands
+        let mut placed: Vec<(Point, String)> = Vec::new();
+        let mut wires: Vec<Rect> = Vec::new();
+        let mut rail_strips: Vec<Rect> = Vec::new();
+        let mut heads: Vec<(usize, usize, Rect)> = Vec::new();
+        for (r, row) in self.rows.iter().enumerate() {
+            let device = lib_device(lib, &row.device, row.head)?;
+            let geometry = row.device.geometry()?;
+            let (_, _, pad) = row.device.head(row.head)?.ok_or("a row without a gate head")?;
+            for (k, island) in row.islands.iter().enumerate() {
+                let at = self.island_origin(r, k);
+                let nets: [&str; 4] = if island.group.is_some() {
+                    [&island.centre, &island.gate, &island.outer, &self.rail]
+                } else {
+                    [&self.rail; 4]
+                };
+                cell.place(&format!("M{r}_{k}"), &device, at, &nets);
+                placed.push((at, device.clone()));
+                for j in 0..=FINGERS {
+                    let x = at.x + Self::strip_centre(&row.device, j);
+                    let strip = Rect::new(x - STRIP_METAL / 2, at.y, x + STRIP_METAL / 2, at.y + geometry.extent.y1);
+                    cell.rect(METAL1, strip);
+                }
+                let pad = pad.shifted(at.x, at.y);
+                heads.push((r, k, pad));
+
+                // dummies: strips, gate and rail in one Metal1 comb
+                if island.group.is_none() {
+                    let left = at.x + Self::strip_centre(&row.device, 0) - STRIP_METAL / 2;
+                    let right = at.x + Self::strip_centre(&row.device, FINGERS) + STRIP_METAL / 2;
+                    let bar = Rect::new(left, pad.y0, right, pad.y1);
+                    cell.rect(METAL1, bar);
+                    wires.push(bar);
+                    for j in 0..=FINGERS {
+                        let x = at.x + Self::strip_centre(&row.device, j);
+                        let (y0, y1) =
+                            if row.head == Head::Below { (pad.y0, at.y) } else { (at.y + geometry.extent.y1, pad.y1) };
+                        cell.rect(METAL1, Rect::new(x - STRIP_METAL / 2, y0, x + STRIP_METAL / 2, y1));
+                    }
+                    rail_strips.push(bar);
+                }
+            }
+        }
+
+        // centre strips joined between the rows
+        if self.rows.len() == 2 {
+            let top_of_first = self.rows[0].device.w;
+            for k in 0..self.rows[0].islands.len() {
+                let (low, high) = (&self.rows[0].islands[k], &self.rows[1].islands[k]);
+                if low.group.is_some() && low.centre == high.centre && self.joined(&low.centre) {
+                    let x = self.island_origin(0, k).x + Self::strip_centre(&self.rows[0].device, 1);
+                    cell.rect(METAL1, Rect::new(x - STRIP_METAL / 2, top_of_first, x + STRIP_METAL / 2, self.row_y(1)));
+                }
+            }
+        }
+
+        // gate tracks beyond the heads, stubs to the outer ones
+        let mut gate_tracks: Vec<(String, Rect)> = Vec::new();
+        for (r, row) in self.rows.iter().enumerate() {
+            let nets = self.gate_tracks(row);
+            let (_, _, pad) = row.device.head(row.head)?.ok_or("a row without a gate head")?;
+            for (t, net) in nets.iter().enumerate() {
+                let out = t as i64 * TRACK_PITCH;
+                let (y0, y1) = if row.head == Head::Below {
+                    (
+                        self.row_y(r) + pad.y1 - (TRACK + (pad.height() - TRACK) / 2) - out,
+                        self.row_y(r) + pad.y1 - (pad.height() - TRACK) / 2 - out,
+                    )
+                } else {
+                    (
+                        self.row_y(r) + pad.y0 + (pad.height() - TRACK) / 2 + out,
+                        self.row_y(r) + pad.y0 + (pad.height() - TRACK) / 2 + TRACK + out,
+                    )
+                };
+                gate_tracks.push((net.clone(), Rect::new(0, y0, 0, y1)));
+                for &(hr, k, pad) in heads.iter().filter(|h| h.0 == r) {
+                    let island = &row.islands[k];
+                    if island.group.is_none() || &island.gate != net {
+                        continue;
+                    }
+                    let x = self.island_origin(hr, k).x + Self::strip_centre(&row.device, 1);
+                    if t > 0 {
+                        let stub = if row.head == Head::Below {
+                            Rect::new(x - STRIP_METAL / 2, y0, x + STRIP_METAL / 2, pad.y1)
+                        } else {
+                            Rect::new(x - STRIP_METAL / 2, pad.y0, x + STRIP_METAL / 2, y1)
+                        };
+                        cell.rect(METAL1, stub);
+                        wires.push(stub);
+                    }
+                    cell.rect(VIA1, Rect::centred(x, (y0 + y1) / 2, V1_A, V1_A)?);
+                }
+            }
+        }
+        let heads_box: Vec<Rect> = heads.iter().map(|h| h.2).collect();
+        wires.extend(heads_box);
+
+        // ring, and every wire out to the risers on its right
+        let ring = self.ring(lib, &placed, &wires)?;
+        let (ring_cell, ring_at) = ring.build(lib)?;
+        cell.place("RING", &ring_cell, ring_at, &[]);
+        let outer = ring.outer();
+        let well_edge = outer.x1 + RING_MARGIN.max(NW_E);
+        let risers: Vec<&String> = self.ports.iter().filter(|p| **p != self.rail).collect();
+        let riser_x = |net: &str| -> Option<i64> {
+            risers.iter().position(|r| r.as_str() == net).map(|k| well_edge + MN_B + RISER / 2 + k as i64 * RISER_PITCH)
+        };
+        let top = outer.y1 + RING_MARGIN.max(NW_E) + MN_B + PIN_LENGTH;
+        let mut riser_low: Vec<Option<i64>> = vec![None; risers.len()];
+        let left = outer.x0 + ring.width / 2;
+
+        let mut lay_track = |cell: &mut Cell, net: &str, y0: i64, y1: i64| -> Result<(), String> {
+            let y = (y0 + y1) / 2;
+            if net == self.rail {
+                let right = self.island_origin(0, self.rows[0].islands.len() - 1).x + self.pitch();
+                cell.rect(METAL2, Rect::new(left - TRACK / 2, y0, right, y1));
+                cell.rect(VIA1, Rect::centred(left, y, V1_A, V1_A)?);
+                return Ok(());
+            }
+            if self.joined(net) {
+                let xs: Vec<i64> = self
+                    .rows
+                    .iter()
+                    .enumerate()
+                    .flat_map(|(r, row)| {
+                        row.islands
+                            .iter()
+                            .enumerate()
+                            .filter(move |(_, i)| i.centre == net && i.group.is_some())
+                            .map(move |(k, _)| (r, k))
+                    })
+                    .map(|(r, k)| self.island_origin(r, k).x + Self::strip_centre(&self.rows[r].device, 1))
+                    .collect();
+                let (lo, hi) = (xs.iter().min().ok_or("internal net on no strip")?, xs.iter().max().unwrap());
+                cell.rect(METAL2, Rect::new(lo - TRACK / 2, y0, hi + TRACK / 2, y1));
+                return Ok(());
+            }
+            let x = riser_x(net).ok_or_else(|| format!("{}: net {net} has no pin", self.name))?;
+            cell.rect(METAL2, Rect::new(outer.x0 + ring.width, y0, x + RISER / 2, y1));
+            cell.rect(VIA2, Rect::centred(x, y, VN_A, VN_A)?);
+            let k = risers.iter().position(|r| r.as_str() == net).unwrap();
+            riser_low[k] = Some(riser_low[k].map_or(y0, |low: i64| low.min(y0)));
+            Ok(())
+        };
+
+        // strip tracks over each row, with a via on every strip of the net
+        for (r, row) in self.rows.iter().enumerate() {
+            let nets = self.tracks(r);
+            let n = nets.len() as i64;
+            let start = self.row_y(r) + (row.device.w - (n * TRACK_PITCH - MN_B)) / 2;
+            for (t, net) in nets.iter().enumerate() {
+                let y0 = start + t as i64 * TRACK_PITCH;
+                lay_track(&mut cell, net, y0, y0 + TRACK)?;
+                for (k, island) in row.islands.iter().enumerate() {
+                    if island.group.is_none() {
+                        continue;
+                    }
+                    let at = self.island_origin(r, k);
+                    for j in 0..=FINGERS {
+                        let strip_net = if j == 1 { &island.centre } else { &island.outer };
+                        if strip_net == net {
+                            let x = at.x + Self::strip_centre(&row.device, j);
+                            cell.rect(VIA1, Rect::centred(x, y0 + TRACK / 2, V1_A, V1_A)?);
+                        }
+                    }
+                }
+            }
+        }
+        for (net, track) in &gate_tracks {
+            lay_track(&mut cell, net, track.y0, track.y1)?;
+        }
+
+        // dummies to the ring sides
+        for bar in &rail_strips {
+            let to_ring = if bar.x0 - outer.x0 < outer.x1 - bar.x1 {
+                Rect::new(outer.x0, bar.y0, bar.x0, bar.y1)
+            } else {
+                Rect::new(bar.x1, bar.y0, outer.x1, bar.y1)
+            };
+            cell.rect(METAL1, to_ring);
+        }
+
+        // risers and pins
+        for (k, net) in risers.iter().enumerate() {
+            let x = riser_x(net).unwrap();
+            let low = riser_low[k].ok_or_else(|| format!("{}: port {net} reaches no track", self.name))?;
+            cell.rect(METAL3, Rect::new(x - RISER / 2, low, x + RISER / 2, top));
+            cell.pin(net, METAL3, Rect::new(x - RISER / 2, top - PIN_LENGTH, x + RISER / 2, top));
+        }
+        let [bottom, ..] = ring.sides();
+        cell.pin(&self.rail, METAL1, bottom);
+
+        // lower-left corner of the ring's implant or well to the origin
+        let corner = ring.outer().grown(ring.implant_margin);
+        let offset = Point::new(-corner.x0, -corner.y0);
+        cell.shift(offset.x, offset.y);
+        lib.add(cell)?;
+        self.record(offset)
+    }
+
+    // Placement record: every finger with its gate centre in the built cell
+    fn record(&self, offset: Point) -> Result<String, String> {
+        let fingers = self.fingers()?;
+        let quote = |s: &str| format!("\"{}\"", s.replace('\\', "\\\\").replace('"', "\\\""));
+        let device = &self.rows[0].device;
+        let kind = if self.polarity == Polarity::N { "psub" } else { "nwell" };
+        let mut out = format!(
+            "# Placement record of {}, written by `altis build` from its {}\n\
+             # description (altis/src/primitive/mos_array.rs). Generated: do not edit.\n\n",
+            self.name, self.primitive
+        );
+        out.push_str(&format!("cell = {}\n", quote(&self.name)));
+        out.push_str(&format!("primitive = {}\n", quote(self.primitive)));
+        out.push_str(&format!("device = {}\n", quote(device.model())));
+        out.push_str("origin = \"gate centre\"\n");
+        out.push_str(&format!("ground = {}\n", quote(&self.rail)));
+        let groups: Vec<String> = self.groups.iter().map(|g| g.to_string()).collect();
+        out.push_str(&format!("groups = [{}]\n", groups.join(", ")));
+        out.push_str(&format!("instances = {}\n", self.unit_fingers));
+        out.push_str(&format!("grid = [{}, {}]\n", self.rows[0].islands.len() * FINGERS, self.rows.len()));
+        let row_pitch = if self.rows.len() > 1 { self.row_y(1) } else { 0 };
+        out.push_str(&format!("pitch_nm = [{}, {}]\n", self.pitch(), row_pitch));
+        out.push_str(&format!("ring_kind = {}\n", quote(kind)));
+        out.push_str(&format!("ring_width_nm = {}\n", self.ring_width));
+        for f in &fingers {
+            out.push_str("\n[[instance]]\n");
+            out.push_str(&format!("grid = [{}, {}]\n", f.col, f.row));
+            out.push_str(&format!("origin_nm = [{}, {}]\n", f.origin.x + offset.x, f.origin.y + offset.y));
+            out.push_str(&format!("orientation = {}\n", quote(if f.mirrored { "MX" } else { "R0" })));
+            let gate = &self.rows[f.row].device;
+            out.push_str(&format!("gate_nm = [{}, {}]\n", gate.l, gate.w));
+            out.push_str(&format!("gate_net = {}\n", quote(&self.rows[f.row].islands[f.col / FINGERS].gate)));
+            let role = |v: Option<usize>| v.map_or("\"dummy\"".to_string(), |k| k.to_string());
+            out.push_str(&format!("unit = {}\n", role(f.unit)));
+            out.push_str(&format!("group = {}\n", role(f.group)));
+            out.push_str(&format!("terminal = {}\n", quote(&f.terminal)));
+            out.push_str(&format!("rule = {}\n", quote(&f.rule)));
+        }
+        Ok(out)
+    }
+}
+
+fn lib_device(lib: &mut Library, device: &Mos, head: Head) -> Result<String, String> {
+    let cell = device.layout(head)?;
+    let name = cell.name.clone();
+    lib.add(cell)?;
+    Ok(name)
+}
+
+// ------------------------------------------------------------------------------
+// Mirror
+// ------------------------------------------------------------------------------
+
+// Outputs in ratio units of `unit_fingers` fingers each; with a cascode, each
+// island of the mirror row has its cascode island straight above it
+#[derive(Clone, Debug)]
+pub struct MosMirror {
+    pub name: String,
+    pub polarity: Polarity,
+    pub flavour: Flavour,
+    pub w: i64,
+    pub l: i64,
+    pub cascode_l: Option<i64>,
+    pub ratios: Vec<usize>,
+    pub unit_fingers: usize,
+    pub outputs: Vec<String>,
+    pub gate: String,
+    pub cascode_gate: String,
+    pub rail: String,
+    pub ring_width: i64,
+}
+
+impl MosMirror {
+    pub fn plan(&self) -> Result<Plan, String> {
+        if self.ratios.len() != self.outputs.len() || self.ratios.is_empty() {
+            return Err(format!("{}: {} ratios for {} outputs", self.name, self.ratios.len(), self.outputs.len()));
+        }
+        if self.unit_fingers % (2 * FINGERS) != 0 || self.unit_fingers == 0 {
+            return Err(format!("{}: a unit of {} fingers is no whole pair of islands", self.name, self.unit_fingers));
+        }
+        let per_unit = self.unit_fingers / FINGERS;
+        let slots: Vec<usize> = self.ratios.iter().map(|r| r * per_unit).collect();
+        let order = interdigitate(&slots)?;
+        let half = order.len() / 2;
+
+        // units are mirrored pairs of islands, counted within each group
+        let mut seen = vec![0usize; self.ratios.len()];
+        let mut unit_of = vec![0usize; order.len()];
+        for (i, &g) in order.iter().enumerate().take(half) {
+            let first_unit: usize = self.ratios[..g].iter().sum();
+            unit_of[i] = first_unit + seen[g] / (per_unit / 2);
+            unit_of[order.len() - 1 - i] = unit_of[i];
+            seen[g] += 1;
+        }
+        let internal = |g: usize| format!("X{g}");
+        let cascoded = self.cascode_l.is_some();
+        let island = |i: usize, outer: &str, centre: String, gate: &str, rule: String| Island {
+            group: Some(order[i]),
+            unit: Some(unit_of[i]),
+            outer: outer.to_string(),
+            centre,
+            gate: gate.to_string(),
+            rule,
+        };
+        let dummy = || Island {
+            group: None,
+            unit: None,
+            outer: self.rail.clone(),
+            centre: self.rail.clone(),
+            gate: self.rail.clone(),
+            rule: "dummy island at the row end".into(),
+        };
+        let rule = |i: usize| {
+            if i < half {
+                format!("interdigitated, slot {i} of the half row")
+            } else {
+                format!("mirror image of slot {}", order.len() - 1 - i)
+            }
+        };
+
+        let mut mirror = vec![dummy()];
+        for (i, &g) in order.iter().enumerate() {
+            let drain = if cascoded { internal(g) } else { self.outputs[g].clone() };
+            mirror.push(island(i, &self.rail, drain, &self.gate, rule(i)));
+        }
+        mirror.push(dummy());
+        let device = Mos { polarity: self.polarity, flavour: self.flavour, w: self.w, l: self.l, fingers: FINGERS };
+        let mut rows = vec![Row { device, head: Head::Below, islands: mirror }];
+        let mut ports: Vec<String> = self.outputs.clone();
+        ports.push(self.gate.clone());
+        if let Some(l) = self.cascode_l {
+            let mut cascode = vec![dummy()];
+            for (i, &g) in order.iter().enumerate() {
+                cascode.push(island(
+                    i,
+                    &self.outputs[g],
+                    internal(g),
+                    &self.cascode_gate,
+                    format!("cascode over slot {i}"),
+                ));
+            }
+            cascode.push(dummy());
+            rows.push(Row { device: Mos { l, ..device }, head: Head::Above, islands: cascode });
+            ports.push(self.cascode_gate.clone());
+        }
+        ports.push(self.rail.clone());
+        let fingers_per_unit = self.unit_fingers * rows.len();
+        Ok(Plan {
+            name: self.name.clone(),
+            primitive: "MosMirror",
+            polarity: self.polarity,
+            flavour: self.flavour,
+            rows,
+            ports,
+            rail: self.rail.clone(),
+            terminals: self.outputs.clone(),
+            groups: self.ratios.clone(),
+            unit_fingers: fingers_per_unit,
+            ring_width: self.ring_width,
+        })
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Differential pair
+// ------------------------------------------------------------------------------
+
+// ABBA row of `islands` islands a side, or with `quad` a second row BAAB
+#[derive(Clone, Debug)]
+pub struct MosPair {
+    pub name: String,
+    pub polarity: Polarity,
+    pub flavour: Flavour,
+    pub w: i64,
+    pub l: i64,
+    pub islands: usize,
+    pub quad: bool,
+    pub inputs: [String; 2],
+    pub drains: [String; 2],
+    pub tail: String,
+    pub rail: String,
+    pub ring_width: i64,
+}
+
+impl MosPair {
+    pub fn plan(&self) -> Result<Plan, String> {
+        let rows_count = if self.quad { 2 } else { 1 };
+        if self.islands == 0 || self.islands % rows_count != 0 {
+            return Err(format!("{}: {} islands a side do not split over {rows_count} rows", self.name, self.islands));
+        }
+        let per_row = self.islands / rows_count;
+        let order = interdigitate(&[per_row, per_row])?;
+        let half = order.len() / 2;
+        let device = Mos { polarity: self.polarity, flavour: self.flavour, w: self.w, l: self.l, fingers: FINGERS };
+        let dummy = || Island {
+            group: None,
+            unit: None,
+            outer: self.rail.clone(),
+            centre: self.rail.clone(),
+            gate: self.rail.clone(),
+            rule: "dummy island at the row end".into(),
+        };
+        let mut rows = Vec::new();
+        for r in 0..rows_count {
+            let mut islands = vec![dummy()];
+            for (i, &g) in order.iter().enumerate() {
+                let side = if r == 1 { 1 - g } else { g };
+                let rule = match (r, i < half) {
+                    (0, true) => format!("ABBA, slot {i} of the half row"),
+                    (0, false) => format!("mirror image of slot {}", order.len() - 1 - i),
+                    _ => format!("cross-coupled, other side of slot {i} below"),
+                };
+                islands.push(Island {
+                    group: Some(side),
+                    unit: Some(side),
+                    outer: self.tail.clone(),
+                    centre: self.drains[side].clone(),
+                    gate: self.inputs[side].clone(),
+                    rule,
+                });
+            }
+            islands.push(dummy());
+            rows.push(Row { device, head: if r == 0 { Head::Below } else { Head::Above }, islands });
+        }
+        let mut ports: Vec<String> = self.inputs.to_vec();
+        ports.extend(self.drains.iter().cloned());
+        ports.push(self.tail.clone());
+        ports.push(self.rail.clone());
+        Ok(Plan {
+            name: self.name.clone(),
+            primitive: "MosPair",
+            polarity: self.polarity,
+            flavour: self.flavour,
+            rows,
+            ports,
+            rail: self.rail.clone(),
+            terminals: self.drains.to_vec(),
+            groups: vec![1, 1],
+            unit_fingers: self.islands * FINGERS,
+            ring_width: self.ring_width,
+        })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::testcells;
+
+    // doubled, so that a half-pitch centre stays an integer
+    fn doubled_mean(points: &[Point]) -> (i64, i64) {
+        let n = points.len() as i64;
+        (points.iter().map(|p| 2 * p.x).sum::<i64>() / n, points.iter().map(|p| 2 * p.y).sum::<i64>() / n)
+    }
+
+    #[test]
+    fn rows_are_mirrored_halves() {
+        assert_eq!(interdigitate(&[2, 2]).unwrap(), [0, 1, 1, 0]);
+        assert_eq!(interdigitate(&[2, 2, 4]).unwrap(), [2, 0, 1, 2, 2, 1, 0, 2]);
+        for slots in [vec![2, 4], vec![4, 2], vec![2, 6, 4]] {
+            let row = interdigitate(&slots).unwrap();
+            assert_eq!(row.len(), slots.iter().sum::<usize>());
+            let reversed: Vec<usize> = row.iter().rev().copied().collect();
+            assert_eq!(row, reversed, "{slots:?}");
+            for (g, &n) in slots.iter().enumerate() {
+                assert_eq!(row.iter().filter(|&&s| s == g).count(), n, "{slots:?} group {g}");
+            }
+        }
+    }
+
+    #[test]
+    fn odd_or_empty_groups_are_refused() {
+        assert!(interdigitate(&[2, 3]).unwrap_err().contains("group 1"));
+        assert!(interdigitate(&[3, 2]).unwrap_err().contains("group 0"));
+        assert!(interdigitate(&[2, 0]).is_err());
+        assert!(interdigitate(&[]).is_err());
+    }
+
+    #[test]
+    fn every_group_centred_on_its_gates() {
+        for plan in testcells::mos_plans().unwrap() {
+            let fingers = plan.fingers().unwrap();
+            let active: Vec<Point> = fingers.iter().filter(|f| f.group.is_some()).map(|f| f.origin).collect();
+            let centre = doubled_mean(&active);
+            for (g, terminal) in plan.terminals.iter().enumerate() {
+                let members: Vec<Point> = fingers.iter().filter(|f| f.group == Some(g)).map(|f| f.origin).collect();
+                assert!(!members.is_empty(), "{} group {g}", plan.name);
+                assert_eq!(doubled_mean(&members), centre, "{} group {g} on {terminal} is off centre", plan.name);
+            }
+            let units: usize = plan.groups.iter().sum();
+            for u in 0..units {
+                let members: Vec<Point> = fingers.iter().filter(|f| f.unit == Some(u)).map(|f| f.origin).collect();
+                assert_eq!(members.len(), plan.unit_fingers, "{} unit {u}", plan.name);
+                assert_eq!(doubled_mean(&members).0, centre.0, "{} unit {u} is off centre in x", plan.name);
+            }
+        }
+    }
+
+    #[test]
+    fn cascode_islands_sit_over_their_mirror_islands() {
+        let plan = testcells::mirror_hv().plan().unwrap();
+        assert_eq!(plan.rows.len(), 2);
+        for (k, (low, high)) in plan.rows[0].islands.iter().zip(&plan.rows[1].islands).enumerate() {
+            assert_eq!(low.group, high.group, "island {k}");
+            if low.group.is_some() {
+                assert_eq!(low.centre, high.centre, "island {k}");
+                assert_eq!(high.outer, plan.terminals[low.group.unwrap()]);
+            }
+            let centre = |r: usize| plan.island_origin(r, k).x + Plan::strip_centre(&plan.rows[r].device, 1);
+            assert_eq!(centre(0), centre(1), "island {k} centre strips out of line");
+        }
+    }
+
+    #[test]
+    fn quad_rows_swap_the_sides() {
+        let plan = testcells::pair_hv().plan().unwrap();
+        let sides = |r: usize| -> Vec<Option<usize>> { plan.rows[r].islands.iter().map(|i| i.group).collect() };
+        assert_eq!(sides(0), [None, Some(0), Some(1), Some(1), Some(0), None]);
+        assert_eq!(sides(1), [None, Some(1), Some(0), Some(0), Some(1), None]);
+        let row = testcells::pair_lv().plan().unwrap();
+        assert_eq!(row.rows.len(), 1);
+    }
+
+    #[test]
+    fn bad_descriptions_fail() {
+        let mut short = testcells::mirror_hv();
+        short.outputs.pop();
+        assert!(short.plan().unwrap_err().contains("3 ratios for 2 outputs"));
+        let odd = MosMirror { unit_fingers: 6, ..testcells::mirror_hv() };
+        assert!(odd.plan().unwrap_err().contains("6 fingers"));
+        let uneven = MosPair { islands: 3, ..testcells::pair_hv() };
+        assert!(uneven.plan().is_err());
+        let narrow = MosMirror { w: 1000, ..testcells::mirror_hv() };
+        let mut lib = Library::default();
+        assert!(narrow.plan().unwrap().build(&mut lib).unwrap_err().contains("tracks do not fit"));
+    }
+
+    #[test]
+    fn built_cells_have_a_pin_for_every_port() {
+        for plan in testcells::mos_plans().unwrap() {
+            let mut lib = Library::default();
+            let record = plan.build(&mut lib).unwrap();
+            let cell = lib.get(&plan.name).unwrap();
+            assert_eq!(cell.port_names(), plan.ports.iter().map(|p| p.as_str()).collect::<Vec<_>>());
+            for port in &plan.ports {
+                assert_eq!(cell.pins.iter().filter(|p| &p.name == port).count(), 1, "{} {port}", plan.name);
+            }
+            let islands: usize = plan.rows.iter().map(|r| r.islands.len()).sum();
+            assert_eq!(cell.instances.len(), islands + 1, "{} islands and the ring", plan.name);
+            assert_eq!(record.matches("[[instance]]").count(), islands * FINGERS, "{}", plan.name);
+        }
+    }
+}
