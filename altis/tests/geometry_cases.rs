@@ -5,10 +5,14 @@
 use std::path::{Path, PathBuf};
 
 use altis::cell::{Label, Library};
+use altis::device::mos::Head;
 use altis::device::npn13g2::{self, EMITTER_M2, PITCH_X, PITCH_Y, TIE_OUTER};
-use altis::geom::{Point, Rect, Shape};
+use altis::geom::{Drawn, Point, Rect, Shape};
 use altis::primitive::hbt_array::{HbtArray, Instance};
-use altis::tech::sg13g2::{ACTIV, CONT, EMWIND, LABEL_DATATYPE, METAL1, METAL2_PIN, PSD, VIA1};
+use altis::primitive::mos_array::Plan;
+use altis::tech::sg13g2::{
+    ACTIV, CNT_A, CONT, EMWIND, GATPOLY, LABEL_DATATYPE, METAL1, METAL2, METAL2_PIN, NWELL, PSD, THICKGATEOX, V1_A, V1_C1, VIA1,
+};
 use altis::tech::Layer;
 use altis::{check, gds, testcells};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef};
@@ -26,9 +30,15 @@ fn cases_dir() -> PathBuf {
 // Case description
 // ------------------------------------------------------------------------------
 
+// An npn13G2 array, or a MOS mirror or pair from its plan
+enum Subject {
+    Hbt(HbtArray),
+    Mos(Plan),
+}
+
 struct Case {
     name: String,
-    array: HbtArray,
+    subject: Subject,
     edits: Vec<Table>,
     expect_pass: bool,
     check: String,
@@ -47,28 +57,52 @@ fn int(t: &Table, key: &str, case: &str) -> i64 {
 fn read_case(path: &Path) -> Case {
     let name = path.file_stem().unwrap().to_string_lossy().to_string();
     let t: Table = std::fs::read_to_string(path).unwrap().parse().unwrap_or_else(|e| panic!("case {name}: {e}"));
-    let mut array = match text(&t, "array", &name).as_str() {
-        "hbt_array_3x3" => testcells::hbt_array_3x3(),
-        "hbt_array_9x4" => testcells::hbt_array_9x4(),
+    let plan = |built: Result<Plan, String>| Subject::Mos(built.unwrap_or_else(|e| panic!("case {name}: {e}")));
+    let mut subject = match text(&t, "array", &name).as_str() {
+        "hbt_array_3x3" => Subject::Hbt(testcells::hbt_array_3x3()),
+        "hbt_array_9x4" => Subject::Hbt(testcells::hbt_array_9x4()),
+        "mirror_hv" => plan(testcells::mirror_hv().plan()),
+        "mirror_lv" => plan(testcells::mirror_lv().plan()),
+        "pair_hv" => plan(testcells::pair_hv().plan()),
+        "pair_lv" => plan(testcells::pair_lv().plan()),
         other => panic!("case {name}: no test array {other}"),
     };
-    if let Some(groups) = t.get("groups").and_then(Value::as_array) {
+    if let (Subject::Hbt(array), Some(groups)) = (&mut subject, t.get("groups").and_then(Value::as_array)) {
         array.groups = groups.iter().map(|g| g.as_integer().unwrap() as usize).collect();
     }
     if let Some(width) = t.get("ring_width").and_then(Value::as_integer) {
-        array.guard_ring_width = width;
+        match &mut subject {
+            Subject::Hbt(array) => array.guard_ring_width = width,
+            Subject::Mos(plan) => plan.ring_width = width,
+        }
     }
     let expect = text(&t, "expect", &name);
     assert!(expect == "pass" || expect == "fail", "case {name}: expect is pass or fail");
     let edits = t.get("edit").and_then(Value::as_array).map(|a| a.iter().map(|e| e.as_table().unwrap().clone()).collect());
     Case {
-        array,
+        subject,
         edits: edits.unwrap_or_default(),
         expect_pass: expect == "pass",
         check: t.get("check").and_then(Value::as_str).unwrap_or("").to_string(),
         says: t.get("says").and_then(Value::as_str).unwrap_or("").to_string(),
         holds: t.get("holds").and_then(Value::as_str).unwrap_or("").to_string(),
         name,
+    }
+}
+
+impl Case {
+    fn cell(&self) -> &str {
+        match &self.subject {
+            Subject::Hbt(array) => &array.name,
+            Subject::Mos(plan) => &plan.name,
+        }
+    }
+
+    fn hbt(&self) -> &HbtArray {
+        match &self.subject {
+            Subject::Hbt(array) => array,
+            Subject::Mos(_) => panic!("case {}: the edit is for an npn13G2 array", self.name),
+        }
     }
 }
 
@@ -82,6 +116,9 @@ fn layer(name: &str) -> Layer {
         "Metal1" => METAL1,
         "Cont" => CONT,
         "pSD" => PSD,
+        "GatPoly" => GATPOLY,
+        "NWell" => NWELL,
+        "ThickGateOx" => THICKGATEOX,
         other => panic!("no layer {other} in the cases"),
     }
 }
@@ -109,7 +146,186 @@ struct Built {
     record: String,
     delete_gds: bool,
     garble_gds: bool,
+    delete_record: bool,
     top_name: Option<String>,
+}
+
+impl Built {
+    fn new() -> Built {
+        Built {
+            lib: Library::default(),
+            record: String::new(),
+            delete_gds: false,
+            garble_gds: false,
+            delete_record: false,
+            top_name: None,
+        }
+    }
+}
+
+// Edits of the record and the written files, false for an edit of another kind
+fn edit_files(out: &mut Built, record: &mut String, edit: &Table, n: &str) -> bool {
+    match text(edit, "op", n).as_str() {
+        "record_replace" => {
+            let (from, to) = (text(edit, "from", n), text(edit, "to", n));
+            assert!(record.contains(&from), "case {n}: the record holds no '{from}'");
+            *record = record.replacen(&from, &to, 1);
+        }
+
+        // record with two units' terminals exchanged
+        "swap_terminals" => {
+            let (a, b) = (text(edit, "first", n), text(edit, "second", n));
+            let marker = "\u{1}";
+            let ta = format!("terminal = \"{a}\"");
+            let tb = format!("terminal = \"{b}\"");
+            *record = record.replace(&ta, marker).replace(&tb, &ta).replace(marker, &tb);
+        }
+
+        // record with the gates of two nets exchanged
+        "swap_gates" => {
+            let (a, b) = (text(edit, "first", n), text(edit, "second", n));
+            let marker = "\u{1}";
+            let ga = format!("gate_net = \"{a}\"");
+            let gb = format!("gate_net = \"{b}\"");
+            assert!(record.contains(&ga) && record.contains(&gb), "case {n}: the record has no gate on {a} or {b}");
+            *record = record.replace(&ga, marker).replace(&gb, &ga).replace(marker, &gb);
+        }
+
+        // the [[instance]] table of one grid position left out
+        "drop_instance" => {
+            let (col, row) = grid_of(edit, "grid");
+            let key = format!("\ngrid = [{col}, {row}]\n");
+            let tables: Vec<&str> = record.split("\n[[instance]]").collect();
+            let kept: Vec<&str> = tables.iter().copied().filter(|t| !t.contains(&key)).collect();
+            assert_eq!(kept.len() + 1, tables.len(), "case {n}: no single instance at grid ({col}, {row})");
+            *record = kept.join("\n[[instance]]");
+        }
+
+        "record_text" => *record = text(edit, "text", n),
+        "delete_gds" => out.delete_gds = true,
+        "garble_gds" => out.garble_gds = true,
+        "delete_record" => out.delete_record = true,
+        "rename_top" => out.top_name = Some(text(edit, "name", n)),
+
+        // drawn in edit_gds
+        "label_datatype" => {}
+        _ => return false,
+    }
+    true
+}
+
+// ------------------------------------------------------------------------------
+// Damage to the ring cell, of either kind of array
+// ------------------------------------------------------------------------------
+
+// sides and hole in the ring cell's own coordinates
+struct RingCell {
+    name: String,
+    sides: [Rect; 4],
+    inner: Rect,
+}
+
+// false for an edit of another kind
+fn edit_ring(lib: &mut Library, ring: &RingCell, edit: &Table, n: &str) -> bool {
+    match text(edit, "op", n).as_str() {
+        // slit across a side, at its middle
+        "gap" => {
+            let side = ring.sides[side_index(&text(edit, "side", n))];
+            let size = int(edit, "size", n);
+            let c = side.centre();
+            let slit = if side.width() > side.height() {
+                Rect::new(c.x, side.y0, c.x + size, side.y1)
+            } else {
+                Rect::new(side.x0, c.y, side.x1, c.y + size)
+            };
+            for name in edit["layers"].as_array().unwrap() {
+                cut(lib, &ring.name, layer(name.as_str().unwrap()), slit);
+            }
+        }
+
+        // strip off the inner edge of every side
+        "narrow" => {
+            let by = int(edit, "by", n);
+            let inner = ring.inner;
+            let strips = inner.grown(by).frame(by);
+            for name in edit["layers"].as_array().unwrap() {
+                for strip in strips {
+                    cut(lib, &ring.name, layer(name.as_str().unwrap()), strip);
+                }
+            }
+        }
+
+        // one contact of a side, at its middle or its first corner,
+        // removed or moved along the side
+        "drop_contact" | "shift_contact" => {
+            let side = ring.sides[side_index(&text(edit, "side", n))];
+            let which = text(edit, "which", n);
+            let horizontal = side.width() > side.height();
+            let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
+            let on_line = |r: &Rect| {
+                let c = side.centre();
+                if horizontal { r.y0 < c.y && c.y < r.y1 } else { r.x0 < c.x && c.x < r.x1 }
+            };
+            let key = |r: &Rect| {
+                let (m, c) = (r.centre(), side.centre());
+                match (which.as_str(), horizontal) {
+                    ("middle", true) => (m.x - c.x).abs(),
+                    ("middle", false) => (m.y - c.y).abs(),
+                    ("corner", true) => m.x,
+                    ("corner", false) => m.y,
+                    _ => panic!("case {n}: which is middle or corner"),
+                }
+            };
+            let victim = cell
+                .drawn
+                .iter()
+                .enumerate()
+                .filter(|(_, d)| d.layer == CONT && on_line(&d.shape.bbox()))
+                .min_by_key(|(_, d)| key(&d.shape.bbox()))
+                .map(|(k, _)| k)
+                .unwrap();
+            if text(edit, "op", n) == "drop_contact" {
+                cell.drawn.remove(victim);
+            } else {
+                let by = int(edit, "by", n);
+                let (dx, dy) = if horizontal { (by, 0) } else { (0, by) };
+                cell.drawn[victim].shape = cell.drawn[victim].shape.shifted(dx, dy);
+            }
+        }
+
+        // every contact of a side removed
+        "drop_contact_row" => {
+            let side = ring.sides[side_index(&text(edit, "side", n))];
+            let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
+            let before = cell.drawn.len();
+            cell.drawn.retain(|d| !(d.layer == CONT && side.overlaps(&d.shape.bbox())));
+            assert!(cell.drawn.len() < before, "case {n}: no contact on the side");
+        }
+
+        // pSD across a side, `size` wide at its middle
+        "implant_patch" => {
+            let side = ring.sides[side_index(&text(edit, "side", n))];
+            let size = int(edit, "size", n);
+            let c = side.centre();
+            let patch = if side.width() > side.height() {
+                Rect::new(c.x, side.y0 - 100, c.x + size, side.y1 + 100)
+            } else {
+                Rect::new(side.x0 - 100, c.y, side.x1 + 100, c.y + size)
+            };
+            lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap().rect(PSD, patch);
+        }
+
+        // NWell of the ring cell cut by a frame `width` wide, `inset` inside
+        // the hole, so that the ring's well no longer meets the devices'
+        "cut_well" => {
+            let (width, inset) = (int(edit, "width", n), int(edit, "inset", n));
+            for strip in ring.inner.grown(-inset).frame(width) {
+                cut(lib, &ring.name, NWELL, strip);
+            }
+        }
+        _ => return false,
+    }
+    true
 }
 
 // ------------------------------------------------------------------------------
@@ -194,7 +410,7 @@ fn device_at(array: &HbtArray, edit: &Table) -> GdsPoint {
 }
 
 fn edit_gds(case: &Case, lib: &mut GdsLibrary) {
-    let cell = case.array.name.clone();
+    let cell = case.cell().to_string();
     for edit in &case.edits {
         let n = &case.name;
         let top = lib.structs.iter().position(|s| s.name == cell).unwrap();
@@ -202,7 +418,7 @@ fn edit_gds(case: &Case, lib: &mut GdsLibrary) {
         match text(edit, "op", n).as_str() {
             // the device at a grid position placed turned or mirrored
             "turn_device" => {
-                let at = device_at(&case.array, edit);
+                let at = device_at(case.hbt(), edit);
                 let angle = edit.get("angle").and_then(Value::as_float).unwrap_or(0.0);
                 let reflected = edit.get("reflected").and_then(Value::as_bool).unwrap_or(false);
                 let placed = lib.structs[top].elems.iter_mut().find_map(|e| match e {
@@ -214,7 +430,7 @@ fn edit_gds(case: &Case, lib: &mut GdsLibrary) {
 
             // a second device on the spot of a grid position
             "add_device" => {
-                let at = device_at(&case.array, edit);
+                let at = device_at(case.hbt(), edit);
                 let angle = edit.get("angle").and_then(Value::as_float).unwrap_or(0.0);
                 lib.structs[top].elems.push(GdsElement::GdsStructRef(GdsStructRef {
                     name: npn13g2::CELL.into(),
@@ -226,7 +442,7 @@ fn edit_gds(case: &Case, lib: &mut GdsLibrary) {
 
             // the device at a grid position drawn with a longer emitter window
             "long_emitter" => {
-                let at = device_at(&case.array, edit);
+                let at = device_at(case.hbt(), edit);
                 let length = int(edit, "length", n);
                 let mut long = lib.structs.iter().find(|s| s.name == npn13g2::CELL).unwrap().clone();
                 long.name = format!("{}_long", npn13g2::CELL);
@@ -279,8 +495,7 @@ fn edit_gds(case: &Case, lib: &mut GdsLibrary) {
     }
 }
 
-fn build(case: &Case) -> Built {
-    let array = &case.array;
+fn build(case: &Case, array: &HbtArray) -> Built {
     let mut instances = array.instances().unwrap();
     for edit in &case.edits {
         match text(edit, "op", &case.name).as_str() {
@@ -299,82 +514,15 @@ fn build(case: &Case) -> Built {
     let offset = array.offset().unwrap();
     let outer = ring.outer().shifted(offset.x, offset.y);
     let inner = ring.inner.shifted(offset.x, offset.y);
-    let mut out = Built {
-        lib: Library::default(),
-        record: String::new(),
-        delete_gds: false,
-        garble_gds: false,
-        top_name: None,
-    };
+    let mut out = Built::new();
 
+    let ring_cell = RingCell { name: ring_cell, sides, inner: local.inner };
     for edit in &case.edits {
         let n = &case.name;
+        if edit_ring(&mut lib, &ring_cell, edit, n) || edit_files(&mut out, &mut record, edit, n) {
+            continue;
+        }
         match text(edit, "op", n).as_str() {
-            // slit across a side, at its middle
-            "gap" => {
-                let side = sides[side_index(&text(edit, "side", n))];
-                let size = int(edit, "size", n);
-                let c = side.centre();
-                let slit = if side.width() > side.height() {
-                    Rect::new(c.x, side.y0, c.x + size, side.y1)
-                } else {
-                    Rect::new(side.x0, c.y, side.x1, c.y + size)
-                };
-                for name in edit["layers"].as_array().unwrap() {
-                    cut(&mut lib, &ring_cell, layer(name.as_str().unwrap()), slit);
-                }
-            }
-
-            // strip off the inner edge of every side
-            "narrow" => {
-                let by = int(edit, "by", n);
-                let inner = local.inner;
-                let strips = inner.grown(by).frame(by);
-                for name in edit["layers"].as_array().unwrap() {
-                    for strip in strips {
-                        cut(&mut lib, &ring_cell, layer(name.as_str().unwrap()), strip);
-                    }
-                }
-            }
-
-            // one contact of a side, at its middle or its first corner,
-            // removed or moved along the side
-            "drop_contact" | "shift_contact" => {
-                let side = sides[side_index(&text(edit, "side", n))];
-                let which = text(edit, "which", n);
-                let horizontal = side.width() > side.height();
-                let cell = lib.cells.iter_mut().find(|c| c.name == ring_cell).unwrap();
-                let on_line = |r: &Rect| {
-                    let c = side.centre();
-                    if horizontal { r.y0 < c.y && c.y < r.y1 } else { r.x0 < c.x && c.x < r.x1 }
-                };
-                let key = |r: &Rect| {
-                    let (m, c) = (r.centre(), side.centre());
-                    match (which.as_str(), horizontal) {
-                        ("middle", true) => (m.x - c.x).abs(),
-                        ("middle", false) => (m.y - c.y).abs(),
-                        ("corner", true) => m.x,
-                        ("corner", false) => m.y,
-                        _ => panic!("case {n}: which is middle or corner"),
-                    }
-                };
-                let victim = cell
-                    .drawn
-                    .iter()
-                    .enumerate()
-                    .filter(|(_, d)| d.layer == CONT && on_line(&d.shape.bbox()))
-                    .min_by_key(|(_, d)| key(&d.shape.bbox()))
-                    .map(|(k, _)| k)
-                    .unwrap();
-                if text(edit, "op", n) == "drop_contact" {
-                    cell.drawn.remove(victim);
-                } else {
-                    let by = int(edit, "by", n);
-                    let (dx, dy) = if horizontal { (by, 0) } else { (0, by) };
-                    cell.drawn[victim].shape = cell.drawn[victim].shape.shifted(dx, dy);
-                }
-            }
-
             // move a unit, and its recorded origin unless told otherwise
             "move_unit" => {
                 let grid = edit["grid"].as_array().unwrap();
@@ -392,14 +540,6 @@ fn build(case: &Case) -> Built {
                 }
             }
 
-            // record with two units' terminals exchanged
-            "swap_terminals" => {
-                let (a, b) = (text(edit, "first", n), text(edit, "second", n));
-                let marker = "\u{1}";
-                let ta = format!("terminal = \"{a}\"");
-                let tb = format!("terminal = \"{b}\"");
-                record = record.replace(&ta, marker).replace(&tb, &ta).replace(marker, &tb);
-            }
             // one side of the ring's Metal1 moved inwards, drawn over the
             // whole height so that the ring stays closed
             "move_side" => {
@@ -411,8 +551,8 @@ fn build(case: &Case) -> Built {
                     "right" => Rect::new(side.x0 - by, o.y0, side.x1 - by, o.y1),
                     other => panic!("case {n}: move_side takes left or right, not {other}"),
                 };
-                cut(&mut lib, &ring_cell, METAL1, side);
-                let cell = lib.cells.iter_mut().find(|c| c.name == ring_cell).unwrap();
+                cut(&mut lib, &ring_cell.name, METAL1, side);
+                let cell = lib.cells.iter_mut().find(|c| c.name == ring_cell.name).unwrap();
                 cell.rect(METAL1, moved);
             }
 
@@ -454,22 +594,254 @@ fn build(case: &Case) -> Built {
                 top.rect(PSD, strap);
             }
 
-            "record_replace" => {
-                let (from, to) = (text(edit, "from", n), text(edit, "to", n));
-                assert!(record.contains(&from), "case {n}: the record holds no '{from}'");
-                record = record.replacen(&from, &to, 1);
-            }
-
             // whole array turned a quarter, its record turned alike
             "turn_array" => record = turned_record(&record),
 
             // drawn in edit_gds
-            "turn_device" | "add_device" | "long_emitter" | "window_polygon" | "label_datatype" => {}
-            "record_text" => record = text(edit, "text", n),
-            "delete_gds" => out.delete_gds = true,
-            "garble_gds" => out.garble_gds = true,
-            "rename_top" => out.top_name = Some(text(edit, "name", n)),
+            "turn_device" | "add_device" | "long_emitter" | "window_polygon" => {}
             "swap_instances" | "mirror_about_axis" => {}
+            other => panic!("case {n}: no edit {other}"),
+        }
+    }
+    out.lib = lib;
+    out.record = record;
+    out
+}
+
+// ------------------------------------------------------------------------------
+// MOS mirrors and pairs
+// ------------------------------------------------------------------------------
+
+// two islands of each listed row exchange their roles, drawn and recorded alike
+fn swap_islands(plan: &mut Plan, edit: &Table, n: &str) {
+    let (first, second) = (int(edit, "first", n) as usize, int(edit, "second", n) as usize);
+    for row in edit["rows"].as_array().unwrap() {
+        plan.rows[row.as_integer().unwrap() as usize].islands.swap(first, second);
+    }
+}
+
+fn island_key(edit: &Table, n: &str) -> (usize, usize) {
+    (int(edit, "row", n) as usize, int(edit, "island", n) as usize)
+}
+
+// origin of an island's device cell in the top cell
+fn island_at(lib: &Library, plan: &Plan, (row, island): (usize, usize)) -> Point {
+    let top = lib.get(&plan.name).unwrap();
+    top.instances.iter().find(|i| i.name == format!("M{row}_{island}")).unwrap().origin
+}
+
+// Activ rows of an island in the top cell
+fn island_span(lib: &Library, plan: &Plan, key: (usize, usize)) -> (i64, i64) {
+    let at = island_at(lib, plan, key);
+    let extent = plan.rows[key.0].device.geometry().unwrap().extent;
+    (at.y + extent.y0, at.y + extent.y1)
+}
+
+// centre x of a strip of an island, strips counted from the left
+fn strip_x(lib: &Library, plan: &Plan, key: (usize, usize), strip: usize) -> i64 {
+    island_at(lib, plan, key).x + plan.rows[key.0].device.strip_x(strip) + CNT_A / 2
+}
+
+fn shift_origin(record: &mut String, (col, row): (usize, usize), dx: i64, dy: i64, n: &str) {
+    let key = format!("grid = [{col}, {row}]\norigin_nm = [");
+    let start = record.find(&key).unwrap_or_else(|| panic!("case {n}: no finger ({col}, {row}) in the record")) + key.len();
+    let end = start + record[start..].find(']').unwrap();
+    let (x, y) = record[start..end].split_once(", ").unwrap();
+    let moved = format!("{}, {}", x.parse::<i64>().unwrap() + dx, y.parse::<i64>().unwrap() + dy);
+    record.replace_range(start..end, &moved);
+}
+
+fn top_drawn<'a>(lib: &'a mut Library, plan: &Plan) -> &'a mut Vec<Drawn> {
+    &mut lib.cells.iter_mut().find(|c| c.name == plan.name).unwrap().drawn
+}
+
+fn build_mos(case: &Case, plan: &Plan) -> Built {
+    let n = &case.name;
+    let mut plan = plan.clone();
+    for edit in case.edits.iter().filter(|e| text(e, "op", n) == "swap_islands") {
+        swap_islands(&mut plan, edit, n);
+    }
+    let mut lib = Library::default();
+    let mut record = plan.build(&mut lib).unwrap_or_else(|e| panic!("case {n}: {e}"));
+    let top = lib.get(&plan.name).unwrap();
+    let placed = top.instances.iter().find(|i| i.name == "RING").unwrap();
+    let ring_cell = lib.get(&placed.cell).unwrap();
+    let local = ring_cell.drawn.iter().filter(|d| d.layer == ACTIV).map(|d| d.shape.bbox()).reduce(|a, b| a.union(&b)).unwrap();
+    let ring_outer = local.shifted(placed.origin.x, placed.origin.y);
+    let width = plan.ring_width;
+    let ring = RingCell { name: ring_cell.name.clone(), sides: local.frame(width), inner: local.grown(-width) };
+    let mut out = Built::new();
+
+    for edit in &case.edits {
+        if edit_ring(&mut lib, &ring, edit, n) || edit_files(&mut out, &mut record, edit, n) {
+            continue;
+        }
+        match text(edit, "op", n).as_str() {
+            // an island moved, and its fingers' recorded origins unless told otherwise
+            "move_island" => {
+                let key = island_key(edit, n);
+                let (dx, dy) = (int(edit, "dx", n), int(edit, "dy", n));
+                let top = lib.cells.iter_mut().find(|c| c.name == plan.name).unwrap();
+                let placed = top.instances.iter_mut().find(|i| i.name == format!("M{}_{}", key.0, key.1)).unwrap();
+                placed.origin = Point::new(placed.origin.x + dx, placed.origin.y + dy);
+                if edit.get("record").and_then(Value::as_bool).unwrap_or(true) {
+                    let fingers = plan.rows[key.0].device.fingers;
+                    for f in 0..fingers {
+                        shift_origin(&mut record, (key.1 * fingers + f, key.0), dx, dy, n);
+                    }
+                }
+            }
+
+            "delete_island" => {
+                let key = island_key(edit, n);
+                let top = lib.cells.iter_mut().find(|c| c.name == plan.name).unwrap();
+                top.instances.retain(|i| i.name != format!("M{}_{}", key.0, key.1));
+            }
+
+            // the Via1 of a strip moved onto another of the Metal2 tracks
+            // over the island, counted from the bottom
+            "move_via" => {
+                let key = island_key(edit, n);
+                let x = strip_x(&lib, &plan, key, int(edit, "strip", n) as usize);
+                let (y0, y1) = island_span(&lib, &plan, key);
+                let drawn = top_drawn(&mut lib, &plan);
+                let mut tracks: Vec<Rect> = drawn
+                    .iter()
+                    .filter(|d| d.layer == METAL2)
+                    .map(|d| d.shape.bbox())
+                    .filter(|r| r.x0 <= x && x <= r.x1 && y0 <= r.y0 && r.y1 <= y1)
+                    .collect();
+                tracks.sort_by_key(|r| r.y0);
+                let on_strip = |d: &Drawn| d.layer == VIA1 && d.shape.bbox().centre().x == x && y0 <= d.shape.bbox().y0 && d.shape.bbox().y1 <= y1;
+                let vias: Vec<usize> = (0..drawn.len()).filter(|&k| on_strip(&drawn[k])).collect();
+                assert_eq!(vias.len(), 1, "case {n}: the strip has {} vias", vias.len());
+                let to = tracks[int(edit, "track", n) as usize].centre().y;
+                let via = &mut drawn[vias[0]];
+                via.shape = via.shape.shifted(0, to - via.shape.bbox().centre().y);
+            }
+
+            // the Via1 from a gate head to its track removed
+            "drop_gate_via" => {
+                let key = island_key(edit, n);
+                let x = strip_x(&lib, &plan, key, 1);
+                let (y0, y1) = island_span(&lib, &plan, key);
+                let below = plan.rows[key.0].head == Head::Below;
+                let beyond = |r: &Rect| if below { r.y1 < y0 } else { r.y0 > y1 };
+                let drawn = top_drawn(&mut lib, &plan);
+                let before = drawn.len();
+                drawn.retain(|d| !(d.layer == VIA1 && d.shape.bbox().centre().x == x && beyond(&d.shape.bbox())));
+                assert_eq!(drawn.len() + 1, before, "case {n}: no single gate via");
+            }
+
+            // the gate head of an island wired to another of its row's gate
+            // tracks, counted outwards from the Activ, by a Metal1 stub
+            "gate_to_track" => {
+                let key = island_key(edit, n);
+                let x = strip_x(&lib, &plan, key, 1);
+                let (y0, y1) = island_span(&lib, &plan, key);
+                let row = &plan.rows[key.0];
+                let (_, _, pad) = row.device.head(row.head).unwrap().unwrap();
+                let at = island_at(&lib, &plan, key);
+                let pad = pad.shifted(at.x, at.y);
+                let below = row.head == Head::Below;
+                let beyond = |r: &Rect| if below { r.y1 < y0 } else { r.y0 > y1 };
+                let drawn = top_drawn(&mut lib, &plan);
+                drawn.retain(|d| !(d.layer == VIA1 && d.shape.bbox().centre().x == x && beyond(&d.shape.bbox())));
+                let mut tracks: Vec<Rect> = drawn
+                    .iter()
+                    .filter(|d| d.layer == METAL2)
+                    .map(|d| d.shape.bbox())
+                    .filter(|r| r.x0 <= x && x <= r.x1 && beyond(r))
+                    .collect();
+                tracks.sort_by_key(|r| if below { -r.y1 } else { r.y0 });
+                let track = tracks[int(edit, "track", n) as usize];
+                let half = (V1_A + 2 * V1_C1) / 2;
+                let stub = Rect::new(x - half, pad.y0.min(track.y0), x + half, pad.y1.max(track.y1));
+                drawn.push(Drawn { layer: METAL1, shape: Shape::Rect(stub) });
+                let via = Rect::centred(x, track.centre().y, V1_A, V1_A).unwrap();
+                drawn.push(Drawn { layer: VIA1, shape: Shape::Rect(via) });
+            }
+
+            // the Metal1 column from a mirror island's inner strip to the
+            // cascode island above removed
+            "delete_column" => {
+                let island = int(edit, "island", n) as usize;
+                let x = strip_x(&lib, &plan, (0, island), 1);
+                let (_, low) = island_span(&lib, &plan, (0, island));
+                let (high, _) = island_span(&lib, &plan, (1, island));
+                let drawn = top_drawn(&mut lib, &plan);
+                let before = drawn.len();
+                drawn.retain(|d| !(d.layer == METAL1 && d.shape.bbox().centre().x == x && low <= d.shape.bbox().y0 && d.shape.bbox().y1 <= high));
+                assert_eq!(drawn.len() + 1, before, "case {n}: no single column");
+            }
+
+            // the Metal1 from the ring's left side to the dummy comb of a row
+            // removed
+            "float_dummy" => {
+                let row = int(edit, "row", n) as usize;
+                let (y0, y1) = island_span(&lib, &plan, (row, 0));
+                let middle = (y0 + y1) / 2;
+                let drawn = top_drawn(&mut lib, &plan);
+                let tie = (0..drawn.len())
+                    .filter(|&k| drawn[k].layer == METAL1)
+                    .filter(|&k| drawn[k].shape.bbox().x0 == ring_outer.x0 && drawn[k].shape.bbox().height() < width)
+                    .min_by_key(|&k| (drawn[k].shape.bbox().centre().y - middle).abs())
+                    .unwrap();
+                drawn.remove(tie);
+            }
+
+            // the fingers of an island drawn `by` nm longer at each edge
+            "long_gate" => {
+                let key = island_key(edit, n);
+                let by = int(edit, "by", n);
+                let name = format!("M{}_{}", key.0, key.1);
+                let top = lib.get(&plan.name).unwrap();
+                let device = top.instances.iter().find(|i| i.name == name).unwrap().cell.clone();
+                let mut long = lib.get(&device).unwrap().clone();
+                long.name = format!("{device}_long");
+                let activ: Vec<Rect> = long.drawn.iter().filter(|d| d.layer == ACTIV).map(|d| d.shape.bbox()).collect();
+                for d in long.drawn.iter_mut().filter(|d| d.layer == GATPOLY) {
+                    let r = d.shape.bbox();
+                    if activ.iter().any(|a| a.overlaps(&r)) {
+                        d.shape = Shape::Rect(Rect::new(r.x0 - by, r.y0, r.x1 + by, r.y1));
+                    }
+                }
+                lib.add(long).unwrap();
+                let top = lib.cells.iter_mut().find(|c| c.name == plan.name).unwrap();
+                top.instances.iter_mut().find(|i| i.name == name).unwrap().cell = format!("{device}_long");
+            }
+
+            // GatPoly across the Activ of a strip, `width` wide at its centre
+            "poly_across" => {
+                let key = island_key(edit, n);
+                let x = strip_x(&lib, &plan, key, int(edit, "strip", n) as usize);
+                let (y0, y1) = island_span(&lib, &plan, key);
+                let half = int(edit, "width", n) / 2;
+                let top = lib.cells.iter_mut().find(|c| c.name == plan.name).unwrap();
+                top.rect(GATPOLY, Rect::new(x - half, y0 - 200, x + half, y1 + 200));
+            }
+
+            // an island covered by the listed layers, `margin` beyond its Activ
+            "cover_island" => {
+                let key = island_key(edit, n);
+                let (x0, x1) = (strip_x(&lib, &plan, key, 0), strip_x(&lib, &plan, key, plan.rows[key.0].device.fingers));
+                let (y0, y1) = island_span(&lib, &plan, key);
+                let cover = Rect::new(x0, y0, x1, y1).grown(int(edit, "margin", n));
+                let top = lib.cells.iter_mut().find(|c| c.name == plan.name).unwrap();
+                for name in edit["layers"].as_array().unwrap() {
+                    top.rect(layer(name.as_str().unwrap()), cover);
+                }
+            }
+
+            // every shape of a layer, in every cell, removed
+            "drop_layer" => {
+                let gone = layer(&text(edit, "layer", n));
+                for cell in lib.cells.iter_mut() {
+                    cell.drawn.retain(|d| d.layer != gone);
+                }
+            }
+
+            "swap_islands" => {}
             other => panic!("case {n}: no edit {other}"),
         }
     }
@@ -480,8 +852,11 @@ fn build(case: &Case) -> Built {
 
 // Verdict of one case, as a line saying what happened
 fn run(case: &Case, dir: &Path) -> Result<String, String> {
-    let built = build(case);
-    let cell = &case.array.name;
+    let built = match &case.subject {
+        Subject::Hbt(array) => build(case, array),
+        Subject::Mos(plan) => build_mos(case, plan),
+    };
+    let cell = case.cell();
     let gds_path = dir.join(format!("{cell}.gds"));
     let record_path = dir.join(format!("{cell}.toml"));
     let mut lib = gds::library(&built.lib, cell).unwrap();
@@ -498,6 +873,9 @@ fn run(case: &Case, dir: &Path) -> Result<String, String> {
         std::fs::remove_file(&gds_path).unwrap();
     }
     std::fs::write(&record_path, &built.record).unwrap();
+    if built.delete_record {
+        std::fs::remove_file(&record_path).unwrap();
+    }
 
     let (lines, passed) = check::report(cell, &gds_path, &record_path);
     let all = lines.join("\n");

@@ -3,6 +3,7 @@
 // ==============================================================================
 
 pub mod layout;
+pub mod mos;
 pub mod record;
 pub mod region;
 
@@ -13,11 +14,12 @@ use crate::geom::{Rect, GRID};
 use crate::tech::sg13g2::*;
 use crate::tech::Layer;
 use layout::Flat;
-use record::{Record, ORIENTATIONS};
+use record::{Kind, Record, ORIENTATIONS};
 use region::Region;
 
 pub const CENTROID_LIMIT_NM: f64 = 5.0;
 pub const CONTACT_SPACING_LIMIT: i64 = CNT_B + GRID;
+const ARRAY: &str = "the array centre";
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Line {
@@ -73,7 +75,13 @@ fn touching(a: &Rect, b: &Rect) -> bool {
 }
 
 // Metal and via shapes joined into nets, each named by the pins on it
-struct Nets {
+#[derive(Clone, Debug, PartialEq)]
+pub struct Net {
+    pub root: usize,
+    pub name: Option<String>,
+}
+
+pub struct Nets {
     shapes: Vec<(Layer, Rect)>,
     parent: Vec<usize>,
     names: BTreeMap<usize, BTreeSet<String>>,
@@ -153,8 +161,8 @@ impl Nets {
         nets
     }
 
-    // pin name of the net of every Metal1 shape that meets `area`
-    fn name_at(&mut self, area: &Rect, what: &str) -> Result<Option<String>, String> {
+    // Net of every Metal1 shape that meets `area`, with its pin name
+    fn net_at(&mut self, area: &Rect, what: &str) -> Result<Net, String> {
         let hits: Vec<usize> =
             (0..self.shapes.len()).filter(|&k| self.shapes[k].0 == METAL1 && self.shapes[k].1.overlaps(area)).collect();
         let mut roots: Vec<usize> = hits.into_iter().map(|k| self.root(k)).collect();
@@ -163,12 +171,16 @@ impl Nets {
         match roots.as_slice() {
             [] => Err(format!("{what} has no Metal1")),
             [root] => match self.names.get(root) {
-                None => Ok(None),
-                Some(names) if names.len() == 1 => Ok(names.iter().next().cloned()),
+                None => Ok(Net { root: *root, name: None }),
+                Some(names) if names.len() == 1 => Ok(Net { root: *root, name: names.iter().next().cloned() }),
                 Some(names) => Err(format!("{what} is on a net of pins {}", names.iter().cloned().collect::<Vec<_>>().join(" and "))),
             },
             _ => Err(format!("{what} meets {} separate Metal1 nets", roots.len())),
         }
+    }
+
+    fn name_at(&mut self, area: &Rect, what: &str) -> Result<Option<String>, String> {
+        self.net_at(area, what).map(|net| net.name)
     }
 
     // loose pins, then pins that share a net
@@ -343,22 +355,22 @@ fn offset(members: &[(i64, i64)], centre: (i64, i64)) -> (f64, f64) {
     (off(members.iter().map(|m| m.0).sum(), centre.0), off(members.iter().map(|m| m.1).sum(), centre.1))
 }
 
-// Members of a set are the instances that its terminals reach in the layout
-fn centred(what: &str, members: &[(i64, i64)], size: usize, centre: (i64, i64), out: &mut Outcome) {
+// Members of a set are the devices that its terminals reach in the layout
+fn centred(what: &str, noun: &str, members: &[(i64, i64)], size: usize, centre: (i64, i64), about: &str, out: &mut Outcome) {
     if members.is_empty() {
-        out.fail(format!("{what}: no instance is wired to its terminals"));
+        out.fail(format!("{what}: no {noun} is wired to its terminals"));
         return;
     }
     let (dx, dy) = offset(members, centre);
-    let count = if members.len() == size { String::new() } else { format!(" ({} of {size} instances found)", members.len()) };
+    let count = if members.len() == size { String::new() } else { format!(" ({} of {size} {noun}s found)", members.len()) };
     if dx.abs() > CENTROID_LIMIT_NM || dy.abs() > CENTROID_LIMIT_NM {
         out.fail(format!(
-            "{what} centroid is {dx:.1} nm in x and {dy:.1} nm in y off the array centre{count}, limit {CENTROID_LIMIT_NM} nm"
+            "{what} centroid is {dx:.1} nm in x and {dy:.1} nm in y off {about}{count}, limit {CENTROID_LIMIT_NM} nm"
         ));
     } else if !count.is_empty() {
         out.fail(format!("{what}{count}"));
     } else {
-        out.pass(format!("{what} of {size} instances: centroid {dx:.1} nm, {dy:.1} nm off the array centre"));
+        out.pass(format!("{what} of {size} {noun}s: centroid {dx:.1} nm, {dy:.1} nm off {about}"));
     }
 }
 
@@ -380,14 +392,14 @@ fn centroid(record: &Record, found: &[Found]) -> Outcome {
     for (g, &size) in record.groups.iter().enumerate() {
         let terminals: BTreeSet<&str> =
             record.instances.iter().filter(|u| u.group == Some(g)).map(|u| u.terminal.as_str()).collect();
-        centred(&format!("group {g}"), &reached(&terminals), size * per_unit, centre, &mut out);
+        centred(&format!("group {g}"), "instance", &reached(&terminals), size * per_unit, centre, ARRAY, &mut out);
     }
     if per_unit > 1 {
         let units: BTreeSet<(usize, &str)> =
             record.instances.iter().filter_map(|i| i.unit.map(|u| (u, i.terminal.as_str()))).collect();
         for (u, terminal) in units {
             let what = format!("unit {u} on {terminal}");
-            centred(&what, &reached(&BTreeSet::from([terminal])), per_unit, centre, &mut out);
+            centred(&what, "instance", &reached(&BTreeSet::from([terminal])), per_unit, centre, ARRAY, &mut out);
         }
     }
     out
@@ -459,10 +471,10 @@ const SIDES: [&str; 4] = ["bottom", "top", "left", "right"];
 
 // Contacts along the centre line of each side of the Activ loop, and every
 // contact of a side under the ring's Activ and Metal1
-fn contact_rows(out: &mut Outcome, inner: &Rect, activ: &Region, metal: Option<&Region>, contacts: &[Rect]) {
+fn contact_rows(out: &mut Outcome, tie: &str, inner: &Rect, activ: &Region, metal: Option<&Region>, contacts: &[Rect]) {
     let [bottom, top, left, right] = activ.side_depths(inner);
     if [bottom, top, left, right].contains(&0) {
-        out.fail("a side of the ring of Activ under pSD does not run the whole length of the hole".into());
+        out.fail(format!("a side of the ring of {tie} does not run the whole length of the hole"));
         return;
     }
     let i = *inner;
@@ -504,7 +516,7 @@ fn contact_rows(out: &mut Outcome, inner: &Rect, activ: &Region, metal: Option<&
         let bare = mine.iter().filter(|c| !activ.covers(c)).count();
         if bare > 0 {
             bare_sides += 1;
-            out.fail(format!("{side} side: {bare} of {} contacts not covered by the ring's Activ under pSD", mine.len()));
+            out.fail(format!("{side} side: {bare} of {} contacts not covered by the ring's {tie}", mine.len()));
         }
         if let Some(metal) = metal {
             let bare = mine.iter().filter(|c| !metal.covers(c)).count();
@@ -515,31 +527,40 @@ fn contact_rows(out: &mut Outcome, inner: &Rect, activ: &Region, metal: Option<&
         }
     }
     if bare_sides == 0 && metal.is_some() {
-        out.pass(format!("every one of {} ring contacts lies under the ring's Activ under pSD and Metal1", ring_contacts.len()));
+        out.pass(format!("every one of {} ring contacts lies under the ring's {tie} and Metal1", ring_contacts.len()));
     }
 }
 
-fn ring(record: &Record, flat: &Flat, found: &[Found], nets: &mut Nets) -> Outcome {
+// The substrate tie is Activ under pSD. The well tie is Activ without pSD,
+// and its piece of NWell must also hold the devices, whose body it ties.
+fn ring(record: &Record, flat: &Flat, centres: &[(i64, i64)], noun: &str, nets: &mut Nets) -> Outcome {
     let doubled = |layer: Layer| -> Vec<Rect> {
         flat.on(layer).iter().map(|r| Rect::new(2 * r.x0, 2 * r.y0, 2 * r.x1, 2 * r.y1)).collect()
     };
     let width = record.ring_width;
-    let units: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
+    let count = format!("{} {noun}s", centres.len());
     let mut out = Outcome::new("ring");
 
-    let activ = Region::from_rects(&doubled(ACTIV)).intersect(&Region::from_rects(&doubled(PSD)));
+    let well = record.ring_kind == "nwell";
+    let implant = Region::from_rects(&doubled(PSD));
+    let all_activ = Region::from_rects(&doubled(ACTIV));
+    let (tie, activ) = if well {
+        ("Activ without pSD", all_activ.subtract(&implant))
+    } else {
+        ("Activ under pSD", all_activ.intersect(&implant))
+    };
     let metal = Region::from_rects(&doubled(METAL1));
     let mut loops = Vec::new();
-    for (name, region) in [("Activ under pSD", &activ), ("Metal1", &metal)] {
-        let found = ring_loop(region, &units, width);
+    for (name, region) in [(tie, &activ), ("Metal1", &metal)] {
+        let found = ring_loop(region, centres, width);
         match &found {
-            Some(_) => out.pass(format!("{name} closes a ring at least {width} nm wide around {} instances", units.len())),
+            Some(_) => out.pass(format!("{name} closes a ring at least {width} nm wide around {count}")),
             None => {
-                let cause = match widest_ring(region, &units, width) {
+                let cause = match widest_ring(region, centres, width) {
                     Some(w) => format!("the widest closed one is {w} nm wide"),
                     None => "none is closed".into(),
                 };
-                out.fail(format!("{name} forms no closed ring {width} nm wide around the {} instances; {cause}", units.len()));
+                out.fail(format!("{name} forms no closed ring {width} nm wide around the {count}; {cause}"));
             }
         }
         loops.push(found);
@@ -564,9 +585,30 @@ fn ring(record: &Record, flat: &Flat, found: &[Found], nets: &mut Nets) -> Outco
         match ring.inner {
             Some(inner) => {
                 let own_metal = metal_loop.as_ref().map(|m| metal.part(&m.part));
-                contact_rows(&mut out, &inner, &activ.part(&ring.part), own_metal.as_ref(), &doubled(CONT));
+                contact_rows(&mut out, tie, &inner, &activ.part(&ring.part), own_metal.as_ref(), &doubled(CONT));
             }
-            None => out.fail("the ring of Activ under pSD has no hole around the units".into()),
+            None => out.fail(format!("the ring of {tie} has no hole around the {noun}s")),
+        }
+    }
+
+    // well under the tie and the devices
+    if let (true, Some(ring)) = (well, &activ_loop) {
+        let nwell = Region::from_rects(&doubled(NWELL));
+        let tie_region = activ.part(&ring.part);
+        let outside = tie_region.total_area() - tie_region.intersect(&nwell).total_area();
+        if outside == 0 {
+            out.pass("the ring's Activ lies inside NWell".into());
+        } else {
+            out.fail(format!("{:.3} um2 of the ring's Activ lies outside NWell", outside as f64 / 4e6));
+        }
+        let held = nwell.component_at(ring.point.0, ring.point.1).map(|part| {
+            let piece = nwell.part(&part);
+            centres.iter().filter(|c| piece.contains(c.0, c.1)).count()
+        });
+        match held {
+            Some(n) if n == centres.len() => out.pass(format!("the ring's NWell holds all {count}")),
+            Some(n) => out.fail(format!("the ring's NWell holds {n} of the {count}, the others sit in a well the ring does not tie")),
+            None => out.fail("the ring's Activ has no NWell under it".into()),
         }
     }
     out
@@ -578,17 +620,35 @@ fn ring(record: &Record, flat: &Flat, found: &[Found], nets: &mut Nets) -> Outco
 
 pub fn run(cell: &str, gds: &Path, record: &Path) -> Result<Vec<Outcome>, String> {
     let record = record::read(record, cell)?;
-    let mut layers = vec![EMWIND, TRANS, CONT, ACTIV, PSD];
+    let mut layers = match record.kind {
+        Kind::Hbt => vec![EMWIND, TRANS, CONT, ACTIV, PSD],
+        Kind::Mos => vec![GATPOLY, CONT, ACTIV, PSD, NWELL, THICKGATEOX],
+    };
     layers.extend(METALS.iter().map(|m| m.0));
     layers.extend(VIAS.iter().map(|v| v.0));
     let flat = layout::read(gds, cell, &layers)?;
     let mut nets = Nets::build(&flat);
-    let (found, mut faults) = find_units(&flat, &mut nets)?;
-    faults.extend(nets.faults());
-    let units = units(&record, &found, &faults);
-    let centroid = centroid(&record, &found);
-    let ring = ring(&record, &flat, &found, &mut nets);
-    Ok(vec![units, centroid, ring])
+    match record.kind {
+        Kind::Hbt => {
+            let (found, mut faults) = find_units(&flat, &mut nets)?;
+            faults.extend(nets.faults());
+            let centres: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
+            let units = units(&record, &found, &faults);
+            let centroid = centroid(&record, &found);
+            let ring = ring(&record, &flat, &centres, "instance", &mut nets);
+            Ok(vec![units, centroid, ring])
+        }
+        Kind::Mos => {
+            let outputs: BTreeSet<String> = record.instances.iter().filter(|u| u.unit.is_some()).map(|u| u.terminal.clone()).collect();
+            let (found, mut faults) = mos::find(&flat, &mut nets, &outputs)?;
+            faults.extend(nets.faults());
+            let centres: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
+            let units = mos::units(&record, &found, &faults);
+            let centroid = mos::centroid(&record, &found);
+            let ring = ring(&record, &flat, &centres, "finger", &mut nets);
+            Ok(vec![units, centroid, ring])
+        }
+    }
 }
 
 // Report lines, each with its own verdict, and whether every check passed
@@ -626,9 +686,9 @@ mod tests {
     fn units_short_of_instances_or_off_centre_fail() {
         let square = [(-2900, -2900), (2900, 2900), (-2900, 2900), (2900, -2900)];
         let mut out = Outcome::new("centroid");
-        centred("unit 0", &square, 4, (0, 0), &mut out);
-        centred("unit 0", &square[..3], 4, (0, 0), &mut out);
-        centred("unit 0", &[], 4, (0, 0), &mut out);
+        centred("unit 0", "instance", &square, 4, (0, 0), ARRAY, &mut out);
+        centred("unit 0", "instance", &square[..3], 4, (0, 0), ARRAY, &mut out);
+        centred("unit 0", "instance", &[], 4, (0, 0), ARRAY, &mut out);
         let verdicts: Vec<bool> = out.lines.iter().map(|l| l.passed).collect();
         assert_eq!(verdicts, [true, false, false]);
         assert!(out.lines[1].text.contains("(3 of 4 instances found)"), "{}", out.lines[1].text);

@@ -14,17 +14,28 @@ pub struct RecordInstance {
     pub grid: (i64, i64),
     pub origin: (i64, i64),
     pub turns: u8,
+    pub mirrored: bool,
+    pub gate: Option<(i64, i64)>,
+    pub gate_net: Option<String>,
     pub unit: Option<usize>,
     pub group: Option<usize>,
     pub terminal: String,
     pub rule: String,
 }
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Hbt,
+    Mos,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Record {
     pub cell: String,
     pub device: String,
+    pub kind: Kind,
     pub window: (i64, i64),
+    pub ring_kind: String,
     pub ground: String,
     pub groups: Vec<usize>,
     pub instances_per_unit: usize,
@@ -46,17 +57,45 @@ const TOP_KEYS: [&str; 12] = [
     "ring_width_nm",
     "instance",
 ];
-const INSTANCE_KEYS: [&str; 7] = ["grid", "origin_nm", "orientation", "unit", "group", "terminal", "rule"];
-
-// Devices that the checks can find in a layout, each with its emitter
-// window at R0 (width by height), and the origins and rings they read
-pub const DEVICES: [(&str, (i64, i64)); 1] = [("npn13G2", (NPN13G2_WE, NPN13G2_A))];
-pub const ORIGIN: &str = "emitter window centre";
-pub const RING_KINDS: [&str; 1] = ["psub"];
+const INSTANCE_KEYS: [&str; 9] = ["grid", "origin_nm", "orientation", "gate_nm", "gate_net", "unit", "group", "terminal", "rule"];
 
 // Unmirrored placements; a mirrored npn13G2 reads as the turn that puts its
 // collector on the same side
 pub const ORIENTATIONS: [&str; 4] = ["R0", "R90", "R180", "R270"];
+
+// A MOS finger has its gate head below the Activ at R0 and above it at MX
+pub const MOS_ORIENTATIONS: [&str; 2] = ["R0", "MX"];
+
+// Devices that the checks can find in a layout, with the origin, ring kind
+// and orientations that they read. An npn13G2 has one emitter window, width
+// by height at R0. A MOS finger's gate size comes from its gate_nm entry.
+pub struct Device {
+    pub name: &'static str,
+    pub kind: Kind,
+    pub window: (i64, i64),
+    pub origin: &'static str,
+    pub ring_kind: &'static str,
+    pub orientations: &'static [&'static str],
+}
+
+const fn mos_device(name: &'static str, ring_kind: &'static str) -> Device {
+    Device { name, kind: Kind::Mos, window: (0, 0), origin: "gate centre", ring_kind, orientations: &MOS_ORIENTATIONS }
+}
+
+pub const DEVICES: [Device; 5] = [
+    Device {
+        name: "npn13G2",
+        kind: Kind::Hbt,
+        window: (NPN13G2_WE, NPN13G2_A),
+        origin: "emitter window centre",
+        ring_kind: "psub",
+        orientations: &ORIENTATIONS,
+    },
+    mos_device("sg13_lv_nmos", "psub"),
+    mos_device("sg13_hv_nmos", "psub"),
+    mos_device("sg13_lv_pmos", "nwell"),
+    mos_device("sg13_hv_pmos", "nwell"),
+];
 
 // GDS coordinates are 32-bit
 const GDS_LIMIT: i64 = i32::MAX as i64;
@@ -72,6 +111,14 @@ fn one_of(table: &Table, key: &str, known: &[&str], at: &str) -> Result<String, 
     let value = string(table, key, at)?;
     if !known.contains(&value.as_str()) {
         return Err(format!("{at}: {key} \"{value}\" is not one the checks read ({})", known.join(", ")));
+    }
+    Ok(value)
+}
+
+fn one_for(table: &Table, key: &str, known: &[&str], device: &str, at: &str) -> Result<String, String> {
+    let value = string(table, key, at)?;
+    if !known.contains(&value.as_str()) {
+        return Err(format!("{at}: {key} \"{value}\" is not one the checks read for {device} ({})", known.join(", ")));
     }
     Ok(value)
 }
@@ -109,11 +156,13 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
     if name != cell {
         return Err(format!("record is of cell {name}, not {cell}"));
     }
-    let names: Vec<&str> = DEVICES.iter().map(|d| d.0).collect();
+    let names: Vec<&str> = DEVICES.iter().map(|d| d.name).collect();
     let device = one_of(&table, "device", &names, "record")?;
-    let window = DEVICES.iter().find(|d| d.0 == device).map_or((0, 0), |d| d.1);
-    one_of(&table, "origin", &[ORIGIN], "record")?;
-    one_of(&table, "ring_kind", &RING_KINDS, "record")?;
+    let Some(model) = DEVICES.iter().find(|d| d.name == device) else {
+        return Err(format!("record: device {device} has no entry"));
+    };
+    one_for(&table, "origin", &[model.origin], &device, "record")?;
+    let ring_kind = one_for(&table, "ring_kind", &[model.ring_kind], &device, "record")?;
     string(&table, "primitive", "record")?;
     for key in ["grid", "pitch_nm"] {
         let (a, b) = pair(&table, key, "record")?;
@@ -168,12 +217,30 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         let origin = pair(t, "origin_nm", &at)?;
         in_gds(origin.0, "origin_nm", &at)?;
         in_gds(origin.1, "origin_nm", &at)?;
-        let orientation = one_of(t, "orientation", &ORIENTATIONS, &at)?;
+        let orientation = one_for(t, "orientation", model.orientations, &device, &at)?;
         let turns = ORIENTATIONS.iter().position(|o| *o == orientation).unwrap_or(0) as u8;
+        if model.kind == Kind::Hbt {
+            if let Some(key) = ["gate_nm", "gate_net"].into_iter().find(|k| t.contains_key(*k)) {
+                return Err(format!("{at}: {key} is read for MOS devices, not for {device}"));
+            }
+        }
+        let (gate, gate_net) = match model.kind {
+            Kind::Mos => {
+                let (l, w) = pair(t, "gate_nm", &at)?;
+                if l <= 0 || w <= 0 {
+                    return Err(format!("{at}: gate_nm [{l}, {w}] is not a positive length and width"));
+                }
+                (Some((in_gds(l, "gate_nm", &at)?, in_gds(w, "gate_nm", &at)?)), Some(string(t, "gate_net", &at)?))
+            }
+            Kind::Hbt => (None, None),
+        };
         instances.push(RecordInstance {
             grid: pair(t, "grid", &at)?,
             origin,
             turns,
+            mirrored: orientation == "MX",
+            gate,
+            gate_net,
             unit,
             group,
             terminal: string(t, "terminal", &at)?,
@@ -191,8 +258,28 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         if members.iter().any(|m| m.terminal != members[0].terminal || m.group != members[0].group) {
             return Err(format!("record: the instances of unit {u} differ in terminal or group"));
         }
-        if instances.iter().any(|i| i.terminal == members[0].terminal && i.unit != Some(u)) {
+        if model.kind == Kind::Hbt && instances.iter().any(|i| i.terminal == members[0].terminal && i.unit != Some(u)) {
             return Err(format!("record: terminal {} belongs to more than one unit", members[0].terminal));
+        }
+    }
+
+    // Ratio units of a MOS group share the group's output, and each unit
+    // holds the same gates as every other, cascode fingers included
+    if model.kind == Kind::Mos {
+        for i in instances.iter().filter(|i| i.group.is_some()) {
+            if instances.iter().any(|v| v.terminal == i.terminal && v.group.is_some() && v.group != i.group) {
+                return Err(format!("record: terminal {} belongs to more than one group", i.terminal));
+            }
+        }
+        let gates = |u: usize| {
+            let mut sizes: Vec<(i64, i64)> = instances.iter().filter(|i| i.unit == Some(u)).filter_map(|i| i.gate).collect();
+            sizes.sort();
+            sizes
+        };
+        if let Some(&first) = units.first() {
+            if let Some(&u) = units.iter().find(|&&u| gates(u) != gates(first)) {
+                return Err(format!("record: unit {u} lists other gate sizes than unit {first}"));
+            }
         }
     }
     for (g, &size) in groups.iter().enumerate() {
@@ -208,11 +295,31 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         if i.unit.is_some() && i.terminal == ground {
             return Err(format!("record: unit {} is on the ground {ground}", i.unit.unwrap_or(0)));
         }
+        match (&i.gate_net, i.unit) {
+            (Some(net), None) if *net != ground => {
+                return Err(format!("record: dummy at {:?} has its gate on {net}, not on the ground {ground}", i.grid));
+            }
+            (Some(net), Some(u)) if *net == ground => {
+                return Err(format!("record: unit {u} has a gate on the ground {ground}, which holds it off"));
+            }
+            _ => {}
+        }
         if instances.iter().filter(|v| v.grid == i.grid || v.origin == i.origin).count() > 1 {
             return Err(format!("record: two instances share grid {:?} or origin {:?}", i.grid, i.origin));
         }
     }
-    Ok(Record { cell: name, device, window, ground, groups, instances_per_unit, ring_width, instances })
+    Ok(Record {
+        cell: name,
+        device,
+        kind: model.kind,
+        window: model.window,
+        ring_kind,
+        ground,
+        groups,
+        instances_per_unit,
+        ring_width,
+        instances,
+    })
 }
 
 pub fn read(path: &Path, cell: &str) -> Result<Record, String> {
@@ -263,6 +370,79 @@ mod tests {
                 ("0", "0", "N0", "point reflection of (0,0)"),
             ],
         )
+    }
+
+    // Ratio units of two fingers each, one of group 0 and two of group 1 on
+    // its one output, with a dummy at either end
+    fn mos() -> String {
+        let mut text = String::from(
+            "cell = \"a\"\nprimitive = \"MosMirror\"\ndevice = \"sg13_hv_pmos\"\norigin = \"gate centre\"\n\
+             ground = \"VDD\"\ngroups = [1, 2]\ninstances = 2\ngrid = [8, 1]\npitch_nm = [200, 0]\n\
+             ring_kind = \"nwell\"\nring_width_nm = 600\n",
+        );
+        let roles = ["\"dummy\"", "1", "1", "0", "0", "2", "2", "\"dummy\""];
+        for (x, unit) in roles.iter().enumerate() {
+            let (group, terminal, gate) = match *unit {
+                "0" => ("0", "D0", "G"),
+                "\"dummy\"" => (*unit, "VDD", "VDD"),
+                _ => ("1", "D1", "G"),
+            };
+            text.push_str(&format!(
+                "\n[[instance]]\ngrid = [{x}, 0]\norigin_nm = [{}, 0]\norientation = \"{}\"\ngate_nm = [2000, 1000]\n\
+                 gate_net = \"{gate}\"\nunit = {unit}\ngroup = {group}\nterminal = \"{terminal}\"\nrule = \"row\"\n",
+                100 * x,
+                if x % 2 == 0 { "R0" } else { "MX" }
+            ));
+        }
+        text
+    }
+
+    #[test]
+    fn reads_a_mos_record() {
+        let r = parse(&mos(), "a").unwrap();
+        assert_eq!((r.kind, r.ring_kind.as_str()), (Kind::Mos, "nwell"));
+        assert_eq!(r.instances[1].gate, Some((2000, 1000)));
+        assert_eq!((r.instances[0].gate_net.as_deref(), r.instances[1].gate_net.as_deref()), (Some("VDD"), Some("G")));
+        assert_eq!((r.instances[0].mirrored, r.instances[1].mirrored), (false, true));
+        assert_eq!(r.instances.iter().filter(|i| i.terminal == "D1").count(), 4);
+        let n = mos().replace("sg13_hv_pmos", "sg13_lv_nmos").replace("nwell", "psub").replace("VDD", "VSS");
+        assert_eq!(parse(&n, "a").unwrap().kind, Kind::Mos);
+        assert_eq!(parse(&good(), "a").unwrap().instances[0].gate, None);
+    }
+
+    #[test]
+    fn bad_mos_records_fail() {
+        let cases = [
+            (mos().replacen("gate_nm = [2000, 1000]\n", "", 1), "instance 0: gate_nm is missing"),
+            (mos().replacen("gate_nm = [2000, 1000]", "gate_nm = [2000]", 1), "gate_nm is not a pair"),
+            (mos().replacen("gate_nm = [2000, 1000]", "gate_nm = [2000, \"w\"]", 1), "gate_nm does not hold two integers"),
+            (mos().replacen("gate_nm = [2000, 1000]", "gate_nm = [0, 1000]", 1), "gate_nm [0, 1000] is not a positive"),
+            (mos().replacen("gate_nm = [2000, 1000]", "gate_nm = [2000, 4294967296]", 1), "gate_nm holds 4294967296"),
+            (mos().replacen("gate_nm = [2000, 1000]", "gate_nm = [2005, 1000]", 4), "unit 1 lists other gate sizes than unit 0"),
+            (mos().replacen("orientation = \"R0\"", "orientation = \"R180\"", 1), "orientation \"R180\" is not one the checks read for sg13_hv_pmos"),
+            (mos().replace("ring_kind = \"nwell\"", "ring_kind = \"psub\""), "ring_kind \"psub\" is not one the checks read for sg13_hv_pmos (nwell)"),
+            (mos().replace("sg13_hv_pmos", "sg13_lv_nmos"), "ring_kind \"nwell\" is not one the checks read for sg13_lv_nmos (psub)"),
+            (mos().replace("origin = \"gate centre\"", "origin = \"emitter window centre\""), "origin \"emitter window centre\""),
+            (mos().replacen("terminal = \"D1\"", "terminal = \"D0\"", 1), "the instances of unit 1 differ"),
+            (mos().replace("terminal = \"D1\"", "terminal = \"D0\""), "terminal D0 belongs to more than one group"),
+            (mos().replace("sg13_hv_pmos", "sg13_hv_pmos_x"), "device \"sg13_hv_pmos_x\" is not one"),
+            (mos().replacen("gate_net = \"VDD\"\n", "", 1), "instance 0: gate_net is missing"),
+            (mos().replacen("gate_net = \"VDD\"", "gate_net = 3", 1), "instance 0: gate_net is not a string"),
+            (mos().replacen("gate_net = \"VDD\"", "gate_net = \"G\"", 1), "dummy at (0, 0) has its gate on G, not on the ground VDD"),
+            (mos().replacen("gate_net = \"G\"", "gate_net = \"VDD\"", 1), "unit 1 has a gate on the ground VDD"),
+        ];
+        for (text, cause) in cases {
+            let err = parse(&text, "a").unwrap_err();
+            assert!(err.contains(cause), "expected '{cause}' in '{err}'");
+        }
+
+        // gate_nm, gate_net and MX belong to MOS records only
+        let npn = good().replacen("orientation = \"R0\"", "orientation = \"R0\"\ngate_nm = [70, 900]", 1);
+        assert!(parse(&npn, "a").unwrap_err().contains("gate_nm is read for MOS devices, not for npn13G2"));
+        let npn = good().replacen("orientation = \"R0\"", "orientation = \"R0\"\ngate_net = \"N0\"", 1);
+        assert!(parse(&npn, "a").unwrap_err().contains("gate_net is read for MOS devices, not for npn13G2"));
+        let npn = good().replacen("orientation = \"R0\"", "orientation = \"MX\"", 1);
+        assert!(parse(&npn, "a").unwrap_err().contains("orientation \"MX\" is not one the checks read for npn13G2"));
     }
 
     #[test]

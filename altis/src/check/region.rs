@@ -73,16 +73,29 @@ impl Region {
         }
     }
 
-    pub fn intersect(&self, other: &Region) -> Region {
+    fn combine(&self, other: &Region, keep: fn(bool, bool) -> bool) -> Region {
         let xs = lines(self.xs.iter().chain(&other.xs).copied());
         let ys = lines(self.ys.iter().chain(&other.ys).copied());
         let mut inside = Vec::with_capacity((xs.len() - 1) * (ys.len() - 1));
         for j in 0..ys.len() - 1 {
             for i in 0..xs.len() - 1 {
-                inside.push(self.contains(xs[i], ys[j]) && other.contains(xs[i], ys[j]));
+                inside.push(keep(self.contains(xs[i], ys[j]), other.contains(xs[i], ys[j])));
             }
         }
         Region { xs, ys, inside }
+    }
+
+    pub fn intersect(&self, other: &Region) -> Region {
+        self.combine(other, |a, b| a && b)
+    }
+
+    pub fn subtract(&self, other: &Region) -> Region {
+        self.combine(other, |a, b| a && !b)
+    }
+
+    // cell holding the point, if the grid reaches it
+    pub fn cell_at(&self, x: i64, y: i64) -> Option<usize> {
+        Some(self.index(locate(&self.xs, x)?, locate(&self.ys, y)?))
     }
 
     // Lower-left corners of the s by s squares that fit inside. A band
@@ -312,6 +325,11 @@ impl Region {
         ]
     }
 
+    pub fn total_area(&self) -> i64 {
+        let cells: Vec<usize> = (0..self.inside.len()).filter(|&k| self.inside[k]).collect();
+        self.area(&cells)
+    }
+
     pub fn area(&self, cells: &[usize]) -> i64 {
         cells
             .iter()
@@ -374,6 +392,22 @@ mod tests {
         let both = a.intersect(&b);
         assert!(both.contains(60, 50) && both.contains(320, 50) && !both.contains(200, 50));
         assert_eq!(both.components().len(), 2);
+        assert_eq!(both.total_area(), 2 * 50 * 100);
+    }
+
+    // an implant patch over one side of a ring opens the ring left without it
+    #[test]
+    fn subtraction_opens_a_ring() {
+        let ring = Region::from_rects(&frame(Rect::new(0, 0, 1000, 1000), 100));
+        let patch = Region::from_rects(&[Rect::new(400, -50, 405, 150)]);
+        let rest = ring.subtract(&patch);
+        assert!(!rest.contains(402, 50) && rest.contains(398, 50) && rest.contains(405, 50));
+        assert_eq!(rest.total_area(), ring.total_area() - 5 * 100);
+        let part = rest.component_at(50, 50).unwrap();
+        assert!(!rest.encloses(&part, &[(500, 500)]));
+        let whole = ring.subtract(&Region::from_rects(&[]));
+        assert!(whole.encloses(&whole.component_at(50, 50).unwrap(), &[(500, 500)]));
+        assert_eq!(rest.cell_at(5000, 50), None);
     }
 
     // a tap outside the bottom side, a strap in from the left side to a frame

@@ -1,0 +1,12 @@
+# A 5 nm slit across the top side of the n-well ring in Metal1 only
+array  = "mirror_hv"
+expect = "fail"
+check  = "ring"
+holds  = "Activ without pSD closes a ring at least 600 nm wide"
+says   = "Metal1 forms no closed ring 600 nm wide around the 40 fingers"
+
+[[edit]]
+op     = "gap"
+side   = "top"
+size   = 5
+layers = ["Metal1"]
