@@ -162,11 +162,22 @@ impl Mos {
         let y0 = self.channel_y();
         let y1 = y0 + self.w;
 
-        // contact column, centred in the finger width
+        // Contact column as the kit's PCells draw it: one contact centred, or
+        // the first and last at Cnt.c from the finger ends and the others
+        // spread evenly between them, each floored to the grid.
         let count = ((self.w - 2 * CNT_C + CNT_B) / (CNT_A + CNT_B)).max(1);
-        let used = count * CNT_A + (count - 1) * CNT_B;
-        let lead = ((self.w - 2 * CNT_C - used) / 2).div_euclid(GRID) * GRID;
-        let first = y0 + CNT_C + lead;
+        let spare = self.w - 2 * CNT_C - count * CNT_A;
+        let column_y: Vec<i64> = (0..count)
+            .map(|c| {
+                let gap = if count == 1 {
+                    (spare / 2).div_euclid(GRID) * GRID
+                } else {
+                    c * spare / ((count - 1) * GRID) * GRID
+                };
+                y0 + CNT_C + c * CNT_A + gap
+            })
+            .collect();
+        let (first, last) = (column_y[0], column_y[column_y.len() - 1] + CNT_A);
 
         let mut activ = Vec::new();
         let mut strips = Vec::new();
@@ -174,14 +185,9 @@ impl Mos {
         let mut metal = Vec::new();
         for k in 0..=self.fingers {
             let x = self.strip_x(k);
-            let column: Vec<Rect> = (0..count)
-                .map(|c| {
-                    let y = first + c * (CNT_A + CNT_B);
-                    Rect::new(x, y, x + CNT_A, y + CNT_A)
-                })
-                .collect();
+            let column: Vec<Rect> = column_y.iter().map(|&y| Rect::new(x, y, x + CNT_A, y + CNT_A)).collect();
             let bottom = (first - M1_C1).min(y0);
-            let top = (first + used + M1_C1).max(y1);
+            let top = (last + M1_C1).max(y1);
             metal.push(Rect::new(x, bottom, x + CNT_A, top));
             strips.push(Rect::new(x - CNT_C, y0, x + CNT_A + CNT_C, y1));
             if self.narrow() {
@@ -331,6 +337,24 @@ mod tests {
         }
         // six contacts at Cnt.b fill 2 um less two Cnt.c exactly
         assert_eq!(g.contacts[0].len(), 6);
+    }
+
+    #[test]
+    fn contact_columns_span_the_finger() {
+        for w in (150..=10000).step_by(5) {
+            let m = Mos { polarity: Polarity::N, flavour: Flavour::Lv, w, l: 130, fingers: 1 };
+            let g = m.geometry().unwrap();
+            let (column, strip) = (&g.contacts[0], g.strips[0]);
+            for pair in column.windows(2) {
+                assert!(pair[1].y0 - pair[0].y1 >= CNT_B, "w {w}: contacts {pair:?} closer than Cnt.b");
+            }
+            if column.len() > 1 {
+                assert_eq!(column[0].y0 - strip.y0, CNT_C, "w {w}: first contact");
+                assert_eq!(strip.y1 - column[column.len() - 1].y1, CNT_C, "w {w}: last contact");
+            }
+            let metal = g.metal[0];
+            assert!(column.iter().all(|c| c.y0 - metal.y0 >= M1_C1 && metal.y1 - c.y1 >= M1_C1), "w {w}: Metal1 endcap");
+        }
     }
 
     #[test]

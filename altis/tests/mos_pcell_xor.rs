@@ -1,0 +1,182 @@
+// ==============================================================================
+// mos_pcell_xor.rs: native MOS devices against the kit's PCells
+// ==============================================================================
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use altis::cell::Library;
+use altis::device::mos::{Flavour, Head, Mos, Polarity};
+use altis::geom::Point;
+use altis::tech::sg13g2::*;
+use altis::tech::Layer;
+use altis::xor;
+
+// Layers that form a device in the kit's extraction, as in mos_xor.rs
+const FORMING: [Layer; 7] = [ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, THICKGATEOX];
+
+// Kit layers left out: pins, labels, the thermal mark over the gate and the
+// pmos bulk pin box, none of which a MOS extraction reads
+const GATPOLY_PIN: Layer = Layer::new(5, 2);
+const LEFT_OUT: [Layer; 5] = [METAL1_PIN, GATPOLY_PIN, TEXT, HEATTRANS, SUBSTRATE];
+
+fn script() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/kit_pcell.py")
+}
+
+fn python() -> String {
+    std::env::var("PYTHON_EXE").expect("PYTHON_EXE must name a Python with the klayout module")
+}
+
+fn scratch(tag: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("altis_pcell_{}_{tag}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn run(command: &mut Command, args: &[String]) -> Output {
+    command.arg(script()).args(args).output().unwrap_or_else(|e| panic!("cannot start {command:?}: {e}"))
+}
+
+fn stderr(out: &Output) -> String {
+    String::from_utf8_lossy(&out.stderr).trim().to_string()
+}
+
+// ------------------------------------------------------------------------------
+// Cases
+// ------------------------------------------------------------------------------
+
+// sizes of the array test cells and a few more, each at 1, 2 and 3 fingers
+fn cases() -> Vec<Mos> {
+    let sizes = [
+        (Polarity::P, Flavour::Hv, 2000,  2000),
+        (Polarity::P, Flavour::Hv, 2000,  1000),
+        (Polarity::P, Flavour::Hv, 10000, 2500),
+        (Polarity::N, Flavour::Lv, 2000,  1000),
+        (Polarity::N, Flavour::Lv, 4000,  1000),
+        (Polarity::N, Flavour::Hv, 1000,  500),
+        (Polarity::P, Flavour::Lv, 500,   130),
+        (Polarity::N, Flavour::Lv, 200,   130),
+    ];
+    let mut out = Vec::new();
+    for (polarity, flavour, w, l) in sizes {
+        for fingers in 1..=3 {
+            out.push(Mos { polarity, flavour, w, l, fingers });
+        }
+    }
+    out
+}
+
+// The PCell takes the total width over the fingers; its names are those of
+// the reference cells.
+fn pcell_args(mos: &Mos, gds: &Path) -> Vec<String> {
+    vec![
+        mos.kit_cell().to_string(),
+        format!("{}n", mos.w * mos.fingers as i64),
+        format!("{}n", mos.l),
+        mos.fingers.to_string(),
+        gds.display().to_string(),
+    ]
+}
+
+fn native(mos: &Mos) -> xor::Polygons {
+    let mut lib = Library::default();
+    let cell = mos.layout(Head::None).unwrap();
+    let name = cell.name.clone();
+    lib.add(cell).unwrap();
+    xor::from_shapes(&lib.flatten(&name).unwrap())
+}
+
+// ------------------------------------------------------------------------------
+// Alignment
+// ------------------------------------------------------------------------------
+
+fn lower_left(polygons: &xor::Polygons, layer: Layer) -> Point {
+    let points = polygons.get(&layer).into_iter().flatten().flatten();
+    let x = points.clone().map(|p| p.x).min().expect("no Activ to align on");
+    let y = points.map(|p| p.y).min().unwrap();
+    Point::new(x, y)
+}
+
+fn shifted(polygons: &xor::Polygons, dx: i64, dy: i64) -> xor::Polygons {
+    polygons
+        .iter()
+        .map(|(layer, polys)| {
+            let moved = polys.iter().map(|p| p.iter().map(|q| Point::new(q.x + dx, q.y + dy)).collect()).collect();
+            (*layer, moved)
+        })
+        .collect()
+}
+
+// ------------------------------------------------------------------------------
+// Tests
+// ------------------------------------------------------------------------------
+
+#[test]
+fn xor_with_kit_pcells() {
+    let dir = scratch("cases");
+    let cases = cases();
+    let mut args = Vec::new();
+    let mut files = Vec::new();
+    for mos in &cases {
+        let gds = dir.join(mos.cell_name(Head::None)).join("kit.gds");
+        args.extend(pcell_args(mos, &gds));
+        files.push(gds);
+    }
+    let out = run(&mut Command::new(python()), &args);
+    assert!(out.status.success(), "kit_pcell.py failed: {}", stderr(&out));
+
+    let mut failures = Vec::new();
+    for (mos, gds) in cases.iter().zip(&files) {
+        let kit = xor::from_gds(gds, mos.kit_cell()).unwrap();
+        let ours = native(mos);
+
+        // Align the PCell on ours by the lower left corners of the Activ
+        // bounding boxes. Both start the Activ at the origin today, so the
+        // shift is zero, but a kit that moved its origin still compares.
+        let (a, b) = (lower_left(&ours, ACTIV), lower_left(&kit, ACTIV));
+        let kit = shifted(&kit, a.x - b.x, a.y - b.y);
+
+        let name = mos.cell_name(Head::None);
+        for (layer, area) in xor::compare(&ours, &kit, &FORMING) {
+            if area != 0.0 {
+                failures.push(format!("{name}: XOR on {layer:?} is {area} nm2"));
+            }
+        }
+        for layer in kit.keys().filter(|l| !FORMING.contains(l) && !LEFT_OUT.contains(l)) {
+            failures.push(format!("{name}: the PCell draws {layer:?}, which is neither compared nor left out"));
+        }
+    }
+    assert!(failures.is_empty(), "{} differences:\n{}", failures.len(), failures.join("\n"));
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+// a check that cannot run fails
+fn expect_failure(tag: &str, command: &mut Command, cell: &str, message: &str) {
+    let dir = scratch(tag);
+    let gds = dir.join("kit.gds");
+    let args: Vec<String> = [cell, "1u", "1u", "1", &gds.display().to_string()].iter().map(|s| s.to_string()).collect();
+    let out = run(command, &args);
+    assert!(!out.status.success(), "{tag}: kit_pcell.py succeeded");
+    assert!(stderr(&out).contains(message), "{tag}: no message '{message}' in: {}", stderr(&out));
+    assert!(!gds.exists(), "{tag}: a GDS was written");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn unknown_pcell_fails() {
+    expect_failure("nokit", &mut Command::new(python()), "nokit_mos", "has no PCell 'nokit_mos'");
+}
+
+// -S leaves out site-packages, where the klayout module lives
+#[test]
+fn python_without_klayout_fails() {
+    expect_failure("no_klayout", Command::new(python()).arg("-S"), "nmos", "has no klayout module");
+}
+
+#[test]
+fn missing_kit_library_fails() {
+    let empty = scratch("empty_kit");
+    expect_failure("no_library", Command::new(python()).env("PDK_ROOT", &empty), "nmos", "no kit PCell library");
+    std::fs::remove_dir_all(&empty).unwrap();
+}
