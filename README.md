@@ -2,7 +2,7 @@
 
 ALTIS is a Rust library of typed layout primitives for the IHP SG13G2 process. Each primitive is one Rust type whose parameters are the single description from which the library writes a SPICE subcircuit, a GDS cell and a LEF abstract. Devices are drawn natively, layer by layer, and each is compared with the kit's reference cell by an XOR on every layer that device recognition reads.
 
-The library is proved on `tsense`, a ratiometric bipolar temperature sensor with a switched-capacitor first-order delta-sigma modulator. The sensor's bias generator, `tsense_bias`, is designed as a schematic with its bench and rows, which it meets on the schematic (`doc/tsense_bias.rst`). The other sub-cells are not designed yet. The first primitive, `HbtArray`, is signed off in two test cells. `hbt_array_9x4` is the sensing core's array of nine units of four npn13G2 instances each, with 28 dummies and a p+ guard ring, and `hbt_array_3x3` is the same core with one instance a unit and sixteen dummies.
+The library is proved on `tsense`, a ratiometric bipolar temperature sensor with a switched-capacitor first-order delta-sigma modulator. The sensor's bias generator, `tsense_bias`, is designed as a schematic with its bench and rows, which it meets on the schematic (`doc/tsense_bias.rst`). The other sub-cells are not designed yet. The first primitive, `HbtArray`, is signed off in two test cells. `hbt_array_9x4` is the sensing core's array of nine units of four npn13G2 instances each, with 28 dummies and a p+ guard ring, and `hbt_array_3x3` is the same core with one instance a unit and sixteen dummies. `MosMirror` and `MosPair` place native sg13_lv and sg13_hv transistors in interdigitated rows of two-finger islands with dummies and a guard ring, p+ for nmos and n-well for pmos (`doc/mos_arrays.md`). They are signed off in four test cells: `mirror_hv`, the bias generator's cascoded hv pmos source with outputs 1:1:2, `pair_hv`, the amplifier's hv pmos input pair as a cross-coupled quad, and `mirror_lv` and `pair_lv` with lv nmos devices. Their rows hold the mismatch spread of each mirror ratio and pair offset from a 30-sample Monte Carlo on the extracted layout against a Pelgrom hand value.
 
 ## 1 Use
 
@@ -11,11 +11,11 @@ Two commands set everything up on a fresh machine with the tools listed in secti
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/` and runs `signoff run` on `signoff/primitives.toml` and `signoff/tsense.toml` |
-| `make test` | runs `altis check` on every array that `make views` built, the unit tests, the geometry cases, the device XOR tests against the kit, the comparison of each generated subcircuit with its schematic, the ngspice comparisons with hand values and the tests of the document scripts |
+| `make test` | runs `altis check` on every array that `make views` built, the unit tests, the geometry cases, the device XOR tests against the kit, the comparison of each generated subcircuit with its schematic (parallel MOS fingers merged and shorted MOS dummies dropped, as LVS does), the ngspice comparisons with hand values, the Monte Carlo of the mirrors and pairs against Pelgrom hand values and the tests of the document scripts |
 
 `make refresh-views` copies the generated SPICE, LEF and placement records into `views/`, where they are committed. Sign-off holds the committed views equal to the ones just built.
 
-`altis check CELL` reads `build/gds/CELL.gds` with gds21 and the placement record `build/placement/CELL.toml`, and runs three geometry checks. The units check matches every device, found from its emitter window, one to one with the record by origin, window size and orientation, and traces every pin through the drawn metal and vias to the units it reaches. The centroid check holds each matching group, as found through its terminals, within 5 nm of the array centre, both taken from the emitter windows. The ring check asks Activ under pSD and Metal1 each to close a ring at least as wide as described around every unit, its Metal1 to be on the ground net, every contact of a side to lie under both layers, and no stretch of more than Cnt.b + 5 nm along the centre line of any side to be without a contact. Every report line carries its own verdict, and the command exits non-zero when any line fails. `make check` runs it alone. `make pictures` draws each array as a PNG under `build/doc/` with KLayout.
+`altis check CELL` reads `build/gds/CELL.gds` with gds21 and the placement record `build/placement/CELL.toml`, and runs three geometry checks. The units check matches every device, found from its emitter window, one to one with the record by origin, window size and orientation, and traces every pin through the drawn metal and vias to the units it reaches. The centroid check holds each matching group, as found through its terminals, within 5 nm of the array centre, both taken from the emitter windows. The ring check asks Activ under pSD and Metal1 each to close a ring at least as wide as described around every unit, its Metal1 to be on the ground net, every contact of a side to lie under both layers, and no stretch of more than Cnt.b + 5 nm along the centre line of any side to be without a contact. In a MOS array the devices are the fingers, found from GatPoly over Activ and matched by gate centre, gate size, model (from pSD, NWell and ThickGateOx over the gate), orientation and gate net. The units check traces each finger's drain to its pin, and through one series device where the drain is an internal net, as under a cascode. The ring check reads an n-well ring as Activ without pSD inside an NWell that also holds every finger. Every report line carries its own verdict, and the command exits non-zero when any line fails. `make check` runs it alone. `make pictures` draws each array as a PNG under `build/doc/` with KLayout.
 
 ## 2 Tools
 

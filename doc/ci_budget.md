@@ -20,6 +20,18 @@ At commit 2b6e6dd, with `hbt_array_3x3` alone, `make test` once built took 5.5 s
 
 The `bias` row was measured at commit c484a4e with `/usr/bin/time` around `signoff run signoff/tsense.toml`, on 8 cores with little else running. A run of the deck takes about 25 s of CPU on average, and a single run at fast (-40 °C, 3.3 V) took 34 s. At commit eff287f, before the bench's searches were written as vector operations instead of loops of the control language, the same run took 152 s and 1123 s of CPU (18.7 core-minutes), with the same figures at all 45 points. The operating points, each preceded by a `reset`, now take most of a run, about 2 s each at -40 °C, where they converge only through ngspice's transient fallback. Every run of the deck computes every figure of the bench (two operating points per supply, the supply sweep, two replica sweeps, the start-up transient and the step transient), and signoff runs it 33 times for the 45 points that the six rows ask for at the three corners. The cargo tests of `altis/tests/tsense_bias.rs` add about 5 s of CPU to `make test`.
 
+### 1.1 MOS primitives
+
+The four MOS test cells of commit c02b2b8 add the rows below. The sign-off and `make test` rows were measured with `/usr/bin/time` on the same 8-core machine at commit c02b2b8, and the whole run from a clean clone at commit 4e3d756, which differs from c02b2b8 only in the contact columns of the two pairs and the PCell comparison (about 2.4 s of CPU).
+
+| step | wall time | CPU time | core-minutes |
+|---|---|---|---|
+| `make test` once built (adds the MOS XOR against the kit's cells and PCells, the MOS geometry cases, the Monte Carlo of the mirrors and pairs on their schematics, and the document scripts on four more cells) | 39.6 s | 50.6 s | 0.84 |
+| `signoff run signoff/primitives.toml` (six cells, four benches of 30 mismatch samples each, four geometry faults) | 41.7 s | 271 s | 4.5 |
+| whole `.ci/run` from a clean clone, both sign-off runs included | 254 s | 1421 s | 23.7 |
+
+The primitives sign-off took 145 s of CPU before the MOS cells, so they cost about 126 s. The four benches of 30 samples take about 12 s of CPU each (48 s), measured with `signoff sim --schematic --samples 30` on the schematics. Each run is an operating point that spends most of its time reading the kit's models. The rest, DRC, LVS and extraction of four more cells and the fourth fault, which rebuilds the crate, was not measured step by step. Sign-off's own report gives 13 s of wall time for all spec rows and 40 s for the four faults in the clean-clone run, against 28 s for three faults before. In `make test`, the cargo tests take 12.6 s of the wall time and the document scripts, which now draw six cells, about 27 s. Of the cargo tests, the Monte Carlo of `altis/tests/mos_spread.rs` takes 4.8 s (it runs 25 copies of each bench in one deck, so that the models are read once for 25 draws), and the geometry cases 1.0 s. The whole run grew from about 21 core-minutes (7.4 at commit d7b36b3 and 13.5 for the `bias` bench) to 23.7.
+
 ## 2 Headroom
 
 A whole run took 7.4 of the 110 core-minutes at commit d7b36b3, most of it compiling the crate, its tests and the three patched copies of the geometry faults. The `bias` bench adds 13.5 core-minutes, well over the 8 core-minutes that the architecture estimates for the resolution, operating-point, bias, amplifier and comparator benches together. The levers, in order, are fewer resets (the replica sweeps can follow the first operating point directly), decks of their own for the transient rows, so that the rows at 3.3 V do not repeat the sweeps, and a coarser time step in the start-up transient (its maximum step is 50 ns over 1.25 ms for the 1 ms ramp). The sensor's benches are not written yet, and the estimate of the architecture for them (about 100 core-minutes, with the changes of the design review's finding C11) stands until each bench is measured here.

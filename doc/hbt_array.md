@@ -148,7 +148,7 @@ The record of `hbt_array_3x3` follows, generated in the same way.
 
 ### 4.1 What each check reads
 
-The record is read first. Its keys are fixed, and an unknown key, a coordinate or width outside the 32-bit range of a GDS, a device other than `npn13G2`, an origin other than the emitter window centre, a ring kind other than `psub` or an orientation other than `R0`, `R90`, `R180` or `R270` is refused as an input fault that names the key. The grid size and the pitch are read for their form only.
+The record is read first. Its keys are fixed, and an unknown key, a coordinate or width outside the 32-bit range of a GDS, a device that the checks do not know, and in an npn13G2 record an origin other than the emitter window centre, a ring kind other than `psub` or an orientation other than `R0`, `R90`, `R180` or `R270`, is refused as an input fault that names the key. The grid size and the pitch are read for their form only.
 
 Metal and via shapes are joined into nets, and each net is named by the texts on it. A text names a net when it lies on the drawing, pin or label datatype of a metal (Metal1 text on 8/0, 8/2 or 8/25), the last being where the kit's layer map puts net names for its LVS.
 
@@ -164,7 +164,7 @@ The orientation is read from the side of the window on which the collector conta
 
 ### 4.2 What the checks do not judge
 
-Design rules, such as the enclosure of a contact by Metal1 or Activ, are judged by DRC in sign-off, not here. A contact counts as covered when it lies wholly under the layer. A device of another kind than npn13G2 is refused, because the checks know only its window. The orientation cannot tell a mirrored placement from the turn with the same collector side. A ring whose substrate ties abut it along most of a side is read with the ties as part of that side. The grid and pitch of the record are not compared with the layout, because an origin that the units check finds at a window already fixes each instance.
+Design rules, such as the enclosure of a contact by Metal1 or Activ, are judged by DRC in sign-off, not here. A contact counts as covered when it lies wholly under the layer. The checks know the npn13G2 by its window and the four MOS devices by their gates (MosMirror and MosPair datasheet, section 5), and refuse any other device. The orientation cannot tell a mirrored placement from the turn with the same collector side. A ring whose substrate ties abut it along most of a side is read with the ties as part of that side. The grid and pitch of the record are not compared with the layout, because an origin that the units check finds at a window already fixes each instance.
 
 ### 4.3 Results
 
