@@ -5,18 +5,14 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use altis::cell::Library;
-use altis::device::mos::{Flavour, Head, Mos, Polarity};
+use altis::device::mos::{Flavour, Head, Mos, Polarity, XOR_LAYERS};
 use altis::geom::Point;
 use altis::tech::sg13g2::*;
 use altis::tech::Layer;
 use altis::xor;
 
-// Layers that form a device in the kit's extraction, as in mos_xor.rs
-const FORMING: [Layer; 7] = [ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, THICKGATEOX];
-
-// Kit layers left out: pins, labels, the thermal mark over the gate and the
-// pmos bulk pin box, none of which a MOS extraction reads
+// Kit layers left out: pins, labels, HeatTrans over the gate and the Substrate
+// box on the pmos drain, none of which a MOS extraction reads as a device
 const GATPOLY_PIN: Layer = Layer::new(5, 2);
 const LEFT_OUT: [Layer; 5] = [METAL1_PIN, GATPOLY_PIN, TEXT, HEATTRANS, SUBSTRATE];
 
@@ -79,12 +75,9 @@ fn pcell_args(mos: &Mos, gds: &Path) -> Vec<String> {
     ]
 }
 
+// a device cell holds no instances, so its own shapes are all it draws
 fn native(mos: &Mos) -> xor::Polygons {
-    let mut lib = Library::default();
-    let cell = mos.layout(Head::None).unwrap();
-    let name = cell.name.clone();
-    lib.add(cell).unwrap();
-    xor::from_shapes(&lib.flatten(&name).unwrap())
+    xor::from_shapes(&mos.layout(Head::None).unwrap().drawn)
 }
 
 // ------------------------------------------------------------------------------
@@ -138,12 +131,12 @@ fn xor_with_kit_pcells() {
         let kit = shifted(&kit, a.x - b.x, a.y - b.y);
 
         let name = mos.cell_name(Head::None);
-        for (layer, area) in xor::compare(&ours, &kit, &FORMING) {
+        for (layer, area) in xor::compare(&ours, &kit, &XOR_LAYERS) {
             if area != 0.0 {
                 failures.push(format!("{name}: XOR on {layer:?} is {area} nm2"));
             }
         }
-        for layer in kit.keys().filter(|l| !FORMING.contains(l) && !LEFT_OUT.contains(l)) {
+        for layer in kit.keys().filter(|l| !XOR_LAYERS.contains(l) && !LEFT_OUT.contains(l)) {
             failures.push(format!("{name}: the PCell draws {layer:?}, which is neither compared nor left out"));
         }
     }

@@ -5,14 +5,12 @@
 use std::path::PathBuf;
 
 use altis::cell::Library;
-use altis::device::mos::{Flavour, Head, Mos, Polarity};
+use altis::device::mos::{Flavour, Head, Mos, Polarity, XOR_LAYERS};
 use altis::tech::sg13g2::*;
 use altis::tech::Layer;
 use altis::xor;
 
-// Layers that form a device in the kit's extraction, and layers whose
-// presence over a gate turns it into another device or none
-const FORMING: [Layer; 7] = [ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, THICKGATEOX];
+// Layers whose presence over a gate turns it into another device or none
 const EXCLUDING: [Layer; 19] = [
     NSD,
     NSD_BLOCK,
@@ -51,12 +49,9 @@ fn references() -> [Mos; 4] {
     ]
 }
 
+// a device cell holds no instances, so its own shapes are all it draws
 fn native(mos: &Mos) -> xor::Polygons {
-    let mut lib = Library::default();
-    let cell = mos.layout(Head::None).unwrap();
-    let name = cell.name.clone();
-    lib.add(cell).unwrap();
-    xor::from_shapes(&lib.flatten(&name).unwrap())
+    xor::from_shapes(&mos.layout(Head::None).unwrap().drawn)
 }
 
 // The kit's nmosHV has drain Metal1 10 nm wider than its contact on each
@@ -66,7 +61,7 @@ fn xor_with_kit_cells_is_empty() {
     for mos in references() {
         let reference = xor::from_gds(&kit_gds(), mos.kit_cell()).unwrap();
         let ours = native(&mos);
-        for (layer, area) in xor::compare(&ours, &reference, &FORMING) {
+        for (layer, area) in xor::compare(&ours, &reference, &XOR_LAYERS) {
             let expected = if mos.kit_cell() == "nmosHV" && layer == METAL1 { 2.0 * 10.0 * 600.0 } else { 0.0 };
             assert_eq!(area, expected, "{}: XOR on {layer:?} is {area} nm2", mos.kit_cell());
         }

@@ -6,6 +6,7 @@ use crate::cell::{Card, Cell, PinUse};
 use crate::geom::{Rect, GRID};
 use crate::spice::microns;
 use crate::tech::sg13g2::*;
+use crate::tech::Layer;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum Polarity {
@@ -30,6 +31,10 @@ pub enum Head {
 
 // kit subcircuit terminal order
 pub const TERMINALS: [&str; 4] = ["D", "G", "S", "B"];
+
+// Layers that form a device in the kit's extraction, with the contacts and
+// Metal1 of its terminals, on which the native devices match the kit's
+pub const XOR_LAYERS: [Layer; 7] = [ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, THICKGATEOX];
 
 // Gate head: bar height, its gap to the Activ (the end cap) and its Metal1
 pub const HEAD_HEIGHT: i64 = 300;
