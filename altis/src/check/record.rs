@@ -107,18 +107,12 @@ fn in_gds(value: i64, key: &str, at: &str) -> Result<i64, String> {
     Ok(value)
 }
 
-fn one_of(table: &Table, key: &str, known: &[&str], at: &str) -> Result<String, String> {
+// A value from a known list, the list being a device's own where one is named
+fn one_of(table: &Table, key: &str, known: &[&str], device: Option<&str>, at: &str) -> Result<String, String> {
     let value = string(table, key, at)?;
     if !known.contains(&value.as_str()) {
-        return Err(format!("{at}: {key} \"{value}\" is not one the checks read ({})", known.join(", ")));
-    }
-    Ok(value)
-}
-
-fn one_for(table: &Table, key: &str, known: &[&str], device: &str, at: &str) -> Result<String, String> {
-    let value = string(table, key, at)?;
-    if !known.contains(&value.as_str()) {
-        return Err(format!("{at}: {key} \"{value}\" is not one the checks read for {device} ({})", known.join(", ")));
+        let whose = device.map_or(String::new(), |d| format!(" for {d}"));
+        return Err(format!("{at}: {key} \"{value}\" is not one the checks read{whose} ({})", known.join(", ")));
     }
     Ok(value)
 }
@@ -157,12 +151,12 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         return Err(format!("record is of cell {name}, not {cell}"));
     }
     let names: Vec<&str> = DEVICES.iter().map(|d| d.name).collect();
-    let device = one_of(&table, "device", &names, "record")?;
+    let device = one_of(&table, "device", &names, None, "record")?;
     let Some(model) = DEVICES.iter().find(|d| d.name == device) else {
         return Err(format!("record: device {device} has no entry"));
     };
-    one_for(&table, "origin", &[model.origin], &device, "record")?;
-    let ring_kind = one_for(&table, "ring_kind", &[model.ring_kind], &device, "record")?;
+    one_of(&table, "origin", &[model.origin], Some(&device), "record")?;
+    let ring_kind = one_of(&table, "ring_kind", &[model.ring_kind], Some(&device), "record")?;
     string(&table, "primitive", "record")?;
     for key in ["grid", "pitch_nm"] {
         let (a, b) = pair(&table, key, "record")?;
@@ -217,7 +211,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         let origin = pair(t, "origin_nm", &at)?;
         in_gds(origin.0, "origin_nm", &at)?;
         in_gds(origin.1, "origin_nm", &at)?;
-        let orientation = one_for(t, "orientation", model.orientations, &device, &at)?;
+        let orientation = one_of(t, "orientation", model.orientations, Some(&device), &at)?;
         let turns = ORIENTATIONS.iter().position(|o| *o == orientation).unwrap_or(0) as u8;
         if model.kind == Kind::Hbt {
             if let Some(key) = ["gate_nm", "gate_net"].into_iter().find(|k| t.contains_key(*k)) {

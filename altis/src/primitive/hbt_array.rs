@@ -7,6 +7,7 @@ use crate::device::npn13g2::{self, BASE_M1, COLLECTOR_M1, EMITTER_M1, EMITTER_M2
 use crate::geom::{Point, Rect};
 use crate::primitive::centroid::{self, Slot};
 use crate::primitive::guard_ring::{GuardRing, RingKind};
+use crate::primitive::placement::{self, Entry, Header};
 use crate::tech::sg13g2::*;
 
 #[derive(Clone, Debug)]
@@ -199,39 +200,35 @@ impl HbtArray {
     // rule that placed it. Written as TOML by hand, so that its order is fixed.
     pub fn record(&self, instances: &[Instance]) -> Result<String, String> {
         let offset = self.offset()?;
-        let (nx, ny) = self.grid();
-        let quote = |s: &str| format!("\"{}\"", s.replace('\\', "\\\\").replace('"', "\\\""));
-        let mut out = String::new();
-        out.push_str(&format!(
-            "# Placement record of {}, written by `altis build` from its HbtArray\n\
-             # description (altis/src/primitive/hbt_array.rs). Generated: do not edit.\n\n",
-            self.name
-        ));
-        out.push_str(&format!("cell = {}\n", quote(&self.name)));
-        out.push_str("primitive = \"HbtArray\"\n");
-        out.push_str(&format!("device = {}\n", quote(npn13g2::MODEL)));
-        out.push_str("origin = \"emitter window centre\"\n");
-        out.push_str(&format!("ground = {}\n", quote(&self.ground)));
-        let groups: Vec<String> = self.groups.iter().map(|g| g.to_string()).collect();
-        out.push_str(&format!("groups = [{}]\n", groups.join(", ")));
-        out.push_str(&format!("instances = {}\n", self.instances));
-        out.push_str(&format!("grid = [{nx}, {ny}]\n"));
-        out.push_str(&format!("pitch_nm = [{PITCH_X}, {PITCH_Y}]\n"));
         let ring = self.guard_ring()?;
-        out.push_str(&format!("ring_kind = {}\n", quote(ring.kind.tag())));
-        out.push_str(&format!("ring_width_nm = {}\n", ring.width));
-        for i in instances {
-            out.push_str("\n[[instance]]\n");
-            out.push_str(&format!("grid = [{}, {}]\n", i.col, i.row));
-            out.push_str(&format!("origin_nm = [{}, {}]\n", i.origin.x + offset.x, i.origin.y + offset.y));
-            out.push_str("orientation = \"R0\"\n");
-            let role = |v: Option<usize>| v.map_or("\"dummy\"".to_string(), |k| k.to_string());
-            out.push_str(&format!("unit = {}\n", role(i.unit)));
-            out.push_str(&format!("group = {}\n", role(i.group)));
-            out.push_str(&format!("terminal = {}\n", quote(i.terminal.as_deref().unwrap_or(&self.ground))));
-            out.push_str(&format!("rule = {}\n", quote(&i.rule)));
-        }
-        Ok(out)
+        let header = Header {
+            cell: &self.name,
+            primitive: "HbtArray",
+            source: "altis/src/primitive/hbt_array.rs",
+            device: npn13g2::MODEL,
+            origin: "emitter window centre",
+            ground: &self.ground,
+            groups: &self.groups,
+            instances: self.instances,
+            grid: self.grid(),
+            pitch: (PITCH_X, PITCH_Y),
+            ring_kind: ring.kind.tag(),
+            ring_width: ring.width,
+        };
+        let entries: Vec<Entry> = instances
+            .iter()
+            .map(|i| Entry {
+                grid: (i.col, i.row),
+                origin: Point::new(i.origin.x + offset.x, i.origin.y + offset.y),
+                orientation: "R0",
+                keys: Vec::new(),
+                unit: i.unit,
+                group: i.group,
+                terminal: i.terminal.clone().unwrap_or_else(|| self.ground.clone()),
+                rule: i.rule.clone(),
+            })
+            .collect();
+        Ok(placement::write(&header, &entries))
     }
 
     // A terminal of one instance is a Metal3 pin at the top; a terminal of

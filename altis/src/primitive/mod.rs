@@ -6,3 +6,4 @@ pub mod centroid;
 pub mod guard_ring;
 pub mod hbt_array;
 pub mod mos_array;
+pub mod placement;

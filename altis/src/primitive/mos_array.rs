@@ -6,6 +6,7 @@ use crate::cell::{Cell, Library, PinUse};
 use crate::device::mos::{Flavour, Head, Mos, Polarity};
 use crate::geom::{Point, Rect};
 use crate::primitive::guard_ring::{GuardRing, RingKind};
+use crate::primitive::placement::{self, Entry, Header};
 use crate::tech::sg13g2::*;
 
 // Every slot is an island of two fingers on one drain strip, with its two
@@ -41,6 +42,20 @@ pub struct Island {
     pub centre: String,
     pub gate: String,
     pub rule: String,
+}
+
+impl Island {
+    // strips, gate and body all on the rail
+    fn dummy(rail: &str) -> Island {
+        Island {
+            group: None,
+            unit: None,
+            outer: rail.to_string(),
+            centre: rail.to_string(),
+            gate: rail.to_string(),
+            rule: "dummy island at the row end".into(),
+        }
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -210,6 +225,13 @@ impl Plan {
         Ok(out)
     }
 
+    fn ring_kind(&self) -> RingKind {
+        match self.polarity {
+            Polarity::N => RingKind::Substrate,
+            Polarity::P => RingKind::NWell,
+        }
+    }
+
     // ring around every device box and gate wire, before the shift to the origin
     fn ring(&self, lib: &Library, cells: &[(Point, String)], wires: &[Rect]) -> Result<GuardRing, String> {
         let mut inner: Option<Rect> = None;
@@ -220,10 +242,7 @@ impl Plan {
         for w in wires {
             inner = Some(inner.map_or(*w, |i| i.union(w)));
         }
-        let kind = match self.polarity {
-            Polarity::N => RingKind::Substrate,
-            Polarity::P => RingKind::NWell,
-        };
+        let kind = self.ring_kind();
         let margin = match kind {
             RingKind::Substrate => RING_MARGIN,
             RingKind::NWell => NW_E,
@@ -253,7 +272,7 @@ impl Plan {
         let mut placed: Vec<(Point, String)> = Vec::new();
         let mut wires: Vec<Rect> = Vec::new();
         let mut rail_strips: Vec<Rect> = Vec::new();
-        let mut heads: Vec<(usize, usize, Rect)> = Vec::new();
+        let mut pads: Vec<Rect> = Vec::new();
         for (r, row) in self.rows.iter().enumerate() {
             let device = lib_device(lib, &row.device, row.head)?;
             let geometry = row.device.geometry()?;
@@ -273,7 +292,7 @@ impl Plan {
                     cell.rect(METAL1, strip);
                 }
                 let pad = pad.shifted(at.x, at.y);
-                heads.push((r, k, pad));
+                pads.push(pad);
 
                 // dummies: strips, gate and rail in one Metal1 comb
                 if island.group.is_none() {
@@ -305,46 +324,34 @@ impl Plan {
             }
         }
 
-        // gate tracks beyond the heads, stubs to the outer ones
-        let mut gate_tracks: Vec<(String, Rect)> = Vec::new();
+        // Gate tracks centred over the heads, and further out for a second
+        // gate net, which each of its heads reaches by a stub
+        let mut gate_tracks: Vec<(String, i64, i64)> = Vec::new();
         for (r, row) in self.rows.iter().enumerate() {
-            let nets = self.gate_tracks(row);
             let (_, _, pad) = row.device.head(row.head)?.ok_or("a row without a gate head")?;
-            for (t, net) in nets.iter().enumerate() {
-                let out = t as i64 * TRACK_PITCH;
-                let (y0, y1) = if row.head == Head::Below {
-                    (
-                        self.row_y(r) + pad.y1 - (TRACK + (pad.height() - TRACK) / 2) - out,
-                        self.row_y(r) + pad.y1 - (pad.height() - TRACK) / 2 - out,
-                    )
-                } else {
-                    (
-                        self.row_y(r) + pad.y0 + (pad.height() - TRACK) / 2 + out,
-                        self.row_y(r) + pad.y0 + (pad.height() - TRACK) / 2 + TRACK + out,
-                    )
-                };
-                gate_tracks.push((net.clone(), Rect::new(0, y0, 0, y1)));
-                for &(hr, k, pad) in heads.iter().filter(|h| h.0 == r) {
-                    let island = &row.islands[k];
+            let outwards = if row.head == Head::Below { -1 } else { 1 };
+            for (t, net) in self.gate_tracks(row).iter().enumerate() {
+                let y = self.row_y(r) + pad.centre().y + outwards * t as i64 * TRACK_PITCH;
+                let (y0, y1) = (y - TRACK / 2, y + TRACK / 2);
+                gate_tracks.push((net.clone(), y0, y1));
+                for (k, island) in row.islands.iter().enumerate() {
                     if island.group.is_none() || &island.gate != net {
                         continue;
                     }
-                    let x = self.island_origin(hr, k).x + Self::strip_centre(&row.device, 1);
+                    let at = self.island_origin(r, k);
+                    let x = at.x + Self::strip_centre(&row.device, 1);
                     if t > 0 {
-                        let stub = if row.head == Head::Below {
-                            Rect::new(x - STRIP_METAL / 2, y0, x + STRIP_METAL / 2, pad.y1)
-                        } else {
-                            Rect::new(x - STRIP_METAL / 2, pad.y0, x + STRIP_METAL / 2, y1)
-                        };
+                        let head = pad.shifted(at.x, at.y);
+                        let stub =
+                            Rect::new(x - STRIP_METAL / 2, y0.min(head.y0), x + STRIP_METAL / 2, y1.max(head.y1));
                         cell.rect(METAL1, stub);
                         wires.push(stub);
                     }
-                    cell.rect(VIA1, Rect::centred(x, (y0 + y1) / 2, V1_A, V1_A)?);
+                    cell.rect(VIA1, Rect::centred(x, y, V1_A, V1_A)?);
                 }
             }
         }
-        let heads_box: Vec<Rect> = heads.iter().map(|h| h.2).collect();
-        wires.extend(heads_box);
+        wires.extend(pads);
 
         // ring, and every wire out to the risers on its right
         let ring = self.ring(lib, &placed, &wires)?;
@@ -417,8 +424,8 @@ impl Plan {
                 }
             }
         }
-        for (net, track) in &gate_tracks {
-            lay_track(&mut cell, net, track.y0, track.y1)?;
+        for (net, y0, y1) in &gate_tracks {
+            lay_track(&mut cell, net, *y0, *y1)?;
         }
 
         // dummies to the ring sides
@@ -451,43 +458,41 @@ impl Plan {
 
     // Placement record: every finger with its gate centre in the built cell
     fn record(&self, offset: Point) -> Result<String, String> {
-        let fingers = self.fingers()?;
-        let quote = |s: &str| format!("\"{}\"", s.replace('\\', "\\\\").replace('"', "\\\""));
-        let device = &self.rows[0].device;
-        let kind = if self.polarity == Polarity::N { "psub" } else { "nwell" };
-        let mut out = format!(
-            "# Placement record of {}, written by `altis build` from its {}\n\
-             # description (altis/src/primitive/mos_array.rs). Generated: do not edit.\n\n",
-            self.name, self.primitive
-        );
-        out.push_str(&format!("cell = {}\n", quote(&self.name)));
-        out.push_str(&format!("primitive = {}\n", quote(self.primitive)));
-        out.push_str(&format!("device = {}\n", quote(device.model())));
-        out.push_str("origin = \"gate centre\"\n");
-        out.push_str(&format!("ground = {}\n", quote(&self.rail)));
-        let groups: Vec<String> = self.groups.iter().map(|g| g.to_string()).collect();
-        out.push_str(&format!("groups = [{}]\n", groups.join(", ")));
-        out.push_str(&format!("instances = {}\n", self.unit_fingers));
-        out.push_str(&format!("grid = [{}, {}]\n", self.rows[0].islands.len() * FINGERS, self.rows.len()));
-        let row_pitch = if self.rows.len() > 1 { self.row_y(1) } else { 0 };
-        out.push_str(&format!("pitch_nm = [{}, {}]\n", self.pitch(), row_pitch));
-        out.push_str(&format!("ring_kind = {}\n", quote(kind)));
-        out.push_str(&format!("ring_width_nm = {}\n", self.ring_width));
-        for f in &fingers {
-            out.push_str("\n[[instance]]\n");
-            out.push_str(&format!("grid = [{}, {}]\n", f.col, f.row));
-            out.push_str(&format!("origin_nm = [{}, {}]\n", f.origin.x + offset.x, f.origin.y + offset.y));
-            out.push_str(&format!("orientation = {}\n", quote(if f.mirrored { "MX" } else { "R0" })));
-            let gate = &self.rows[f.row].device;
-            out.push_str(&format!("gate_nm = [{}, {}]\n", gate.l, gate.w));
-            out.push_str(&format!("gate_net = {}\n", quote(&self.rows[f.row].islands[f.col / FINGERS].gate)));
-            let role = |v: Option<usize>| v.map_or("\"dummy\"".to_string(), |k| k.to_string());
-            out.push_str(&format!("unit = {}\n", role(f.unit)));
-            out.push_str(&format!("group = {}\n", role(f.group)));
-            out.push_str(&format!("terminal = {}\n", quote(&f.terminal)));
-            out.push_str(&format!("rule = {}\n", quote(&f.rule)));
-        }
-        Ok(out)
+        let header = Header {
+            cell: &self.name,
+            primitive: self.primitive,
+            source: "altis/src/primitive/mos_array.rs",
+            device: self.rows[0].device.model(),
+            origin: "gate centre",
+            ground: &self.rail,
+            groups: &self.groups,
+            instances: self.unit_fingers,
+            grid: (self.rows[0].islands.len() * FINGERS, self.rows.len()),
+            pitch: (self.pitch(), if self.rows.len() > 1 { self.row_y(1) } else { 0 }),
+            ring_kind: self.ring_kind().tag(),
+            ring_width: self.ring_width,
+        };
+        let entries: Vec<Entry> = self
+            .fingers()?
+            .into_iter()
+            .map(|f| {
+                let row = &self.rows[f.row];
+                Entry {
+                    grid: (f.col, f.row),
+                    origin: Point::new(f.origin.x + offset.x, f.origin.y + offset.y),
+                    orientation: if f.mirrored { "MX" } else { "R0" },
+                    keys: vec![
+                        ("gate_nm", format!("[{}, {}]", row.device.l, row.device.w)),
+                        ("gate_net", placement::quote(&row.islands[f.col / FINGERS].gate)),
+                    ],
+                    unit: f.unit,
+                    group: f.group,
+                    terminal: f.terminal,
+                    rule: f.rule,
+                }
+            })
+            .collect();
+        Ok(placement::write(&header, &entries))
     }
 }
 
@@ -553,14 +558,6 @@ impl MosMirror {
             gate: gate.to_string(),
             rule,
         };
-        let dummy = || Island {
-            group: None,
-            unit: None,
-            outer: self.rail.clone(),
-            centre: self.rail.clone(),
-            gate: self.rail.clone(),
-            rule: "dummy island at the row end".into(),
-        };
         let rule = |i: usize| {
             if i < half {
                 format!("interdigitated, slot {i} of the half row")
@@ -569,18 +566,18 @@ impl MosMirror {
             }
         };
 
-        let mut mirror = vec![dummy()];
+        let mut mirror = vec![Island::dummy(&self.rail)];
         for (i, &g) in order.iter().enumerate() {
             let drain = if cascoded { internal(g) } else { self.outputs[g].clone() };
             mirror.push(island(i, &self.rail, drain, &self.gate, rule(i)));
         }
-        mirror.push(dummy());
+        mirror.push(Island::dummy(&self.rail));
         let device = Mos { polarity: self.polarity, flavour: self.flavour, w: self.w, l: self.l, fingers: FINGERS };
         let mut rows = vec![Row { device, head: Head::Below, islands: mirror }];
         let mut ports: Vec<String> = self.outputs.clone();
         ports.push(self.gate.clone());
         if let Some(l) = self.cascode_l {
-            let mut cascode = vec![dummy()];
+            let mut cascode = vec![Island::dummy(&self.rail)];
             for (i, &g) in order.iter().enumerate() {
                 cascode.push(island(
                     i,
@@ -590,7 +587,7 @@ impl MosMirror {
                     format!("cascode over slot {i}"),
                 ));
             }
-            cascode.push(dummy());
+            cascode.push(Island::dummy(&self.rail));
             rows.push(Row { device: Mos { l, ..device }, head: Head::Above, islands: cascode });
             ports.push(self.cascode_gate.clone());
         }
@@ -643,17 +640,9 @@ impl MosPair {
         let order = interdigitate(&[per_row, per_row])?;
         let half = order.len() / 2;
         let device = Mos { polarity: self.polarity, flavour: self.flavour, w: self.w, l: self.l, fingers: FINGERS };
-        let dummy = || Island {
-            group: None,
-            unit: None,
-            outer: self.rail.clone(),
-            centre: self.rail.clone(),
-            gate: self.rail.clone(),
-            rule: "dummy island at the row end".into(),
-        };
         let mut rows = Vec::new();
         for r in 0..rows_count {
-            let mut islands = vec![dummy()];
+            let mut islands = vec![Island::dummy(&self.rail)];
             for (i, &g) in order.iter().enumerate() {
                 let side = if r == 1 { 1 - g } else { g };
                 let rule = match (r, i < half) {
@@ -670,7 +659,7 @@ impl MosPair {
                     rule,
                 });
             }
-            islands.push(dummy());
+            islands.push(Island::dummy(&self.rail));
             rows.push(Row { device, head: if r == 0 { Head::Below } else { Head::Above }, islands });
         }
         let mut ports: Vec<String> = self.inputs.to_vec();
