@@ -6,12 +6,12 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
-    GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct,
+    GdsStructRef, GdsTextElem, GdsUnits,
 };
 
 use crate::cell::{Cell, Library};
-use crate::geom::Point;
+use crate::geom::{Point, Rect};
 use crate::tech::{sg13g2, Layer};
 
 // Fixed stamp, so that a rebuilt GDS is equal byte for byte
@@ -183,6 +183,67 @@ impl Transform {
     }
 }
 
+// Outline of a Manhattan path, one rectangle a segment. Flush ends (type 0)
+// stop at the end points and square ends (type 2) run half the width past
+// them. Each segment runs half the width past a bend, which squares the
+// corner as the GDS outline of a right-angle bend is drawn.
+fn path_outline(path: &GdsPath) -> Result<Vec<Rect>, String> {
+    let square = match path.path_type.unwrap_or(0) {
+        0 => false,
+        2 => true,
+        1 => return Err("round ends".into()),
+        4 => return Err("custom end extensions".into()),
+        other => return Err(format!("path type {other}")),
+    };
+    let width = path.width.unwrap_or(0) as i64;
+    if width <= 0 {
+        return Err(format!("a width of {width} nm"));
+    }
+    if width % 2 != 0 {
+        return Err(format!("an odd width of {width} nm, which puts its edges off the 1 nm grid"));
+    }
+    let half = width / 2;
+    let mut points: Vec<(i64, i64)> = Vec::new();
+    for p in &path.xy {
+        let at = (p.x as i64, p.y as i64);
+        if points.last() != Some(&at) {
+            points.push(at);
+        }
+    }
+    if points.len() < 2 {
+        return Err("a single point".into());
+    }
+    let segments: Vec<((i64, i64), (i64, i64))> = points.windows(2).map(|w| (w[0], w[1])).collect();
+    for (k, &(a, b)) in segments.iter().enumerate() {
+        if a.0 != b.0 && a.1 != b.1 {
+            return Err(format!("a segment from ({}, {}) to ({}, {}) that is not Manhattan", a.0, a.1, b.0, b.1));
+        }
+        if let Some(&(_, c)) = segments.get(k + 1) {
+            let forward = (b.0 - a.0).signum() * (c.0 - b.0).signum() + (b.1 - a.1).signum() * (c.1 - b.1).signum();
+            if forward < 0 {
+                return Err(format!("a segment that turns back at ({}, {})", b.0, b.1));
+            }
+        }
+    }
+
+    let last = segments.len() - 1;
+    let mut out = Vec::new();
+    for (k, &(a, b)) in segments.iter().enumerate() {
+        let start = if k > 0 || square { half } else { 0 };
+        let stop = if k < last || square { half } else { 0 };
+        let (dx, dy) = ((b.0 - a.0).signum(), (b.1 - a.1).signum());
+        let (x0, y0) = (a.0 - dx * start, a.1 - dy * start);
+        let (x1, y1) = (b.0 + dx * stop, b.1 + dy * stop);
+        let r = if dy == 0 {
+            Rect::new(x0.min(x1), a.1 - half, x0.max(x1), a.1 + half)
+        } else {
+            Rect::new(a.0 - half, y0.min(y1), a.0 + half, y0.max(y1))
+        };
+        out.push(r);
+    }
+    Ok(out)
+}
+
 fn walk(
     structs: &BTreeMap<&str, &GdsStruct>,
     layers: Option<&[Layer]>,
@@ -240,7 +301,13 @@ fn walk(
                 }
             }
             GdsElement::GdsPath(p) if wanted(Layer::new(p.layer, p.datatype)) => {
-                return Err(format!("cell {name}: a path on layer {}/{} is not read", p.layer, p.datatype));
+                let outline = path_outline(p)
+                    .map_err(|cause| format!("cell {name}: a path on layer {}/{} is not read: {cause}", p.layer, p.datatype))?;
+                for r in outline {
+                    let corners = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1)];
+                    let pts = corners.iter().map(|&(x, y)| t.apply(x, y)).collect();
+                    flat.polygons.entry(Layer::new(p.layer, p.datatype)).or_default().push(pts);
+                }
             }
             GdsElement::GdsBoundary(_) | GdsElement::GdsBox(_) | GdsElement::GdsPath(_) | GdsElement::GdsNode(_) => {}
         }
@@ -336,6 +403,78 @@ mod tests {
         // a path on a layer that is read is refused; elsewhere it is passed by
         assert!(read(&path, "top", Some(&[Layer::new(2, 0)])).unwrap_err().contains("path"));
         std::fs::remove_dir_all(path.parent().unwrap()).ok();
+    }
+
+    fn path(points: &[(i32, i32)], width: i32, path_type: i16) -> GdsElement {
+        GdsElement::GdsPath(gds21::GdsPath {
+            layer: 10,
+            datatype: 0,
+            xy: points.iter().map(|&(x, y)| GdsPoint::new(x, y)).collect(),
+            width: Some(width),
+            path_type: Some(path_type),
+            ..Default::default()
+        })
+    }
+
+    fn area(polygons: &[Vec<Point>]) -> i64 {
+        let rects: Vec<Rect> = polygons.iter().map(|p| bbox(p)).collect();
+        let region = crate::check::region::Region::from_rects(&rects);
+        region.total_area()
+    }
+
+    // An L of flush ends, a bar of square ends and the L placed turned
+    #[test]
+    fn manhattan_paths_read_as_their_outline() {
+        let l = path(&[(0, 0), (1000, 0), (1000, 500)], 200, 0);
+        let bar = path(&[(0, 2000), (1000, 2000)], 200, 2);
+        let path_file = written("paths", vec![l.clone(), bar]);
+        let flat = read(&path_file, "top", Some(&[Layer::new(10, 0)])).unwrap();
+        let polygons = &flat.polygons[&Layer::new(10, 0)];
+        assert_eq!(area(&polygons[..2]), 1100 * 200 + 400 * 200);
+        assert_eq!(bbox(&polygons[0]).union(&bbox(&polygons[1])), Rect::new(0, -100, 1100, 500));
+        assert_eq!(bbox(&polygons[2]), Rect::new(-100, 1900, 1100, 2100));
+        std::fs::remove_dir_all(path_file.parent().unwrap()).ok();
+
+        let mut lib = GdsLibrary::new("t");
+        let mut child = GdsStruct::new("child");
+        child.elems.push(l);
+        let mut top = GdsStruct::new("top");
+        top.elems.push(GdsElement::GdsStructRef(gds21::GdsStructRef {
+            name: "child".into(),
+            xy: GdsPoint::new(5000, 0),
+            strans: strans(false, 90.0, None),
+            ..Default::default()
+        }));
+        lib.structs.push(child);
+        lib.structs.push(top);
+        let dir = std::env::temp_dir().join(format!("altis_layout_{}_turned_path", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        lib.save(dir.join("t.gds")).unwrap();
+        let flat = read(&dir.join("t.gds"), "top", Some(&[Layer::new(10, 0)])).unwrap();
+        let polygons = &flat.polygons[&Layer::new(10, 0)];
+        assert_eq!(bbox(&polygons[0]).union(&bbox(&polygons[1])), Rect::new(4500, 0, 5100, 1100));
+        std::fs::remove_dir_all(&dir).ok();
+    }
+
+    #[test]
+    fn other_paths_are_refused_with_their_cause() {
+        let cases = [
+            (path(&[(0, 0), (1000, 0)], 200, 1), "round ends"),
+            (path(&[(0, 0), (1000, 0)], 200, 4), "custom end extensions"),
+            (path(&[(0, 0), (1000, 0)], 200, 3), "path type 3"),
+            (path(&[(0, 0), (1000, 500)], 200, 0), "not Manhattan"),
+            (path(&[(0, 0), (1000, 0)], 205, 0), "odd width of 205 nm"),
+            (path(&[(0, 0), (1000, 0)], 0, 0), "a width of 0 nm"),
+            (path(&[(0, 0), (1000, 0)], -200, 0), "a width of -200 nm"),
+            (path(&[(0, 0), (0, 0)], 200, 0), "a single point"),
+            (path(&[(0, 0), (1000, 0), (500, 0)], 200, 0), "turns back at (1000, 0)"),
+        ];
+        for (k, (element, cause)) in cases.into_iter().enumerate() {
+            let file = written(&format!("refused_{k}"), vec![element]);
+            let err = read(&file, "top", Some(&[Layer::new(10, 0)])).unwrap_err();
+            assert!(err.contains("cell top: a path on layer 10/0 is not read: ") && err.contains(cause), "{err}");
+            std::fs::remove_dir_all(file.parent().unwrap()).ok();
+        }
     }
 
     #[test]

@@ -11,11 +11,12 @@ use altis::geom::{Drawn, Point, Rect, Shape};
 use altis::primitive::hbt_array::{HbtArray, Instance};
 use altis::primitive::mos_array::Plan;
 use altis::tech::sg13g2::{
-    ACTIV, CNT_A, CONT, EMWIND, GATPOLY, LABEL_DATATYPE, METAL1, METAL2, METAL2_PIN, NWELL, PSD, THICKGATEOX, V1_A, V1_C1, VIA1,
+    ACTIV, CNT_A, CNT_B, CNT_C, CONT, EMWIND, GATPOLY, LABEL_DATATYPE, METAL1, METAL2, METAL2_PIN, NWELL, PSD, THICKGATEOX, V1_A,
+    V1_C1, VIA1,
 };
 use altis::tech::Layer;
 use altis::{check, gds, testcells};
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct, GdsStructRef};
 use toml::{Table, Value};
 
 fn project(path: &str) -> PathBuf {
@@ -208,7 +209,7 @@ fn edit_files(out: &mut Built, record: &mut String, edit: &Table, n: &str) -> bo
         "rename_top" => out.top_name = Some(text(edit, "name", n)),
 
         // drawn in edit_gds
-        "label_datatype" => {}
+        "label_datatype" | "metal2_as_paths" => {}
         _ => return false,
     }
     true
@@ -258,22 +259,31 @@ fn edit_ring(lib: &mut Library, ring: &RingCell, edit: &Table, n: &str) -> bool 
         // one contact of a side, at its middle or its first corner,
         // removed or moved along the side
         "drop_contact" | "shift_contact" => {
-            let side = ring.sides[side_index(&text(edit, "side", n))];
+            let index = side_index(&text(edit, "side", n));
+            let side = ring.sides[index];
             let which = text(edit, "which", n);
             let horizontal = side.width() > side.height();
+            let (dx, dy) = outwards(index, edit.get("row_offset").and_then(Value::as_integer).unwrap_or(0));
+            let line = side.centre();
+            let line = Point::new(line.x + dx, line.y + dy);
             let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
+            // first and last count only the contacts inside the side's own piece
+            let own = |r: &Rect| {
+                let m = r.centre();
+                !["first", "last"].contains(&which.as_str()) || (side.x0 <= m.x && m.x < side.x1 && side.y0 <= m.y && m.y < side.y1)
+            };
             let on_line = |r: &Rect| {
-                let c = side.centre();
-                if horizontal { r.y0 < c.y && c.y < r.y1 } else { r.x0 < c.x && c.x < r.x1 }
+                own(r) && if horizontal { r.y0 < line.y && line.y < r.y1 } else { r.x0 < line.x && line.x < r.x1 }
             };
             let key = |r: &Rect| {
                 let (m, c) = (r.centre(), side.centre());
-                match (which.as_str(), horizontal) {
-                    ("middle", true) => (m.x - c.x).abs(),
-                    ("middle", false) => (m.y - c.y).abs(),
-                    ("corner", true) => m.x,
-                    ("corner", false) => m.y,
-                    _ => panic!("case {n}: which is middle or corner"),
+                let along = if horizontal { m.x } else { m.y };
+                match which.as_str() {
+                    "middle" if horizontal => (m.x - c.x).abs(),
+                    "middle" => (m.y - c.y).abs(),
+                    "corner" | "first" => along,
+                    "last" => -along,
+                    _ => panic!("case {n}: which is middle, corner, first or last"),
                 }
             };
             let victim = cell
@@ -291,6 +301,83 @@ fn edit_ring(lib: &mut Library, ring: &RingCell, edit: &Table, n: &str) -> bool 
                 let (dx, dy) = if horizontal { (by, 0) } else { (0, by) };
                 cell.drawn[victim].shape = cell.drawn[victim].shape.shifted(dx, dy);
             }
+        }
+
+        // the ring grown outwards by `by` in Activ, Metal1 and its implant or
+        // well, its contacts left where they are
+        "grow_ring" => {
+            let by = int(edit, "by", n);
+            let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
+            let extent = |layer: Layer| cell.drawn.iter().filter(|d| d.layer == layer).map(|d| d.shape.bbox()).reduce(|a, b| a.union(&b));
+            let outer = extent(ACTIV).unwrap();
+            let implant = extent(PSD);
+            let well = extent(NWELL);
+            for layer in [ACTIV, METAL1] {
+                for strip in outer.grown(by).frame(by) {
+                    cell.rect(layer, strip);
+                }
+            }
+            if let Some(implant) = implant {
+                let margin = implant.x1 - outer.x1;
+                for strip in implant.grown(by).frame(by + 2 * margin) {
+                    cell.rect(PSD, strip);
+                }
+            }
+            if let Some(well) = well {
+                cell.rect(NWELL, well.grown(by));
+            }
+        }
+
+        // every contact of the ring copied `offset` further out, a second
+        // row on every side
+        "add_contact_row" => {
+            let offset = int(edit, "offset", n);
+            let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
+            let copies: Vec<Rect> = cell
+                .drawn
+                .iter()
+                .filter(|d| d.layer == CONT)
+                .map(|d| {
+                    let r = d.shape.bbox();
+                    let c = r.centre();
+                    let on = |s: &&Rect| s.x0 <= c.x && c.x < s.x1 && s.y0 <= c.y && c.y < s.y1;
+                    let side = ring.sides.iter().position(|s| on(&s)).unwrap_or_else(|| panic!("case {n}: a contact on no side"));
+                    let (dx, dy) = outwards(side, offset);
+                    r.shifted(dx, dy)
+                })
+                .collect();
+            for r in copies {
+                cell.rect(CONT, r);
+            }
+        }
+
+        // The contacts of each side redrawn as the kit's tap cells place
+        // them, as four abutting strips: rows centred in the strip at Cnt.a
+        // plus Cnt.b pitch, Cnt.c in from its ends
+        "kit_strips" => {
+            let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
+            cell.drawn.retain(|d| d.layer != CONT);
+            for side in ring.sides {
+                for contact in kit_contacts(&side) {
+                    cell.rect(CONT, contact);
+                }
+            }
+        }
+
+        // NWell box of a side's size laid over that side, or beside it
+        // outside the ring `gap` away
+        "nwell_box" => {
+            let index = side_index(&text(edit, "side", n));
+            let side = ring.sides[index];
+            let placed = match edit.get("gap").and_then(Value::as_integer) {
+                None => side,
+                Some(gap) => {
+                    let depth = if index < 2 { side.height() } else { side.width() };
+                    let (dx, dy) = outwards(index, depth + gap);
+                    side.shifted(dx, dy)
+                }
+            };
+            lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap().rect(NWELL, placed);
         }
 
         // every contact of a side removed
@@ -326,6 +413,28 @@ fn edit_ring(lib: &mut Library, ring: &RingCell, edit: &Table, n: &str) -> bool 
         _ => return false,
     }
     true
+}
+
+// shift `by` away from the hole, for a side in the order of side_index
+fn outwards(side: usize, by: i64) -> (i64, i64) {
+    [(0, -by), (0, by), (-by, 0), (by, 0)][side]
+}
+
+// Contact array of the kit's tap cells over a strip
+fn kit_contacts(strip: &Rect) -> Vec<Rect> {
+    let pitch = CNT_A + CNT_B;
+    let count = |length: i64| (length - 2 * CNT_C + CNT_B) / pitch;
+    let lead = |length: i64, n: i64| (length - (n * pitch - CNT_B + 2 * CNT_C)) / 2 / 5 * 5 + CNT_C;
+    let (nx, ny) = (count(strip.width()), count(strip.height()));
+    assert!(nx < 4 || ny < 4, "a strip of four rows and columns takes the wider spacing Cnt.b1");
+    let (x, y) = (strip.x0 + lead(strip.width(), nx), strip.y0 + lead(strip.height(), ny));
+    let mut out = Vec::new();
+    for j in 0..ny {
+        for i in 0..nx {
+            out.push(Rect::new(x + i * pitch, y + j * pitch, x + i * pitch + CNT_A, y + j * pitch + CNT_A));
+        }
+    }
+    out
 }
 
 // ------------------------------------------------------------------------------
@@ -401,6 +510,35 @@ fn rect_boundary(layer: Layer, r: Rect) -> GdsElement {
         xy: xy.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
         ..Default::default()
     })
+}
+
+// A rectangle as a path along its longer axis, if its width across is even
+fn as_path(b: &GdsBoundary, ends: &str, n: &str) -> Option<GdsPath> {
+    let xs = b.xy.iter().map(|p| p.x);
+    let ys = b.xy.iter().map(|p| p.y);
+    let (x0, x1, y0, y1) = (xs.clone().min()?, xs.max()?, ys.clone().min()?, ys.max()?);
+    let along_x = x1 - x0 >= y1 - y0;
+    let across = if along_x { y1 - y0 } else { x1 - x0 };
+    if across % 2 != 0 {
+        return None;
+    }
+    let (path_type, pull) = match ends {
+        "flush" => (0, 0),
+        "square" => (2, across / 2),
+        "round" => (1, 0),
+        other => panic!("case {n}: ends are flush, square or round, not {other}"),
+    };
+    let xy = if along_x {
+        let y = (y0 + y1) / 2;
+        vec![GdsPoint::new(x0 + pull, y), GdsPoint::new(x1 - pull, y)]
+    } else {
+        let x = (x0 + x1) / 2;
+        vec![GdsPoint::new(x, y0 + pull), GdsPoint::new(x, y1 - pull)]
+    };
+    if xy[0] == xy[1] {
+        return None;
+    }
+    Some(GdsPath { layer: b.layer, datatype: b.datatype, xy, width: Some(across), path_type: Some(path_type), ..Default::default() })
 }
 
 fn device_at(array: &HbtArray, edit: &Table) -> GdsPoint {
@@ -482,6 +620,27 @@ fn edit_gds(case: &Case, lib: &mut GdsLibrary) {
                 }
             }
 
+            // every Metal2 rectangle of every cell written as a path of the
+            // same outline, with flush or square ends, or with round ends
+            // over the flush ends' points
+            "metal2_as_paths" => {
+                let ends = text(edit, "ends", n);
+                let mut written = 0;
+                for s in lib.structs.iter_mut() {
+                    for e in s.elems.iter_mut() {
+                        let GdsElement::GdsBoundary(b) = e else { continue };
+                        if Layer::new(b.layer, b.datatype) != METAL2 || b.xy.len() != 5 {
+                            continue;
+                        }
+                        if let Some(path) = as_path(b, &ends, n) {
+                            *e = GdsElement::GdsPath(path);
+                            written += 1;
+                        }
+                    }
+                }
+                assert!(written > 0, "case {n}: no Metal2 rectangle to write as a path");
+            }
+
             // the whole cell placed a quarter turned in a new top cell
             "turn_array" => {
                 let body = format!("{cell}_body");
@@ -496,16 +655,39 @@ fn edit_gds(case: &Case, lib: &mut GdsLibrary) {
 }
 
 fn build(case: &Case, array: &HbtArray) -> Built {
+    let n = &case.name;
+    let mut array = array.clone();
     let mut instances = array.instances().unwrap();
     for edit in &case.edits {
-        match text(edit, "op", &case.name).as_str() {
+        match text(edit, "op", n).as_str() {
             "swap_instances" => swap_instances(&mut instances, grid_of(edit, "first"), grid_of(edit, "second")),
-            "mirror_about_axis" => mirror_about_axis(array, &mut instances),
+            "mirror_about_axis" => mirror_about_axis(&array, &mut instances),
+
+            // every unit of a group on the group's one terminal
+            "terminal_per_group" => {
+                let names: Vec<String> = edit["names"].as_array().unwrap().iter().map(|v| v.as_str().unwrap().to_string()).collect();
+                assert_eq!(names.len(), array.groups.len(), "case {n}: a name for each group");
+                for i in instances.iter_mut() {
+                    if let Some(g) = i.group {
+                        i.terminal = Some(names[g].clone());
+                    }
+                }
+                array.terminals = names;
+            }
             _ => {}
         }
     }
+
+    // an instance wired to another terminal than the one recorded
+    let mut drawn = instances.clone();
+    for edit in case.edits.iter().filter(|e| text(e, "op", n) == "rewire_instance") {
+        let at = grid_of(edit, "grid");
+        let i = drawn.iter_mut().find(|i| (i.col, i.row) == at).unwrap_or_else(|| panic!("case {n}: no instance at {at:?}"));
+        i.terminal = Some(text(edit, "terminal", n));
+    }
+    let array = &array;
     let mut lib = Library::default();
-    array.draw(&mut lib, &instances).unwrap();
+    array.draw(&mut lib, &drawn).unwrap();
     let mut record = array.record(&instances).unwrap();
     let ring = array.guard_ring().unwrap();
     let ring_cell = ring.cell_name();
@@ -599,7 +781,7 @@ fn build(case: &Case, array: &HbtArray) -> Built {
 
             // drawn in edit_gds
             "turn_device" | "add_device" | "long_emitter" | "window_polygon" => {}
-            "swap_instances" | "mirror_about_axis" => {}
+            "swap_instances" | "mirror_about_axis" | "terminal_per_group" | "rewire_instance" => {}
             other => panic!("case {n}: no edit {other}"),
         }
     }

@@ -1,9 +1,10 @@
 // ==============================================================================
-// check/mod.rs: units, centroid and ring checks from the GDS
+// check/mod.rs: nets, ring check, report and entry of altis check
 // ==============================================================================
 
 pub mod layout;
 pub mod mos;
+pub mod npn;
 pub mod record;
 pub mod region;
 
@@ -14,11 +15,15 @@ use crate::geom::{Rect, GRID};
 use crate::tech::sg13g2::*;
 use crate::tech::Layer;
 use layout::Flat;
-use record::{Kind, Record, ORIENTATIONS};
+use record::{Kind, Record};
 use region::Region;
 
 pub const CENTROID_LIMIT_NM: f64 = 5.0;
 pub const CONTACT_SPACING_LIMIT: i64 = CNT_B + GRID;
+
+// A contact row centred in a strip, as the kit's tap cells draw it, starts
+// at most Cnt.c and half a contact pitch in from the strip's end
+pub const CORNER_LEAD_LIMIT: i64 = CNT_C + (CNT_A + CNT_B) / 2;
 const ARRAY: &str = "the array centre";
 
 #[derive(Clone, Debug, PartialEq)]
@@ -52,21 +57,8 @@ impl Outcome {
 }
 
 // ------------------------------------------------------------------------------
-// Units found in the layout
+// Nets
 // ------------------------------------------------------------------------------
-
-// Coordinates are doubled, so that every window centre is a whole number.
-// The quarter turn is read from the side of the window that the collector
-// contacts lie on, up for R0.
-#[derive(Clone, Debug)]
-struct Found {
-    centre: (i64, i64),
-    size: (i64, i64),
-    turns: Result<u8, String>,
-    collector: Result<Option<String>, String>,
-    base: Result<Option<String>, String>,
-    emitter: Result<Option<String>, String>,
-}
 
 fn touching(a: &Rect, b: &Rect) -> bool {
     let dx = a.x1.min(b.x1) - a.x0.max(b.x0);
@@ -194,87 +186,6 @@ impl Nets {
     }
 }
 
-// Quarter turn from where the collector contacts lie about the doubled
-// window centre
-fn turns_of(centre: (i64, i64), collector: &[Rect], base: &[Rect]) -> Result<u8, String> {
-    let side = |rects: &[Rect]| -> Option<u8> {
-        let b = rects.iter().skip(1).fold(*rects.first()?, |b, r| b.union(r));
-        let (dx, dy) = (b.x0 + b.x1 - centre.0, b.y0 + b.y1 - centre.1);
-        Some(match (dx.abs() > dy.abs(), dx > 0, dy > 0) {
-            (false, _, true) => 0,
-            (true, false, _) => 1,
-            (false, _, false) => 2,
-            (true, true, _) => 3,
-        })
-    };
-    let c = side(collector).ok_or("collector has no contact")?;
-    let b = side(base).ok_or("base has no contact")?;
-    if (c + 2) % 4 != b {
-        return Err(format!("collector and base contacts are not on opposite sides of the emitter window ({} and {})", ORIENTATIONS[c as usize], ORIENTATIONS[b as usize]));
-    }
-    Ok(c)
-}
-
-// Devices found from their emitter windows, and the faults of the windows
-// themselves. Touching pieces of window are one window; windows that overlap
-// are two devices on one spot.
-fn find_units(flat: &Flat, nets: &mut Nets) -> Result<(Vec<Found>, Vec<String>), String> {
-    let pieces = flat.on(EMWIND);
-    if pieces.is_empty() {
-        return Err("the cell holds no emitter window".into());
-    }
-    let mut faults = Vec::new();
-    for (k, a) in pieces.iter().enumerate() {
-        if let Some(b) = pieces[k + 1..].iter().find(|b| a.overlaps(b)) {
-            let (x, y) = (a.x0.max(b.x0), a.y0.max(b.y0));
-            faults.push(format!("emitter windows overlap at ({x}, {y}), two devices on one spot"));
-        }
-    }
-
-    let windows = Region::from_rects(pieces);
-    let mut out = Vec::new();
-    for part in windows.components() {
-        let Some(window) = windows.bbox(part.iter().copied()) else { continue };
-        let centre = (window.x0 + window.x1, window.y0 + window.y1);
-        if windows.area(&part) != window.width() * window.height() {
-            faults.push(format!("the emitter window around {} is not a rectangle", nm(centre)));
-            continue;
-        }
-        let inside = |r: &Rect| 2 * r.x0 <= centre.0 && centre.0 <= 2 * r.x1 && 2 * r.y0 <= centre.1 && centre.1 <= 2 * r.y1;
-        let Some(device) = flat.on(TRANS).iter().find(|r| inside(r)) else {
-            faults.push(format!("the emitter window at {} has no TRANS around it", nm(centre)));
-            continue;
-        };
-        let contacts: Vec<Rect> = flat
-            .on(CONT)
-            .iter()
-            .filter(|c| c.x0 >= device.x0 && c.x1 <= device.x1 && c.y0 >= device.y0 && c.y1 <= device.y1)
-            .copied()
-            .collect();
-        let (collector, base): (Vec<Rect>, Vec<Rect>) =
-            contacts.into_iter().partition(|c| flat.on(ACTIV).iter().any(|a| a.overlaps(c)));
-        let terminal = |nets: &mut Nets, rects: &[Rect], what: &str| -> Result<Option<String>, String> {
-            let first = *rects.first().ok_or_else(|| format!("{what} has no contact"))?;
-            let name = nets.name_at(&first, what)?;
-            for r in &rects[1..] {
-                if nets.name_at(r, what)? != name {
-                    return Err(format!("{what} contacts lie on different nets"));
-                }
-            }
-            Ok(name)
-        };
-        out.push(Found {
-            centre,
-            size: (window.width(), window.height()),
-            turns: turns_of(centre, &collector, &base),
-            collector: terminal(nets, &collector, "collector"),
-            base: terminal(nets, &base, "base"),
-            emitter: nets.name_at(&window, "emitter"),
-        });
-    }
-    Ok((out, faults))
-}
-
 fn nm(doubled: (i64, i64)) -> String {
     let half = |v: i64| if v % 2 == 0 { format!("{}", v / 2) } else { format!("{:.1}", v as f64 / 2.0) };
     format!("({}, {})", half(doubled.0), half(doubled.1))
@@ -290,62 +201,8 @@ fn on(what: &str, name: &Result<Option<String>, String>) -> String {
 }
 
 // ------------------------------------------------------------------------------
-// Checks
+// Shared by the device checks
 // ------------------------------------------------------------------------------
-
-fn units(record: &Record, found: &[Found], faults: &[String]) -> Outcome {
-    let mut out = Outcome::new("units");
-    for fault in faults {
-        out.fail(fault.clone());
-    }
-    let window = record.window;
-    for u in &record.instances {
-        let at = (2 * u.origin.0, 2 * u.origin.1);
-        let Some(f) = found.iter().find(|f| f.centre == at) else {
-            out.fail(format!("recorded instance {:?} has no emitter window at {}", u.grid, nm(at)));
-            continue;
-        };
-        let here = format!("instance {:?} at {}", u.grid, nm(at));
-        let orientation = ORIENTATIONS[u.turns as usize];
-        let want = if u.turns % 2 == 0 { window } else { (window.1, window.0) };
-        if f.size != want {
-            out.fail(format!(
-                "{here}: emitter window {} by {} nm, an {} at {orientation} has {} by {} nm",
-                f.size.0, f.size.1, record.device, want.0, want.1
-            ));
-        }
-        match &f.turns {
-            Ok(t) if *t == u.turns => {}
-            Ok(t) => out.fail(format!(
-                "{here}: collector faces as at {}, the record gives {orientation}",
-                ORIENTATIONS[*t as usize]
-            )),
-            Err(e) => out.fail(format!("{here}: {e}")),
-        }
-        let terminal = Ok(Some(u.terminal.clone()));
-        for (what, got) in [("collector", &f.collector), ("base", &f.base)] {
-            if *got != terminal {
-                out.fail(format!("{here}: {}, the record gives {}", on(what, got), u.terminal));
-            }
-        }
-        if f.emitter != Ok(Some(record.ground.clone())) {
-            out.fail(format!("{here}: {}, not on {}", on("emitter", &f.emitter), record.ground));
-        }
-    }
-    for f in found {
-        if !record.instances.iter().any(|u| (2 * u.origin.0, 2 * u.origin.1) == f.centre) {
-            out.fail(format!("emitter window at {} is not in the record", nm(f.centre)));
-        }
-    }
-    if out.lines.is_empty() {
-        out.pass(format!(
-            "{} instances at their recorded origins and orientations, with {} windows, on their recorded terminals",
-            found.len(),
-            record.device
-        ));
-    }
-    out
-}
 
 // Offset in nm of the mean of doubled centres from the array centre, given
 // as the sum of the outermost doubled centres
@@ -374,52 +231,31 @@ fn centred(what: &str, noun: &str, members: &[(i64, i64)], size: usize, centre: 
     }
 }
 
-// Every group, and every unit of several instances, about the middle of the
-// outermost emitter windows
-fn centroid(record: &Record, found: &[Found]) -> Outcome {
-    let mut out = Outcome::new("centroid");
-    let xs = found.iter().map(|f| f.centre.0);
-    let ys = found.iter().map(|f| f.centre.1);
-    let (Some(x0), Some(x1), Some(y0), Some(y1)) = (xs.clone().min(), xs.max(), ys.clone().min(), ys.max()) else {
-        out.fail("no emitter window is a device".into());
-        return out;
-    };
-    let centre = (x0 + x1, y0 + y1);
-    let reached = |terminals: &BTreeSet<&str>| -> Vec<(i64, i64)> {
-        found.iter().filter(|f| matches!(&f.collector, Ok(Some(n)) if terminals.contains(n.as_str()))).map(|f| f.centre).collect()
-    };
-    let per_unit = record.instances_per_unit;
-    for (g, &size) in record.groups.iter().enumerate() {
-        let terminals: BTreeSet<&str> =
-            record.instances.iter().filter(|u| u.group == Some(g)).map(|u| u.terminal.as_str()).collect();
-        centred(&format!("group {g}"), "instance", &reached(&terminals), size * per_unit, centre, ARRAY, &mut out);
-    }
-    if per_unit > 1 {
-        let units: BTreeSet<(usize, &str)> =
-            record.instances.iter().filter_map(|i| i.unit.map(|u| (u, i.terminal.as_str()))).collect();
-        for (u, terminal) in units {
-            let what = format!("unit {u} on {terminal}");
-            centred(&what, "instance", &reached(&BTreeSet::from([terminal])), per_unit, centre, ARRAY, &mut out);
+// ------------------------------------------------------------------------------
+// Ring
+// ------------------------------------------------------------------------------
+
+// Stretches from `from` to `to` left without a contact, each as its start
+// and end, in order
+fn stretches(spans: &mut [(i64, i64)], from: i64, to: i64) -> Vec<(i64, i64)> {
+    spans.sort();
+    let mut at = from;
+    let mut out = Vec::new();
+    for &(a, b) in spans.iter() {
+        if a > at && at < to {
+            out.push((at, a.min(to)));
         }
+        at = at.max(b);
+    }
+    if to > at {
+        out.push((at, to));
     }
     out
 }
 
-// Stretches of the centre line from `from` to `to` left without a contact
-fn longest_stretch(spans: &mut [(i64, i64)], from: i64, to: i64) -> (i64, i64) {
-    spans.sort();
-    let mut at = from;
-    let mut worst = (0, from);
-    for &(a, b) in spans.iter() {
-        if a > at && a - at > worst.0 {
-            worst = (a - at, at);
-        }
-        at = at.max(b);
-    }
-    if to > at && to - at > worst.0 {
-        worst = (to - at, at);
-    }
-    worst
+// Longest of the stretches, as its length and start
+fn longest(stretches: &[(i64, i64)], from: i64) -> (i64, i64) {
+    stretches.iter().map(|&(a, b)| (b - a, a)).fold((0, from), |worst, s| if s.0 > worst.0 { s } else { worst })
 }
 
 // A closed band at least `width` nm wide around the doubled unit centres,
@@ -469,49 +305,122 @@ fn widest_ring(region: &Region, units: &[(i64, i64)], under: i64) -> Option<i64>
 
 const SIDES: [&str; 4] = ["bottom", "top", "left", "right"];
 
-// Contacts along the centre line of each side of the Activ loop, and every
-// contact of a side under the ring's Activ and Metal1
-fn contact_rows(out: &mut Outcome, tie: &str, inner: &Rect, activ: &Region, metal: Option<&Region>, contacts: &[Rect]) {
-    let [bottom, top, left, right] = activ.side_depths(inner);
-    if [bottom, top, left, right].contains(&0) {
-        out.fail(format!("a side of the ring of {tie} does not run the whole length of the hole"));
-        return;
+// Sides of a ring as deep as the tie covers them along the whole hole. Each
+// band runs the full outer length, so that a corner square lies in the two
+// bands that meet there.
+struct Sides {
+    inner: Rect,
+    outer: Rect,
+    bands: [Rect; 4],
+}
+
+#[derive(Debug, PartialEq)]
+struct Run {
+    from: i64,
+    to: i64,
+    along_x: bool,
+    tied: (bool, bool),
+}
+
+impl Sides {
+    fn of(inner: &Rect, activ: &Region) -> Option<Sides> {
+        let [bottom, top, left, right] = activ.side_depths(inner);
+        if [bottom, top, left, right].contains(&0) {
+            return None;
+        }
+        let i = *inner;
+        let o = Rect::new(i.x0 - left, i.y0 - bottom, i.x1 + right, i.y1 + top);
+        let bands = [
+            Rect::new(o.x0, o.y0, o.x1, i.y0),
+            Rect::new(o.x0, i.y1, o.x1, o.y1),
+            Rect::new(o.x0, o.y0, i.x0, o.y1),
+            Rect::new(i.x1, o.y0, o.x1, o.y1),
+        ];
+        Some(Sides { inner: i, outer: o, bands })
     }
-    let i = *inner;
-    let (x0, x1, y0, y1) = (i.x0 - left, i.x1 + right, i.y0 - bottom, i.y1 + top);
-    let lines = [(i.y0 - bottom / 2, true), (i.y1 + top / 2, true), (i.x0 - left / 2, false), (i.x1 + right / 2, false)];
-    let bands = [
-        Rect::new(x0, y0, x1, i.y0),
-        Rect::new(x0, i.y1, x1, y1),
-        Rect::new(x0, y0, i.x0, y1),
-        Rect::new(i.x1, y0, x1, y1),
-    ];
-    let (from_x, to_x) = (lines[2].0, lines[3].0);
-    let (from_y, to_y) = (lines[0].0, lines[1].0);
+
+    // lower-left, lower-right, upper-left, upper-right
+    fn corners(&self) -> [Rect; 4] {
+        let (i, o) = (self.inner, self.outer);
+        [
+            Rect::new(o.x0, o.y0, i.x0, i.y0),
+            Rect::new(i.x1, o.y0, o.x1, i.y0),
+            Rect::new(o.x0, i.y1, i.x0, o.y1),
+            Rect::new(i.x1, i.y1, o.x1, o.y1),
+        ]
+    }
+
+    // Run of a side along its axis, between the corner squares at its ends,
+    // with whether each end is tied. A corner square that holds a whole tied
+    // contact is tied by the row of the crossing side, so the run starts at
+    // its edge. An empty corner is reached from the centre line of the
+    // crossing side, as the two rows then share it.
+    fn run(&self, side: usize, tied: [bool; 4]) -> Run {
+        let (i, o) = (self.inner, self.outer);
+        let [low_left, low_right, high_left, high_right] = tied;
+        let end = |tied: bool, edge: i64, middle: i64| if tied { edge } else { middle };
+        let (low, high) = match side {
+            0 => (low_left, low_right),
+            1 => (high_left, high_right),
+            2 => (low_left, high_left),
+            _ => (low_right, high_right),
+        };
+        let (from, to) = match side {
+            0 | 1 => (end(low, i.x0, (o.x0 + i.x0) / 2), end(high, i.x1, (i.x1 + o.x1) / 2)),
+            _ => (end(low, i.y0, (o.y0 + i.y0) / 2), end(high, i.y1, (i.y1 + o.y1) / 2)),
+        };
+        Run { from, to, along_x: side < 2, tied: (low, high) }
+    }
+}
+
+// Every contact of a side under the ring's tie and Metal1, and no stretch
+// of a side's run without one. Every tied contact wholly inside a side's
+// band counts, in as many rows as the side holds, projected onto the side.
+fn contact_rows(out: &mut Outcome, tie: &str, sides: &Sides, activ: &Region, metal: Option<&Region>, contacts: &[Rect]) {
+    let tied = |c: &Rect| activ.covers(c) && metal.is_none_or(|m| m.covers(c));
+    let corners = sides.corners();
+    let held = corners.map(|corner| contacts.iter().any(|c| tied(c) && corner.holds(c)));
     let limit = 2 * CONTACT_SPACING_LIMIT;
     let mut ring_contacts = BTreeSet::new();
     let mut bare_sides = 0;
-    for ((side, (line, along_x)), band) in SIDES.iter().zip(lines).zip(bands) {
-        let mut spans: Vec<(i64, i64)> = contacts
+    for (k, (side, band)) in SIDES.iter().zip(sides.bands).enumerate() {
+        let mine: Vec<&Rect> = contacts.iter().filter(|c| c.overlaps(&band)).collect();
+        let run = sides.run(k, held);
+        let (from, to) = (run.from, run.to);
+        let mut spans: Vec<(i64, i64)> = mine
             .iter()
-            .filter(|c| if along_x { c.y0 < line && line < c.y1 } else { c.x0 < line && line < c.x1 })
-            .map(|c| if along_x { (c.x0, c.x1) } else { (c.y0, c.y1) })
+            .filter(|c| band.holds(c) && tied(c))
+            .map(|c| if run.along_x { (c.x0, c.x1) } else { (c.y0, c.y1) })
+            .filter(|&(a, b)| a < to && from < b)
             .collect();
-        let (from, to) = if along_x { (from_x, to_x) } else { (from_y, to_y) };
-        let crossing = spans.len();
-        let (stretch, at) = longest_stretch(&mut spans, from, to);
-        if stretch > limit {
-            let axis = if along_x { "x" } else { "y" };
+        let count = spans.len();
+        let all = stretches(&mut spans, from, to);
+
+        // a stretch that reaches a tied corner square is a lead
+        let lead_at = |s: &(i64, i64)| (s.0 == from && run.tied.0) || (s.1 == to && run.tied.1);
+        let (leads, gaps): (Vec<(i64, i64)>, Vec<(i64, i64)>) = if count == 0 { (Vec::new(), all) } else { all.into_iter().partition(lead_at) };
+        let axis = if run.along_x { "x" } else { "y" };
+        let (gap, at) = longest(&gaps, from);
+        let (lead, lead_from) = longest(&leads, from);
+        if gap > limit {
             out.fail(format!(
                 "{side} side: {} nm without a contact from {axis} = {} nm, limit Cnt.b + {GRID} nm = {CONTACT_SPACING_LIMIT} nm",
-                stretch as f64 / 2.0,
+                gap as f64 / 2.0,
                 at as f64 / 2.0
             ));
-        } else {
-            out.pass(format!("{side} side: {crossing} contacts, longest stretch {} nm", stretch as f64 / 2.0));
+        }
+        if lead > 2 * CORNER_LEAD_LIMIT {
+            out.fail(format!(
+                "{side} side: {} nm without a contact next to a corner square from {axis} = {} nm, limit Cnt.c + (Cnt.a + Cnt.b)/2 = {CORNER_LEAD_LIMIT} nm",
+                lead as f64 / 2.0,
+                lead_from as f64 / 2.0
+            ));
+        }
+        if gap <= limit && lead <= 2 * CORNER_LEAD_LIMIT {
+            let ends = if lead > 0 { format!(", {} nm next to a corner square", lead as f64 / 2.0) } else { String::new() };
+            out.pass(format!("{side} side: {count} contacts, longest stretch {} nm{ends}", gap as f64 / 2.0));
         }
 
-        let mine: Vec<&Rect> = contacts.iter().filter(|c| c.overlaps(&band)).collect();
         ring_contacts.extend(mine.iter().map(|c| (c.x0, c.y0)));
         let bare = mine.iter().filter(|c| !activ.covers(c)).count();
         if bare > 0 {
@@ -528,6 +437,29 @@ fn contact_rows(out: &mut Outcome, tie: &str, inner: &Rect, activ: &Region, meta
     }
     if bare_sides == 0 && metal.is_some() {
         out.pass(format!("every one of {} ring contacts lies under the ring's {tie} and Metal1", ring_contacts.len()));
+    }
+}
+
+// A substrate tie inside an n-well ties the well, not the substrate
+fn no_well_under(out: &mut Outcome, tie: &str, sides: Option<&Sides>, activ: &Region, nwell: &Region) {
+    let welled = activ.intersect(nwell);
+    let total = welled.total_area();
+    if total == 0 {
+        out.pass(format!("no part of the ring's {tie} lies in NWell"));
+        return;
+    }
+    let um2 = |area: i64| format!("{:.3} um2", area as f64 / 4e6);
+    let mut named = false;
+    let bands: &[Rect] = sides.map_or(&[], |s| &s.bands);
+    for (side, band) in SIDES.iter().zip(bands) {
+        let area = welled.intersect(&Region::from_rects(&[*band])).total_area();
+        if area > 0 {
+            named = true;
+            out.fail(format!("{side} side: {} of the ring's {tie} lies in NWell, where it ties no substrate", um2(area)));
+        }
+    }
+    if !named {
+        out.fail(format!("{} of the ring's {tie} lies in NWell, where it ties no substrate", um2(total)));
     }
 }
 
@@ -550,6 +482,7 @@ fn ring(record: &Record, flat: &Flat, centres: &[(i64, i64)], noun: &str, nets: 
         ("Activ under pSD", all_activ.intersect(&implant))
     };
     let metal = Region::from_rects(&doubled(METAL1));
+    let nwell = Region::from_rects(&doubled(NWELL));
     let mut loops = Vec::new();
     for (name, region) in [(tie, &activ), ("Metal1", &metal)] {
         let found = ring_loop(region, centres, width);
@@ -582,18 +515,23 @@ fn ring(record: &Record, flat: &Flat, centres: &[(i64, i64)], noun: &str, nets: 
 
     // contact rows along the sides of the Activ loop
     if let Some(ring) = &activ_loop {
-        match ring.inner {
-            Some(inner) => {
+        let tie_region = activ.part(&ring.part);
+        let sides = ring.inner.and_then(|inner| Sides::of(&inner, &tie_region));
+        match (&ring.inner, &sides) {
+            (Some(_), Some(found)) => {
                 let own_metal = metal_loop.as_ref().map(|m| metal.part(&m.part));
-                contact_rows(&mut out, tie, &inner, &activ.part(&ring.part), own_metal.as_ref(), &doubled(CONT));
+                contact_rows(&mut out, tie, found, &tie_region, own_metal.as_ref(), &doubled(CONT));
             }
-            None => out.fail(format!("the ring of {tie} has no hole around the {noun}s")),
+            (Some(_), None) => out.fail(format!("a side of the ring of {tie} does not run the whole length of the hole")),
+            (None, _) => out.fail(format!("the ring of {tie} has no hole around the {noun}s")),
+        }
+        if !well {
+            no_well_under(&mut out, tie, sides.as_ref(), &tie_region, &nwell);
         }
     }
 
     // well under the tie and the devices
     if let (true, Some(ring)) = (well, &activ_loop) {
-        let nwell = Region::from_rects(&doubled(NWELL));
         let tie_region = activ.part(&ring.part);
         let outside = tie_region.total_area() - tie_region.intersect(&nwell).total_area();
         if outside == 0 {
@@ -621,34 +559,30 @@ fn ring(record: &Record, flat: &Flat, centres: &[(i64, i64)], noun: &str, nets: 
 pub fn run(cell: &str, gds: &Path, record: &Path) -> Result<Vec<Outcome>, String> {
     let record = record::read(record, cell)?;
     let mut layers = match record.kind {
-        Kind::Hbt => vec![EMWIND, TRANS, CONT, ACTIV, PSD],
+        Kind::Hbt => vec![EMWIND, TRANS, CONT, ACTIV, PSD, NWELL],
         Kind::Mos => vec![GATPOLY, CONT, ACTIV, PSD, NWELL, THICKGATEOX],
     };
     layers.extend(METALS.iter().map(|m| m.0));
     layers.extend(VIAS.iter().map(|v| v.0));
     let flat = layout::read(gds, cell, &layers)?;
     let mut nets = Nets::build(&flat);
-    match record.kind {
+    let (noun, centres, units, centroid) = match record.kind {
         Kind::Hbt => {
-            let (found, mut faults) = find_units(&flat, &mut nets)?;
+            let (found, mut faults) = npn::find(&flat, &mut nets)?;
             faults.extend(nets.faults());
             let centres: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
-            let units = units(&record, &found, &faults);
-            let centroid = centroid(&record, &found);
-            let ring = ring(&record, &flat, &centres, "instance", &mut nets);
-            Ok(vec![units, centroid, ring])
+            ("instance", centres, npn::units(&record, &found, &faults), npn::centroid(&record, &found))
         }
         Kind::Mos => {
             let outputs: BTreeSet<String> = record.instances.iter().filter(|u| u.unit.is_some()).map(|u| u.terminal.clone()).collect();
             let (found, mut faults) = mos::find(&flat, &mut nets, &outputs)?;
             faults.extend(nets.faults());
             let centres: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
-            let units = mos::units(&record, &found, &faults);
-            let centroid = mos::centroid(&record, &found);
-            let ring = ring(&record, &flat, &centres, "finger", &mut nets);
-            Ok(vec![units, centroid, ring])
+            ("finger", centres, mos::units(&record, &found, &faults), mos::centroid(&record, &found))
         }
-    }
+    };
+    let ring = ring(&record, &flat, &centres, noun, &mut nets);
+    Ok(vec![units, centroid, ring])
 }
 
 // Report lines, each with its own verdict, and whether every check passed
@@ -675,10 +609,19 @@ mod tests {
     #[test]
     fn stretches_from_corner_to_corner() {
         let mut spans = vec![(300, 460), (100, 260), (640, 800)];
-        assert_eq!(longest_stretch(&mut spans, 150, 700), (180, 460));
+        let found = stretches(&mut spans, 150, 700);
+        assert_eq!(found, [(260, 300), (460, 640)]);
+        assert_eq!(longest(&found, 150), (180, 460));
         let mut spans = vec![(100, 260), (300, 460)];
-        assert_eq!(longest_stretch(&mut spans, 0, 900), (440, 460));
-        assert_eq!(longest_stretch(&mut [], 0, 900), (900, 0));
+        let found = stretches(&mut spans, 0, 900);
+        assert_eq!(found, [(0, 100), (260, 300), (460, 900)]);
+        assert_eq!(longest(&found, 0), (440, 460));
+        assert_eq!(stretches(&mut [], 0, 900), [(0, 900)]);
+        assert_eq!(longest(&[], 0), (0, 0));
+
+        // the longer first and last, in both orders
+        assert_eq!(longest(&[(0, 300), (400, 500)], 0), (300, 0));
+        assert_eq!(longest(&[(0, 100), (400, 700)], 0), (300, 400));
     }
 
     // four doubled centres about (0, 0), given as the sum of the outermost
@@ -700,6 +643,19 @@ mod tests {
             moved[0].0 += 2 * shift;
             assert_eq!(offset(&moved, (0, 0)), (want, 0.0));
         }
+    }
+
+    // a 600 nm frame around a 10 by 8 um hole, its corners tied or empty
+    #[test]
+    fn side_runs_end_at_tied_corners() {
+        let activ = Region::from_rects(&Rect::new(0, 0, 11200, 9200).frame(600));
+        let sides = Sides::of(&Rect::new(600, 600, 10600, 8600), &activ).unwrap();
+        let run = |from, to, along_x, tied| Run { from, to, along_x, tied };
+        assert_eq!(sides.run(0, [true; 4]), run(600, 10600, true, (true, true)));
+        assert_eq!(sides.run(1, [true, true, false, true]), run(300, 10600, true, (false, true)));
+        assert_eq!(sides.run(2, [false, true, true, true]), run(300, 8600, false, (false, true)));
+        assert_eq!(sides.run(3, [true, true, true, false]), run(600, 8900, false, (true, false)));
+        assert!(Sides::of(&Rect::new(600, 600, 11300, 8600), &activ).is_none());
     }
 
     #[test]

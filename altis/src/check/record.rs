@@ -252,19 +252,19 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         if members.iter().any(|m| m.terminal != members[0].terminal || m.group != members[0].group) {
             return Err(format!("record: the instances of unit {u} differ in terminal or group"));
         }
-        if model.kind == Kind::Hbt && instances.iter().any(|i| i.terminal == members[0].terminal && i.unit != Some(u)) {
-            return Err(format!("record: terminal {} belongs to more than one unit", members[0].terminal));
+    }
+
+    // Units of one group may share a terminal, as the ratio units of a MOS
+    // group share its output and the outer units of a 1:8 npn pair its pin
+    for i in instances.iter().filter(|i| i.group.is_some()) {
+        if instances.iter().any(|v| v.terminal == i.terminal && v.group.is_some() && v.group != i.group) {
+            return Err(format!("record: terminal {} belongs to more than one group", i.terminal));
         }
     }
 
-    // Ratio units of a MOS group share the group's output, and each unit
-    // holds the same gates as every other, cascode fingers included
+    // Each MOS unit holds the same gates as every other, cascode fingers
+    // included
     if model.kind == Kind::Mos {
-        for i in instances.iter().filter(|i| i.group.is_some()) {
-            if instances.iter().any(|v| v.terminal == i.terminal && v.group.is_some() && v.group != i.group) {
-                return Err(format!("record: terminal {} belongs to more than one group", i.terminal));
-            }
-        }
         let gates = |u: usize| {
             let mut sizes: Vec<(i64, i64)> = instances.iter().filter(|i| i.unit == Some(u)).filter_map(|i| i.gate).collect();
             sizes.sort();
@@ -439,6 +439,24 @@ mod tests {
         assert!(parse(&npn, "a").unwrap_err().contains("orientation \"MX\" is not one the checks read for npn13G2"));
     }
 
+    // The outer units of a 1:8 pair on one pin, in both orders of the groups
+    #[test]
+    fn units_of_one_group_share_a_terminal() {
+        let one_eight = record(
+            "groups = [1, 2]\ninstances = 1\n",
+            &[("0", "0", "A", "centre unit"), ("1", "1", "B", "pair 0"), ("2", "1", "B", "point reflection of (1,0)")],
+        );
+        let r = parse(&one_eight, "a").unwrap();
+        assert_eq!(r.instances.iter().filter(|i| i.terminal == "B").count(), 2);
+        let eight_one = record(
+            "groups = [2, 1]\ninstances = 1\n",
+            &[("0", "0", "B", "pair 0"), ("1", "1", "A", "centre unit"), ("2", "0", "B", "point reflection of (0,0)")],
+        );
+        assert_eq!(parse(&eight_one, "a").unwrap().groups, vec![2, 1]);
+        let across = one_eight.replacen("terminal = \"A\"", "terminal = \"B\"", 1);
+        assert!(parse(&across, "a").unwrap_err().contains("terminal B belongs to more than one group"));
+    }
+
     #[test]
     fn reads_a_record() {
         let r = parse(&good(), "a").unwrap();
@@ -461,7 +479,7 @@ mod tests {
             (good().replace("terminal = \"VSS\"", "terminal = \"N5\""), "dummy"),
             (good().replace("unit = \"dummy\"", "unit = 3"), "both"),
             (good().replace("origin_nm = [100, 0]", "origin_nm = [0, 0]"), "share"),
-            (good().replace("terminal = \"N2\"", "terminal = \"N1\""), "more than one unit"),
+            (good().replace("terminal = \"N2\"", "terminal = \"N1\""), "terminal N1 belongs to more than one group"),
             (good().replace("rule = \"centre unit\"", "rule = \"centre unit\"\nangle = 3"), "unknown key"),
             (good().replace("[[instance]]", "[[instance"), "garbled"),
             (good().replace("[[instance]]", "[[unit]]"), "unknown key unit"),

@@ -3,7 +3,7 @@
 array  = "hbt_array_3x3"
 expect = "fail"
 check  = "ring"
-holds  = "left side: 97 contacts, longest stretch 185 nm"
+holds  = "left side: 95 contacts, longest stretch 185 nm"
 says   = "right side: 525 nm without a contact"
 
 [[edit]]

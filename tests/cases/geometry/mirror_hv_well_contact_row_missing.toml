@@ -1,11 +1,11 @@
-# Every contact of the left side of the n-well ring removed. The stretch runs
-# between the corner contacts of the bottom and top rows, over the 8080 nm
-# height of the ring less 380 nm at either end.
+# Every contact of the left side of the n-well ring removed. The corner
+# squares hold the contacts of the bottom and top rows, so the stretch runs
+# between them over the 6880 nm height of the hole.
 array  = "mirror_hv"
 expect = "fail"
 check  = "ring"
-holds  = "right side: 23 contacts, longest stretch 180 nm"
-says   = "left side: 7320 nm without a contact"
+holds  = "right side: 21 contacts, longest stretch 180 nm"
+says   = "left side: 6880 nm without a contact"
 
 [[edit]]
 op   = "drop_contact_row"

@@ -1,0 +1,7 @@
+# The ring's contacts redrawn as four abutting strips of the kit's tap
+# cells, the side strips between the full-width bottom and top strips
+array  = "hbt_array_3x3"
+expect = "pass"
+
+[[edit]]
+op = "kit_strips"
