@@ -290,3 +290,45 @@ A simulation of the sensing core with the kit's mismatch, which the review cites
      - The CI budget, measured as each bench is written. Not measured yet.
 
 The reviewer also worked through the following and found them sound: the collector-substrate leakage (85 pA an instance at 125 °C, which the calibration absorbs), the settling of the larger unit nodes (under 1 µs against 15 µs), exact charge under rotation with bottom-plate sampling, and the coprime periods of the DEM and capacitor pointers (every pairing within 90 cycles).
+
+6 Probe of the geometry checks of the MOS arrays
+================================================
+
+A probe of ``altis check`` on the four MOS test cells at commit e1fad0f drew 134 edited layouts of 34 kinds and found 14 wrong verdicts from three causes, two of which the npn13G2 arrays share through the ring code. Two more causes came from layouts drawn with the kit's own PCells in KLayout and checked with records written from the datasheets. The findings are listed in the following table. Each case named as cover was run with the ``altis`` of e1fad0f and gave the wrong verdict of the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - G1
+     - The ring check looked for contacts on the centre line of each side only. A ring grown outward by 200 nm with its contacts in place failed (``pair_lv``: "bottom side: 21280 nm without a contact"), as did a 1000 nm ring with a second row 340 nm outside the first. On ``pair_lv`` a ring grown by 155 nm passed and one grown by 160 nm failed.
+     - serious
+     - Every tied contact wholly inside a side's band counts, in any number of rows and at any depth, projected onto the side. The gap limit of Cnt.b + 5 nm is unchanged.
+     - Cases ``ring_grown_200nm``, ``pair_lv_ring_grown_200nm``, ``pair_lv_ring_grown_160nm``, ``mirror_hv_ring_grown_200nm``, ``ring_two_rows`` and ``pair_lv_ring_two_rows`` (pass), ``ring_two_rows_outer_contact_missing`` (pass, the inner row covers), ``ring_two_rows_both_missing`` (525 nm) and ``pair_lv_ring_two_rows_both_missing`` (520 nm).
+   * - G2
+     - An NWell box over the top side of the substrate ring of ``mirror_lv`` or ``pair_lv`` left every line passing, although p+ Activ inside an n-well ties the well and not the substrate.
+     - serious
+     - The area of a substrate ring's Activ under pSD that lies in NWell is reported for each side it lies in. The n-well ring is not judged this way.
+     - Cases ``nwell_over_top_side`` (18.900 µm²), ``pair_lv_nwell_over_top_side`` (13.008 µm²), ``mirror_lv_nwell_over_top_side`` (16.986 µm²) and ``pair_lv_nwell_5nm_over_top_side`` (0.108 µm²) fail, ``pair_lv_nwell_beside_top_side`` passes, and the n-well rings of ``mirror_hv`` and ``pair_hv`` pass as built.
+   * - G3
+     - A ring drawn the kit's way, four ``ptap1`` strips with the side strips between the top and bottom ones and contacts every 340 nm along each strip, is DRC-clean and failed at its four corners ("left side: 510 nm without a contact").
+     - serious
+     - A side's run spans the hole between the corner squares. A corner square that holds a whole contact is tied by the crossing side's row and the run starts at its edge, with at most Cnt.c + (Cnt.a + Cnt.b)/2 = 240 nm from there to the side's nearest contact, which is what a row centred in a kit strip leaves. An empty corner is measured from the crossing side's centre line with the 185 nm limit, so a missing corner contact still fails.
+     - Cases ``ring_kit_strips``, ``pair_lv_ring_kit_strips``, ``mirror_hv_ring_kit_strips`` and ``ring_kit_strips_lead_240nm`` (pass), ``ring_kit_strips_lead_245nm`` and ``ring_kit_strips_last_lead_245nm`` (245 nm next to a corner square), ``ring_kit_strips_contact_missing`` (520 nm), ``ring_kit_strips_corner_contact_missing`` (415 nm) and the earlier ``contact_missing_corner`` (260 nm), which fail.
+   * - G4
+     - A 1:8 npn13G2 array with the eight outer units on one pin was refused by the record reader ("terminal B belongs to more than one unit"), so the bias generator's pair could not be checked.
+     - serious
+     - Units of one group may share a terminal, and a terminal of two groups is refused. The units check holds that each instance reaches its recorded terminal and that no other does, and the centroid check holds units that share a terminal together.
+     - Cases ``groups_1_8_on_one_pin``, ``groups_8_1_on_one_pin`` and ``nine_units_of_four_1_8_on_one_pin`` (pass), ``groups_1_8_on_one_pin_rewired`` (units) and ``nine_units_of_four_1_8_swapped`` (centroid, -181.2 nm), and the record test ``units_of_one_group_share_a_terminal``.
+   * - G5
+     - Every cell rewritten with its Metal2 tracks as GDS paths of the same outline failed with "a path on layer 10/0 is not read", so no layout drawn in KLayout or Magic could be checked.
+     - serious
+     - Manhattan paths with flush or square ends are read as their outlines. Any other path is refused with the cell, the layer and the cause.
+     - Cases ``pair_lv_metal2_paths`` and ``metal2_paths_square_ends`` (pass) and ``pair_lv_metal2_paths_round`` (input, round ends), and the reader tests ``manhattan_paths_read_as_their_outline`` and ``other_paths_are_refused_with_their_cause``.
+
+The kit-strip rings of the cases follow the contact placement of the kit's tap cells and leave 80 to 145 nm between a corner square and the first contact of a side strip in the six test cells, so none of them reproduces the 510 nm of the probe's ring exactly. They fail the ``altis`` of e1fad0f with 335 to 365 nm at the corners. Read as 300 nm to the corner square and 210 nm beyond it, the probe's ring passes the 240 nm limit. A limit of Cnt.b + 5 nm from the corner square would have failed it, and also kit strips whose centred row starts 190 to 235 nm in, which the kit's tap cells draw for about three strip lengths in ten.

@@ -148,7 +148,9 @@ The record of `hbt_array_3x3` follows, generated in the same way.
 
 ### 4.1 What each check reads
 
-The record is read first. Its keys are fixed, and an unknown key, a coordinate or width outside the 32-bit range of a GDS, a device that the checks do not know, and in an npn13G2 record an origin other than the emitter window centre, a ring kind other than `psub` or an orientation other than `R0`, `R90`, `R180` or `R270`, is refused as an input fault that names the key. The grid size and the pitch are read for their form only.
+The record is read first. Its keys are fixed, and an unknown key, a coordinate or width outside the 32-bit range of a GDS, a device that the checks do not know, and in an npn13G2 record an origin other than the emitter window centre, a ring kind other than `psub` or an orientation other than `R0`, `R90`, `R180` or `R270`, is refused as an input fault that names the key. The units of one group may share a terminal, as the eight outer units of a 1:8 pair share one pin, and a terminal of units in two groups is refused. The grid size and the pitch are read for their form only.
+
+The layout is read flat, with every reference expanded. A wire drawn as a Manhattan GDS path with flush ends (path type 0) or square ends half its width past its points (type 2) is read as its outline, with each bend squared off. A path with round ends, custom end extensions, a segment that is not Manhattan or that turns back, or a width that is zero, negative or odd is refused as an input fault that names the cell, the layer and the cause.
 
 Metal and via shapes are joined into nets, and each net is named by the texts on it. A text names a net when it lies on the drawing, pin or label datatype of a metal (Metal1 text on 8/0, 8/2 or 8/25), the last being where the kit's layer map puts net names for its LVS.
 
@@ -157,28 +159,30 @@ The checks read the layout as follows.
 | check | reads | passes when |
 |---|---|---|
 | units | every emitter window, touching pieces merged into one, with the TRANS around it, its contacts (on Activ for the collector, off Activ for the base) and the net of each terminal | windows do not overlap, each is a rectangle of 70 by 900 nm in the record's orientation, the collector lies on the side that the orientation gives and the base opposite, every window matches one record entry at its origin and every entry one window, collector and base reach the recorded terminal and the emitter reaches the ground |
-| centroid | the instances that each group's terminals reach, and the middle of the outermost emitter windows | every group, and every unit of several instances, has its centroid within 5 nm of that middle in x and y |
-| ring | Activ under pSD, Metal1, contacts and the net of the ring's Metal1 | both layers close a ring at least `ring_width_nm` wide around every instance, the ring's Metal1 is on the ground alone, no stretch of more than Cnt.b + 5 nm (185 nm) along the centre line of a side is without a contact, and every contact of a side lies under the ring's Activ under pSD and under its Metal1 |
+| centroid | the instances that each group's terminals reach, and the middle of the outermost emitter windows | every group, and every unit of several instances, has its centroid within 5 nm of that middle in x and y, units that share a terminal being held together |
+| ring | Activ under pSD, Metal1, contacts, NWell and the net of the ring's Metal1 | both layers close a ring at least `ring_width_nm` wide around every instance, the ring's Metal1 is on the ground alone, every contact of a side lies under the ring's Activ under pSD and under its Metal1, each side's contacts leave no stretch of more than Cnt.b + 5 nm (185 nm) along its run, and no part of the ring's Activ under pSD lies in NWell |
 
 The orientation is read from the side of the window on which the collector contacts lie, so an npn13G2 mirrored about its emitter's long axis reads as unturned and one mirrored about the short axis reads as `R180`. Both are the same device geometry as those turns, apart from the kit's text labels. The width of a ring is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every instance. The sides are taken from the ring of Activ under pSD itself. The inner edge of each side is where the ring ends when entered from outside, taken where most of the side's length agrees, and its depth is what the ring covers along the whole length of that edge. A tap outside the ring or a strap from the ring to a substrate tie inside it therefore moves no side.
 
+Each side is a band of its depth over the full outer length of the ring, so the four corner squares each lie in two bands. Every contact wholly inside a side's band and under the ring's Activ and Metal1 is projected onto the side, in as many rows as the side holds and at any depth, and the projection must leave no stretch of more than 185 nm along the side's run. The run spans the hole between the corner squares. A corner square that holds a whole contact is tied by the row of the crossing side, so the run starts at its edge, and the stretch from that edge to the side's nearest contact may be as long as a row centred in a strip leaves, Cnt.c + (Cnt.a + Cnt.b)/2 = 240 nm. An empty corner square is measured from the centre line of the crossing side with the 185 nm limit, as the two rows then share it. A ring drawn as four abutting tap strips, as the kit's `ptap1` cells draw it, thus passes with contacts every 340 nm along each strip, and the loss of one contact anywhere along a side still fails, at the end of a strip because it leaves at least Cnt.c + Cnt.a + Cnt.b = 410 nm. A substrate tie that lies in NWell ties the well, so its area in NWell is reported for each side that it lies in, and the n-well ring of the MOS arrays is not judged this way.
+
 ### 4.2 What the checks do not judge
 
-Design rules, such as the enclosure of a contact by Metal1 or Activ, are judged by DRC in sign-off, not here. A contact counts as covered when it lies wholly under the layer. The checks know the npn13G2 by its window and the four MOS devices by their gates (MosMirror and MosPair datasheet, section 5), and refuse any other device. The orientation cannot tell a mirrored placement from the turn with the same collector side. A ring whose substrate ties abut it along most of a side is read with the ties as part of that side. The grid and pitch of the record are not compared with the layout, because an origin that the units check finds at a window already fixes each instance.
+Design rules, such as the enclosure of a contact by Metal1 or Activ, are judged by DRC in sign-off, not here. A contact counts as covered when it lies wholly under the layer. The contact rows of a side may lie anywhere within its depth, so a ring several micrometres deep with one row at its outer edge passes, and a corner square that holds one contact, wherever it lies in the square, is taken as tied. The checks know the npn13G2 by its window and the four MOS devices by their gates (MosMirror and MosPair datasheet, section 5), and refuse any other device. The orientation cannot tell a mirrored placement from the turn with the same collector side. A ring whose substrate ties abut it along most of a side is read with the ties as part of that side. The grid and pitch of the record are not compared with the layout, because an origin that the units check finds at a window already fixes each instance.
 
 ### 4.3 Results
 
-The clean test cells give the following results in `make test` at commit bf0b786.
+The clean test cells give the following results in `make test` at commit 20eae10.
 
 | check | `hbt_array_3x3` | `hbt_array_9x4` |
 |---|---|---|
 | units | 25 instances at their origins and orientations, 9 terminals and VSS as recorded | 64 instances at their origins and orientations, 9 terminals and VSS as recorded |
 | centroid | group 0 (9 instances) 0.0 nm off in x and in y | group 0 (36 instances) and each of the nine units (4 instances) 0.0 nm off in x and in y |
-| ring | both layers closed at 600 nm, Metal1 on VSS, 91 contacts on the bottom and top centre lines and 97 on the left and right, longest stretch 185 nm, all 372 ring contacts under Activ and Metal1 | both layers closed at 600 nm, Metal1 on VSS, 143 contacts on the bottom and top centre lines and 152 on the left and right, longest stretch 185 nm, all 586 ring contacts under Activ and Metal1 |
+| ring | both layers closed at 600 nm, Metal1 on VSS, 89 contacts along the bottom and top runs and 95 along the left and right, longest stretch 185 nm, all 372 ring contacts under Activ and Metal1, none of the ring in NWell | both layers closed at 600 nm, Metal1 on VSS, 141 contacts along the bottom and top runs and 150 along the left and right, longest stretch 185 nm, all 586 ring contacts under Activ and Metal1, none of the ring in NWell |
 
 ### 4.4 Cases
 
-The cases in `tests/cases/geometry/` build a test cell, damage the layout or the record, or draw and record it from another assignment, and compare the verdict of `altis check` with the one that the case expects. Damage that the cell model cannot draw (a turned or mirrored device, a second device, a changed device cell, other text datatypes, a turned array) is applied to the written GDS. The test also fails any message in which a word is doubled. The figures in the messages agree with hand values. A unit moved 90 nm gives 90/9 = 10.0 nm for a group of nine and 90.0 nm for a group of one. An instance moved 25 nm gives 25/4 = 6.25 nm for its unit of four. An instance exchanged with its neighbour in the row moves both units by a quarter of the 5.80 µm pitch (1450 nm). A missing contact in a side leaves two gaps and a contact (180 + 160 + 180 to 185 nm), and a missing corner contact leaves half a contact and one gap (80 + 180 nm). A side of 97 contacts on its centre line has 99 in its band, because the second contact of each corner row reaches into it, and a side whose Metal1 is moved away keeps the 4 that the full-length Metal1 of the adjacent sides still covers. The ring contacts of a clean cell number the contacts on the four centre lines less the 4 corner contacts, which lie on two lines (2 × 91 + 2 × 97 − 4 = 372 and 2 × 143 + 2 × 152 − 4 = 586), and KLayout counts the same 586 contacts of `hbt_array_9x4` in the frame between the outer box of its ring and that box shrunk by 600 nm.
+The cases in `tests/cases/geometry/` build a test cell, damage the layout or the record, or draw and record it from another assignment, and compare the verdict of `altis check` with the one that the case expects. Damage that the cell model cannot draw (a turned or mirrored device, a second device, a changed device cell, other text datatypes, a turned array, wires rewritten as paths) is applied to the written GDS. The test also fails any message in which a word is doubled. The figures in the messages agree with hand values. A unit moved 90 nm gives 90/9 = 10.0 nm for a group of nine and 90.0 nm for a group of one. An instance moved 25 nm gives 25/4 = 6.25 nm for its unit of four. An instance exchanged with its neighbour in the row moves both units by a quarter of the 5.80 µm pitch (1450 nm). A missing contact in a side leaves two gaps and a contact (180 + 160 + 180 to 185 nm), and a missing corner contact empties the corner square, so the side is measured from the crossing centre line and leaves half a contact and one gap (80 + 180 nm). The bottom row of `hbt_array_3x3` holds 91 contacts, of which the two in the corner squares lie outside the run, which leaves 89, and each column holds 95. A column of 95 contacts has 99 in its band, because the corner contact and the second contact of each corner row reach into it, and a side whose Metal1 is moved away keeps the 4 that the full-length Metal1 of the adjacent sides still covers. The ring contacts of a clean cell number the two full rows and the two columns (2 × 91 + 2 × 95 = 372 and 2 × 143 + 2 × 150 = 586), and KLayout counts the same 586 contacts of `hbt_array_9x4` in the frame between the outer box of its ring and that box shrunk by 600 nm. An NWell box over the top side of `hbt_array_3x3` covers the 31.5 µm by 600 nm of that side (18.900 µm²), and its two ends lie in the corner squares of the left and right sides (0.360 µm² each).
 
 The cases and their verdicts are listed below.
 
@@ -218,6 +222,22 @@ The cases and their verdicts are listed below.
 | `contact_missing_corner` | lower-left corner contact removed | ring fails, 260 nm stretch |
 | `contact_gap_one_step_past` | middle contact of the left side moved 5 nm | ring fails, 190 nm stretch |
 | `contact_gap_past_limit` | middle contact of the left side moved 10 nm | ring fails, 195 nm stretch |
+| `ring_grown_200nm` | ring grown outwards by 200 nm in Activ, Metal1 and pSD, contacts left in place | pass |
+| `ring_two_rows` | ring grown outwards by 400 nm to 1000 nm, a second row of contacts 340 nm outside the first | pass |
+| `ring_two_rows_outer_contact_missing` | that ring with the middle contact of the left side taken from the outer row | pass |
+| `ring_two_rows_both_missing` | the same contact taken from both rows | ring fails, 525 nm stretch |
+| `ring_kit_strips` | contacts redrawn as the kit's tap cells place them in four abutting strips | pass |
+| `ring_kit_strips_contact_missing` | the middle contact of the left strip removed | ring fails, 520 nm stretch |
+| `ring_kit_strips_corner_contact_missing` | the bottom strip's contact in the lower-left corner removed | ring fails, 415 nm on the left side from the bottom centre line |
+| `ring_kit_strips_lead_240nm` | the first contact of the left strip moved up 125 nm, 240 nm from the corner square | pass |
+| `ring_kit_strips_lead_245nm` | the same contact moved up 130 nm, 245 nm from the corner square | ring fails, 245 nm next to a corner square |
+| `ring_kit_strips_last_lead_245nm` | the last contact of the right strip moved down 130 nm | ring fails, 245 nm next to the upper corner square |
+| `nwell_over_top_side` | an NWell box laid over the top side of the substrate ring | ring fails, 18.900 µm² of the top side in NWell |
+| `groups_1_8_on_one_pin`, `groups_8_1_on_one_pin` | groups of one and eight, the eight units on one pin B, in both orders | pass |
+| `groups_1_8_on_one_pin_rewired` | one of the eight, at (1,1), wired to the single unit's pin A | units fails, collector on A where the record gives B |
+| `nine_units_of_four_1_8_on_one_pin` | `hbt_array_9x4` in groups of one and eight, the eight units on one pin | pass |
+| `nine_units_of_four_1_8_swapped` | that array with the instances at (3,3) and (4,3) exchanged | centroid fails, units 1 to 8 on B at -181.2 nm (5800/32) |
+| `metal2_paths_square_ends` | every Metal2 rectangle of `hbt_array_9x4` written as a path with square ends | pass |
 | `terminals_swapped_in_record` | record gives N3 and N4 to each other's units | units fails |
 | `unit_moved_off_record` | a dummy moved 10 nm in the layout only | units fails |
 | `origin_wraps_when_doubled` | an origin of -9223372036854759858 nm in the record | input fails, naming `origin_nm` |
@@ -225,7 +245,9 @@ The cases and their verdicts are listed below.
 | `no_gds`, `garbled_gds`, `gds_without_cell` | GDS missing, cut off halfway, or holding another cell name | input fails |
 | `garbled_record` | record with an unclosed table header | input fails |
 
-Before these repairs, the `altis` of commit 342358c, run on the same cases with the orientation key taken out of each record, let the cases `ring_floating`, `ring_metal1_side_in_2um`, `centre_unit_mirrored` and `emitter_twice_as_long` pass all three checks. It failed `npn_placed_twice` only in the centroid check, and it failed the sound cells of `tap_touching_ring`, `strap_to_dummy_tie`, `pins_on_label_datatype`, `window_with_extra_vertex` and `array_turned_90`. Every case now gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none.
+Before the repairs of the ring, record and reference reading, the `altis` of commit 342358c, run on the same cases with the orientation key taken out of each record, let the cases `ring_floating`, `ring_metal1_side_in_2um`, `centre_unit_mirrored` and `emitter_twice_as_long` pass all three checks. It failed `npn_placed_twice` only in the centroid check, and it failed the sound cells of `tap_touching_ring`, `strap_to_dummy_tie`, `pins_on_label_datatype`, `window_with_extra_vertex` and `array_turned_90`. Every case now gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none.
+
+The `altis` of commit e1fad0f, run on the cases of the later repairs, failed every sound ring that they draw (a ring grown by 160 or 200 nm, two rows, kit strips) with a stretch along the centre line of a side, passed the three NWell boxes over a substrate side, refused every record of units on one pin (`terminal B belongs to more than one unit`) and refused every path (`a path on layer 10/0 is not read`). Two cases were rewritten for the new run of a side with the same verdicts. `contact_missing_side` now holds 95 contacts on the left side where the centre line crossed 97, and `mirror_hv_well_contact_row_missing` reports the 6880 nm height of the hole where the centre line gave 7320 nm.
 
 ### 4.5 Faults
 

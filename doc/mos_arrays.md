@@ -71,13 +71,15 @@ The test cells have the following ports, in the order of the subcircuit.
 |---|---|---|
 | units | every part of GatPoly over Activ, the side of its gate contacts, pSD, NWell and ThickGateOx over it, its island of Activ and the net of each strip | every island holds two gates, each gate is a rectangle of the recorded `gate_nm` at a recorded origin with the recorded orientation and model, its gate is on the recorded `gate_net`, its drain reaches the recorded terminal, and every dummy has source, gate and drain on the rail |
 | centroid | the fingers that each group's terminal reaches, and the middle of the outermost fingers on a pin other than the rail | every group has its centroid within 5 nm of that middle in x and y, and in `mirror_hv` the cascode level and the mirror level of each group each within 5 nm of the middle of their own level |
-| ring | for `nwell`, Activ without pSD, Metal1, contacts, NWell and the net of the ring's Metal1; for `psub`, as for the HBT arrays | both layers close a ring at least `ring_width_nm` wide around every finger, its Metal1 is on the rail, the contact rows keep Cnt.b + 5 nm, every ring contact lies under both layers, and for `nwell` the ring's Activ lies inside the NWell that holds every finger |
+| ring | for `nwell`, Activ without pSD, Metal1, contacts, NWell and the net of the ring's Metal1; for `psub`, as for the HBT arrays | both layers close a ring at least `ring_width_nm` wide around every finger, its Metal1 is on the rail, each side's contacts keep Cnt.b + 5 nm along its run, every ring contact lies under both layers, for `psub` no part of the ring lies in NWell, and for `nwell` the ring's Activ lies inside the NWell that holds every finger |
 
 The drain of a finger is its inner strip, between the two gates of its island. A drain on a net with no pin is followed once, through the fingers whose source is on that net, to their drain's pin, and a finger whose inner strip is on no pin while its outer strip is on a recorded output is read as a cascode whose outer strip is its drain. The mirror level is judged apart from the cascode level because the mirror fingers alone set the current, and an offset of one level could otherwise hide behind the opposite offset of the other. The dummies are left out of the array centre, so an extra or a missing dummy island does not move it.
 
+The contact rows of a side are read as for the HBT arrays (HbtArray datasheet, section 4.1): every row within the side's depth counts, and the run of a side spans the hole between the corner squares. Wires drawn as GDS paths with flush or square ends are read as their outlines there too.
+
 The checks do not judge islands of other than two fingers (they are reported as faults), more than one series device, a whole array moved consistently onto another source net, or the Metal2 tracks that join the islands of one internal net. The units of one group share their terminal and are not told apart. A gate size must match exactly, so the case just past that limit is a gate 10 nm long, because 5 nm at each end keeps the centre. Well and implant enclosures of the devices are judged by DRC in sign-off.
 
-The 61 MOS cases in `tests/cases/geometry/` give their expected verdicts, and `misses.toml` lists none. Nine pass (the four cells as built, groups 5 nm off in x and in y, a series level 5 nm off, a ring contact gap of exactly 185 nm and a 400 nm n-well ring). The others fail on the check that they aim at: vias and gate heads moved to another track, the X column cut, floating dummies, a long gate, poly across a drain, missing thick oxide, an island under pSD or drawn as pmos, orientations and records swapped or missing an entry, islands of two groups swapped (side A of `pair_lv` 1635 nm off), groups and levels just past 5 nm in x and in y, 5 nm gaps in the ring's Activ and Metal1, a narrow ring, a missing contact row, a contact moved 10 nm, a pSD patch on the n-well ring, cuts in the well, and records with a missing or garbled gate key, a ring kind that does not suit the device, an orientation of `R180`, a missing GDS, record or gate layer.
+The 74 MOS cases in `tests/cases/geometry/` give their expected verdicts, and `misses.toml` lists none. Seventeen pass: the four cells as built, groups 5 nm off in x and in y, a series level 5 nm off, a ring contact gap of exactly 185 nm, a 400 nm n-well ring, the rings of `pair_lv` grown outwards by 160 and 200 nm and of `mirror_hv` by 200 nm with their contacts in place, a 1000 nm ring of `pair_lv` with two contact rows, the contacts of `pair_lv` and `mirror_hv` redrawn as the kit's tap strips, an NWell box abutting the top side of `pair_lv`, and `pair_lv` with its Metal2 drawn as paths with flush ends. The others fail on the check that they aim at: vias and gate heads moved to another track, the X column cut, floating dummies, a long gate, poly across a drain, missing thick oxide, an island under pSD or drawn as pmos, orientations and records swapped or missing an entry, islands of two groups swapped (side A of `pair_lv` 1635 nm off), groups and levels just past 5 nm in x and in y, 5 nm gaps in the ring's Activ and Metal1, a narrow ring, a missing contact row, a contact moved 10 nm, a pSD patch on the n-well ring, cuts in the well, an NWell box over the top side of the substrate ring of `mirror_lv` (16.986 µm²) and of `pair_lv` (13.008 µm²) or 5 nm onto it (21.68 µm by 5 nm, 0.108 µm²), the middle contact of the bottom side taken from both rows of the two-row ring (520 nm), Metal2 paths with round ends, and records with a missing or garbled gate key, a ring kind that does not suit the device, an orientation of `R180`, a missing GDS, record or gate layer.
 
 The planted fault `row_repeated` of `signoff/primitives.toml` builds each row from its half and the same half again instead of its mirror image. The ABBA row of `pair_lv` becomes ABAB, and the centroid check reports side A at -1635.0 nm and side B at +1635.0 nm in x, half the island pitch of 3.27 µm. The units of `mirror_hv` no longer pair up and its record is refused. The cross-coupled quad of `pair_hv` becomes ABAB over BABA, which is still common-centroid, so its check passes.
 
