@@ -318,8 +318,8 @@ A probe of ``altis check`` on the four MOS test cells at commit e1fad0f drew 134
    * - G3
      - A ring drawn the kit's way, four ``ptap1`` strips with the side strips between the top and bottom ones and contacts every 340 nm along each strip, is DRC-clean and failed at its four corners ("left side: 510 nm without a contact").
      - serious
-     - A side's run spans the hole between the corner squares. A corner square that holds a whole contact is tied by the crossing side's row and the run starts at its edge, with at most Cnt.c + (Cnt.a + Cnt.b)/2 = 240 nm from there to the side's nearest contact, which is what a row centred in a kit strip leaves. An empty corner is measured from the crossing side's centre line with the 185 nm limit, so a missing corner contact still fails.
-     - Cases ``ring_kit_strips``, ``pair_lv_ring_kit_strips``, ``mirror_hv_ring_kit_strips`` and ``ring_kit_strips_lead_240nm`` (pass), ``ring_kit_strips_lead_245nm`` and ``ring_kit_strips_last_lead_245nm`` (245 nm next to a corner square), ``ring_kit_strips_contact_missing`` (520 nm), ``ring_kit_strips_corner_contact_missing`` (415 nm) and the earlier ``contact_missing_corner`` (260 nm), which fail.
+     - A side's run spans the hole between the corner squares. A corner square that holds a whole contact is tied by the crossing side's row and the run starts at its edge, and an empty corner is measured from the crossing side's centre line, so a missing corner contact still fails. The limit of Cnt.b + 5 nm holds up to the corner square. A kit strip whose centred row starts 190 to 235 nm from its end fails, which the kit's tap cells draw for about three strip lengths in ten, and the case for it is a listed miss.
+     - Cases ``ring_kit_strips``, ``pair_lv_ring_kit_strips``, ``mirror_hv_ring_kit_strips`` and ``ring_kit_strips_lead_185nm`` (pass), ``ring_kit_strips_lead_190nm`` and ``ring_kit_strips_last_lead_190nm`` (190 nm next to a corner square), ``ring_kit_strips_contact_missing`` (520 nm), ``ring_kit_strips_corner_contact_missing`` (415 nm) and the earlier ``contact_missing_corner`` (260 nm), which fail, and the listed miss ``ring_kit_strips_lead_240nm``.
    * - G4
      - A 1:8 npn13G2 array with the eight outer units on one pin was refused by the record reader ("terminal B belongs to more than one unit"), so the bias generator's pair could not be checked.
      - serious
@@ -331,4 +331,31 @@ A probe of ``altis check`` on the four MOS test cells at commit e1fad0f drew 134
      - Manhattan paths with flush or square ends are read as their outlines. Any other path is refused with the cell, the layer and the cause.
      - Cases ``pair_lv_metal2_paths`` and ``metal2_paths_square_ends`` (pass) and ``pair_lv_metal2_paths_round`` (input, round ends), and the reader tests ``manhattan_paths_read_as_their_outline`` and ``other_paths_are_refused_with_their_cause``.
 
-The kit-strip rings of the cases follow the contact placement of the kit's tap cells and leave 80 to 145 nm between a corner square and the first contact of a side strip in the six test cells, so none of them reproduces the 510 nm of the probe's ring exactly. They fail the ``altis`` of e1fad0f with 335 to 365 nm at the corners. Read as 300 nm to the corner square and 210 nm beyond it, the probe's ring passes the 240 nm limit. A limit of Cnt.b + 5 nm from the corner square would have failed it, and also kit strips whose centred row starts 190 to 235 nm in, which the kit's tap cells draw for about three strip lengths in ten.
+The kit-strip rings of the cases follow the contact placement of the kit's tap cells and leave 80 to 145 nm between a corner square and the first contact of a side strip in the six test cells, so none of them reproduces the 510 nm of the probe's ring exactly. They fail the ``altis`` of e1fad0f with 335 to 365 nm at the corners. Read as 300 nm to the corner square and 210 nm beyond it, the probe's ring still fails, with 210 nm next to a corner square.
+
+A second probe, of the repaired check at commit 89c55ea, drew 32 more edited layouts and found 11 wrong verdicts from three causes, listed below as G6 to G8. The repair of G3 had first allowed 240 nm next to a tied corner square, which G6 showed to pass real holes, so the limit there was brought back to Cnt.b + 5 nm. Every probe case is kept among the geometry cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - G6
+     - With 240 nm allowed next to a tied corner square, the loss of the kit strip contact across the corner square's edge passed on ``mirror_lv`` and ``pair_hv`` (215 and 235 nm), leaving 520 nm of the row empty. A contact beside the corner moved 140 or 180 nm along the side passed with a 320 or 360 nm hole.
+     - serious
+     - The limit next to a tied corner square is Cnt.b + 5 nm, as along the rest of the side. A hole that reaches back into a tied corner square is still not seen. The moved contacts of those cases lie 5 and 40 nm from their neighbours, which DRC catches.
+     - Cases ``mirror_lv_ring_kit_strips_second_contact_missing``, ``pair_hv_ring_kit_strips_second_contact_missing``, ``mirror_lv_ring_kit_strips_top_right_contact_missing`` and ``ring_kit_strips_second_contact_missing`` (fail). Listed misses ``contact_next_to_corner_shifted_180nm``, ``mirror_hv_contact_next_to_corner_shifted_180nm`` and ``ring_kit_strips_second_contact_shifted_140nm``.
+   * - G7
+     - A contact across the inner edge of a side, on a tab of the ring's Activ and Metal1, was not counted (525 nm). Contacts on an inward step of a side, deeper than the rest of the side, were not counted (10140 nm). One contact at the far corner of a 1 µm corner square tied it, with the rows' nearest contacts 700 nm away.
+     - minor
+     - A contact counts for a side when its centre lies in the side's band. The band stays as deep as the side along its whole length, so that contacts of straps and ties inside the ring cannot fill a side's holes. A corner square is tied by any whole contact in it.
+     - Case ``contact_on_inner_tab`` (pass). Listed misses ``inward_bump_with_contacts`` and ``far_corner_contact_wide_ring``.
+   * - G8
+     - A bent path whose flush end leg is shorter than half its width was read with the whole corner square, while KLayout cuts the corner at the leg's end line. A pin island 200 nm from the drawn path was read as joined to it, so a floating ring passed as tied.
+     - serious
+     - A bent path with a leg shorter than its width is refused as an input fault. The outlines of the paths that are read are held to KLayout's by an XOR over 400 paths drawn from a fixed seed.
+     - Test ``path_outline`` (187 outlines equal to KLayout's, 213 paths refused for a short leg), case ``ring_floating_short_leg_to_vss`` (input fails). Listed miss ``path_short_flush_leg``, a sound layout that is refused.

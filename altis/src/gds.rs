@@ -203,12 +203,21 @@ fn path_outline(path: &GdsPath) -> Result<Vec<Rect>, String> {
         return Err(format!("an odd width of {width} nm, which puts its edges off the 1 nm grid"));
     }
     let half = width / 2;
+    // repeated points dropped, and a point midway along a straight run
     let mut points: Vec<(i64, i64)> = Vec::new();
     for p in &path.xy {
         let at = (p.x as i64, p.y as i64);
-        if points.last() != Some(&at) {
-            points.push(at);
+        if points.last() == Some(&at) {
+            continue;
         }
+        if let [.., a, b] = points[..] {
+            let straight = (b.0 - a.0) * (at.1 - b.1) == (b.1 - a.1) * (at.0 - b.0);
+            let onward = (b.0 - a.0) * (at.0 - b.0) + (b.1 - a.1) * (at.1 - b.1) > 0;
+            if straight && onward {
+                points.pop();
+            }
+        }
+        points.push(at);
     }
     if points.len() < 2 {
         return Err("a single point".into());
@@ -226,7 +235,15 @@ fn path_outline(path: &GdsPath) -> Result<Vec<Rect>, String> {
         }
     }
 
+    // KLayout cuts the corners of a leg shorter than the width in ways that
+    // depend on its neighbours, so such a leg of a bent path is refused
     let last = segments.len() - 1;
+    if last > 0 {
+        if let Some(&(a, b)) = segments.iter().find(|&&(a, b)| (b.0 - a.0).abs() + (b.1 - a.1).abs() < width) {
+            let length = (b.0 - a.0).abs() + (b.1 - a.1).abs();
+            return Err(format!("a leg of {length} nm from ({}, {}), shorter than the {width} nm width, in a bent path", a.0, a.1));
+        }
+    }
     let mut out = Vec::new();
     for (k, &(a, b)) in segments.iter().enumerate() {
         let start = if k > 0 || square { half } else { 0 };
@@ -426,13 +443,16 @@ mod tests {
     #[test]
     fn manhattan_paths_read_as_their_outline() {
         let l = path(&[(0, 0), (1000, 0), (1000, 500)], 200, 0);
-        let bar = path(&[(0, 2000), (1000, 2000)], 200, 2);
-        let path_file = written("paths", vec![l.clone(), bar]);
+        let bar = path(&[(0, 2000), (500, 2000), (500, 2000), (1000, 2000)], 200, 2);
+        let stub = path(&[(0, 4000), (50, 4000)], 200, 0);
+        let path_file = written("paths", vec![l.clone(), bar, stub]);
         let flat = read(&path_file, "top", Some(&[Layer::new(10, 0)])).unwrap();
         let polygons = &flat.polygons[&Layer::new(10, 0)];
         assert_eq!(area(&polygons[..2]), 1100 * 200 + 400 * 200);
         assert_eq!(bbox(&polygons[0]).union(&bbox(&polygons[1])), Rect::new(0, -100, 1100, 500));
+        assert_eq!(polygons.len(), 4, "the straight bar with a middle and a repeated point is one rectangle");
         assert_eq!(bbox(&polygons[2]), Rect::new(-100, 1900, 1100, 2100));
+        assert_eq!(bbox(&polygons[3]), Rect::new(0, 3900, 50, 4100));
         std::fs::remove_dir_all(path_file.parent().unwrap()).ok();
 
         let mut lib = GdsLibrary::new("t");
@@ -468,6 +488,8 @@ mod tests {
             (path(&[(0, 0), (1000, 0)], -200, 0), "a width of -200 nm"),
             (path(&[(0, 0), (0, 0)], 200, 0), "a single point"),
             (path(&[(0, 0), (1000, 0), (500, 0)], 200, 0), "turns back at (1000, 0)"),
+            (path(&[(0, 0), (1000, 0), (1000, 50)], 200, 0), "a leg of 50 nm from (1000, 0), shorter than the 200 nm width"),
+            (path(&[(0, 0), (0, 150), (1000, 150)], 200, 2), "a leg of 150 nm from (0, 0)"),
         ];
         for (k, (element, cause)) in cases.into_iter().enumerate() {
             let file = written(&format!("refused_{k}"), vec![element]);

@@ -11,7 +11,7 @@ use altis::geom::{Drawn, Point, Rect, Shape};
 use altis::primitive::hbt_array::{HbtArray, Instance};
 use altis::primitive::mos_array::Plan;
 use altis::tech::sg13g2::{
-    ACTIV, CNT_A, CNT_B, CNT_C, CONT, EMWIND, GATPOLY, LABEL_DATATYPE, METAL1, METAL2, METAL2_PIN, NWELL, PSD, THICKGATEOX, V1_A,
+    ACTIV, CNT_A, CNT_B, CNT_C, CONT, EMWIND, GATPOLY, LABEL_DATATYPE, METAL1, METAL1_PIN, METAL2, METAL2_PIN, NWELL, PSD, THICKGATEOX, V1_A,
     V1_C1, VIA1,
 };
 use altis::tech::Layer;
@@ -291,8 +291,11 @@ fn edit_ring(lib: &mut Library, ring: &RingCell, edit: &Table, n: &str) -> bool 
                 .iter()
                 .enumerate()
                 .filter(|(_, d)| d.layer == CONT && on_line(&d.shape.bbox()))
-                .min_by_key(|(_, d)| key(&d.shape.bbox()))
-                .map(|(k, _)| k)
+                .map(|(k, d)| (key(&d.shape.bbox()), k))
+                .collect::<std::collections::BTreeSet<_>>()
+                .into_iter()
+                .nth(edit.get("nth").and_then(Value::as_integer).unwrap_or(0) as usize)
+                .map(|(_, k)| k)
                 .unwrap();
             if text(edit, "op", n) == "drop_contact" {
                 cell.drawn.remove(victim);
@@ -402,6 +405,50 @@ fn edit_ring(lib: &mut Library, ring: &RingCell, edit: &Table, n: &str) -> bool 
             lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap().rect(PSD, patch);
         }
 
+        // rectangle of a layer in the ring cell, given in its coordinates
+        "add_rect" => {
+            let r = rect_of(edit, "rect");
+            let on = layer(&text(edit, "layer", n));
+            lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap().rect(on, r);
+        }
+
+        // listed layers cut away within a rectangle of the ring cell
+        "cut_rect" => {
+            let r = rect_of(edit, "rect");
+            for name in edit["layers"].as_array().unwrap() {
+                cut(lib, &ring.name, layer(name.as_str().unwrap()), r);
+            }
+        }
+
+        // every contact wholly inside a rectangle of the ring cell removed
+        "drop_contacts_in" => {
+            let r = rect_of(edit, "rect");
+            let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
+            let before = cell.drawn.len();
+            cell.drawn.retain(|d| !(d.layer == CONT && r.holds(&d.shape.bbox())));
+            assert!(cell.drawn.len() < before, "case {n}: no contact in the rectangle");
+        }
+
+        // one contact with its lower-left corner at a point of the ring cell
+        "add_contact" => {
+            let at = grid_of_i64(edit, "at");
+            let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
+            cell.rect(CONT, Rect::new(at.0, at.1, at.0 + CNT_A, at.1 + CNT_A));
+        }
+
+        // every contact wholly inside a rectangle of the ring cell moved
+        "shift_contacts_in" => {
+            let r = rect_of(edit, "rect");
+            let (dx, dy) = (int(edit, "dx", n), int(edit, "dy", n));
+            let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
+            let mut moved = 0;
+            for d in cell.drawn.iter_mut().filter(|d| d.layer == CONT && r.holds(&d.shape.bbox())) {
+                d.shape = d.shape.shifted(dx, dy);
+                moved += 1;
+            }
+            assert!(moved > 0, "case {n}: no contact in the rectangle");
+        }
+
         // NWell of the ring cell cut by a frame `width` wide, `inset` inside
         // the hole, so that the ring's well no longer meets the devices'
         "cut_well" => {
@@ -440,6 +487,16 @@ fn kit_contacts(strip: &Rect) -> Vec<Rect> {
 // ------------------------------------------------------------------------------
 // Other assignments, drawn and recorded alike
 // ------------------------------------------------------------------------------
+
+fn grid_of_i64(edit: &Table, key: &str) -> (i64, i64) {
+    let v = edit[key].as_array().unwrap();
+    (v[0].as_integer().unwrap(), v[1].as_integer().unwrap())
+}
+
+fn rect_of(edit: &Table, key: &str) -> Rect {
+    let v: Vec<i64> = edit[key].as_array().unwrap().iter().map(|x| x.as_integer().unwrap()).collect();
+    Rect::new(v[0], v[1], v[2], v[3])
+}
 
 fn grid_of(edit: &Table, key: &str) -> (usize, usize) {
     let grid = edit[key].as_array().unwrap();
@@ -526,9 +583,13 @@ fn as_path(b: &GdsBoundary, ends: &str, n: &str) -> Option<GdsPath> {
         "flush" => (0, 0),
         "square" => (2, across / 2),
         "round" => (1, 0),
+        "flush_middle" => (10, 0),
+        "flush_twice" => (11, 0),
+        "square_middle" => (12, across / 2),
+        "custom_zero" => (4, 0),
         other => panic!("case {n}: ends are flush, square or round, not {other}"),
     };
-    let xy = if along_x {
+    let mut xy = if along_x {
         let y = (y0 + y1) / 2;
         vec![GdsPoint::new(x0 + pull, y), GdsPoint::new(x1 - pull, y)]
     } else {
@@ -538,7 +599,31 @@ fn as_path(b: &GdsBoundary, ends: &str, n: &str) -> Option<GdsPath> {
     if xy[0] == xy[1] {
         return None;
     }
-    Some(GdsPath { layer: b.layer, datatype: b.datatype, xy, width: Some(across), path_type: Some(path_type), ..Default::default() })
+
+    // collinear middle point, or every point written twice
+    let (extra, path_type) = match path_type {
+        10 => ("middle", 0),
+        11 => ("twice", 0),
+        12 => ("middle", 2),
+        other => ("", other),
+    };
+    if extra == "middle" {
+        let mid = GdsPoint::new((xy[0].x + xy[1].x) / 2, (xy[0].y + xy[1].y) / 2);
+        xy.insert(1, mid);
+    } else if extra == "twice" {
+        xy = vec![xy[0].clone(), xy[0].clone(), xy[1].clone(), xy[1].clone()];
+    }
+    let extension = (path_type == 4).then_some(0);
+    Some(GdsPath {
+        layer: b.layer,
+        datatype: b.datatype,
+        xy,
+        width: Some(across),
+        path_type: Some(path_type),
+        begin_extn: extension,
+        end_extn: extension,
+        ..Default::default()
+    })
 }
 
 fn device_at(array: &HbtArray, edit: &Table) -> GdsPoint {
@@ -639,6 +724,42 @@ fn edit_gds(case: &Case, lib: &mut GdsLibrary) {
                     }
                 }
                 assert!(written > 0, "case {n}: no Metal2 rectangle to write as a path");
+            }
+
+            // A Metal1 path up from the middle of the ring's top side, with a
+            // short flush leg to the right at its end, and a Metal1 island
+            // with pin text beside the end
+            "path_hook" => {
+                let array = case.hbt();
+                let ring = array.guard_ring().unwrap();
+                let offset = array.offset().unwrap();
+                let outer = ring.outer().shifted(offset.x, offset.y);
+                let width = int(edit, "width", n);
+                let leg = int(edit, "leg", n);
+                let rise = int(edit, "rise", n);
+                let x = (outer.x0 + outer.x1) / 2;
+                let bend = outer.y1 + rise;
+                let points = [(x, outer.y1 - 300), (x, bend), (x + leg, bend)];
+                lib.structs[top].elems.push(GdsElement::GdsPath(GdsPath {
+                    layer: METAL1.number,
+                    datatype: METAL1.datatype,
+                    xy: points.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
+                    width: Some(width as i32),
+                    path_type: Some(0),
+                    ..Default::default()
+                }));
+                let island = rect_of(edit, "island").shifted(x, bend);
+                lib.structs[top].elems.push(rect_boundary(METAL1, island));
+                if let Some(pin) = edit.get("pin").and_then(Value::as_str) {
+                    let c = island.centre();
+                    lib.structs[top].elems.push(GdsElement::GdsTextElem(gds21::GdsTextElem {
+                        string: pin.into(),
+                        layer: METAL1_PIN.number,
+                        texttype: METAL1_PIN.datatype,
+                        xy: GdsPoint::new(c.x as i32, c.y as i32),
+                        ..Default::default()
+                    }));
+                }
             }
 
             // the whole cell placed a quarter turned in a new top cell
@@ -778,6 +899,7 @@ fn build(case: &Case, array: &HbtArray) -> Built {
 
             // whole array turned a quarter, its record turned alike
             "turn_array" => record = turned_record(&record),
+            "path_hook" => {}
 
             // drawn in edit_gds
             "turn_device" | "add_device" | "long_emitter" | "window_polygon" => {}

@@ -20,10 +20,6 @@ use region::Region;
 
 pub const CENTROID_LIMIT_NM: f64 = 5.0;
 pub const CONTACT_SPACING_LIMIT: i64 = CNT_B + GRID;
-
-// A contact row centred in a strip, as the kit's tap cells draw it, starts
-// at most Cnt.c and half a contact pitch in from the strip's end
-pub const CORNER_LEAD_LIMIT: i64 = CNT_C + (CNT_A + CNT_B) / 2;
 const ARRAY: &str = "the array centre";
 
 #[derive(Clone, Debug, PartialEq)]
@@ -374,8 +370,8 @@ impl Sides {
 }
 
 // Every contact of a side under the ring's tie and Metal1, and no stretch
-// of a side's run without one. Every tied contact wholly inside a side's
-// band counts, in as many rows as the side holds, projected onto the side.
+// of a side's run without one. Every tied contact centred in a side's band
+// counts, in as many rows as the side holds, projected onto the side.
 fn contact_rows(out: &mut Outcome, tie: &str, sides: &Sides, activ: &Region, metal: Option<&Region>, contacts: &[Rect]) {
     let tied = |c: &Rect| activ.covers(c) && metal.is_none_or(|m| m.covers(c));
     let corners = sides.corners();
@@ -389,7 +385,7 @@ fn contact_rows(out: &mut Outcome, tie: &str, sides: &Sides, activ: &Region, met
         let (from, to) = (run.from, run.to);
         let mut spans: Vec<(i64, i64)> = mine
             .iter()
-            .filter(|c| band.holds(c) && tied(c))
+            .filter(|c| centred_in(&band, c) && tied(c))
             .map(|c| if run.along_x { (c.x0, c.x1) } else { (c.y0, c.y1) })
             .filter(|&(a, b)| a < to && from < b)
             .collect();
@@ -409,14 +405,14 @@ fn contact_rows(out: &mut Outcome, tie: &str, sides: &Sides, activ: &Region, met
                 at as f64 / 2.0
             ));
         }
-        if lead > 2 * CORNER_LEAD_LIMIT {
+        if lead > limit {
             out.fail(format!(
-                "{side} side: {} nm without a contact next to a corner square from {axis} = {} nm, limit Cnt.c + (Cnt.a + Cnt.b)/2 = {CORNER_LEAD_LIMIT} nm",
+                "{side} side: {} nm without a contact next to a corner square from {axis} = {} nm, limit Cnt.b + {GRID} nm = {CONTACT_SPACING_LIMIT} nm",
                 lead as f64 / 2.0,
                 lead_from as f64 / 2.0
             ));
         }
-        if gap <= limit && lead <= 2 * CORNER_LEAD_LIMIT {
+        if gap <= limit && lead <= limit {
             let ends = if lead > 0 { format!(", {} nm next to a corner square", lead as f64 / 2.0) } else { String::new() };
             out.pass(format!("{side} side: {count} contacts, longest stretch {} nm{ends}", gap as f64 / 2.0));
         }
@@ -438,6 +434,11 @@ fn contact_rows(out: &mut Outcome, tie: &str, sides: &Sides, activ: &Region, met
     if bare_sides == 0 && metal.is_some() {
         out.pass(format!("every one of {} ring contacts lies under the ring's {tie} and Metal1", ring_contacts.len()));
     }
+}
+
+fn centred_in(band: &Rect, c: &Rect) -> bool {
+    let (x, y) = (c.x0 + c.x1, c.y0 + c.y1);
+    2 * band.x0 <= x && x <= 2 * band.x1 && 2 * band.y0 <= y && y <= 2 * band.y1
 }
 
 // A substrate tie inside an n-well ties the well, not the substrate

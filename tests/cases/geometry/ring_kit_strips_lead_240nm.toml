@@ -1,6 +1,7 @@
-# The ring of kit strips with the first contact of the left strip moved
-# 125 nm up, so that it starts 115 + 125 = 240 nm above the corner square,
-# the most that Cnt.c and half a contact pitch allow
+# The first contact of the left strip moved 125 nm up, 240 nm above the
+# corner square. A kit tap strip centres its row and starts it up to
+# Cnt.c + 165 nm = 235 nm in from its end, so a DRC-clean ring of kit
+# strips can leave this much next to a corner square.
 array  = "hbt_array_3x3"
 expect = "pass"
 

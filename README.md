@@ -15,7 +15,7 @@ Two commands set everything up on a fresh machine with the tools listed in secti
 
 `make refresh-views` copies the generated SPICE, LEF and placement records into `views/`, where they are committed. Sign-off holds the committed views equal to the ones just built.
 
-`altis check CELL` reads `build/gds/CELL.gds` with gds21 and the placement record `build/placement/CELL.toml`, and runs three geometry checks. Wires drawn as Manhattan GDS paths with flush or square ends are read as their outlines, and any other path is refused as an input fault. The units check matches every device, found from its emitter window, one to one with the record by origin, window size and orientation, and traces every pin through the drawn metal and vias to the units it reaches. The units of one matching group may share a terminal, as the eight outer units of a 1:8 pair do. The centroid check holds each matching group, as found through its terminals, within 5 nm of the array centre, both taken from the emitter windows. The ring check asks Activ under pSD and Metal1 each to close a ring at least as wide as described around every unit, its Metal1 to be on the ground net, every contact of a side to lie under both layers, and no part of a substrate ring to lie in NWell. Every side must carry contacts, in one row or several anywhere within its depth, with no stretch of more than Cnt.b + 5 nm between the corner squares. A corner square that holds a contact is left to the row of the crossing side, and the side's nearest contact may then lie up to Cnt.c + (Cnt.a + Cnt.b)/2 = 240 nm from it, as in a row that the kit's tap cells centre in a strip. An empty corner square is measured from the crossing side's centre line. In a MOS array the devices are the fingers, found from GatPoly over Activ and matched by gate centre, gate size, model (from pSD, NWell and ThickGateOx over the gate), orientation and gate net. The units check traces each finger's drain to its pin, and through one series device where the drain is an internal net, as under a cascode. The ring check reads an n-well ring as Activ without pSD inside an NWell that also holds every finger. Every report line carries its own verdict, and the command exits non-zero when any line fails. `make check` runs it alone. `make pictures` draws each array as a PNG under `build/doc/` with KLayout.
+`altis check CELL` reads `build/gds/CELL.gds` with gds21 and the placement record `build/placement/CELL.toml`, and runs three geometry checks. Wires drawn as Manhattan GDS paths with flush or square ends are read as their outlines, and any other path, or a bent path with a leg shorter than its width, is refused as an input fault. The units check matches every device, found from its emitter window, one to one with the record by origin, window size and orientation, and traces every pin through the drawn metal and vias to the units it reaches. The units of one matching group may share a terminal, as the eight outer units of a 1:8 pair do. The centroid check holds each matching group, as found through its terminals, within 5 nm of the array centre, both taken from the emitter windows. The ring check asks Activ under pSD and Metal1 each to close a ring at least as wide as described around every unit, its Metal1 to be on the ground net, every contact of a side to lie under both layers, and no part of a substrate ring to lie in NWell. Every side must carry contacts, in one row or several anywhere within its depth, with no stretch of more than Cnt.b + 5 nm between the corner squares. A corner square that holds a contact is left to the row of the crossing side, and an empty one is measured from that side's centre line. Seven cases that the check still gets wrong are listed in `tests/cases/geometry/misses.toml` (HbtArray datasheet, section 4.2). In a MOS array the devices are the fingers, found from GatPoly over Activ and matched by gate centre, gate size, model (from pSD, NWell and ThickGateOx over the gate), orientation and gate net. The units check traces each finger's drain to its pin, and through one series device where the drain is an internal net, as under a cascode. The ring check reads an n-well ring as Activ without pSD inside an NWell that also holds every finger. Every report line carries its own verdict, and the command exits non-zero when any line fails. `make check` runs it alone. `make pictures` draws each array as a PNG under `build/doc/` with KLayout.
 
 ## 2 Tools
 

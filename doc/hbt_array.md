@@ -150,7 +150,7 @@ The record of `hbt_array_3x3` follows, generated in the same way.
 
 The record is read first. Its keys are fixed, and an unknown key, a coordinate or width outside the 32-bit range of a GDS, a device that the checks do not know, and in an npn13G2 record an origin other than the emitter window centre, a ring kind other than `psub` or an orientation other than `R0`, `R90`, `R180` or `R270`, is refused as an input fault that names the key. The units of one group may share a terminal, as the eight outer units of a 1:8 pair share one pin, and a terminal of units in two groups is refused. The grid size and the pitch are read for their form only.
 
-The layout is read flat, with every reference expanded. A wire drawn as a Manhattan GDS path with flush ends (path type 0) or square ends half its width past its points (type 2) is read as its outline, with each bend squared off. A path with round ends, custom end extensions, a segment that is not Manhattan or that turns back, or a width that is zero, negative or odd is refused as an input fault that names the cell, the layer and the cause.
+The layout is read flat, with every reference expanded. A wire drawn as a Manhattan GDS path with flush ends (path type 0) or square ends half its width past its points (type 2) is read as its outline, with each bend squared off. Repeated points and points midway along a straight run are dropped first. A path with round ends, custom end extensions, a segment that is not Manhattan or that turns back, a width that is zero, negative or odd, or a bent path with a leg shorter than its width is refused as an input fault that names the cell, the layer and the cause. KLayout cuts the corners of such short legs in ways that depend on their neighbours. The test `path_outline` draws 400 paths of one to four legs from a fixed seed, reads them with `altis`, and holds the 187 that are read to an XOR of zero against KLayout's own outlines, while the other 213 are refused for a short leg.
 
 Metal and via shapes are joined into nets, and each net is named by the texts on it. A text names a net when it lies on the drawing, pin or label datatype of a metal (Metal1 text on 8/0, 8/2 or 8/25), the last being where the kit's layer map puts net names for its LVS.
 
@@ -164,11 +164,11 @@ The checks read the layout as follows.
 
 The orientation is read from the side of the window on which the collector contacts lie, so an npn13G2 mirrored about its emitter's long axis reads as unturned and one mirrored about the short axis reads as `R180`. Both are the same device geometry as those turns, apart from the kit's text labels. The width of a ring is tested by eroding each layer with a square one grid step narrower than the ring and asking whether what is left still encloses every instance. The sides are taken from the ring of Activ under pSD itself. The inner edge of each side is where the ring ends when entered from outside, taken where most of the side's length agrees, and its depth is what the ring covers along the whole length of that edge. A tap outside the ring or a strap from the ring to a substrate tie inside it therefore moves no side.
 
-Each side is a band of its depth over the full outer length of the ring, so the four corner squares each lie in two bands. Every contact wholly inside a side's band and under the ring's Activ and Metal1 is projected onto the side, in as many rows as the side holds and at any depth, and the projection must leave no stretch of more than 185 nm along the side's run. The run spans the hole between the corner squares. A corner square that holds a whole contact is tied by the row of the crossing side, so the run starts at its edge, and the stretch from that edge to the side's nearest contact may be as long as a row centred in a strip leaves, Cnt.c + (Cnt.a + Cnt.b)/2 = 240 nm. An empty corner square is measured from the centre line of the crossing side with the 185 nm limit, as the two rows then share it. A ring drawn as four abutting tap strips, as the kit's `ptap1` cells draw it, thus passes with contacts every 340 nm along each strip, and the loss of one contact anywhere along a side still fails, at the end of a strip because it leaves at least Cnt.c + Cnt.a + Cnt.b = 410 nm. A substrate tie that lies in NWell ties the well, so its area in NWell is reported for each side that it lies in, and the n-well ring of the MOS arrays is not judged this way.
+Each side is a band of its depth over the full outer length of the ring, so the four corner squares each lie in two bands. Every contact centred in a side's band and under the ring's Activ and Metal1 is projected onto the side, in as many rows as the side holds and at any depth, and the projection must leave no stretch of more than 185 nm along the side's run. The run spans the hole between the corner squares. A corner square that holds a whole contact is tied by the row of the crossing side, so the run starts at its edge. An empty corner square is measured from the centre line of the crossing side, as the two rows then share it. A ring drawn as four abutting tap strips, as the kit's `ptap1` cells draw it, thus passes with contacts every 340 nm along each strip where each side strip starts its row within 185 nm of its end, which holds in all six test cells (80 to 145 nm). A substrate tie that lies in NWell ties the well, so its area in NWell is reported for each side that it lies in, and the n-well ring of the MOS arrays is not judged this way.
 
 ### 4.2 What the checks do not judge
 
-Design rules, such as the enclosure of a contact by Metal1 or Activ, are judged by DRC in sign-off, not here. A contact counts as covered when it lies wholly under the layer. The contact rows of a side may lie anywhere within its depth, so a ring several micrometres deep with one row at its outer edge passes, and a corner square that holds one contact, wherever it lies in the square, is taken as tied. The checks know the npn13G2 by its window and the four MOS devices by their gates (MosMirror and MosPair datasheet, section 5), and refuse any other device. The orientation cannot tell a mirrored placement from the turn with the same collector side. A ring whose substrate ties abut it along most of a side is read with the ties as part of that side. The grid and pitch of the record are not compared with the layout, because an origin that the units check finds at a window already fixes each instance.
+Design rules, such as the enclosure of a contact by Metal1 or Activ, are judged by DRC in sign-off, not here. A contact counts as covered when it lies wholly under the layer. The contact rows of a side may lie anywhere within its depth, so a ring several micrometres deep with one row at its outer edge passes, and a corner square that holds one contact, wherever it lies in the square, is taken as tied. The misses that `tests/cases/geometry/misses.toml` lists follow from these rules. A hole that reaches from a side's run back into a tied corner square is not seen (in the cases the moved contact also breaks Cnt.b, which DRC catches), a single contact at the far corner of a wide corner square ties it, contacts on an inward step of a side deeper than the rest of the side are not counted, a kit strip whose centred row starts 190 to 235 nm from its end fails, and a bent path with a leg shorter than its width is refused. The checks know the npn13G2 by its window and the four MOS devices by their gates (MosMirror and MosPair datasheet, section 5), and refuse any other device. The orientation cannot tell a mirrored placement from the turn with the same collector side. A ring whose substrate ties abut it along most of a side is read with the ties as part of that side. The grid and pitch of the record are not compared with the layout, because an origin that the units check finds at a window already fixes each instance.
 
 ### 4.3 Results
 
@@ -229,9 +229,28 @@ The cases and their verdicts are listed below.
 | `ring_kit_strips` | contacts redrawn as the kit's tap cells place them in four abutting strips | pass |
 | `ring_kit_strips_contact_missing` | the middle contact of the left strip removed | ring fails, 520 nm stretch |
 | `ring_kit_strips_corner_contact_missing` | the bottom strip's contact in the lower-left corner removed | ring fails, 415 nm on the left side from the bottom centre line |
-| `ring_kit_strips_lead_240nm` | the first contact of the left strip moved up 125 nm, 240 nm from the corner square | pass |
-| `ring_kit_strips_lead_245nm` | the same contact moved up 130 nm, 245 nm from the corner square | ring fails, 245 nm next to a corner square |
-| `ring_kit_strips_last_lead_245nm` | the last contact of the right strip moved down 130 nm | ring fails, 245 nm next to the upper corner square |
+| `ring_kit_strips_lead_185nm` | the first contact of the left strip moved up 70 nm, 185 nm from the corner square | pass |
+| `ring_kit_strips_lead_190nm` | the same contact moved up 75 nm, 190 nm from the corner square | ring fails, 190 nm next to a corner square |
+| `ring_kit_strips_last_lead_190nm` | the last contact of the right strip moved down 75 nm | ring fails, 190 nm next to the upper corner square |
+| `ring_kit_strips_lead_240nm` | the first contact of the left strip moved up 125 nm, as far from the corner square as a kit strip can start its row | pass, listed miss (fails at 240 nm) |
+| `ring_kit_strips_second_contact_missing` | the bottom strip's contact across the edge of the lower-left corner square removed | ring fails, 280 nm next to a corner square |
+| `contact_next_to_corner_shifted_180nm` | the bottom row's contact beside the corner contact moved 180 nm along the side | ring fails, listed miss (passes; DRC catches the 5 nm contact space) |
+| `ring_kit_strips_second_contact_shifted_140nm` | the bottom strip's contact across the corner edge moved 140 nm | ring fails, listed miss (passes; DRC catches the 40 nm contact space) |
+| `corner_only_contacts` | the bottom row removed, contacts stacked in the two lower corner squares | ring fails, 30300 nm stretch |
+| `contact_on_inner_tab` | the middle bottom contact moved onto a tab of Activ and Metal1 across the inner edge | pass |
+| `contact_straddling_inner_edge` | the same contact across the inner edge without the tab | ring fails, contact not under Activ and 525 nm stretch |
+| `inward_bump_with_contacts` | the bottom side 270 nm deeper over 10 µm, its contacts there moved onto the deeper part | pass, listed miss (fails, the band is as deep as the shallowest part) |
+| `second_row_half_off_activ` | a second row 340 nm outside the first without growing the ring | ring fails, 93 of 186 contacts off the ring's Activ |
+| `wide_ring_corner_contact_missing`, `two_rows_corner_emptied` | the 1000 nm ring with its lower-left corner contact, or both rows' corner contacts, removed | ring fails, 460 nm from the bottom centre line |
+| `far_corner_contact_wide_ring` | that ring with one contact put at the far outer corner of the corner square | ring fails, listed miss (passes, the contact ties the corner) |
+| `turned_kit_strips`, `turned_kit_strips_contact_missing` | `hbt_array_9x4` turned a quarter with kit strips, and with a middle contact removed | pass, and ring fails with 520 nm |
+| `nwell_over_corner_square`, `nwell_at_outer_corner`, `nwell_over_tap` | NWell over the lower-left corner square, over a 100 nm square at its outer corner, and over a tap abutting the ring | ring fails, 0.360, 0.010 and 1.000 µm² in NWell |
+| `nwell_abutting_left_side` | NWell abutting the outer edge of the left side | pass |
+| `groups_1_8_dummy_rewired`, `groups_1_8_single_unit_on_b`, `nine_units_of_four_1_8_rewired` | the dummy at (0,0) given B in the drawing, the single unit recorded on B, and a B instance of `hbt_array_9x4` wired to A | units fails, input fails naming the terminal, units fails |
+| `metal2_paths_collinear_point`, `metal2_paths_repeated_points` | Metal2 paths with a point midway along them, or every point written twice | pass |
+| `metal2_paths_custom_zero_extension` | Metal2 paths of type 4 with zero extensions | input fails, custom end extensions |
+| `path_long_leg` | a Metal1 L path 2 µm wide with a 3 µm leg from the top side, and a pin island 200 nm past its end | pass |
+| `path_short_flush_leg`, `ring_floating_short_leg_to_vss` | the same path with a 50 nm leg, and with its island labelled VSS on the floating ring | input fails for both, the first a listed miss |
 | `nwell_over_top_side` | an NWell box laid over the top side of the substrate ring | ring fails, 18.900 µm² of the top side in NWell |
 | `groups_1_8_on_one_pin`, `groups_8_1_on_one_pin` | groups of one and eight, the eight units on one pin B, in both orders | pass |
 | `groups_1_8_on_one_pin_rewired` | one of the eight, at (1,1), wired to the single unit's pin A | units fails, collector on A where the record gives B |
@@ -245,9 +264,7 @@ The cases and their verdicts are listed below.
 | `no_gds`, `garbled_gds`, `gds_without_cell` | GDS missing, cut off halfway, or holding another cell name | input fails |
 | `garbled_record` | record with an unclosed table header | input fails |
 
-Before the repairs of the ring, record and reference reading, the `altis` of commit 342358c, run on the same cases with the orientation key taken out of each record, let the cases `ring_floating`, `ring_metal1_side_in_2um`, `centre_unit_mirrored` and `emitter_twice_as_long` pass all three checks. It failed `npn_placed_twice` only in the centroid check, and it failed the sound cells of `tap_touching_ring`, `strap_to_dummy_tie`, `pins_on_label_datatype`, `window_with_extra_vertex` and `array_turned_90`. Every case now gives its expected verdict, and `tests/cases/geometry/misses.toml` lists none.
-
-The `altis` of commit e1fad0f, run on the cases of the later repairs, failed every sound ring that they draw (a ring grown by 160 or 200 nm, two rows, kit strips) with a stretch along the centre line of a side, passed the three NWell boxes over a substrate side, refused every record of units on one pin (`terminal B belongs to more than one unit`) and refused every path (`a path on layer 10/0 is not read`). Two cases were rewritten for the new run of a side with the same verdicts. `contact_missing_side` now holds 95 contacts on the left side where the centre line crossed 97, and `mirror_hv_well_contact_row_missing` reports the 6880 nm height of the hole where the centre line gave 7320 nm.
+Before the repairs of the ring, record and reference reading, the `altis` of commit 342358c, run on the same cases with the orientation key taken out of each record, let the cases `ring_floating`, `ring_metal1_side_in_2um`, `centre_unit_mirrored` and `emitter_twice_as_long` pass all three checks. It failed `npn_placed_twice` only in the centroid check, and it failed the sound cells of `tap_touching_ring`, `strap_to_dummy_tie`, `pins_on_label_datatype`, `window_with_extra_vertex` and `array_turned_90`. The `altis` of commit e1fad0f, run on the cases of the later repairs, failed every sound ring that they draw (a ring grown by 160 or 200 nm, two rows, kit strips) with a stretch along the centre line of a side, passed the three NWell boxes over a substrate side, refused every record of units on one pin (`terminal B belongs to more than one unit`) and refused every path (`a path on layer 10/0 is not read`). A probe of that repair with 32 edited layouts found 11 wrong verdicts (design review, findings G6 to G8). Five now give their verdict. The other six, with the kit strip whose row starts 240 nm in, which the stricter corner rule now fails, are the seven listed misses named in section 4.2, and every probe case is kept among the cases. Two earlier cases were rewritten for the new run of a side with the same verdicts. `contact_missing_side` now holds 95 contacts on the left side where the centre line crossed 97, and `mirror_hv_well_contact_row_missing` reports the 6880 nm height of the hole where the centre line gave 7320 nm.
 
 ### 4.5 Faults
 

@@ -79,7 +79,7 @@ The contact rows of a side are read as for the HBT arrays (HbtArray datasheet, s
 
 The checks do not judge islands of other than two fingers (they are reported as faults), more than one series device, a whole array moved consistently onto another source net, or the Metal2 tracks that join the islands of one internal net. The units of one group share their terminal and are not told apart. A gate size must match exactly, so the case just past that limit is a gate 10 nm long, because 5 nm at each end keeps the centre. Well and implant enclosures of the devices are judged by DRC in sign-off.
 
-The 74 MOS cases in `tests/cases/geometry/` give their expected verdicts, and `misses.toml` lists none. Seventeen pass: the four cells as built, groups 5 nm off in x and in y, a series level 5 nm off, a ring contact gap of exactly 185 nm, a 400 nm n-well ring, the rings of `pair_lv` grown outwards by 160 and 200 nm and of `mirror_hv` by 200 nm with their contacts in place, a 1000 nm ring of `pair_lv` with two contact rows, the contacts of `pair_lv` and `mirror_hv` redrawn as the kit's tap strips, an NWell box abutting the top side of `pair_lv`, and `pair_lv` with its Metal2 drawn as paths with flush ends. The others fail on the check that they aim at: vias and gate heads moved to another track, the X column cut, floating dummies, a long gate, poly across a drain, missing thick oxide, an island under pSD or drawn as pmos, orientations and records swapped or missing an entry, islands of two groups swapped (side A of `pair_lv` 1635 nm off), groups and levels just past 5 nm in x and in y, 5 nm gaps in the ring's Activ and Metal1, a narrow ring, a missing contact row, a contact moved 10 nm, a pSD patch on the n-well ring, cuts in the well, an NWell box over the top side of the substrate ring of `mirror_lv` (16.986 µm²) and of `pair_lv` (13.008 µm²) or 5 nm onto it (21.68 µm by 5 nm, 0.108 µm²), the middle contact of the bottom side taken from both rows of the two-row ring (520 nm), Metal2 paths with round ends, and records with a missing or garbled gate key, a ring kind that does not suit the device, an orientation of `R180`, a missing GDS, record or gate layer.
+Of the 80 MOS cases in `tests/cases/geometry/`, 79 give their expected verdicts, and `misses.toml` lists the other, `mirror_hv_contact_next_to_corner_shifted_180nm`, whose moved contact leaves a 360 nm hole that reaches into a tied corner square (HbtArray datasheet, section 4.2). DRC catches it, because the contact then lies 5 nm from its neighbour. Eighteen pass: the four cells as built, groups 5 nm off in x and in y, a series level 5 nm off, a ring contact gap of exactly 185 nm, a 400 nm n-well ring, the rings of `pair_lv` grown outwards by 160 and 200 nm and of `mirror_hv` by 200 nm with their contacts in place, a 1000 nm ring of `pair_lv` with two contact rows, the contacts of `pair_lv` and `mirror_hv` redrawn as the kit's tap strips, an NWell box abutting the top side of `pair_lv`, and `pair_lv` with its Metal2 drawn as paths with flush ends, or with square ends and a point midway along each. The others fail on the check that they aim at: vias and gate heads moved to another track, the X column cut, floating dummies, a long gate, poly across a drain, missing thick oxide, an island under pSD or drawn as pmos, orientations and records swapped or missing an entry, islands of two groups swapped (side A of `pair_lv` 1635 nm off), groups and levels just past 5 nm in x and in y, 5 nm gaps in the ring's Activ and Metal1, a narrow ring, a missing contact row, a contact moved 10 nm, a pSD patch on the n-well ring, cuts in the well, an NWell box over the top side of the substrate ring of `mirror_lv` (16.986 µm²) and of `pair_lv` (13.008 µm²) or 5 nm onto it (21.68 µm by 5 nm, 0.108 µm²), the middle contact of the bottom side taken from both rows of the two-row ring (520 nm), the contact of a kit strip across the edge of a corner square removed (`mirror_lv` 215 nm, `pair_hv` 235 nm), NWell over a corner square of `mirror_lv`, Metal2 paths with round ends, and records with a missing or garbled gate key, a ring kind that does not suit the device, an orientation of `R180`, a missing GDS, record or gate layer.
 
 The planted fault `row_repeated` of `signoff/primitives.toml` builds each row from its half and the same half again instead of its mirror image. The ABBA row of `pair_lv` becomes ABAB, and the centroid check reports side A at -1635.0 nm and side B at +1635.0 nm in x, half the island pitch of 3.27 µm. The units of `mirror_hv` no longer pair up and its record is refused. The cross-coupled quad of `pair_hv` becomes ABAB over BABA, which is still common-centroid, so its check passes.
 
