@@ -309,12 +309,12 @@ A probe of ``altis check`` on the four MOS test cells at commit e1fad0f drew 134
      - The ring check looked for contacts on the centre line of each side only. A ring grown outward by 200 nm with its contacts in place failed (``pair_lv``: "bottom side: 21280 nm without a contact"), as did a 1000 nm ring with a second row 340 nm outside the first. On ``pair_lv`` a ring grown by 155 nm passed and one grown by 160 nm failed.
      - serious
      - Every tied contact wholly inside a side's band counts, in any number of rows and at any depth, projected onto the side. The gap limit of Cnt.b + 5 nm is unchanged.
-     - Cases ``ring_grown_200nm``, ``pair_lv_ring_grown_200nm``, ``pair_lv_ring_grown_160nm``, ``mirror_hv_ring_grown_200nm``, ``ring_two_rows`` and ``pair_lv_ring_two_rows`` (pass), ``ring_two_rows_outer_contact_missing`` (pass, the inner row covers), ``ring_two_rows_both_missing`` (525 nm) and ``pair_lv_ring_two_rows_both_missing`` (520 nm).
+     - Cases ``ring_grown_200nm``, ``pair_lv_ring_grown_200nm``, ``pair_lv_ring_grown_160nm``, ``mirror_hv_ring_grown_200nm``, ``ring_two_rows`` and ``pair_lv_ring_two_rows`` (pass), ``ring_two_rows_outer_contact_missing`` (pass, the inner row covers), ``ring_two_rows_both_missing`` (525 nm) and ``pair_lv_ring_two_rows_both_missing`` (530 nm).
    * - G2
      - An NWell box over the top side of the substrate ring of ``mirror_lv`` or ``pair_lv`` left every line passing, although p+ Activ inside an n-well ties the well and not the substrate.
      - serious
      - The area of a substrate ring's Activ under pSD that lies in NWell is reported for each side it lies in. The n-well ring is not judged this way.
-     - Cases ``nwell_over_top_side`` (18.900 µm²), ``pair_lv_nwell_over_top_side`` (13.008 µm²), ``mirror_lv_nwell_over_top_side`` (16.986 µm²) and ``pair_lv_nwell_5nm_over_top_side`` (0.108 µm²) fail, ``pair_lv_nwell_beside_top_side`` passes, and the n-well rings of ``mirror_hv`` and ``pair_hv`` pass as built.
+     - Cases ``nwell_over_top_side`` (18.900 µm²), ``pair_lv_nwell_over_top_side`` (12.966 µm²), ``mirror_lv_nwell_over_top_side`` (16.890 µm²) and ``pair_lv_nwell_5nm_over_top_side`` (0.108 µm²) fail, ``pair_lv_nwell_beside_top_side`` passes, and the n-well rings of ``mirror_hv`` and ``pair_hv`` pass as built.
    * - G3
      - A ring drawn the kit's way, four ``ptap1`` strips with the side strips between the top and bottom ones and contacts every 340 nm along each strip, is DRC-clean and failed at its four corners ("left side: 510 nm without a contact").
      - serious
@@ -359,3 +359,43 @@ A second probe, of the repaired check at commit 89c55ea, drew 32 more edited lay
      - serious
      - A bent path with a leg shorter than its width is refused as an input fault. The outlines of the paths that are read are held to KLayout's by an XOR over 400 paths drawn from a fixed seed.
      - Test ``path_outline`` (187 outlines equal to KLayout's, 213 paths refused for a short leg), case ``ring_floating_short_leg_to_vss`` (input fails). Listed miss ``path_short_flush_leg``, a sound layout that is refused.
+
+7 Code read of the MOS generator
+================================
+
+A read of the MOS code at commit e1fad0f, with the descriptions driven at other parameters than the four test cells use, found five descriptions that the library accepted and then drew wrong or refused without cause. The findings are listed in the following table. Each unit test named as cover fails on the generator of e1fad0f. The repair of K4 redrew the rings of ``mirror_hv``, ``mirror_lv`` and ``pair_lv``, so the figures of their geometry cases in section 6 are those of the tighter rings (MosMirror and MosPair datasheet, section 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K1
+     - An lv pmos mirror of w 2000, l 1000 and cascode l 850 left gaps of 150 nm between the pSD boxes of neighbouring cascode islands (pSD.b 310 nm), and hv mirrors with cascodes 100 and 400 nm shorter broke pSD.b and TGO.e. Every island sits on the pitch of the widest row and draws its own boxes, so the gap is 2·(l − l_cascode) − 150 nm.
+     - serious
+     - Each row gets one pSD and one ThickGateOx box over its islands' boxes.
+     - Unit test ``row_implants_keep_their_spaces`` (the three sizes of the read and ``mirror_hv``), and the test cell ``mirror_lv_short_cascode`` through DRC, LVS and its rows in sign-off.
+   * - K2
+     - An lv nmos mirror of w 1310 with three strip tracks and a pair of w 1290 passed ``altis check`` and failed M2.b, because the lowest strip track lay 185 nm from the gate track, whose inner edge is 185 nm outside the Activ.
+     - serious
+     - The strip tracks keep Mn.b from the gate track and are moved away from it where centring would break that, and the fit test counts it, so a finger must be 25 nm wider than its tracks. Three tracks take at least 1320 nm.
+     - Unit test ``strip_tracks_keep_mn_b_from_the_gate_track`` (every width from 1290 to 1500 nm of two mirrors and a pair), and the test cell ``pair_lv_narrow`` at 1320 nm through sign-off.
+   * - K3
+     - A gate of l 1005 or w 2005 nm had its centre on a half nanometre, the record truncated it and ``altis check`` failed the generator's own layout, or the build stopped in the GDS writer with no cause named.
+     - serious
+     - w, l and cascode_l of an odd number of 5 nm steps are refused before drawing, with a message that names the parameter.
+     - Unit test ``odd_step_sizes_are_refused_by_name``.
+   * - K4
+     - The guard ring refused 25 of the 272 lv nmos mirror widths from 1290 to 4000 nm (w 1600: "a 5140 nm side leaves 120 nm that 12 contacts cannot take"), because it grew width and height by one common step.
+     - serious
+     - The width and the height are grown apart. The w 1600 mirror then builds, passes ``altis check`` and is clean in the kit's KLayout DRC. The three test cells whose rings had been grown further than needed were redrawn.
+     - Unit tests ``ring_fits_every_mirror_width`` (only the three widths under the track fit of K2 are refused) and ``width_and_height_fit_apart``, and the redrawn cells through sign-off.
+   * - K5
+     - A single lv nmos of w 155 nm (and 165 and 215 to 295 nm) placed its contact 65 nm from the pad edge (Cnt.c 70 nm), because the contact followed the channel's floored offset. The kit's PCell draws no contact at these widths.
+     - minor
+     - The contact of a narrow finger sits Cnt.c inside its pad, and the datasheet says where the native device departs from the kit.
+     - Unit test ``narrow_contacts_keep_cnt_c_in_their_pads`` (every width from 150 to 295 nm at one to three fingers).

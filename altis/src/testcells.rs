@@ -109,8 +109,41 @@ pub fn pair_lv() -> MosPair {
     }
 }
 
+// A cascode row 150 nm shorter than the mirror row, whose islands' implant
+// boxes fell under pSD.b apart before each row got one box
+pub fn mirror_lv_short_cascode() -> MosMirror {
+    MosMirror {
+        name: "mirror_lv_short_cascode".into(),
+        polarity: Polarity::P,
+        flavour: Flavour::Lv,
+        w: 2000,
+        l: 1000,
+        cascode_l: Some(850),
+        ratios: vec![1, 1],
+        unit_fingers: 4,
+        outputs: vec!["D0".into(), "D1".into()],
+        gate: "G".into(),
+        cascode_gate: "GC".into(),
+        rail: "VDD".into(),
+        ring_width: 600,
+    }
+}
+
+// The narrowest pair finger that carries three strip tracks and keeps Mn.b
+// from the gate track
+pub fn pair_lv_narrow() -> MosPair {
+    MosPair { name: "pair_lv_narrow".into(), w: 1320, ..pair_lv() }
+}
+
 pub fn mos_plans() -> Result<Vec<Plan>, String> {
-    Ok(vec![mirror_hv().plan()?, mirror_lv().plan()?, pair_hv().plan()?, pair_lv().plan()?])
+    Ok(vec![
+        mirror_hv().plan()?,
+        mirror_lv().plan()?,
+        pair_hv().plan()?,
+        pair_lv().plan()?,
+        mirror_lv_short_cascode().plan()?,
+        pair_lv_narrow().plan()?,
+    ])
 }
 
 // A built test cell, with its placement record if it is an array

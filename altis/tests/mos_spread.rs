@@ -156,8 +156,10 @@ fn three_sigma(kind: Kind, shares: &[f64]) -> f64 {
 enum Cell {
     MirrorHv,
     MirrorLv,
+    MirrorLvShortCascode,
     PairHv,
     PairLv,
+    PairLvNarrow,
 }
 
 struct Figure {
@@ -172,15 +174,17 @@ impl Cell {
         match self {
             Cell::MirrorHv => "mirror_hv",
             Cell::MirrorLv => "mirror_lv",
+            Cell::MirrorLvShortCascode => "mirror_lv_short_cascode",
             Cell::PairHv => "pair_hv",
             Cell::PairLv => "pair_lv",
+            Cell::PairLvNarrow => "pair_lv_narrow",
         }
     }
 
     fn family(self) -> &'static str {
         match self {
             Cell::MirrorHv | Cell::PairHv => "hv",
-            Cell::MirrorLv | Cell::PairLv => "lv",
+            Cell::MirrorLv | Cell::MirrorLvShortCascode | Cell::PairLv | Cell::PairLvNarrow => "lv",
         }
     }
 
@@ -193,8 +197,10 @@ impl Cell {
                 ratio("err2_pct", ["XM0", "XM2"], "mirror_hv_spread2"),
             ],
             Cell::MirrorLv => vec![ratio("err1_pct", ["XM0", "XM1"], "mirror_lv_spread")],
+            Cell::MirrorLvShortCascode => vec![ratio("err1_pct", ["XM0", "XM1"], "mirror_lv_short_cascode_spread")],
             Cell::PairHv => vec![offset("pair_hv_offset")],
             Cell::PairLv => vec![offset("pair_lv_offset")],
+            Cell::PairLvNarrow => vec![offset("pair_lv_narrow_offset")],
         }
     }
 
@@ -473,6 +479,11 @@ fn mirror_lv_spread() {
 }
 
 #[test]
+fn mirror_lv_short_cascode_spread() {
+    spread(Cell::MirrorLvShortCascode);
+}
+
+#[test]
 fn pair_hv_offset() {
     spread(Cell::PairHv);
 }
@@ -480,6 +491,11 @@ fn pair_hv_offset() {
 #[test]
 fn pair_lv_offset() {
     spread(Cell::PairLv);
+}
+
+#[test]
+fn pair_lv_narrow_offset() {
+    spread(Cell::PairLvNarrow);
 }
 
 // ------------------------------------------------------------------------------

@@ -169,19 +169,26 @@ impl Mos {
 
         // Contact column as the kit's PCells draw it: one contact centred, or
         // the first and last at Cnt.c from the finger ends and the others
-        // spread evenly between them, each floored to the grid.
+        // spread evenly between them, each floored to the grid. A narrow
+        // finger's contact sits in its pad, Cnt.c from the pad's edges,
+        // because the channel of an odd number of grid steps is centred on the
+        // pad only to a grid step.
         let count = ((self.w - 2 * CNT_C + CNT_B) / (CNT_A + CNT_B)).max(1);
         let spare = self.w - 2 * CNT_C - count * CNT_A;
-        let column_y: Vec<i64> = (0..count)
-            .map(|c| {
-                let gap = if count == 1 {
-                    (spare / 2).div_euclid(GRID) * GRID
-                } else {
-                    c * spare / ((count - 1) * GRID) * GRID
-                };
-                y0 + CNT_C + c * CNT_A + gap
-            })
-            .collect();
+        let column_y: Vec<i64> = if self.narrow() {
+            vec![CNT_C]
+        } else {
+            (0..count)
+                .map(|c| {
+                    let gap = if count == 1 {
+                        (spare / 2).div_euclid(GRID) * GRID
+                    } else {
+                        c * spare / ((count - 1) * GRID) * GRID
+                    };
+                    y0 + CNT_C + c * CNT_A + gap
+                })
+                .collect()
+        };
         let (first, last) = (column_y[0], column_y[column_y.len() - 1] + CNT_A);
 
         let mut activ = Vec::new();
@@ -359,6 +366,24 @@ mod tests {
             }
             let metal = g.metal[0];
             assert!(column.iter().all(|c| c.y0 - metal.y0 >= M1_C1 && metal.y1 - c.y1 >= M1_C1), "w {w}: Metal1 endcap");
+        }
+    }
+
+    // every narrow width, odd grid steps included, at one to three fingers
+    #[test]
+    fn narrow_contacts_keep_cnt_c_in_their_pads() {
+        for w in (ACT_A..CNT_A + 2 * CNT_C).step_by(GRID as usize) {
+            for fingers in 1..=3 {
+                let m = Mos { polarity: Polarity::N, flavour: Flavour::Lv, w, l: 130, fingers };
+                let g = m.geometry().unwrap();
+                for (k, column) in g.contacts.iter().enumerate() {
+                    let pad = g.activ[k];
+                    for c in column {
+                        let least = (c.x0 - pad.x0).min(pad.x1 - c.x1).min(c.y0 - pad.y0).min(pad.y1 - c.y1);
+                        assert!(least >= CNT_C, "w {w}, {fingers} fingers, strip {k}: contact {least} nm from its pad edge");
+                    }
+                }
+            }
         }
     }
 

@@ -114,36 +114,62 @@ impl GuardRing {
         Ok(out)
     }
 
-    // A contact sits on each corner where the centre lines of two sides
-    // cross, so that no side leaves a stretch near its corner uncontacted.
+    // Rows along the bottom and top run the full outer width, with a contact
+    // on each corner where the centre lines of two sides cross, so that no
+    // side leaves a stretch near its corner uncontacted. The columns start
+    // one contact pitch in from the outer corners.
+    fn rows(&self) -> Result<Vec<(i64, i64)>, String> {
+        let outer = self.outer();
+        let centre_lead = (self.width - CNT_A) / 2;
+        Self::row(outer.x0, outer.x1, centre_lead, centre_lead)
+    }
+
+    fn columns(&self) -> Result<Vec<(i64, i64)>, String> {
+        let outer = self.outer();
+        let column_lead = (self.width - CNT_A) / 2 + CNT_A + CNT_B;
+        Self::row(outer.y0, outer.y1, column_lead, column_lead + GRID)
+    }
+
     pub fn contacts(&self) -> Result<Vec<Rect>, String> {
         let outer = self.outer();
-        let w = self.width;
-        let centre_lead = (w - CNT_A) / 2;
+        let centre_lead = (self.width - CNT_A) / 2;
         let mut out = Vec::new();
-        let rows = Self::row(outer.x0, outer.x1, centre_lead, centre_lead)?;
+        let rows = self.rows()?;
         for y in [outer.y0 + centre_lead, outer.y1 - centre_lead - CNT_A] {
             out.extend(rows.iter().map(|&(a, b)| Rect::new(a, y, b, y + CNT_A)));
         }
-        let column_lead = centre_lead + CNT_A + CNT_B;
-        let columns = Self::row(outer.y0, outer.y1, column_lead, column_lead + GRID)?;
+        let columns = self.columns()?;
         for x in [outer.x0 + centre_lead, outer.x1 - centre_lead - CNT_A] {
             out.extend(columns.iter().map(|&(a, b)| Rect::new(x, a, x + CNT_A, b)));
         }
         Ok(out)
     }
 
-    // Grows the inner box in grid steps until every side can carry its row
+    // Grows the inner box in grid steps until every side can carry its row.
+    // The width and the height are grown apart, because the rows depend on
+    // the one and the columns on the other, and a common step suits both
+    // only for some boxes.
     pub fn fitted(self) -> Result<GuardRing, String> {
-        let mut last = String::new();
-        for step in 0..=(CNT_A + CNT_B) / GRID {
-            let ring = GuardRing { inner: self.inner.grown(step * GRID), ..self };
-            match ring.validate().and_then(|_| ring.contacts()) {
-                Ok(_) => return Ok(ring),
-                Err(e) => last = e,
+        self.validate()?;
+        let steps = (CNT_A + CNT_B) / GRID;
+        let grown = |dx: i64, dy: i64| GuardRing {
+            inner: Rect::new(self.inner.x0 - dx, self.inner.y0 - dy, self.inner.x1 + dx, self.inner.y1 + dy),
+            ..self
+        };
+        let first = |fits: &dyn Fn(i64) -> Result<(), String>| -> Result<i64, String> {
+            let mut last = String::new();
+            for step in 0..=steps {
+                match fits(step * GRID) {
+                    Ok(()) => return Ok(step * GRID),
+                    Err(e) => last = e,
+                }
             }
-        }
-        Err(format!("guard ring around {:?} cannot carry its contact rows: {last}", self.inner))
+            Err(last)
+        };
+        let cause = |e: String| format!("guard ring around {:?} cannot carry its contact rows: {e}", self.inner);
+        let dx = first(&|d| grown(d, 0).rows().map(|_| ())).map_err(cause)?;
+        let dy = first(&|d| grown(0, d).columns().map(|_| ())).map_err(cause)?;
+        Ok(grown(dx, dy))
     }
 
     pub fn cell_name(&self) -> String {
@@ -257,6 +283,27 @@ mod tests {
         assert!(fitted.contacts().is_ok());
         let none = GuardRing { inner: Rect::new(0, 0, 100, 100), ..ring() };
         assert!(none.contacts().is_err());
+    }
+
+    // Boxes of every width and height over a contact pitch and a half, each
+    // of which a common growth of both failed for some
+    #[test]
+    fn width_and_height_fit_apart() {
+        let mut common_failed = 0;
+        for dx in (0..=510).step_by(10) {
+            for dy in (0..=510).step_by(10) {
+                let r = GuardRing { inner: Rect::new(0, 0, 5000 + dx, 3000 + dy), ..ring() };
+                let fitted = r.fitted().unwrap_or_else(|e| panic!("{dx} by {dy}: {e}"));
+                assert!(fitted.contacts().is_ok());
+                let grown = (fitted.inner.width() - r.inner.width(), fitted.inner.height() - r.inner.height());
+                assert!(grown.0 <= 2 * (CNT_A + CNT_B) && grown.1 <= 2 * (CNT_A + CNT_B), "{dx} by {dy}: grown {grown:?}");
+                let common = (0..=(CNT_A + CNT_B) / GRID).any(|step| GuardRing { inner: r.inner.grown(step * GRID), ..r }.contacts().is_ok());
+                if !common {
+                    common_failed += 1;
+                }
+            }
+        }
+        assert!(common_failed > 0, "no box of the sweep needs the growths apart");
     }
 
     #[test]

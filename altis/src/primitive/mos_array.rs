@@ -4,7 +4,7 @@
 
 use crate::cell::{Cell, Library, PinUse};
 use crate::device::mos::{Flavour, Head, Mos, Polarity};
-use crate::geom::{Point, Rect};
+use crate::geom::{Point, Rect, GRID};
 use crate::primitive::guard_ring::{GuardRing, RingKind};
 use crate::primitive::placement::{self, Entry, Header};
 use crate::tech::sg13g2::*;
@@ -93,6 +93,19 @@ pub struct Finger {
     pub rule: String,
 }
 
+// An array size must be an even number of grid steps. An odd one puts a gate
+// centre on a half nanometre, which the record cannot hold, or the strip
+// tracks of a finger's middle off the grid.
+fn even_steps(cell: &str, parameter: &str, value: i64) -> Result<(), String> {
+    if value % (2 * GRID) != 0 {
+        return Err(format!(
+            "{cell}: {parameter} {value} nm is not a whole number of {} nm steps, which puts gate centres or strip tracks off the {GRID} nm grid",
+            2 * GRID
+        ));
+    }
+    Ok(())
+}
+
 // Half of a row of slots, spread so that every group keeps pace with its
 // share; the row is this half and its mirror image, so every group has its
 // centroid on the row's centre.
@@ -129,13 +142,16 @@ impl Plan {
         }
         for (r, row) in self.rows.iter().enumerate() {
             row.device.validate()?;
+            even_steps(&self.name, &format!("row {r} w"), row.device.w)?;
+            even_steps(&self.name, &format!("row {r} l"), row.device.l)?;
             if row.device.fingers != FINGERS {
                 return Err(format!("{}: islands have {FINGERS} fingers", self.name));
             }
             let tracks = self.tracks(r).len() as i64;
-            if tracks * TRACK_PITCH - MN_B > row.device.w {
+            let (low, high) = self.track_span(row)?;
+            if tracks * TRACK_PITCH - MN_B > high - low {
                 return Err(format!(
-                    "{}: {tracks} tracks do not fit over a finger {} nm wide",
+                    "{}: {tracks} tracks do not fit over a finger {} nm wide and keep Mn.b from its gate track",
                     self.name, row.device.w
                 ));
             }
@@ -161,6 +177,19 @@ impl Plan {
         }
         out.sort_by_key(|net| (self.ports.iter().position(|p| p == net).unwrap_or(usize::MAX), net.clone()));
         out
+    }
+
+    // Span of a row's strip tracks over its fingers, from the row's Activ.
+    // The first gate track runs over the gate heads, outside the Activ, and
+    // the strip tracks keep Mn.b from it.
+    fn track_span(&self, row: &Row) -> Result<(i64, i64), String> {
+        let (_, _, pad) = row.device.head(row.head)?.ok_or("a row without a gate head")?;
+        let gate = pad.centre().y;
+        Ok(match row.head {
+            Head::Below => ((gate + TRACK / 2 + MN_B).max(0), row.device.w),
+            Head::Above => (0, (gate - TRACK / 2 - MN_B).min(row.device.w)),
+            Head::None => (0, row.device.w),
+        })
     }
 
     fn gate_tracks(&self, row: &Row) -> Vec<String> {
@@ -312,6 +341,22 @@ impl Plan {
             }
         }
 
+        // One pSD and one ThickGateOx box a row over its islands' own boxes.
+        // Islands are centred on the pitch of the widest row, so a row of
+        // shorter gates leaves gaps between the islands' boxes that can fall
+        // under pSD.b or TGO.e.
+        for (r, row) in self.rows.iter().enumerate() {
+            let device = lib.get(&row.device.cell_name(row.head)).ok_or("device cell missing")?;
+            for layer in [PSD, THICKGATEOX] {
+                let Some(own) = device.drawn.iter().filter(|d| d.layer == layer).map(|d| d.shape.bbox()).reduce(|a, b| a.union(&b)) else {
+                    continue;
+                };
+                let first = self.island_origin(r, 0);
+                let last = self.island_origin(r, row.islands.len() - 1);
+                cell.rect(layer, own.shifted(first.x, first.y).union(&own.shifted(last.x, last.y)));
+            }
+        }
+
         // centre strips joined between the rows
         if self.rows.len() == 2 {
             let top_of_first = self.rows[0].device.w;
@@ -401,11 +446,13 @@ impl Plan {
             Ok(())
         };
 
-        // strip tracks over each row, with a via on every strip of the net
+        // strip tracks over each row, centred where the gate track leaves
+        // room, with a via on every strip of the net
         for (r, row) in self.rows.iter().enumerate() {
             let nets = self.tracks(r);
-            let n = nets.len() as i64;
-            let start = self.row_y(r) + (row.device.w - (n * TRACK_PITCH - MN_B)) / 2;
+            let band = nets.len() as i64 * TRACK_PITCH - MN_B;
+            let (low, high) = self.track_span(row)?;
+            let start = self.row_y(r) + ((row.device.w - band) / 2).clamp(low, high - band);
             for (t, net) in nets.iter().enumerate() {
                 let y0 = start + t as i64 * TRACK_PITCH;
                 lay_track(&mut cell, net, y0, y0 + TRACK)?;
@@ -534,6 +581,11 @@ impl MosMirror {
         if self.unit_fingers % (2 * FINGERS) != 0 || self.unit_fingers == 0 {
             return Err(format!("{}: a unit of {} fingers is no whole pair of islands", self.name, self.unit_fingers));
         }
+        even_steps(&self.name, "w", self.w)?;
+        even_steps(&self.name, "l", self.l)?;
+        if let Some(l) = self.cascode_l {
+            even_steps(&self.name, "cascode_l", l)?;
+        }
         let per_unit = self.unit_fingers / FINGERS;
         let slots: Vec<usize> = self.ratios.iter().map(|r| r * per_unit).collect();
         let order = interdigitate(&slots)?;
@@ -636,6 +688,8 @@ impl MosPair {
         if self.islands == 0 || self.islands % rows_count != 0 {
             return Err(format!("{}: {} islands a side do not split over {rows_count} rows", self.name, self.islands));
         }
+        even_steps(&self.name, "w", self.w)?;
+        even_steps(&self.name, "l", self.l)?;
         let per_row = self.islands / rows_count;
         let order = interdigitate(&[per_row, per_row])?;
         let half = order.len() / 2;
@@ -685,6 +739,7 @@ impl MosPair {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::tech::Layer;
     use crate::testcells;
 
     // doubled, so that a half-pitch centre stays an integer
@@ -773,6 +828,152 @@ mod tests {
         let narrow = MosMirror { w: 1000, ..testcells::mirror_hv() };
         let mut lib = Library::default();
         assert!(narrow.plan().unwrap().build(&mut lib).unwrap_err().contains("tracks do not fit"));
+    }
+
+    // Least space or notch of a layer in the flattened cell: the least gap
+    // between two of its shapes that the layer does not fill, None for none
+    fn least_space(lib: &Library, cell: &str, layer: Layer) -> Option<i64> {
+        let rects: Vec<Rect> = lib.flatten(cell).unwrap().iter().filter(|d| d.layer == layer).map(|d| d.shape.bbox()).collect();
+        let region = crate::check::region::Region::from_rects(&rects);
+        let mut least: Option<i64> = None;
+        for (i, a) in rects.iter().enumerate() {
+            for b in &rects[i + 1..] {
+                let (dx, dy) = ((b.x0 - a.x1).max(a.x0 - b.x1), (b.y0 - a.y1).max(a.y0 - b.y1));
+                if dx <= 0 && dy <= 0 {
+                    continue;
+                }
+                let gap = Rect::new(a.x1.min(b.x1), a.y1.min(b.y1), a.x0.max(b.x0), a.y0.max(b.y0));
+                let gap = Rect::new(gap.x0.min(gap.x1), gap.y0.min(gap.y1), gap.x0.max(gap.x1), gap.y0.max(gap.y1));
+                let across = Rect::new(
+                    if dx > 0 { gap.x0 } else { a.x0.max(b.x0) },
+                    if dy > 0 { gap.y0 } else { a.y0.max(b.y0) },
+                    if dx > 0 { gap.x1 } else { a.x1.min(b.x1) },
+                    if dy > 0 { gap.y1 } else { a.y1.min(b.y1) },
+                );
+                if region.covers(&across) {
+                    continue;
+                }
+                let space = if dx > 0 && dy > 0 { ((dx * dx + dy * dy) as f64).sqrt().floor() as i64 } else { dx.max(dy) };
+                least = Some(least.map_or(space, |l: i64| l.min(space)));
+            }
+        }
+        least
+    }
+
+    fn mirror(polarity: Polarity, flavour: Flavour, w: i64, l: i64, cascode_l: Option<i64>) -> MosMirror {
+        MosMirror { polarity, flavour, w, l, cascode_l, ratios: vec![1, 1], outputs: vec!["D0".into(), "D1".into()], ..testcells::mirror_hv() }
+    }
+
+    #[test]
+    fn least_space_of_pieces() {
+        let mut cell = crate::cell::Cell::new("spaces");
+        cell.rect(PSD, Rect::new(0, 0, 100, 100));
+        cell.rect(PSD, Rect::new(100, 0, 200, 100));
+        cell.rect(PSD, Rect::new(500, 0, 600, 100));
+        cell.rect(PSD, Rect::new(900, 400, 1000, 500));
+        cell.rect(METAL2, Rect::new(0, 0, 100, 1000));
+        cell.rect(METAL2, Rect::new(250, 0, 350, 1000));
+        cell.rect(METAL2, Rect::new(0, 900, 350, 1000));
+        cell.rect(METAL3, Rect::new(0, 0, 100, 100));
+        cell.rect(METAL3, Rect::new(250, 0, 350, 100));
+        cell.rect(METAL3, Rect::new(100, 0, 250, 100));
+        let mut lib = Library::default();
+        lib.add(cell).unwrap();
+        assert_eq!(least_space(&lib, "spaces", PSD), Some(300));
+        assert_eq!(least_space(&lib, "spaces", METAL2), Some(150), "a notch of one piece");
+        assert_eq!(least_space(&lib, "spaces", METAL3), None, "a gap filled by a third shape");
+        assert_eq!(least_space(&lib, "spaces", METAL4), None);
+    }
+
+    // The cascode rows of the code read, a little shorter than the mirror
+    // row, and the test cells, whose rows keep pSD.b and TGO.e
+    #[test]
+    fn row_implants_keep_their_spaces() {
+        let cases = [
+            mirror(Polarity::P, Flavour::Lv, 2000, 1000, Some(850)),
+            mirror(Polarity::P, Flavour::Hv, 2000, 1000, Some(900)),
+            mirror(Polarity::N, Flavour::Hv, 2000, 1000, Some(600)),
+            testcells::mirror_hv(),
+        ];
+        for m in cases {
+            let plan = m.plan().unwrap();
+            let mut lib = Library::default();
+            plan.build(&mut lib).unwrap();
+            for (layer, rule) in [(PSD, PSD_B), (THICKGATEOX, TGO_E)] {
+                if let Some(space) = least_space(&lib, &plan.name, layer) {
+                    assert!(space >= rule, "{:?} l {} cascode {:?}: {space} nm between pieces of {layer:?}", m.flavour, m.l, m.cascode_l);
+                }
+            }
+        }
+    }
+
+    // Every width from the old fit limit up, for a mirror of three strip
+    // tracks, a cascoded mirror whose cascode heads lie above, and a pair
+    #[test]
+    fn strip_tracks_keep_mn_b_from_the_gate_track() {
+        let pair = |w: i64| MosPair { w, ..testcells::pair_lv() }.plan();
+        let mut built = 0;
+        for w in (1290..=1500).step_by(10) {
+            let plans = [
+                MosMirror { l: 500, ..mirror(Polarity::N, Flavour::Lv, w, 500, None) }.plan(),
+                mirror(Polarity::P, Flavour::Hv, w, 1000, Some(1000)).plan(),
+                pair(w),
+            ];
+            for plan in plans {
+                let plan = plan.unwrap();
+                let mut lib = Library::default();
+                match plan.build(&mut lib) {
+                    Ok(_) => {
+                        let space = least_space(&lib, &plan.name, METAL2).unwrap();
+                        assert!(space >= MN_B, "{} w {w}: Metal2 {space} nm apart", plan.name);
+                        built += 1;
+                    }
+                    Err(e) => {
+                        assert!(e.contains("keep Mn.b from its gate track"), "{} w {w}: {e}", plan.name);
+                        assert!(w < 1320, "{} w {w} refused", plan.name);
+                    }
+                }
+            }
+        }
+        assert!(built >= 3 * 18, "only {built} cells built");
+    }
+
+    // Every width of an lv nmos mirror from 1290 to 4000 nm in 10 nm steps
+    // builds with its ring, but for the three under the track fit
+    #[test]
+    fn ring_fits_every_mirror_width() {
+        let mut refused = Vec::new();
+        for w in (1290..=4000).step_by(10) {
+            let plan = mirror(Polarity::N, Flavour::Lv, w, 500, None).plan().unwrap();
+            if let Err(e) = plan.build(&mut Library::default()) {
+                assert!(e.contains("keep Mn.b from its gate track"), "w {w}: {e}");
+                refused.push(w);
+            }
+        }
+        assert_eq!(refused, [1290, 1300, 1310]);
+    }
+
+    // sizes of an odd number of grid steps, each named
+    #[test]
+    fn odd_step_sizes_are_refused_by_name() {
+        let mirror = testcells::mirror_hv();
+        for (bad, parameter) in [
+            (MosMirror { l: 2005, ..mirror.clone() }, "l 2005 nm"),
+            (MosMirror { w: 2005, ..mirror.clone() }, "w 2005 nm"),
+            (MosMirror { cascode_l: Some(1005), ..mirror.clone() }, "cascode_l 1005 nm"),
+        ] {
+            let err = bad.plan().unwrap_err();
+            assert!(err.contains(parameter) && err.contains("10 nm steps"), "{err}");
+        }
+        let pair = testcells::pair_lv();
+        assert!(MosPair { l: 1005, ..pair.clone() }.plan().unwrap_err().contains("l 1005 nm"));
+        assert!(MosPair { w: 4005, ..pair.clone() }.plan().unwrap_err().contains("w 4005 nm"));
+        assert!(MosPair { w: 4010, l: 1010, ..pair }.plan().is_ok());
+
+        // a plan put together by hand is held by its rows
+        let mut plan = testcells::pair_lv().plan().unwrap();
+        plan.rows[0].device.l = 1005;
+        assert!(plan.build(&mut Library::default()).unwrap_err().contains("row 0 l 1005 nm"));
     }
 
     #[test]

@@ -3,7 +3,7 @@
 array  = "mirror_hv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 1) at (9120, 5550): drain reaches D0, the record gives D2"
+says   = "finger (2, 1) at (9110, 5550): drain reaches D0, the record gives D2"
 
 [[edit]]
 op     = "move_via"

@@ -4,7 +4,7 @@
 array  = "mirror_hv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 0) at (8620, 3010): drain reaches D0 and D2 through the fingers above it"
+says   = "finger (2, 0) at (8610, 3010): drain reaches D0 and D2 through the fingers above it"
 
 [[edit]]
 op     = "move_via"

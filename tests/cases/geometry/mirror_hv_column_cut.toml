@@ -5,7 +5,7 @@
 array  = "mirror_hv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 1) at (9120, 5550): source on a net with no pin, and no finger has its drain on it"
+says   = "finger (2, 1) at (9110, 5550): source on a net with no pin, and no finger has its drain on it"
 
 [[edit]]
 op     = "delete_column"

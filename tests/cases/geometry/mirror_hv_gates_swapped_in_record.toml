@@ -4,7 +4,7 @@
 array  = "mirror_hv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 0) at (8620, 3010): gate on G, the record gives GC"
+says   = "finger (2, 0) at (8610, 3010): gate on G, the record gives GC"
 
 [[edit]]
 op     = "swap_gates"

@@ -3,7 +3,7 @@
 array  = "mirror_lv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 0) at (5490, 2860): gate drawn as sg13_lv_pmos, the record gives sg13_lv_nmos"
+says   = "finger (2, 0) at (5410, 2860): gate drawn as sg13_lv_pmos, the record gives sg13_lv_nmos"
 
 [[edit]]
 op     = "cover_island"

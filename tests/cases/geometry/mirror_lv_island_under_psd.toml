@@ -3,7 +3,7 @@
 array  = "mirror_lv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 0) at (5490, 2860): gate lies under pSD and outside NWell, as neither nmos nor pmos"
+says   = "finger (2, 0) at (5410, 2860): gate lies under pSD and outside NWell, as neither nmos nor pmos"
 
 [[edit]]
 op     = "cover_island"

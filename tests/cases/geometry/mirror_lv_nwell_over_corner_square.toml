@@ -7,4 +7,4 @@ says   = "bottom side: 0.360 um2 of the ring's Activ under pSD lies in NWell"
 [[edit]]
 op    = "add_rect"
 layer = "NWell"
-rect  = [27110, -600, 27710, 0]
+rect  = [26950, -600, 27550, 0]

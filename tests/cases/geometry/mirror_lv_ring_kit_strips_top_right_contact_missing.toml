@@ -3,7 +3,7 @@
 array  = "mirror_lv"
 expect = "fail"
 check  = "ring"
-says   = "top side: 215 nm without a contact next to a corner square"
+says   = "top side: 305 nm without a contact next to a corner square"
 
 [[edit]]
 op = "kit_strips"

@@ -7,5 +7,5 @@ says   = "record: unit 2 lists other gate sizes than unit 0"
 
 [[edit]]
 op   = "record_replace"
-from = "grid = [2, 0]\norigin_nm = [8620, 3010]\norientation = \"R0\"\ngate_nm = [2000, 2000]"
-to   = "grid = [2, 0]\norigin_nm = [8620, 3010]\norientation = \"R0\"\ngate_nm = [2000, 1995]"
+from = "grid = [2, 0]\norigin_nm = [8610, 3010]\norientation = \"R0\"\ngate_nm = [2000, 2000]"
+to   = "grid = [2, 0]\norigin_nm = [8610, 3010]\norientation = \"R0\"\ngate_nm = [2000, 1995]"

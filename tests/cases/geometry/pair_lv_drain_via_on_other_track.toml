@@ -3,7 +3,7 @@
 array  = "pair_lv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 0) at (5445, 4310): drain reaches DB, the record gives DA"
+says   = "finger (2, 0) at (5410, 4300): drain reaches DB, the record gives DA"
 
 [[edit]]
 op     = "move_via"

@@ -3,7 +3,7 @@
 array  = "pair_lv"
 expect = "fail"
 check  = "units"
-says   = "finger (0, 0) at (2175, 4310): gate on no pin, the record gives VSS"
+says   = "finger (0, 0) at (2140, 4300): gate on no pin, the record gives VSS"
 
 [[edit]]
 op  = "float_dummy"

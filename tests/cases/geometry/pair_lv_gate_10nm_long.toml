@@ -3,7 +3,7 @@
 array  = "pair_lv"
 expect = "fail"
 check  = "units"
-says   = "finger (4, 0) at (8715, 4310): gate 1010 by 4000 nm, the record gives 1000 by 4000 nm"
+says   = "finger (4, 0) at (8680, 4300): gate 1010 by 4000 nm, the record gives 1000 by 4000 nm"
 
 [[edit]]
 op     = "long_gate"

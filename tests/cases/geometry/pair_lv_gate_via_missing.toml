@@ -2,7 +2,7 @@
 array  = "pair_lv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 0) at (5445, 4310): gate on no pin"
+says   = "finger (2, 0) at (5410, 4300): gate on no pin"
 
 [[edit]]
 op     = "drop_gate_via"

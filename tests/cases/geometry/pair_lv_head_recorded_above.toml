@@ -2,9 +2,9 @@
 array  = "pair_lv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 0) at (5445, 4310): gate head below the Activ as at R0, the record gives MX"
+says   = "finger (2, 0) at (5410, 4300): gate head below the Activ as at R0, the record gives MX"
 
 [[edit]]
 op   = "record_replace"
-from = "grid = [2, 0]\norigin_nm = [5445, 4310]\norientation = \"R0\""
-to   = "grid = [2, 0]\norigin_nm = [5445, 4310]\norientation = \"MX\""
+from = "grid = [2, 0]\norigin_nm = [5410, 4300]\norientation = \"R0\""
+to   = "grid = [2, 0]\norigin_nm = [5410, 4300]\norientation = \"MX\""

@@ -3,7 +3,7 @@
 array  = "pair_lv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 0) at (5445, 4310): gate on INP, the record gives INN"
+says   = "finger (2, 0) at (5410, 4300): gate on INP, the record gives INN"
 
 [[edit]]
 op     = "swap_gates"

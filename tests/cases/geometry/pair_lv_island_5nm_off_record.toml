@@ -2,7 +2,7 @@
 array  = "pair_lv"
 expect = "fail"
 check  = "units"
-says   = "gate at (2180, 4310) is not in the record"
+says   = "gate at (2145, 4300) is not in the record"
 
 [[edit]]
 op     = "move_island"

@@ -2,7 +2,7 @@
 array  = "pair_lv"
 expect = "fail"
 check  = "units"
-says   = "recorded finger (1, 0) has no gate at (3555, 4310)"
+says   = "recorded finger (1, 0) has no gate at (3520, 4300)"
 
 [[edit]]
 op     = "delete_island"

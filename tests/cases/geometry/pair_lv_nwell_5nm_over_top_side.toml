@@ -1,4 +1,4 @@
-# The NWell box beside the top side moved 5 nm onto the ring, 21.68 um by
+# The NWell box beside the top side moved 5 nm onto the ring, 21.61 um by
 # 5 nm of the top side
 array  = "pair_lv"
 expect = "fail"

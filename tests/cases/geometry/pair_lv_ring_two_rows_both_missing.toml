@@ -1,10 +1,10 @@
 # The two-row ring with the contact nearest the middle of the bottom side
 # taken from both rows at the same place, which leaves two gaps and the
-# contact (180 + 160 + 180 nm)
+# contact (185 + 160 + 185 nm)
 array  = "pair_lv"
 expect = "fail"
 check  = "ring"
-says   = "bottom side: 520 nm without a contact"
+says   = "bottom side: 530 nm without a contact"
 
 [[edit]]
 op = "grow_ring"

@@ -2,7 +2,7 @@
 array  = "pair_lv"
 expect = "fail"
 check  = "units"
-says   = "finger (2, 0) at (5445, 4310): drain reaches DA, the record gives DB"
+says   = "finger (2, 0) at (5410, 4300): drain reaches DA, the record gives DB"
 
 [[edit]]
 op     = "swap_terminals"

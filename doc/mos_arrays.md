@@ -1,10 +1,10 @@
 # MosMirror and MosPair datasheet
 
-`MosMirror` and `MosPair` place native sg13_lv or sg13_hv transistors in rows of two-finger islands, interdigitate the groups so that every group has its centroid on the row centre, end each row with a dummy island and close the cell with a guard ring of the kind that the polarity needs. Four test cells are signed off. `mirror_hv` is the cascoded hv pmos source of the bias generator with outputs 1:1:2, `pair_hv` is the hv pmos input pair of the integrator amplifier as a cross-coupled quad, and `mirror_lv` and `pair_lv` prove the same code with lv nmos devices.
+`MosMirror` and `MosPair` place native sg13_lv or sg13_hv transistors in rows of two-finger islands, interdigitate the groups so that every group has its centroid on the row centre, end each row with a dummy island and close the cell with a guard ring of the kind that the polarity needs. Six test cells are signed off. `mirror_hv` is the cascoded hv pmos source of the bias generator with outputs 1:1:2, `pair_hv` is the hv pmos input pair of the integrator amplifier as a cross-coupled quad, and `mirror_lv` and `pair_lv` prove the same code with lv nmos devices. `mirror_lv_short_cascode` and `pair_lv_narrow` hold the generator at two sizes where an earlier version broke design rules: an lv pmos mirror whose cascode row is 150 nm shorter than its mirror row, and the narrowest lv nmos pair finger that carries three strip tracks.
 
 ## 1 Devices
 
-The device cells are drawn by `Mos` in `altis/src/device/mos.rs` from polarity, flavour (lv or hv), finger width w, length l and finger count. Source and drain strips alternate from the left, so neighbouring fingers share every inner strip. Each strip carries one column of contacts and Metal1 as wide as the contacts. A single contact is centred in the finger width. Otherwise the first and last contact lie at Cnt.c from the ends of the finger and the others are spread evenly between them, each on the 5 nm grid below its even place, as the kit's PCells draw them. A finger narrower than two Cnt.c and a contact gets contact pads of that size, and its gate then keeps Gat.d from the pads, as the kit draws it. The pmos devices carry pSD over the Activ (pSD.c) and the gate (pSD.i or pSD.i1) and an NWell box (NW.c or NW.c1). The hv devices carry ThickGateOx over the Activ (TGO.a) and the gate (TGO.c), and for pmos over the NWell box as well. A device cell used in an array has a gate head, a poly bar 300 nm high at Gat.c beyond one end of the Activ that joins the fingers, with its contacts and a Metal1 pad.
+The device cells are drawn by `Mos` in `altis/src/device/mos.rs` from polarity, flavour (lv or hv), finger width w, length l and finger count. Source and drain strips alternate from the left, so neighbouring fingers share every inner strip. Each strip carries one column of contacts and Metal1 as wide as the contacts. A single contact is centred in the finger width. Otherwise the first and last contact lie at Cnt.c from the ends of the finger and the others are spread evenly between them, each on the 5 nm grid below its even place, as the kit's PCells draw them. A finger narrower than two Cnt.c and a contact gets contact pads of that size, with its contact Cnt.c inside the pad, and its gate then keeps Gat.d from the pads, as the kit draws it. At such widths of an odd number of grid steps (155 nm, 165 nm and 215 to 295 nm) the kit's PCell draws no contact at all, so there the native device follows its own rule. The channel is then centred on the pad only to a grid step, and the contact keeps to the pad. The pmos devices carry pSD over the Activ (pSD.c) and the gate (pSD.i or pSD.i1) and an NWell box (NW.c or NW.c1). The hv devices carry ThickGateOx over the Activ (TGO.a) and the gate (TGO.c), and for pmos over the NWell box as well. A device cell used in an array has a gate head, a poly bar 300 nm high at Gat.c beyond one end of the Activ that joins the fingers, with its contacts and a Metal1 pad.
 
 The SPICE card takes the kit's model name and the total width over the fingers, as the kit's subcircuits read it (for example `sg13_hv_pmos w=4u l=2u ng=2` for two fingers of 2 µm).
 
@@ -31,14 +31,27 @@ The groups are placed by `interdigitate`. It spreads the islands of half a row s
 | `mirror_lv` | d B A B B A B d, fingers 2 µm by 1 µm | |
 | `pair_hv` | d A B B A d, fingers 10 µm by 2.5 µm | d B A A B d |
 | `pair_lv` | d A B B A d, fingers 4 µm by 1 µm | |
+| `mirror_lv_short_cascode` | d A B B A d, fingers 2 µm by 1 µm | cascodes over the same islands, fingers 2 µm by 0.85 µm |
+| `pair_lv_narrow` | d A B B A d, fingers 1.32 µm by 1 µm | |
 
 Here A, B and C are the outputs D0, D1 and D2 of a mirror or the sides of a pair, and d a dummy island.
 
-Every strip is widened to 290 nm of Metal1, so that a Via1 has its end-cap enclosure on every side. Horizontal Metal2 tracks run over the fingers of each row, one for each net of its strips, and drop a Via1 on every strip of their net. The gate heads lie under a Metal2 track of their own, and a second gate net of the row (the other input of a pair) has a track further out, reached by a Metal1 stub from each head of that net. Every track runs out over the guard ring to the right, where a Metal3 riser of its net joins the tracks of that net in both rows and carries the pin at its top. The tracks of the rail end on the left side of the ring with a Via1, so that the ring, the sources of a mirror and the dummies are one net.
+Every island sits on the pitch of the widest row, so a row of shorter gates has wider gaps between its islands. Each device cell draws its own pSD and ThickGateOx boxes, so each row also gets one box of each that spans its islands' boxes. Without it, a cascode row between about 80 and 225 nm shorter than the mirror row leaves gaps of 2·(l − l_cascode) − 150 nm between the islands' boxes, under pSD.b (310 nm) or TGO.e (860 nm).
+
+Every strip is widened to 290 nm of Metal1, so that a Via1 has its end-cap enclosure on every side. Horizontal Metal2 tracks run over the fingers of each row, one for each net of its strips, and drop a Via1 on every strip of their net. The tracks of a row are centred over its fingers where they can be, and otherwise moved away from the gate heads. The first gate track lies 185 nm outside the Activ, so the strip tracks start at least Mn.b − 185 nm = 25 nm inside it, and a finger must be at least 25 nm wider than its tracks (500 nm a track less Mn.b). Three tracks take 1315 nm, so the narrowest finger that carries them is 1320 nm, as in `pair_lv_narrow`. The gate heads lie under a Metal2 track of their own, and a second gate net of the row (the other input of a pair) has a track further out, reached by a Metal1 stub from each head of that net. Every track runs out over the guard ring to the right, where a Metal3 riser of its net joins the tracks of that net in both rows and carries the pin at its top. The tracks of the rail end on the left side of the ring with a Via1, so that the ring, the sources of a mirror and the dummies are one net.
 
 In `mirror_hv` the drain of each mirror island and the source of the cascode island above it are joined by a straight Metal1 column across the 540 nm between the rows (two Gat.c end caps and Gat.b). The internal nets X0 to X2 also have a Metal2 track each over the mirror row, which joins the islands of one output, so the layout holds the three internal nets of the schematic.
 
-The guard ring keeps 300 nm, plus its implant or well margin, outside the bounding box of the device cells (their pSD, NWell and ThickGateOx boxes included) and of the gate wiring. An nmos cell has a p+ substrate ring (`psub`, Activ under pSD with a margin of 200 nm). A pmos cell has an n-well ring (`nwell`): Activ without pSD and an NWell over the ring and everything inside it, 240 nm beyond the ring's Activ (NW.e), so the wells of all islands and the ring are one well on the rail. Both kinds are drawn by `GuardRing`, with the contact rows and corner contacts of the HbtArray ring.
+The guard ring keeps 300 nm, plus its implant or well margin, outside the bounding box of the device cells (their pSD, NWell and ThickGateOx boxes included) and of the gate wiring. An nmos cell has a p+ substrate ring (`psub`, Activ under pSD with a margin of 200 nm). A pmos cell has an n-well ring (`nwell`): Activ without pSD and an NWell over the ring and everything inside it, 240 nm beyond the ring's Activ (NW.e), so the wells of all islands and the ring are one well on the rail. Both kinds are drawn by `GuardRing`, with the contact rows and corner contacts of the HbtArray ring. The ring grows the box it surrounds by whole grid steps until its rows and columns each fit a whole number of contacts at Cnt.b to Cnt.b + 5 nm. The width and the height are grown apart, because the rows depend on the one and the columns on the other. A common step for both, as an earlier version took, left no fit for about 9% of mirror widths (25 of the 272 widths of an lv nmos mirror from 1290 to 4000 nm in 10 nm steps), and drew the rings of `mirror_hv`, `mirror_lv` and `pair_lv` 20, 160 and 70 nm wider and `pair_lv` 20 nm taller than they need to be. Those three cells were redrawn with the tighter rings, which moves every gate centre of their records by (−10, 0), (−80, 0) and (−35, −10) nm and the coordinates in the messages of their geometry cases alike.
+
+The arrays refuse some descriptions before drawing, each with a message that names the cell and the cause.
+
+| refused | because |
+|---|---|
+| w, l or cascode_l of an odd number of 5 nm steps | a gate centre falls on a half nanometre, which the record cannot hold, or a strip track of a finger's middle falls off the grid |
+| a finger too narrow for its strip tracks and Mn.b from the gate track | the tracks would short or break Mn.b |
+| more than two rows, islands of other than two fingers, rows of unequal length | the track plan holds one or two rows of two-finger islands |
+| a group with an odd number of islands | a mirrored row needs an even count |
 
 ## 3 Ports
 
@@ -57,6 +70,11 @@ The test cells have the following ports, in the order of the subcircuit.
 | | TAIL | Metal3 riser, top | ANALOG | common source |
 | | VDD | Metal1, bottom side of the ring | POWER | n-well and dummies |
 | `pair_lv` | INP, INN, DA, DB, TAIL | Metal3 riser, top | ANALOG | as in `pair_hv` |
+| | VSS | Metal1, bottom side of the ring | GROUND | substrate and dummies |
+| `mirror_lv_short_cascode` | D0, D1 | Metal3 riser, top | ANALOG | cascode drains, 1:1 |
+| | G, GC | Metal3 riser, top | ANALOG | mirror gate and cascode gate |
+| | VDD | Metal1, bottom side of the ring | POWER | sources, n-well, dummies |
+| `pair_lv_narrow` | INP, INN, DA, DB, TAIL | Metal3 riser, top | ANALOG | as in `pair_hv` |
 | | VSS | Metal1, bottom side of the ring | GROUND | substrate and dummies |
 
 ## 4 Placement
@@ -79,41 +97,51 @@ The contact rows of a side are read as for the HBT arrays (HbtArray datasheet, s
 
 The checks do not judge islands of other than two fingers (they are reported as faults), more than one series device, a whole array moved consistently onto another source net, or the Metal2 tracks that join the islands of one internal net. The units of one group share their terminal and are not told apart. A gate size must match exactly, so the case just past that limit is a gate 10 nm long, because 5 nm at each end keeps the centre. Well and implant enclosures of the devices are judged by DRC in sign-off.
 
-Of the 80 MOS cases in `tests/cases/geometry/`, 79 give their expected verdicts, and `misses.toml` lists the other, `mirror_hv_contact_next_to_corner_shifted_180nm`, whose moved contact leaves a 360 nm hole that reaches into a tied corner square (HbtArray datasheet, section 4.2). DRC catches it, because the contact then lies 5 nm from its neighbour. Eighteen pass: the four cells as built, groups 5 nm off in x and in y, a series level 5 nm off, a ring contact gap of exactly 185 nm, a 400 nm n-well ring, the rings of `pair_lv` grown outwards by 160 and 200 nm and of `mirror_hv` by 200 nm with their contacts in place, a 1000 nm ring of `pair_lv` with two contact rows, the contacts of `pair_lv` and `mirror_hv` redrawn as the kit's tap strips, an NWell box abutting the top side of `pair_lv`, and `pair_lv` with its Metal2 drawn as paths with flush ends, or with square ends and a point midway along each. The others fail on the check that they aim at: vias and gate heads moved to another track, the X column cut, floating dummies, a long gate, poly across a drain, missing thick oxide, an island under pSD or drawn as pmos, orientations and records swapped or missing an entry, islands of two groups swapped (side A of `pair_lv` 1635 nm off), groups and levels just past 5 nm in x and in y, 5 nm gaps in the ring's Activ and Metal1, a narrow ring, a missing contact row, a contact moved 10 nm, a pSD patch on the n-well ring, cuts in the well, an NWell box over the top side of the substrate ring of `mirror_lv` (16.986 µm²) and of `pair_lv` (13.008 µm²) or 5 nm onto it (21.68 µm by 5 nm, 0.108 µm²), the middle contact of the bottom side taken from both rows of the two-row ring (520 nm), the contact of a kit strip across the edge of a corner square removed (`mirror_lv` 215 nm, `pair_hv` 235 nm), NWell over a corner square of `mirror_lv`, Metal2 paths with round ends, and records with a missing or garbled gate key, a ring kind that does not suit the device, an orientation of `R180`, a missing GDS, record or gate layer.
+Of the 80 MOS cases in `tests/cases/geometry/`, 79 give their expected verdicts, and `misses.toml` lists the other, `mirror_hv_contact_next_to_corner_shifted_180nm`, whose moved contact leaves a 360 nm hole that reaches into a tied corner square (HbtArray datasheet, section 4.2). DRC catches it, because the contact then lies 5 nm from its neighbour. Eighteen pass: the four cells as built, groups 5 nm off in x and in y, a series level 5 nm off, a ring contact gap of exactly 185 nm, a 400 nm n-well ring, the rings of `pair_lv` grown outwards by 160 and 200 nm and of `mirror_hv` by 200 nm with their contacts in place, a 1000 nm ring of `pair_lv` with two contact rows, the contacts of `pair_lv` and `mirror_hv` redrawn as the kit's tap strips, an NWell box abutting the top side of `pair_lv`, and `pair_lv` with its Metal2 drawn as paths with flush ends, or with square ends and a point midway along each. The others fail on the check that they aim at: vias and gate heads moved to another track, the X column cut, floating dummies, a long gate, poly across a drain, missing thick oxide, an island under pSD or drawn as pmos, orientations and records swapped or missing an entry, islands of two groups swapped (side A of `pair_lv` 1635 nm off), groups and levels just past 5 nm in x and in y, 5 nm gaps in the ring's Activ and Metal1, a narrow ring, a missing contact row, a contact moved 10 nm, a pSD patch on the n-well ring, cuts in the well, an NWell box over the top side of the substrate ring of `mirror_lv` (16.890 µm²) and of `pair_lv` (12.966 µm²) or 5 nm onto it (21.61 µm by 5 nm, 0.108 µm²), the middle contact of the bottom side taken from both rows of the two-row ring (530 nm), the contact of a kit strip across the edge of a corner square removed (`mirror_lv` 305 nm, `pair_hv` 235 nm), NWell over a corner square of `mirror_lv`, Metal2 paths with round ends, and records with a missing or garbled gate key, a ring kind that does not suit the device, an orientation of `R180`, a missing GDS, record or gate layer.
 
 The planted fault `row_repeated` of `signoff/primitives.toml` builds each row from its half and the same half again instead of its mirror image. The ABBA row of `pair_lv` becomes ABAB, and the centroid check reports side A at -1635.0 nm and side B at +1635.0 nm in x, half the island pitch of 3.27 µm. The units of `mirror_hv` no longer pair up and its record is refused. The cross-coupled quad of `pair_hv` becomes ABAB over BABA, which is still common-centroid, so its check passes.
 
 ## 6 Figures
 
-The figures below come from `signoff run signoff/primitives.toml` on the extracted layouts at commits 4e3d756 and c02b2b8, which give the same figures, which ends in SIGNOFF PASS with DRC, LVS, LEF, the rows of all six test cells and the four planted faults. The mismatch rows run 30 samples at tt (3.3 V, 30 °C) with the kit's mismatch sections and seeds 1 to 30.
+The figures below come from `signoff run signoff/primitives.toml` on the extracted layouts at commit RUNCOMMIT, which ends in SIGNOFF PASS with DRC, LVS, LEF, the rows of all eight test cells and the four planted faults. The mismatch rows run 30 samples at tt (3.3 V, 30 °C) with the kit's mismatch sections and seeds 1 to 30.
 
-The mirrors are fed 1 µA into D0 with the gate on D0 (through the cascode in `mirror_hv`, whose cascode gate sits 0.5 V below the mirror gate), and every output is held at the voltage of D0. The ratio error is the output current over its ratio times the current of D0, less one. The pairs take a 2 µA tail with the drains held at fixed voltages, and the offset is the differential input that equalises the drain currents, found from the current difference at zero input and the transconductance between zero and 1 mV. The lv benches run from a 1.2 V supply of their own. Without mismatch every figure is zero within 1e-4 % or 1e-12 mV on the extracted netlist at tt.
+The mirrors are fed 1 µA into D0 with the gate on D0 (through the cascode in `mirror_hv` and `mirror_lv_short_cascode`, whose cascode gates sit 0.5 V and 0.2 V below the mirror gate), and every output is held at the voltage of D0. The ratio error is the output current over its ratio times the current of D0, less one. The pairs take a 2 µA tail with the drains held at fixed voltages, and the offset is the differential input that equalises the drain currents, found from the current difference at zero input and the transconductance between zero and 1 mV. The lv benches run from a 1.2 V supply of their own. In `mirror_lv_short_cascode` the cascode gate 0.2 V below the mirror gate leaves 57 mV above saturation on the mirror devices and 73 mV on the cascodes at tt, and keeps both saturated at the slow and fast corners.
 
-The hand value of each spread is Pelgrom's, with the kit's mismatch parameters (Avt of 4.5 mV·µm for hv pmos and 3.9 mV·µm for lv nmos, and the mobility factor 0.4 %·µm and 0.5 %·µm), the total area of each device, and gm/Id from the bench itself at tt without mismatch (12.08, 28.38, 21.84 and 29.83 per volt). For a mirror, σ(ΔI/I) combines (gm/Id)·σ(ΔVt) and σ(Δβ/β) of the reference and the output. For a pair, σ(Vos) combines σ(ΔVt) of both sides and (Id/gm)·σ(Δβ/β). The width and length terms are left out. In simulation alone they give at most 0.81 % of 3 sigma in `mirror_hv` and 0.28 mV in `pair_hv`, which add about 1 % and 2 % in quadrature.
+Without mismatch, the same decks on the extracted netlists at tt give every figure within 1e-4 % or 1e-12 mV of zero, except `mirror_lv_short_cascode` at -4.9e-4 %. Its two thin-oxide gates draw about 3 pA each from D0, which the bench counts as reference current.
+
+The hand value of each spread is Pelgrom's, with the kit's mismatch parameters (Avt of 4.5 mV·µm for hv pmos, 3.9 mV·µm for lv nmos and 2.2 mV·µm for lv pmos, and the mobility factor 0.4 %·µm, 0.5 %·µm and 0.33 %·µm), the total area of each device, and gm/Id from the bench itself at tt without mismatch (12.08, 28.38, 21.84, 29.83, 22.01 and 26.28 per volt, in the order of the table). For a mirror, σ(ΔI/I) combines (gm/Id)·σ(ΔVt) and σ(Δβ/β) of the reference and the output. For a pair, σ(Vos) combines σ(ΔVt) of both sides and (Id/gm)·σ(Δβ/β). The width and length terms and the cascodes are left out. In simulation alone the width and length terms give at most 0.81 % of 3 sigma in `mirror_hv` and 0.28 mV in `pair_hv`, which add about 1 % and 2 % in quadrature, and the cascodes of `mirror_lv_short_cascode` give 0.07 %.
 
 | row | figure | extracted layout | hand value | limit |
 |---|---|---|---|---|
-| `mirror_hv_spread` | sigma of the D1 error (%) | 2.365 | 1.928 | 1.285 to 2.891 |
-| `mirror_hv_ratio` | mean ± 3 sigma of the D1 error (%) | -6.52 to 7.67 | ± 5.78 | ± 8.674 |
-| `mirror_hv_spread2` | sigma of the D2 error (%) | 1.850 | 1.669 | 1.113 to 2.504 |
-| `mirror_hv_ratio2` | mean ± 3 sigma of the D2 error (%) | -5.08 to 6.02 | ± 5.01 | ± 7.512 |
-| `mirror_lv_spread` | sigma of the D1 error (%) | 3.575 | 4.798 | 3.198 to 7.196 |
-| `mirror_lv_ratio` | mean ± 3 sigma of the D1 error (%) | -12.63 to 8.82 | ± 14.39 | ± 21.59 |
+| `mirror_hv_spread` | sigma of the D1 error (%) | 1.944 | 1.928 | 1.285 to 2.891 |
+| `mirror_hv_ratio` | mean ± 3 sigma of the D1 error (%) | -5.93 to 5.74 | ± 5.78 | ± 8.674 |
+| `mirror_hv_spread2` | sigma of the D2 error (%) | 1.657 | 1.669 | 1.113 to 2.504 |
+| `mirror_hv_ratio2` | mean ± 3 sigma of the D2 error (%) | -4.58 to 5.36 | ± 5.01 | ± 7.512 |
+| `mirror_lv_spread` | sigma of the D1 error (%) | 3.565 | 4.798 | 3.198 to 7.196 |
+| `mirror_lv_ratio` | mean ± 3 sigma of the D1 error (%) | -11.44 to 9.95 | ± 14.39 | ± 21.59 |
 | `pair_hv_offset` | sigma of the offset (mV) | 0.3647 | 0.4504 | 0.3003 to 0.6756 |
 | `pair_hv_vos` | mean ± 3 sigma of the offset (mV) | -1.195 to 0.993 | ± 1.351 | ± 2.027 |
 | `pair_lv_offset` | sigma of the offset (mV) | 1.185 | 1.380 | 0.9201 to 2.070 |
 | `pair_lv_vos` | mean ± 3 sigma of the offset (mV) | -3.42 to 3.69 | ± 4.140 | ± 6.211 |
+| `mirror_lv_short_cascode_spread` | sigma of the D1 error (%) | 1.953 | 2.426 | 1.618 to 3.640 |
+| `mirror_lv_short_cascode_ratio` | mean ± 3 sigma of the D1 error (%) | -5.23 to 6.49 | ± 7.279 | ± 10.92 |
+| `pair_lv_narrow_offset` | sigma of the offset (mV) | 2.489 | 2.403 | 1.602 to 3.605 |
+| `pair_lv_narrow_vos` | mean ± 3 sigma of the offset (mV) | -7.81 to 7.13 | ± 7.209 | ± 10.81 |
 
-The sigma rows lie a factor of 1.5 either side of the hand value, so a run without mismatch fails as well as one with too much. The 3-sigma rows hold both ends of the mean ± 3 sigma within 1.5 times the hand value, so a systematic error of the layout counts against them. A sample sigma of 30 samples has a spread of about 13 % of itself, and `mirror_lv_spread` lies at 0.75 of its hand value, 12 % above its lower limit. `make test` runs the same benches on the schematics with 100 samples each and holds the 3-sigma spread within a factor of 1.5 of the hand value, which the test computes from the kit's mismatch files and the schematic's sizes.
+The sigma rows lie a factor of 1.5 either side of the hand value, so a run without mismatch fails as well as one with too much. The 3-sigma rows hold both ends of the mean ± 3 sigma within 1.5 times the hand value, so a systematic error of the layout counts against them. A sample sigma of 30 samples has a spread of about 13 % of itself. `mirror_lv_spread` lies at 0.74 of its hand value, 11 % above its lower limit, and `mirror_lv_short_cascode_spread` at 0.81, 21 % above its. `make test` runs the same benches on the schematics with 100 samples each and holds the 3-sigma spread within a factor of 1.5 of the hand value, which the test computes from the kit's mismatch files and the schematic's sizes (0.955 and 0.930 of the hand value for the two newer cells).
+
+The redrawn rings of `mirror_hv`, `mirror_lv` and `pair_lv` and the row boxes of pSD and ThickGateOx changed the order in which the extraction lists the devices, so each seed draws other values for each device. The spreads of `mirror_hv` moved from 2.365 % and 1.850 % at commit c02b2b8 to 1.944 % and 1.657 %, and that of `mirror_lv` from 3.575 % to 3.565 %. The devices, their sizes and their places relative to each other are the same, and every row passes at both.
 
 | cell | width by height | area | limit |
 |---|---|---|---|
-| `mirror_hv` | 59.01 µm by 9.37 µm | 552.9 µm² | at most 608 µm² |
-| `mirror_lv` | 30.25 µm by 6.27 µm | 189.7 µm² | at most 208 µm² |
+| `mirror_hv` | 58.99 µm by 9.37 µm | 552.7 µm² | at most 608 µm² |
+| `mirror_lv` | 30.09 µm by 6.27 µm | 188.7 µm² | at most 208 µm² |
 | `pair_hv` | 43.91 µm by 26.06 µm | 1144.3 µm² | at most 1258 µm² |
-| `pair_lv` | 24.62 µm by 8.68 µm | 213.6 µm² | at most 234 µm² |
+| `pair_lv` | 24.55 µm by 8.655 µm | 212.5 µm² | at most 234 µm² |
+| `mirror_lv_short_cascode` | 24.79 µm by 9.07 µm | 224.8 µm² | at most 247 µm² |
+| `pair_lv_narrow` | 24.55 µm by 5.935 µm | 145.7 µm² | at most 160 µm² |
 
-Each area bound is the drawn area plus 10 %.
+Each area bound is the drawn area plus 10 %, taken when the cell was first signed off.
 
 ## 7 Open points
 
