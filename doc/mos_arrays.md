@@ -103,7 +103,7 @@ The planted fault `row_repeated` of `signoff/primitives.toml` builds each row fr
 
 ## 6 Figures
 
-The figures below come from `signoff run signoff/primitives.toml` on the extracted layouts at commit RUNCOMMIT, which ends in SIGNOFF PASS with DRC, LVS, LEF, the rows of all eight test cells and the four planted faults. The mismatch rows run 30 samples at tt (3.3 V, 30 °C) with the kit's mismatch sections and seeds 1 to 30.
+The figures below come from `signoff run signoff/primitives.toml` on the extracted layouts at commit a08b1a0, which ends in SIGNOFF PASS with DRC, LVS, LEF, the rows of all eight test cells and the four planted faults. The mismatch rows run 30 samples at tt (3.3 V, 30 °C) with the kit's mismatch sections and seeds 1 to 30.
 
 The mirrors are fed 1 µA into D0 with the gate on D0 (through the cascode in `mirror_hv` and `mirror_lv_short_cascode`, whose cascode gates sit 0.5 V and 0.2 V below the mirror gate), and every output is held at the voltage of D0. The ratio error is the output current over its ratio times the current of D0, less one. The pairs take a 2 µA tail with the drains held at fixed voltages, and the offset is the differential input that equalises the drain currents, found from the current difference at zero input and the transconductance between zero and 1 mV. The lv benches run from a 1.2 V supply of their own. In `mirror_lv_short_cascode` the cascode gate 0.2 V below the mirror gate leaves 57 mV above saturation on the mirror devices and 73 mV on the cascodes at tt, and keeps both saturated at the slow and fast corners.
 
