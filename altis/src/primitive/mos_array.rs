@@ -185,10 +185,10 @@ impl Plan {
     fn track_span(&self, row: &Row) -> Result<(i64, i64), String> {
         let (_, _, pad) = row.device.head(row.head)?.ok_or("a row without a gate head")?;
         let gate = pad.centre().y;
-        Ok(match row.head {
-            Head::Below => ((gate + TRACK / 2 + MN_B).max(0), row.device.w),
-            Head::Above => (0, (gate - TRACK / 2 - MN_B).min(row.device.w)),
-            Head::None => (0, row.device.w),
+        Ok(if row.head == Head::Above {
+            (0, (gate - TRACK / 2 - MN_B).min(row.device.w))
+        } else {
+            ((gate + TRACK / 2 + MN_B).max(0), row.device.w)
         })
     }
 

@@ -32,6 +32,18 @@ The four MOS test cells of commit c02b2b8 add the rows below. The sign-off and `
 
 The primitives sign-off took 145 s of CPU before the MOS cells, so they cost about 126 s. The four benches of 30 samples take about 12 s of CPU each (48 s), measured with `signoff sim --schematic --samples 30` on the schematics. Each run is an operating point that spends most of its time reading the kit's models. The rest, DRC, LVS and extraction of four more cells and the fourth fault, which rebuilds the crate, was not measured step by step. Sign-off's own report gives 13 s of wall time for all spec rows and 40 s for the four faults in the clean-clone run, against 28 s for three faults before. In `make test`, the cargo tests take 12.6 s of the wall time and the document scripts, which now draw six cells, about 27 s. Of the cargo tests, the Monte Carlo of `altis/tests/mos_spread.rs` takes 4.8 s (it runs 25 copies of each bench in one deck, so that the models are read once for 25 draws), and the geometry cases 1.0 s. The whole run grew from about 21 core-minutes (7.4 at commit d7b36b3 and 13.5 for the `bias` bench) to 23.7.
 
+### 1.2 Geometry check repairs and two more MOS cells
+
+The repairs of `altis check` add 63 geometry cases and the path comparison with KLayout, and the generator repairs add the test cells `mirror_lv_short_cascode` and `pair_lv_narrow` with a bench of 30 mismatch samples each. The rows below were measured with `/usr/bin/time` on the same 8-core machine at commit a08b1a0, and the whole run from a clean clone at commit 8a1b567, which differs from a08b1a0 only in the datasheet.
+
+| step | wall time | CPU time | core-minutes |
+|---|---|---|---|
+| `make test` once built (adds the cases, the path comparison and the Monte Carlo of the two cells on their schematics) | 39.8 s | 54.2 s | 0.90 |
+| `signoff run signoff/primitives.toml` (eight cells, six benches of 30 mismatch samples, four geometry faults) | 49.7 s | 243 s | 4.1 |
+| whole `.ci/run` from a clean clone, both sign-off runs included | 223 s | 1064 s | 17.7 |
+
+The geometry cases take 1.3 s of CPU and the path comparison 0.7 s. The whole run took less CPU than the 23.7 core-minutes of section 1.1, although it does more. Most of a run is the `bias` bench of the tsense sign-off, whose CPU time was not taken apart in either run, so the difference is not explained here.
+
 ## 2 Headroom
 
 A whole run took 7.4 of the 110 core-minutes at commit d7b36b3, most of it compiling the crate, its tests and the three patched copies of the geometry faults. The `bias` bench adds 13.5 core-minutes, well over the 8 core-minutes that the architecture estimates for the resolution, operating-point, bias, amplifier and comparator benches together. The levers, in order, are fewer resets (the replica sweeps can follow the first operating point directly), decks of their own for the transient rows, so that the rows at 3.3 V do not repeat the sweeps, and a coarser time step in the start-up transient (its maximum step is 50 ns over 1.25 ms for the 1 ms ramp). The sensor's benches are not written yet, and the estimate of the architecture for them (about 100 core-minutes, with the changes of the design review's finding C11) stands until each bench is measured here.
