@@ -399,3 +399,30 @@ A read of the MOS code at commit e1fad0f, with the descriptions driven at other 
      - minor
      - The contact of a narrow finger sits Cnt.c inside its pad, and the datasheet says where the native device departs from the kit.
      - Unit test ``narrow_contacts_keep_cnt_c_in_their_pads`` (every width from 150 to 295 nm at one to three fingers).
+
+A probe of the repaired generator at commit a08b1a0 built 70,676 descriptions of mirrors and pairs with ``altis check`` and a spacing check of its own, and ran the kit's KLayout DRC on 394 array cells and 2,232 bare devices. It confirmed K1 to K5 at every size it tried and found the faults below, all older than the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K6
+     - A cascoded mirror with outputs, gate, cascode gate or rail named X0 or X1, its internal nets, was drawn with that port merged into the internal net, and ``x0`` passed ``altis check`` while its SPICE view shorted each cascode.
+     - serious
+     - A port of a cascoded mirror named like an internal net, in any case, is refused, and so is any net that differs from a port only in case.
+     - Unit test ``clashing_names_are_refused``.
+   * - K7
+     - A port given twice (gate D0, outputs D0 and D0, gate and cascode gate both G, tail DA) was refused as "port D0 reaches no track". Odd island counts of a row, a ratio of 0, short lengths and bad ring widths were refused without the cell's name or with figures that the description does not hold.
+     - minor
+     - Each is refused before drawing with the cell's name and the cause.
+     - Unit test ``clashing_names_are_refused``.
+   * - K8
+     - A pmos array whose Activ lies more than 20 µm from the ring breaks LU.a (hv pmos mirror of w 18.9 µm, l 2 µm, cascode l 1 µm, ratios 1:1:2), because the ring is the only tie.
+     - serious
+     - None yet. Inner ties or a refusal by distance belong with the first array that needs such sizes. The MosMirror and MosPair datasheet, section 7, gives the limit, and sign-off's DRC catches LU.a in every signed-off cell.
+     - Sign-off DRC of each cell. No test of the generator.

@@ -140,8 +140,25 @@ impl Plan {
         if self.rows.is_empty() || self.rows.len() > 2 {
             return Err(format!("{}: {} rows, and the track plan holds one or two", self.name, self.rows.len()));
         }
+        // SPICE folds case, so ports and internal nets are told apart
+        // without it
+        let mut seen: Vec<String> = Vec::new();
+        for port in &self.ports {
+            if seen.contains(&port.to_lowercase()) {
+                return Err(format!("{}: port {port} is given twice, or twice but for case", self.name));
+            }
+            seen.push(port.to_lowercase());
+        }
+        for row in &self.rows {
+            for net in row.islands.iter().flat_map(|i| [&i.outer, &i.centre, &i.gate]) {
+                if !self.ports.contains(net) && seen.contains(&net.to_lowercase()) {
+                    return Err(format!("{}: a port differs from the internal net {net} only in case", self.name));
+                }
+            }
+        }
+
         for (r, row) in self.rows.iter().enumerate() {
-            row.device.validate()?;
+            row.device.validate().map_err(|e| format!("{}: row {r}: {e}", self.name))?;
             even_steps(&self.name, &format!("row {r} w"), row.device.w)?;
             even_steps(&self.name, &format!("row {r} l"), row.device.l)?;
             if row.device.fingers != FINGERS {
@@ -277,7 +294,7 @@ impl Plan {
             RingKind::NWell => NW_E,
         };
         let inner = inner.ok_or("no device to ring")?.grown(RING_CLEARANCE + margin);
-        GuardRing { kind, inner, width: self.ring_width, implant_margin: margin }.fitted()
+        GuardRing { kind, inner, width: self.ring_width, implant_margin: margin }.fitted().map_err(|e| format!("{}: {e}", self.name))
     }
 
     // Builds the cell and returns its placement record
@@ -581,6 +598,19 @@ impl MosMirror {
         if self.unit_fingers % (2 * FINGERS) != 0 || self.unit_fingers == 0 {
             return Err(format!("{}: a unit of {} fingers is no whole pair of islands", self.name, self.unit_fingers));
         }
+        if let Some(k) = self.ratios.iter().position(|&r| r == 0) {
+            return Err(format!("{}: output {} has a ratio of 0 and no unit", self.name, self.outputs[k]));
+        }
+
+        // a cascoded mirror names its internal nets X0, X1 and so on
+        if self.cascode_l.is_some() {
+            let ports = self.outputs.iter().chain([&self.gate, &self.cascode_gate, &self.rail]);
+            for port in ports {
+                if (0..self.ratios.len()).any(|g| format!("X{g}").eq_ignore_ascii_case(port)) {
+                    return Err(format!("{}: port {port} takes the name of an internal net of the cascoded mirror", self.name));
+                }
+            }
+        }
         even_steps(&self.name, "w", self.w)?;
         even_steps(&self.name, "l", self.l)?;
         if let Some(l) = self.cascode_l {
@@ -691,6 +721,9 @@ impl MosPair {
         even_steps(&self.name, "w", self.w)?;
         even_steps(&self.name, "l", self.l)?;
         let per_row = self.islands / rows_count;
+        if per_row % 2 != 0 {
+            return Err(format!("{}: {} islands a side leave {per_row} a row, and an ABBA row takes an even number", self.name, self.islands));
+        }
         let order = interdigitate(&[per_row, per_row])?;
         let half = order.len() / 2;
         let device = Mos { polarity: self.polarity, flavour: self.flavour, w: self.w, l: self.l, fingers: FINGERS };
@@ -951,6 +984,41 @@ mod tests {
             }
         }
         assert_eq!(refused, [1290, 1300, 1310]);
+    }
+
+    // descriptions whose names clash, each refused with its cause
+    #[test]
+    fn clashing_names_are_refused() {
+        let cascoded = mirror(Polarity::P, Flavour::Lv, 2000, 1000, Some(800));
+        let cases = [
+            (MosMirror { outputs: vec!["X0".into(), "X1".into()], ..cascoded.clone() }.plan(), "port X0 takes the name of an internal net"),
+            (MosMirror { gate: "x1".into(), ..cascoded.clone() }.plan(), "port x1 takes the name of an internal net"),
+            (MosMirror { gate: "D0".into(), ..cascoded.clone() }.plan(), "port D0 is given twice"),
+            (MosMirror { outputs: vec!["D0".into(), "d0".into()], ..cascoded.clone() }.plan(), "port d0 is given twice"),
+            (MosMirror { cascode_gate: "G".into(), ..cascoded.clone() }.plan(), "port G is given twice"),
+            (MosPair { tail: "DA".into(), ..testcells::pair_lv() }.plan(), "port DA is given twice"),
+            (MosMirror { ratios: vec![1, 0], ..cascoded.clone() }.plan(), "output D1 has a ratio of 0"),
+            (MosPair { islands: 3, ..testcells::pair_lv() }.plan(), "3 islands a side leave 3 a row"),
+            (MosPair { islands: 2, quad: true, ..testcells::pair_hv() }.plan(), "2 islands a side leave 1 a row"),
+        ];
+        for (planned, cause) in cases {
+            let err = match planned {
+                Ok(plan) => plan.build(&mut Library::default()).unwrap_err(),
+                Err(e) => e,
+            };
+            assert!(err.contains(cause), "expected '{cause}' in '{err}'");
+        }
+
+        // an uncascoded mirror has no internal nets to clash with
+        let plain = MosMirror { outputs: vec!["X0".into(), "X1".into()], cascode_l: None, ..cascoded.clone() };
+        assert!(plain.plan().unwrap().build(&mut Library::default()).is_ok());
+
+        // short lengths and narrow rings name the cell
+        let short = MosMirror { cascode_l: Some(400), ..mirror(Polarity::N, Flavour::Hv, 2000, 1000, None) };
+        let err = short.plan().unwrap().build(&mut Library::default()).unwrap_err();
+        assert!(err.starts_with("mirror_hv: row 1: sg13_hv_nmos: length 400 nm"), "{err}");
+        let ring = MosMirror { ring_width: 605, ..cascoded.clone() };
+        assert!(ring.plan().unwrap().build(&mut Library::default()).unwrap_err().starts_with("mirror_hv: guard ring"));
     }
 
     // sizes of an odd number of grid steps, each named

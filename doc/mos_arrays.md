@@ -51,7 +51,9 @@ The arrays refuse some descriptions before drawing, each with a message that nam
 | w, l or cascode_l of an odd number of 5 nm steps | a gate centre falls on a half nanometre, which the record cannot hold, or a strip track of a finger's middle falls off the grid |
 | a finger too narrow for its strip tracks and Mn.b from the gate track | the tracks would short or break Mn.b |
 | more than two rows, islands of other than two fingers, rows of unequal length | the track plan holds one or two rows of two-finger islands |
-| a group with an odd number of islands | a mirrored row needs an even count |
+| a group with an odd number of islands in a row, a pair whose islands leave an odd number a row, a ratio of 0 | a mirrored row needs an even count of every group |
+| a port given twice, also when the two differ only in case, and a port of a cascoded mirror named like its internal nets X0, X1 and so on | SPICE folds case, and the port would be wired to another net |
+| a length under the kit's minimum, a finger under Act.a, a ring too narrow for a contact row or of an odd number of grid steps | the rules of the device or the ring |
 
 ## 3 Ports
 
@@ -147,6 +149,7 @@ Each area bound is the drawn area plus 10 %, taken when the cell was first signe
 
 The following are not covered yet.
 
+- The only tie of an array is its guard ring. A pmos array whose Activ lies more than 20 µm from the ring's n-well tie breaks the latch-up rule LU.a, which the generator does not refuse. With two rows this happens above a finger width of about 18.5 to 19 µm, with one row above about 38 µm, and only where the cell is more than about 40 µm wide inside the ring. A probe of the generator found `MosMirror` hv pmos of w 18.9 µm, l 2 µm, cascode l 1 µm and ratios 1:1:2 failing LU.a in the kit's DRC while w 18.8 µm passes. nmos arrays of that size also exceed the distance that LU.b gives, which the kit's deck does not flag. Sign-off's DRC catches LU.a in any cell that it signs off.
 - The PCell comparison covers the sizes listed in section 1. An hv nmos narrower than 0.3 µm, below the kit's own minimum, would differ in ThickGateOx, because the PCell does not move that box with the raised channel. It is not tested.
 - The mismatch rows run at tt only, which is where sign-off draws its samples, and the extraction has no wire resistance (`parasitics = "rc"` is not set). At DC and these currents the wiring carries no voltage drop that matters, but this was not simulated.
 - The kit's models take no layout-dependent stress from the extracted netlist, so the equal diffusion around every finger is not credited in any figure.
