@@ -203,6 +203,7 @@ fn path_outline(path: &GdsPath) -> Result<Vec<Rect>, String> {
         return Err(format!("an odd width of {width} nm, which puts its edges off the 1 nm grid"));
     }
     let half = width / 2;
+
     // repeated points dropped, and a point midway along a straight run
     let mut points: Vec<(i64, i64)> = Vec::new();
     for p in &path.xy {

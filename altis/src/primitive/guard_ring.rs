@@ -285,8 +285,8 @@ mod tests {
         assert!(none.contacts().is_err());
     }
 
-    // Boxes of every width and height over a contact pitch and a half, each
-    // of which a common growth of both failed for some
+    // Boxes over a contact pitch and a half of widths and heights, for some
+    // of which no common growth of both fits
     #[test]
     fn width_and_height_fit_apart() {
         let mut common_failed = 0;
