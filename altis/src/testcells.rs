@@ -115,17 +115,10 @@ pub fn mirror_lv_short_cascode() -> MosMirror {
     MosMirror {
         name: "mirror_lv_short_cascode".into(),
         polarity: Polarity::P,
-        flavour: Flavour::Lv,
-        w: 2000,
-        l: 1000,
         cascode_l: Some(850),
         ratios: vec![1, 1],
-        unit_fingers: 4,
-        outputs: vec!["D0".into(), "D1".into()],
-        gate: "G".into(),
-        cascode_gate: "GC".into(),
         rail: "VDD".into(),
-        ring_width: 600,
+        ..mirror_lv()
     }
 }
 

@@ -268,10 +268,7 @@ fn edit_ring(lib: &mut Library, ring: &RingCell, edit: &Table, n: &str) -> bool 
             let line = Point::new(line.x + dx, line.y + dy);
             let cell = lib.cells.iter_mut().find(|c| c.name == ring.name).unwrap();
             // first and last count only the contacts inside the side's own piece
-            let own = |r: &Rect| {
-                let m = r.centre();
-                !["first", "last"].contains(&which.as_str()) || (side.x0 <= m.x && m.x < side.x1 && side.y0 <= m.y && m.y < side.y1)
-            };
+            let own = |r: &Rect| !["first", "last"].contains(&which.as_str()) || centre_in(&side, r);
             let on_line = |r: &Rect| {
                 own(r) && if horizontal { r.y0 < line.y && line.y < r.y1 } else { r.x0 < line.x && line.x < r.x1 }
             };
@@ -342,9 +339,7 @@ fn edit_ring(lib: &mut Library, ring: &RingCell, edit: &Table, n: &str) -> bool 
                 .filter(|d| d.layer == CONT)
                 .map(|d| {
                     let r = d.shape.bbox();
-                    let c = r.centre();
-                    let on = |s: &&Rect| s.x0 <= c.x && c.x < s.x1 && s.y0 <= c.y && c.y < s.y1;
-                    let side = ring.sides.iter().position(|s| on(&s)).unwrap_or_else(|| panic!("case {n}: a contact on no side"));
+                    let side = ring.sides.iter().position(|s| centre_in(s, &r)).unwrap_or_else(|| panic!("case {n}: a contact on no side"));
                     let (dx, dy) = outwards(side, offset);
                     r.shifted(dx, dy)
                 })
@@ -462,6 +457,12 @@ fn edit_ring(lib: &mut Library, ring: &RingCell, edit: &Table, n: &str) -> bool 
     true
 }
 
+// centre of `r` inside `piece`, a piece owning its lower and left edges
+fn centre_in(piece: &Rect, r: &Rect) -> bool {
+    let c = r.centre();
+    piece.x0 <= c.x && c.x < piece.x1 && piece.y0 <= c.y && c.y < piece.y1
+}
+
 // shift `by` away from the hole, for a side in the order of side_index
 fn outwards(side: usize, by: i64) -> (i64, i64) {
     [(0, -by), (0, by), (-by, 0), (by, 0)][side]
@@ -499,8 +500,8 @@ fn rect_of(edit: &Table, key: &str) -> Rect {
 }
 
 fn grid_of(edit: &Table, key: &str) -> (usize, usize) {
-    let grid = edit[key].as_array().unwrap();
-    (grid[0].as_integer().unwrap() as usize, grid[1].as_integer().unwrap() as usize)
+    let (col, row) = grid_of_i64(edit, key);
+    (col as usize, row as usize)
 }
 
 // two instances exchange their unit
@@ -579,15 +580,16 @@ fn as_path(b: &GdsBoundary, ends: &str, n: &str) -> Option<GdsPath> {
     if across % 2 != 0 {
         return None;
     }
-    let (path_type, pull) = match ends {
-        "flush" => (0, 0),
-        "square" => (2, across / 2),
-        "round" => (1, 0),
-        "flush_middle" => (10, 0),
-        "flush_twice" => (11, 0),
-        "square_middle" => (12, across / 2),
-        "custom_zero" => (4, 0),
-        other => panic!("case {n}: ends are flush, square or round, not {other}"),
+    // path type, pull of the end points and the extra points written
+    let (path_type, pull, extra) = match ends {
+        "flush" => (0, 0, ""),
+        "square" => (2, across / 2, ""),
+        "round" => (1, 0, ""),
+        "flush_middle" => (0, 0, "middle"),
+        "flush_twice" => (0, 0, "twice"),
+        "square_middle" => (2, across / 2, "middle"),
+        "custom_zero" => (4, 0, ""),
+        other => panic!("case {n}: no path ends {other}"),
     };
     let mut xy = if along_x {
         let y = (y0 + y1) / 2;
@@ -601,12 +603,6 @@ fn as_path(b: &GdsBoundary, ends: &str, n: &str) -> Option<GdsPath> {
     }
 
     // collinear middle point, or every point written twice
-    let (extra, path_type) = match path_type {
-        10 => ("middle", 0),
-        11 => ("twice", 0),
-        12 => ("middle", 2),
-        other => ("", other),
-    };
     if extra == "middle" {
         let mid = GdsPoint::new((xy[0].x + xy[1].x) / 2, (xy[0].y + xy[1].y) / 2);
         xy.insert(1, mid);
