@@ -4,6 +4,7 @@
 
 use crate::cell::Library;
 use crate::device::mos::{Flavour, Polarity};
+use crate::primitive::cap_array::{CapArray, Side};
 use crate::primitive::hbt_array::HbtArray;
 use crate::primitive::mos_array::{MosMirror, MosPair, Plan};
 
@@ -128,6 +129,24 @@ pub fn pair_lv_narrow() -> MosPair {
     MosPair { name: "pair_lv_narrow".into(), w: 1320, ..pair_lv() }
 }
 
+// Sampling capacitors of the integrator: ten 0.25 pF units a side, each
+// side one group with a bottom plate a unit
+pub fn cap_array() -> CapArray {
+    let side = |tag: &str| Side { bottoms: (0..10).map(|k| format!("B{tag}{k}")).collect(), top: format!("T{tag}") };
+    CapArray {
+        name: "cap_array".into(),
+        w: 12860,
+        l: 12860,
+        cols: 5,
+        rows: 2,
+        groups: vec![10],
+        sides: vec![side("P"), side("N")],
+        ground: "VSS".into(),
+        dummy_ring: 1,
+        ring_width: 600,
+    }
+}
+
 pub fn mos_plans() -> Result<Vec<Plan>, String> {
     Ok(vec![
         mirror_hv().plan()?,
@@ -151,6 +170,9 @@ pub fn build(lib: &mut Library) -> Result<Vec<Built>, String> {
         array.build(lib)?;
         built.push(Built { name: array.name.clone(), placement: Some(array.placement()?) });
     }
+    let caps = cap_array();
+    caps.build(lib)?;
+    built.push(Built { name: caps.name.clone(), placement: Some(caps.placement()?) });
     for plan in mos_plans()? {
         let record = plan.build(lib)?;
         built.push(Built { name: plan.name.clone(), placement: Some(record) });

@@ -3,6 +3,7 @@
 // ==============================================================================
 
 pub mod layout;
+pub mod mim;
 pub mod mos;
 pub mod npn;
 pub mod record;
@@ -151,24 +152,33 @@ impl Nets {
 
     // Net of every Metal1 shape that meets `area`, with its pin name
     fn net_at(&mut self, area: &Rect, what: &str) -> Result<Net, String> {
+        self.net_on(METAL1, area, what)
+    }
+
+    fn net_on(&mut self, metal: Layer, area: &Rect, what: &str) -> Result<Net, String> {
         let hits: Vec<usize> =
-            (0..self.shapes.len()).filter(|&k| self.shapes[k].0 == METAL1 && self.shapes[k].1.overlaps(area)).collect();
+            (0..self.shapes.len()).filter(|&k| self.shapes[k].0 == metal && self.shapes[k].1.overlaps(area)).collect();
         let mut roots: Vec<usize> = hits.into_iter().map(|k| self.root(k)).collect();
         roots.sort();
         roots.dedup();
+        let layer = lef_name(metal).unwrap_or("metal");
         match roots.as_slice() {
-            [] => Err(format!("{what} has no Metal1")),
+            [] => Err(format!("{what} has no {layer}")),
             [root] => match self.names.get(root) {
                 None => Ok(Net { root: *root, name: None }),
                 Some(names) if names.len() == 1 => Ok(Net { root: *root, name: names.iter().next().cloned() }),
                 Some(names) => Err(format!("{what} is on a net of pins {}", names.iter().cloned().collect::<Vec<_>>().join(" and "))),
             },
-            _ => Err(format!("{what} meets {} separate Metal1 nets", roots.len())),
+            _ => Err(format!("{what} meets {} separate {layer} nets", roots.len())),
         }
     }
 
     fn name_at(&mut self, area: &Rect, what: &str) -> Result<Option<String>, String> {
         self.net_at(area, what).map(|net| net.name)
+    }
+
+    fn name_on(&mut self, metal: Layer, area: &Rect, what: &str) -> Result<Option<String>, String> {
+        self.net_on(metal, area, what).map(|net| net.name)
     }
 
     // loose pins, then pins that share a net
@@ -562,6 +572,7 @@ pub fn run(cell: &str, gds: &Path, record: &Path) -> Result<Vec<Outcome>, String
     let mut layers = match record.kind {
         Kind::Hbt => vec![EMWIND, TRANS, CONT, ACTIV, PSD, NWELL],
         Kind::Mos => vec![GATPOLY, CONT, ACTIV, PSD, NWELL, THICKGATEOX],
+        Kind::Mim => vec![MIM, VMIM, CONT, ACTIV, PSD, NWELL],
     };
     layers.extend(METALS.iter().map(|m| m.0));
     layers.extend(VIAS.iter().map(|v| v.0));
@@ -581,9 +592,20 @@ pub fn run(cell: &str, gds: &Path, record: &Path) -> Result<Vec<Outcome>, String
             let centres: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
             ("finger", centres, mos::units(&record, &found, &faults), mos::centroid(&record, &found))
         }
+        Kind::Mim => {
+            let (found, mut faults) = mim::find(&flat, &mut nets)?;
+            faults.extend(nets.faults());
+            let centres: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
+            ("unit", centres, mim::units(&record, &found, &faults), mim::centroid(&record, &found))
+        }
     };
     let ring = ring(&record, &flat, &centres, noun, &mut nets);
-    Ok(vec![units, centroid, ring])
+    let mut outcomes = vec![units, centroid, ring];
+    if record.kind == Kind::Mim {
+        let (found, _) = mim::find(&flat, &mut nets)?;
+        outcomes.extend(mim::mirror(&record, &flat, &found));
+    }
+    Ok(outcomes)
 }
 
 // Report lines, each with its own verdict, and whether every check passed

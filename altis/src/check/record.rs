@@ -17,6 +17,7 @@ pub struct RecordInstance {
     pub mirrored: bool,
     pub gate: Option<(i64, i64)>,
     pub gate_net: Option<String>,
+    pub top: Option<String>,
     pub unit: Option<usize>,
     pub group: Option<usize>,
     pub terminal: String,
@@ -27,6 +28,7 @@ pub struct RecordInstance {
 pub enum Kind {
     Hbt,
     Mos,
+    Mim,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -40,10 +42,11 @@ pub struct Record {
     pub groups: Vec<usize>,
     pub instances_per_unit: usize,
     pub ring_width: i64,
+    pub sides: usize,
     pub instances: Vec<RecordInstance>,
 }
 
-const TOP_KEYS: [&str; 12] = [
+const TOP_KEYS: [&str; 14] = [
     "cell",
     "primitive",
     "device",
@@ -55,9 +58,12 @@ const TOP_KEYS: [&str; 12] = [
     "pitch_nm",
     "ring_kind",
     "ring_width_nm",
+    "sides",
+    "unit_nm",
     "instance",
 ];
-const INSTANCE_KEYS: [&str; 9] = ["grid", "origin_nm", "orientation", "gate_nm", "gate_net", "unit", "group", "terminal", "rule"];
+const INSTANCE_KEYS: [&str; 10] =
+    ["grid", "origin_nm", "orientation", "gate_nm", "gate_net", "top", "unit", "group", "terminal", "rule"];
 
 // Unmirrored placements; a mirrored npn13G2 reads as the turn that puts its
 // collector on the same side
@@ -66,9 +72,13 @@ pub const ORIENTATIONS: [&str; 4] = ["R0", "R90", "R180", "R270"];
 // A MOS finger has its gate head below the Activ at R0 and above it at MX
 pub const MOS_ORIENTATIONS: [&str; 2] = ["R0", "MX"];
 
+// A MIM unit is square to its grid and drawn as the kit draws it
+pub const MIM_ORIENTATIONS: [&str; 1] = ["R0"];
+
 // Devices that the checks can find in a layout, with the origin, ring kind
 // and orientations that they read. An npn13G2 has one emitter window, width
-// by height at R0. A MOS finger's gate size comes from its gate_nm entry.
+// by height at R0. A MOS finger's gate size comes from its gate_nm entry,
+// and a MIM unit's size from the record's unit_nm.
 pub struct Device {
     pub name: &'static str,
     pub kind: Kind,
@@ -82,7 +92,7 @@ const fn mos_device(name: &'static str, ring_kind: &'static str) -> Device {
     Device { name, kind: Kind::Mos, window: (0, 0), origin: "gate centre", ring_kind, orientations: &MOS_ORIENTATIONS }
 }
 
-pub const DEVICES: [Device; 5] = [
+pub const DEVICES: [Device; 6] = [
     Device {
         name: "npn13G2",
         kind: Kind::Hbt,
@@ -95,6 +105,14 @@ pub const DEVICES: [Device; 5] = [
     mos_device("sg13_hv_nmos", "psub"),
     mos_device("sg13_lv_pmos", "nwell"),
     mos_device("sg13_hv_pmos", "nwell"),
+    Device {
+        name: "cap_cmim",
+        kind: Kind::Mim,
+        window: (0, 0),
+        origin: "MIM centre",
+        ring_kind: "psub",
+        orientations: &MIM_ORIENTATIONS,
+    },
 ];
 
 // GDS coordinates are 32-bit
@@ -183,6 +201,28 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         _ => return Err("record: ring_width_nm is missing or not a positive integer".into()),
     };
 
+    // MIM arrays give their unit size and their sides, one or two mirrored
+    let (window, sides) = if model.kind == Kind::Mim {
+        let (w, l) = pair(&table, "unit_nm", "record")?;
+        if w <= 0 || l <= 0 {
+            return Err(format!("record: unit_nm [{w}, {l}] is not a positive size"));
+        }
+        let sides = match table.get("sides") {
+            Some(Value::Integer(n)) if *n == 1 || *n == 2 => *n as usize,
+            Some(other) => return Err(format!("record: sides {other} is neither 1 nor 2")),
+            None => return Err("record: sides is missing".into()),
+        };
+        if groups.len() % sides != 0 {
+            return Err(format!("record: {} groups do not split into {sides} mirrored sides", groups.len()));
+        }
+        ((in_gds(w, "unit_nm", "record")?, in_gds(l, "unit_nm", "record")?), sides)
+    } else {
+        if let Some(key) = ["sides", "unit_nm"].into_iter().find(|k| table.contains_key(*k)) {
+            return Err(format!("record: {key} is read for MIM arrays, not for {device}"));
+        }
+        (model.window, 1)
+    };
+
     let entries = match table.get("instance") {
         Some(Value::Array(a)) if !a.is_empty() => a,
         _ => return Err("record: no [[instance]] is listed".into()),
@@ -213,11 +253,16 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         in_gds(origin.1, "origin_nm", &at)?;
         let orientation = one_of(t, "orientation", model.orientations, Some(&device), &at)?;
         let turns = ORIENTATIONS.iter().position(|o| *o == orientation).unwrap_or(0) as u8;
-        if model.kind == Kind::Hbt {
+        if model.kind != Kind::Mos {
             if let Some(key) = ["gate_nm", "gate_net"].into_iter().find(|k| t.contains_key(*k)) {
                 return Err(format!("{at}: {key} is read for MOS devices, not for {device}"));
             }
         }
+        let top = match model.kind {
+            Kind::Mim => Some(string(t, "top", &at)?),
+            _ if t.contains_key("top") => return Err(format!("{at}: top is read for MIM units, not for {device}")),
+            _ => None,
+        };
         let (gate, gate_net) = match model.kind {
             Kind::Mos => {
                 let (l, w) = pair(t, "gate_nm", &at)?;
@@ -226,7 +271,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
                 }
                 (Some((in_gds(l, "gate_nm", &at)?, in_gds(w, "gate_nm", &at)?)), Some(string(t, "gate_net", &at)?))
             }
-            Kind::Hbt => (None, None),
+            Kind::Hbt | Kind::Mim => (None, None),
         };
         instances.push(RecordInstance {
             grid: pair(t, "grid", &at)?,
@@ -235,6 +280,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
             mirrored: orientation == "MX",
             gate,
             gate_net,
+            top,
             unit,
             group,
             terminal: string(t, "terminal", &at)?,
@@ -289,6 +335,15 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         if i.unit.is_some() && i.terminal == ground {
             return Err(format!("record: unit {} is on the ground {ground}", i.unit.unwrap_or(0)));
         }
+        match (&i.top, i.unit) {
+            (Some(net), None) if *net != ground => {
+                return Err(format!("record: dummy at {:?} has its top plate on {net}, not on the ground {ground}", i.grid));
+            }
+            (Some(net), Some(u)) if *net == ground => {
+                return Err(format!("record: unit {u} has its top plate on the ground {ground}"));
+            }
+            _ => {}
+        }
         match (&i.gate_net, i.unit) {
             (Some(net), None) if *net != ground => {
                 return Err(format!("record: dummy at {:?} has its gate on {net}, not on the ground {ground}", i.grid));
@@ -306,12 +361,13 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         cell: name,
         device,
         kind: model.kind,
-        window: model.window,
+        window,
         ring_kind,
         ground,
         groups,
         instances_per_unit,
         ring_width,
+        sides,
         instances,
     })
 }
@@ -389,6 +445,57 @@ mod tests {
             ));
         }
         text
+    }
+
+    // Two mirrored sides of one unit each, with a dummy on either side
+    fn mim() -> String {
+        let mut text = String::from(
+            "cell = \"a\"\nprimitive = \"CapArray\"\ndevice = \"cap_cmim\"\norigin = \"MIM centre\"\n\
+             ground = \"VSS\"\ngroups = [1, 1]\ninstances = 1\ngrid = [4, 1]\npitch_nm = [14660, 15700]\n\
+             ring_kind = \"psub\"\nring_width_nm = 600\nsides = 2\nunit_nm = [12860, 12860]\n",
+        );
+        for (x, (unit, terminal, top)) in
+            [("\"dummy\"", "VSS", "VSS"), ("0", "BP0", "TP"), ("1", "BN0", "TN"), ("\"dummy\"", "VSS", "VSS")].iter().enumerate()
+        {
+            text.push_str(&format!(
+                "\n[[instance]]\ngrid = [{x}, 0]\norigin_nm = [{}, 0]\norientation = \"R0\"\ntop = \"{top}\"\n\
+                 unit = {unit}\ngroup = {unit}\nterminal = \"{terminal}\"\nrule = \"row\"\n",
+                14660 * x
+            ));
+        }
+        text
+    }
+
+    #[test]
+    fn reads_a_mim_record() {
+        let r = parse(&mim(), "a").unwrap();
+        assert_eq!((r.kind, r.sides, r.window), (Kind::Mim, 2, (12860, 12860)));
+        assert_eq!(r.instances[1].top.as_deref(), Some("TP"));
+        assert_eq!(parse(&good(), "a").unwrap().sides, 1);
+        let single = mim().replace("sides = 2", "sides = 1");
+        assert_eq!(parse(&single, "a").unwrap().sides, 1);
+    }
+
+    #[test]
+    fn bad_mim_records_fail() {
+        let cases = [
+            (mim().replace("unit_nm = [12860, 12860]\n", ""), "unit_nm is missing"),
+            (mim().replace("unit_nm = [12860, 12860]", "unit_nm = [0, 12860]"), "not a positive size"),
+            (mim().replace("sides = 2\n", ""), "sides is missing"),
+            (mim().replace("sides = 2", "sides = 3"), "neither 1 nor 2"),
+            (mim().replace("groups = [1, 1]", "groups = [2]").replace("unit = 1\ngroup = 1", "unit = 1\ngroup = 0"), "do not split"),
+            (mim().replacen("top = \"VSS\"", "top = \"TP\"", 1), "top plate on TP, not on the ground"),
+            (mim().replace("top = \"TN\"", "top = \"VSS\""), "unit 1 has its top plate on the ground"),
+            (mim().replacen("top = \"TP\"\n", "", 1), "top is missing"),
+            (mim().replacen("orientation = \"R0\"", "orientation = \"MX\"", 1), "orientation \"MX\""),
+            (mim().replacen("top = \"TP\"", "top = \"TP\"\ngate_net = \"G\"", 1), "gate_net is read for MOS devices"),
+            (good().replace("ring_width_nm = 600\n", "ring_width_nm = 600\nsides = 1\n"), "sides is read for MIM arrays"),
+            (good().replacen("orientation = \"R0\"", "orientation = \"R0\"\ntop = \"T\"", 1), "top is read for MIM units"),
+        ];
+        for (text, says) in cases {
+            let err = parse(&text, "a").unwrap_err();
+            assert!(err.contains(says), "{says}: {err}");
+        }
     }
 
     #[test]

@@ -2,5 +2,6 @@
 // device/mod.rs: native devices
 // ==============================================================================
 
+pub mod cmim;
 pub mod npn13g2;
 pub mod mos;

@@ -2,6 +2,7 @@
 // primitive/mod.rs: layout primitives
 // ==============================================================================
 
+pub mod cap_array;
 pub mod centroid;
 pub mod guard_ring;
 pub mod hbt_array;

@@ -135,6 +135,7 @@ pub const MN_A:       i64 = 200;  // Mn.a      min Metal(n) width
 pub const MN_B:       i64 = 210;  // Mn.b      min Metal(n) space
 pub const MN_C1:      i64 = 50;   // Mn.c1     Metal(n) endcap enclosure of Via(n-1)
 pub const MN_E:       i64 = 240;  // Mn.e      Metal(n) space next to a line wider than 0.39 um
+pub const MN_F:       i64 = 600;  // Mn.f      Metal(n) space of lines wider than 10 um over a 10 um run
 pub const V1_A:       i64 = 190;  // V1.a      Via1 width
 pub const V1_B:       i64 = 220;  // V1.b      min Via1 space
 pub const V1_C1:      i64 = 50;   // V1.c1     Metal1 endcap enclosure of Via1
@@ -163,6 +164,10 @@ pub const MIM_A:      i64 = 1140; // MIM.a     min MIM width
 pub const MIM_B:      i64 = 600;  // MIM.b     min MIM space
 pub const MIM_C:      i64 = 600;  // MIM.c     Metal5 enclosure of MIM
 pub const MIM_D:      i64 = 360;  // MIM.d     MIM enclosure of TopVia1
+pub const MIM_E:      i64 = 600;  // MIM.e     min TopMetal1 space to MIM
+
+// The kit's cmim cell spaces its Vmim cuts twice TV1.b apart
+pub const CMIM_VIA_SPACE: i64 = 840;
 
 // NPN transistor
 pub const NPNG2_C:    i64 = 200;  // npnG2.c   pSD enclosure of Activ inside the NPN substrate tie
