@@ -8,11 +8,12 @@ use altis::cell::{Label, Library};
 use altis::device::mos::Head;
 use altis::device::npn13g2::{self, EMITTER_M2, PITCH_X, PITCH_Y, TIE_OUTER};
 use altis::geom::{Drawn, Point, Rect, Shape};
+use altis::primitive::cap_array::CapArray;
 use altis::primitive::hbt_array::{HbtArray, Instance};
 use altis::primitive::mos_array::Plan;
 use altis::tech::sg13g2::{
-    ACTIV, CNT_A, CNT_B, CNT_C, CONT, EMWIND, GATPOLY, LABEL_DATATYPE, METAL1, METAL1_PIN, METAL2, METAL2_PIN, NWELL, PSD, THICKGATEOX, V1_A,
-    V1_C1, VIA1,
+    ACTIV, CNT_A, CNT_B, CNT_C, CONT, EMWIND, GATPOLY, LABEL_DATATYPE, METAL1, METAL1_PIN, METAL2, METAL2_PIN, METAL4, METAL5, MIM, NWELL, PSD,
+    THICKGATEOX, TOPMETAL1, TOPVIA1, V1_A, V1_C1, VIA1, VIA4, VMIM,
 };
 use altis::tech::Layer;
 use altis::{check, gds, testcells};
@@ -31,10 +32,11 @@ fn cases_dir() -> PathBuf {
 // Case description
 // ------------------------------------------------------------------------------
 
-// An npn13G2 array, or a MOS mirror or pair from its plan
+// An npn13G2 array, a MOS mirror or pair from its plan, or a MIM array
 enum Subject {
     Hbt(HbtArray),
     Mos(Plan),
+    Mim(CapArray),
 }
 
 struct Case {
@@ -66,6 +68,7 @@ fn read_case(path: &Path) -> Case {
         "mirror_lv" => plan(testcells::mirror_lv().plan()),
         "pair_hv" => plan(testcells::pair_hv().plan()),
         "pair_lv" => plan(testcells::pair_lv().plan()),
+        "cap_array" => Subject::Mim(testcells::cap_array()),
         other => panic!("case {name}: no test array {other}"),
     };
     if let (Subject::Hbt(array), Some(groups)) = (&mut subject, t.get("groups").and_then(Value::as_array)) {
@@ -75,6 +78,7 @@ fn read_case(path: &Path) -> Case {
         match &mut subject {
             Subject::Hbt(array) => array.guard_ring_width = width,
             Subject::Mos(plan) => plan.ring_width = width,
+            Subject::Mim(array) => array.ring_width = width,
         }
     }
     let expect = text(&t, "expect", &name);
@@ -96,13 +100,14 @@ impl Case {
         match &self.subject {
             Subject::Hbt(array) => &array.name,
             Subject::Mos(plan) => &plan.name,
+            Subject::Mim(array) => &array.name,
         }
     }
 
     fn hbt(&self) -> &HbtArray {
         match &self.subject {
             Subject::Hbt(array) => array,
-            Subject::Mos(_) => panic!("case {}: the edit is for an npn13G2 array", self.name),
+            _ => panic!("case {}: the edit is for an npn13G2 array", self.name),
         }
     }
 }
@@ -1155,6 +1160,7 @@ fn run(case: &Case, dir: &Path) -> Result<String, String> {
     let built = match &case.subject {
         Subject::Hbt(array) => build(case, array),
         Subject::Mos(plan) => build_mos(case, plan),
+        Subject::Mim(array) => build_mim(case, array),
     };
     let cell = case.cell();
     let gds_path = dir.join(format!("{cell}.gds"));
@@ -1202,6 +1208,119 @@ fn run(case: &Case, dir: &Path) -> Result<String, String> {
         Some(line) if !passed => Ok(format!("fails as expected\n    {line}")),
         _ => Err(format!("expected {} to fail with '{}', got\n{all}", case.check, case.says)),
     }
+}
+
+// ------------------------------------------------------------------------------
+// MIM arrays
+// ------------------------------------------------------------------------------
+
+fn mim_layer(name: &str) -> Layer {
+    match name {
+        "MIM" => MIM,
+        "Vmim" => VMIM,
+        "Metal4" => METAL4,
+        "Via4" => VIA4,
+        "Metal5" => METAL5,
+        "TopVia1" => TOPVIA1,
+        "TopMetal1" => TOPMETAL1,
+        other => layer(other),
+    }
+}
+
+// MIM of a grid position in the built cell's coordinates
+fn mim_rect(array: &CapArray, lib: &Library, (col, row): (usize, usize)) -> Rect {
+    let top = lib.get(&array.name).unwrap();
+    let placed = top.instances.iter().find(|i| i.name == format!("C{col}_{row}")).unwrap();
+    Rect::new(placed.origin.x, placed.origin.y, placed.origin.x + array.w, placed.origin.y + array.l)
+}
+
+fn build_mim(case: &Case, array: &CapArray) -> Built {
+    let n = &case.name;
+    let mut lib = Library::default();
+    array.build(&mut lib).unwrap_or_else(|e| panic!("case {n}: {e}"));
+    let mut record = array.placement().unwrap();
+    let top = lib.get(&array.name).unwrap();
+    let placed = top.instances.iter().find(|i| i.name == "RING").unwrap();
+    let ring_cell = lib.get(&placed.cell).unwrap();
+    let local = ring_cell.drawn.iter().filter(|d| d.layer == ACTIV).map(|d| d.shape.bbox()).reduce(|a, b| a.union(&b)).unwrap();
+    let ring = RingCell { name: ring_cell.name.clone(), sides: local.frame(array.ring_width), inner: local.grown(-array.ring_width) };
+    let mut out = Built::new();
+
+    for edit in &case.edits {
+        if edit_ring(&mut lib, &ring, edit, n) || edit_files(&mut out, &mut record, edit, n) {
+            continue;
+        }
+        match text(edit, "op", n).as_str() {
+            // a unit moved, and its recorded origin unless told otherwise
+            "move_mim" => {
+                let (col, row) = grid_of(edit, "grid");
+                let (dx, dy) = (int(edit, "dx", n), int(edit, "dy", n));
+                let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
+                let unit = top.instances.iter_mut().find(|i| i.name == format!("C{col}_{row}")).unwrap();
+                unit.origin = Point::new(unit.origin.x + dx, unit.origin.y + dy);
+                if edit.get("record").and_then(Value::as_bool).unwrap_or(true) {
+                    shift_origin(&mut record, (col, row), dx, dy, n);
+                }
+            }
+
+            // every shape of a layer in the array cell that meets a unit's
+            // MIM grown by `margin` removed
+            "drop_at" => {
+                let gone = mim_layer(&text(edit, "layer", n));
+                let area = mim_rect(array, &lib, grid_of(edit, "grid")).grown(int(edit, "margin", n));
+                let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
+                let before = top.drawn.len();
+                top.drawn.retain(|d| !(d.layer == gone && d.shape.bbox().overlaps(&area)));
+                assert!(top.drawn.len() < before, "case {n}: nothing on that layer at the unit");
+            }
+
+            // the Via4 cuts of one unit moved under the unit `to` of the
+            // same row, onto the first unit's wire
+            "via_under" => {
+                let from = mim_rect(array, &lib, grid_of(edit, "grid"));
+                let to = mim_rect(array, &lib, grid_of(edit, "to"));
+                let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
+                let mut moved = 0;
+                for d in top.drawn.iter_mut().filter(|d| d.layer == VIA4 && from.holds(&d.shape.bbox())) {
+                    d.shape = d.shape.shifted(to.x0 - from.x0, 0);
+                    moved += 1;
+                }
+                assert!(moved > 0, "case {n}: the unit has no Via4");
+            }
+
+            // a rectangle added on a layer, given about a unit's MIM
+            "add_at" => {
+                let mim = mim_rect(array, &lib, grid_of(edit, "grid"));
+                let r = rect_of(edit, "rect").shifted(mim.x0, mim.y0);
+                lib.cells.iter_mut().find(|c| c.name == array.name).unwrap().rect(mim_layer(&text(edit, "layer", n)), r);
+            }
+
+            // the unit cell of one position swapped for a copy without its Vmim
+            "unit_without_vmim" => {
+                let (col, row) = grid_of(edit, "grid");
+                let top = lib.get(&array.name).unwrap();
+                let device = top.instances.iter().find(|i| i.name == format!("C{col}_{row}")).unwrap().cell.clone();
+                let mut bare = lib.get(&device).unwrap().clone();
+                bare.name = format!("{device}_bare");
+                bare.drawn.retain(|d| d.layer != VMIM);
+                lib.add(bare).unwrap();
+                let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
+                top.instances.iter_mut().find(|i| i.name == format!("C{col}_{row}")).unwrap().cell = format!("{device}_bare");
+            }
+
+            // every shape of a layer, in every cell, removed
+            "drop_layer" => {
+                let gone = mim_layer(&text(edit, "layer", n));
+                for cell in lib.cells.iter_mut() {
+                    cell.drawn.retain(|d| d.layer != gone);
+                }
+            }
+            other => panic!("case {n}: no edit {other}"),
+        }
+    }
+    out.lib = lib;
+    out.record = record;
+    out
 }
 
 // ------------------------------------------------------------------------------
