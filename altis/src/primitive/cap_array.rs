@@ -423,13 +423,16 @@ impl CapArray {
         let top_net = &self.sides[side].top;
         cell.pin(top_net, METAL4, m(Rect::new(edge, wire.y0, edge + PIN_LENGTH, wire.y1)));
 
-        // bottom plates, one track per column under each row
+        // Bottom plates, one track per column under each row. The upper row
+        // counts its tracks down from its top edge, so that the tracks of
+        // both rows keep as far from the spine and the top plate's wire.
         let per_unit = self.per_unit();
         let mut bar_span: Vec<Option<(i64, i64)>> = vec![None; self.sides[side].bottoms.len()];
         for u in units.iter().filter(|u| u.side == Some(side)) {
             let c = if side == 0 { u.col - d } else { self.grid().0 - 1 - d - u.col };
             let mim = self.mim_at(d + c, u.row);
-            let y = mim.y0 + TRACK_FIRST + c as i64 * TRACK_PITCH + TRACK_WIDTH / 2;
+            let depth = TRACK_FIRST + c as i64 * TRACK_PITCH + TRACK_WIDTH / 2;
+            let y = if u.row == d { mim.y0 + depth } else { mim.y1 - depth };
             let cut0 = Rect::centred(mim.x0 + TRACK_FIRST, y, VN_A, VN_A)?;
             for k in 0..2 {
                 cell.rect(VIA4, m(cut0.shifted(k * VIA_STEP, 0)));

@@ -1,0 +1,138 @@
+// ==============================================================================
+// cmim_xor.rs: native cap_cmim against the kit's PCell and reference cell
+// ==============================================================================
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use altis::device::cmim::{Cmim, XOR_LAYERS};
+use altis::geom::Point;
+use altis::tech::sg13g2::*;
+use altis::tech::Layer;
+use altis::xor;
+
+// The PCell draws no pin shapes, which the reference cell has; they repeat
+// the plates and are compared against the reference cell alone. TEXT holds
+// the name and value labels, which no extraction reads.
+const PINS: [Layer; 2] = [METAL5_PIN, TOPMETAL1_PIN];
+const PLATES: [Layer; 4] = [MIM, METAL5, VMIM, TOPMETAL1];
+
+fn script() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/kit_pcell.py")
+}
+
+fn python() -> String {
+    std::env::var("PYTHON_EXE").expect("PYTHON_EXE must name a Python with the klayout module")
+}
+
+fn kit_gds() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
+    PathBuf::from(root).join("ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+}
+
+fn scratch(tag: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("altis_cmim_{}_{tag}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn run(args: &[String]) -> Output {
+    Command::new(python()).arg(script()).args(args).output().unwrap_or_else(|e| panic!("cannot start {}: {e}", python()))
+}
+
+fn native(cap: &Cmim) -> xor::Polygons {
+    xor::from_shapes(&cap.layout().unwrap().drawn)
+}
+
+fn differences(name: &str, ours: &xor::Polygons, kit: &xor::Polygons, layers: &[Layer]) -> Vec<String> {
+    let mut out = Vec::new();
+    for (layer, area) in xor::compare(ours, kit, layers) {
+        if area != 0.0 {
+            out.push(format!("{name}: XOR on {layer:?} is {area} nm2"));
+        }
+    }
+    for layer in kit.keys().filter(|l| !XOR_LAYERS.contains(l) && **l != TEXT) {
+        out.push(format!("{name}: the kit draws {layer:?}, which is not compared"));
+    }
+    out
+}
+
+fn pcell_args(cap: &Cmim, gds: &Path) -> Vec<String> {
+    vec!["cmim".into(), format!("w={}n", cap.w), format!("l={}n", cap.l), gds.display().to_string()]
+}
+
+// ------------------------------------------------------------------------------
+// Tests
+// ------------------------------------------------------------------------------
+
+// the sampling unit, the bias compensation capacitor, the kit's minimum, an
+// oblong one and one whose cuts do not centre on the grid
+#[test]
+fn xor_with_kit_pcells() {
+    let cases = [
+        Cmim { w: 12860, l: 12860 },
+        Cmim { w: 25000, l: 25000 },
+        Cmim { w: MIM_A, l: MIM_A },
+        Cmim { w: 6000, l: 20000 },
+        Cmim { w: 12855, l: 7005 },
+    ];
+    let dir = scratch("cases");
+    let mut args = Vec::new();
+    let mut files = Vec::new();
+    for cap in &cases {
+        let gds = dir.join(cap.name()).join("kit.gds");
+        args.extend(pcell_args(cap, &gds));
+        files.push(gds);
+    }
+    let out = run(&args);
+    assert!(out.status.success(), "kit_pcell.py failed: {}", String::from_utf8_lossy(&out.stderr));
+
+    let mut failures = Vec::new();
+    for (cap, gds) in cases.iter().zip(&files) {
+        let kit = xor::from_gds(gds, "cmim").unwrap();
+        for layer in PLATES {
+            assert!(kit.contains_key(&layer), "{}: the PCell draws nothing on {layer:?}", cap.name());
+        }
+        failures.extend(differences(&cap.name(), &native(cap), &kit, &PLATES));
+    }
+    assert!(failures.is_empty(), "{} differences:\n{}", failures.len(), failures.join("\n"));
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn xor_with_kit_reference_cell() {
+    let kit = xor::from_gds(&kit_gds(), "cmim").unwrap();
+    for layer in XOR_LAYERS {
+        assert!(kit.contains_key(&layer), "the kit cell has no shape on {layer:?}");
+    }
+    let failures = differences("cmim", &native(&Cmim { w: 6990, l: 6990 }), &kit, &XOR_LAYERS);
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+    let pins = differences("cmim", &native(&Cmim { w: 6990, l: 6990 }), &kit, &PINS);
+    assert!(pins.is_empty(), "{}", pins.join("\n"));
+}
+
+// one cut row 5 nm off, and a plate one grid step short
+#[test]
+fn small_moves_are_caught() {
+    let kit = xor::from_gds(&kit_gds(), "cmim").unwrap();
+    let mut ours = native(&Cmim { w: 6990, l: 6990 });
+    for poly in ours.get_mut(&VMIM).unwrap().iter_mut().take(5) {
+        for p in poly.iter_mut() {
+            *p = Point::new(p.x + 5, p.y);
+        }
+    }
+    let diff = xor::compare(&ours, &kit, &[VMIM]);
+    assert_eq!(diff[0].1, 5.0 * 2.0 * 5.0 * TV1_A as f64);
+    let short = native(&Cmim { w: 6985, l: 6990 });
+    assert!(!differences("short", &short, &kit, &[MIM]).is_empty());
+}
+
+#[test]
+fn missing_cell_and_garbled_gds_fail() {
+    assert!(xor::from_gds(&kit_gds(), "nokit_cmim").unwrap_err().contains("nokit_cmim"));
+    let dir = scratch("garbled");
+    let garbled = dir.join("garbled.gds");
+    std::fs::write(&garbled, b"not a GDS stream").unwrap();
+    assert!(xor::from_gds(&garbled, "cmim").is_err());
+    std::fs::remove_dir_all(&dir).unwrap();
+}
