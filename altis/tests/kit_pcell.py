@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# kit_pcell.py: kit MOS PCells drawn flat into GDS files
+# kit_pcell.py: kit device PCells drawn flat into GDS files
 # ==============================================================================
 
 import argparse
@@ -17,7 +17,25 @@ KIT      = "ihp-sg13g2"
 LIBRARY  = "SG13_dev"
 GRID_NM  = 5
 LENGTHS  = {"": 1e9, "m": 1e6, "u": 1e3, "n": 1.0}
-NEEDED   = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0)}
+
+# Parameters that the script sets, by kind
+SIZES    = ("w", "l", "ps")
+COUNTS   = {"ng": 1, "b": 0}
+
+# PCells drawn, with the parameters each must be given and the layers on
+# which it must draw something
+MOS      = {"given": ("w", "l", "ng"),
+            "layers": {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0)}}
+PCELLS   = {
+    "nmos":   MOS,
+    "pmos":   MOS,
+    "nmosHV": MOS,
+    "pmosHV": MOS,
+    "rppd":   {"given": ("w", "l", "b"),
+               "layers": {"GatPoly": (5, 0), "PolyRes": (128, 0), "Cont": (6, 0), "Metal1": (8, 0)}},
+    "cmim":   {"given": ("w", "l"),
+               "layers": {"MIM": (36, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}},
+}
 
 
 class Failure(Exception):
@@ -47,18 +65,65 @@ def kit_string(nm):
     return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
 
 
-def read_case(cell, w, l, ng, out):
-    width = nanometres(w, f"{cell}: w")
-    length = nanometres(l, f"{cell}: l")
-    if not re.fullmatch(r"[1-9][0-9]*", ng):
-        raise Failure(f"{cell}: ng {ng!r} is not a positive whole number")
-    fingers = int(ng)
+def count(text, what, least):
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < least:
+        raise Failure(f"{what} {text!r} is not a whole number of at least {least}")
+    return int(text)
 
-    # The PCell floors w / ng and l to the grid without a word, so refuse
-    # anything it would not draw as given.
-    if width % fingers or (width // fingers) % GRID_NM or length % GRID_NM:
-        raise Failure(f"{cell}: w / ng = {width / fingers} nm or l = {length} nm is off the {GRID_NM} nm grid")
-    return {"cell": cell, "w": kit_string(width), "l": kit_string(length), "ng": str(fingers), "out": Path(out)}
+
+# The PCells floor a MOS finger width w / ng to the grid, and draw any other
+# size off the grid as given, so refuse every size they would not draw as
+# asked on the grid.
+def read_case(cell, params, out):
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", cell):
+        raise Failure(f"{cell!r} is not a PCell name")
+    values = {}
+    for key, text in params:
+        what = f"{cell}: {key}"
+        if key in values:
+            raise Failure(f"{what} is given twice")
+        if key in SIZES:
+            values[key] = nanometres(text, what)
+            if values[key] % GRID_NM:
+                raise Failure(f"{what} = {values[key]} nm is off the {GRID_NM} nm grid")
+        elif key in COUNTS:
+            values[key] = count(text, what, COUNTS[key])
+        else:
+            raise Failure(f"{what}: kit_pcell sets no parameter {key!r}")
+    if "ng" in values and "w" in values:
+        width, fingers = values["w"], values["ng"]
+        if width % fingers or (width // fingers) % GRID_NM:
+            raise Failure(f"{cell}: w / ng = {width / fingers} nm is off the {GRID_NM} nm grid")
+    if not out or "=" in out:
+        raise Failure(f"{cell}: {out!r} is not a GDS path")
+    kit = {key: kit_string(value) if key in SIZES else str(value) for key, value in values.items()}
+    return {"cell": cell, "params": kit, "out": Path(out)}
+
+
+# Cases as CELL W L NG OUT, the MOS form, or CELL KEY=VALUE ... OUT
+def read_cases(words):
+    cases = []
+    at = 0
+    while at < len(words):
+        cell = words[at]
+        at += 1
+        if at < len(words) and "=" not in words[at]:
+            if len(words) - at < 4:
+                raise Failure(f"{cell}: {len(words) - at} arguments after the name do not make W L NG OUT")
+            w, l, ng, out = words[at:at + 4]
+            at += 4
+            cases.append(read_case(cell, [("w", w), ("l", l), ("ng", ng)], out))
+            continue
+        params = []
+        while at < len(words) and "=" in words[at]:
+            key, _, text = words[at].partition("=")
+            params.append((key, text))
+            at += 1
+        if not params or at == len(words):
+            raise Failure(f"{cell}: parameters and a GDS path must follow the name")
+        cases.append(read_case(cell, params, words[at]))
+        at += 1
+    return cases
 
 
 # ==============================================================================
@@ -113,10 +178,16 @@ def draw(pya, library, case):
     declaration = library.layout().pcell_declaration(cell)
     if declaration is None:
         raise Failure(f"{LIBRARY} has no PCell {cell!r}")
+    if cell not in PCELLS:
+        raise Failure(f"kit_pcell does not draw the PCell {cell!r}")
     names = {p.name for p in declaration.get_parameters()}
-    missing = [p for p in ("w", "l", "ng") if p not in names]
+    missing = [p for p in case["params"] if p not in names]
     if missing:
         raise Failure(f"PCell {cell} takes no {', '.join(missing)}")
+    unset = [p for p in PCELLS[cell]["given"] if p not in case["params"]]
+    if unset:
+        raise Failure(f"PCell {cell} needs {', '.join(unset)}")
+    shown = " ".join(f"{key}={value}" for key, value in case["params"].items())
 
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -127,19 +198,19 @@ def draw(pya, library, case):
     # minimum, so any word from it is a failure.
     said = io.StringIO()
     with contextlib.redirect_stdout(said):
-        variant = layout.create_cell(cell, LIBRARY, {"w": case["w"], "l": case["l"], "ng": case["ng"]})
+        variant = layout.create_cell(cell, LIBRARY, case["params"])
         if variant is None:
             raise Failure(f"PCell {cell} gave no cell")
         top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
         top.flatten(-1, True)
     if said.getvalue().strip():
-        raise Failure(f"PCell {cell} w={case['w']} l={case['l']} ng={case['ng']}: {said.getvalue().strip()}")
+        raise Failure(f"PCell {cell} {shown}: {said.getvalue().strip()}")
 
     drawn = {(layout.get_info(i).layer, layout.get_info(i).datatype)
              for i in layout.layer_indexes() if not top.shapes(i).is_empty()}
-    empty = [name for name, layer in NEEDED.items() if layer not in drawn]
+    empty = [name for name, layer in PCELLS[cell]["layers"].items() if layer not in drawn]
     if empty:
-        raise Failure(f"PCell {cell} w={case['w']} l={case['l']} ng={case['ng']} draws nothing on {', '.join(empty)}")
+        raise Failure(f"PCell {cell} {shown} draws nothing on {', '.join(empty)}")
 
     tops = layout.top_cells()
     if len(tops) != 1:
@@ -159,15 +230,16 @@ def draw(pya, library, case):
 # ==============================================================================
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw kit MOS PCells flat into GDS files.")
-    parser.add_argument("case", nargs="+", metavar="CELL W L NG OUT",
-                        help="PCell name, total width, length, gate count and GDS path, repeated")
+    parser = argparse.ArgumentParser(
+        description="Draw kit device PCells flat into GDS files.",
+        epilog="MOS cells take CELL W L NG OUT (total width); any cell takes CELL KEY=VALUE ... OUT, "
+               "for example rppd w=0.5u l=54u b=0 r.gds or cmim w=6.99u l=6.99u c.gds")
+    parser.add_argument("case", nargs="+", metavar="CASE",
+                        help="PCell name, its parameters and a GDS path, repeated")
     args = parser.parse_args()
 
     try:
-        if len(args.case) % 5:
-            raise Failure(f"{len(args.case)} arguments do not make groups of CELL W L NG OUT")
-        cases = [read_case(*args.case[k:k + 5]) for k in range(0, len(args.case), 5)]
+        cases = read_cases(args.case)
         pya, library = load_library(kit_python())
         for case in cases:
             draw(pya, library, case)

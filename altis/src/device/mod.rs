@@ -4,3 +4,4 @@
 
 pub mod npn13g2;
 pub mod mos;
+pub mod rppd;

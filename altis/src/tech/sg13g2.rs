@@ -134,6 +134,7 @@ pub const M1_E:       i64 = 220;  // M1.e      Metal1 space next to a line wider
 pub const MN_A:       i64 = 200;  // Mn.a      min Metal(n) width
 pub const MN_B:       i64 = 210;  // Mn.b      min Metal(n) space
 pub const MN_C1:      i64 = 50;   // Mn.c1     Metal(n) endcap enclosure of Via(n-1)
+pub const MN_D:       i64 = 144000; // Mn.d    min Metal(n) area (nm2)
 pub const MN_E:       i64 = 240;  // Mn.e      Metal(n) space next to a line wider than 0.39 um
 pub const V1_A:       i64 = 190;  // V1.a      Via1 width
 pub const V1_B:       i64 = 220;  // V1.b      min Via1 space
@@ -163,6 +164,19 @@ pub const MIM_A:      i64 = 1140; // MIM.a     min MIM width
 pub const MIM_B:      i64 = 600;  // MIM.b     min MIM space
 pub const MIM_C:      i64 = 600;  // MIM.c     Metal5 enclosure of MIM
 pub const MIM_D:      i64 = 360;  // MIM.d     MIM enclosure of TopVia1
+
+// Poly resistor rppd
+pub const RPPD_A:     i64 = 500;  // Rppd.a    min GatPoly width
+pub const RPPD_B:     i64 = 180;  // Rppd.b    min pSD enclosure of GatPoly
+pub const RPPD_C:     i64 = 200;  // Rppd.c    min and max SalBlock space to Cont
+pub const RPPD_D:     i64 = 180;  // Rppd.d    min EXTBlock enclosure of GatPoly
+pub const RPPD_E:     i64 = 500;  // Rppd.e    min SalBlock length
+pub const SAL_B:      i64 = 420;  // Sal.b     min SalBlock space or notch
+pub const SAL_C:      i64 = 200;  // Sal.c     min SalBlock extension over Activ or GatPoly
+pub const EXTB_C:     i64 = 310;  // EXTB.c    min EXTBlock space to pSD
+pub const CNTB_A:     i64 = 160;  // CntB.a    ContBar width
+pub const CNTB_A1:    i64 = 340;  // CntB.a1   min ContBar length
+pub const CNTB_D:     i64 = 70;   // CntB.d    min GatPoly enclosure of ContBar
 
 // NPN transistor
 pub const NPNG2_C:    i64 = 200;  // npnG2.c   pSD enclosure of Activ inside the NPN substrate tie
