@@ -6,6 +6,7 @@ use crate::cell::Library;
 use crate::device::mos::{Flavour, Polarity};
 use crate::primitive::hbt_array::HbtArray;
 use crate::primitive::mos_array::{MosMirror, MosPair, Plan};
+use crate::primitive::rppd_string::{RppdString, Tap};
 
 // sensing core of the sensor
 pub fn hbt_array_3x3() -> HbtArray {
@@ -139,6 +140,21 @@ pub fn mos_plans() -> Result<Vec<Plan>, String> {
     ])
 }
 
+// loop resistor of the bias generator, QR to QB with its middle joint R1
+pub fn rppd_string() -> RppdString {
+    RppdString {
+        name: "rppd_string".into(),
+        w: 500,
+        l: 54000,
+        segments: 2,
+        first: "QR".into(),
+        last: "QB".into(),
+        taps: vec![Tap { joint: 1, name: "R1".into() }],
+        bulk: "VSS".into(),
+        ring_width: Some(600),
+    }
+}
+
 // A built test cell, with its placement record if it is an array
 pub struct Built {
     pub name: String,
@@ -155,5 +171,8 @@ pub fn build(lib: &mut Library) -> Result<Vec<Built>, String> {
         let record = plan.build(lib)?;
         built.push(Built { name: plan.name.clone(), placement: Some(record) });
     }
+    let string = rppd_string();
+    string.build(lib)?;
+    built.push(Built { name: string.name.clone(), placement: None });
     Ok(built)
 }

@@ -7,3 +7,4 @@ pub mod guard_ring;
 pub mod hbt_array;
 pub mod mos_array;
 pub mod placement;
+pub mod rppd_string;
