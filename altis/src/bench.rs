@@ -25,7 +25,10 @@ pub fn figure(output: &str, name: &str) -> Result<f64, String> {
     }
     match found.as_slice() {
         [] => Err(format!("figure {name} is not in the output")),
-        [value] => value.parse::<f64>().map_err(|_| format!("figure {name} = '{value}' is not a number")),
+        [value] => match value.parse::<f64>() {
+            Ok(number) if number.is_finite() => Ok(number),
+            _ => Err(format!("figure {name} = '{value}' is not a number")),
+        },
         _ => Err(format!("figure {name} is printed {} times", found.len())),
     }
 }
@@ -37,16 +40,21 @@ pub fn ngspice(dir: &Path, deck: &str) -> Result<String, String> {
 
 // batch run with extra .spiceinit lines, such as the kit's compiled models
 pub fn ngspice_with(dir: &Path, deck: &str, init: &str) -> Result<String, String> {
+    simulator_with("ngspice", dir, deck, init)
+}
+
+// the same with the simulator named
+pub fn simulator_with(program: &str, dir: &Path, deck: &str, init: &str) -> Result<String, String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("creating {}: {e}", dir.display()))?;
     std::fs::write(dir.join("run.sp"), deck).map_err(|e| format!("writing deck: {e}"))?;
     let spiceinit = format!("set num_threads=1\n{init}");
     std::fs::write(dir.join(".spiceinit"), spiceinit).map_err(|e| format!("writing .spiceinit: {e}"))?;
-    let out = Command::new("ngspice")
+    let out = Command::new(program)
         .args(["-b", "run.sp"])
         .current_dir(dir)
         .env("OMP_NUM_THREADS", "1")
         .output()
-        .map_err(|e| format!("ngspice could not be started: {e}"))?;
+        .map_err(|e| format!("{program} could not be started: {e}"))?;
     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
     if !out.status.success() {
         return Err(format!("ngspice exited with {}:\n{text}", out.status));
@@ -195,6 +203,8 @@ mod tests {
     fn missing_garbled_or_repeated_fails() {
         assert!(figure("vbe_mv = 700\n", "dvbe_mv").is_err());
         assert!(figure("dvbe_mv = nan mV\n", "dvbe_mv").is_err());
+        assert!(figure("dvbe_mv = nan\n", "dvbe_mv").is_err());
+        assert!(figure("dvbe_mv = inf\n", "dvbe_mv").is_err());
         assert!(figure("dvbe_mv = \n", "dvbe_mv").is_err());
         assert!(figure("dvbe_mv = 1\ndvbe_mv = 2\n", "dvbe_mv").is_err());
     }
