@@ -4,6 +4,8 @@ ALTIS is a Rust library of typed layout primitives for the IHP SG13G2 process. E
 
 The library is proved on `tsense`, a ratiometric bipolar temperature sensor with a switched-capacitor first-order delta-sigma modulator. The sensor's bias generator, `tsense_bias`, is designed as a schematic with its bench and rows, which it meets on the schematic (`doc/tsense_bias.rst`). The other sub-cells are not designed yet. The first primitive, `HbtArray`, is signed off in two test cells. `hbt_array_9x4` is the sensing core's array of nine units of four npn13G2 instances each, with 28 dummies and a p+ guard ring, and `hbt_array_3x3` is the same core with one instance a unit and sixteen dummies. `MosMirror` and `MosPair` place native sg13_lv and sg13_hv transistors in interdigitated rows of two-finger islands with dummies and a guard ring, p+ for nmos and n-well for pmos (`doc/mos_arrays.md`). They are signed off in six test cells: `mirror_hv`, the bias generator's cascoded hv pmos source with outputs 1:1:2, `pair_hv`, the amplifier's hv pmos input pair as a cross-coupled quad, `mirror_lv` and `pair_lv` with lv nmos devices, and `mirror_lv_short_cascode` and `pair_lv_narrow`, which hold the generator at a short cascode row and at the narrowest finger for three strip tracks. Their rows hold the mismatch spread of each mirror ratio and pair offset from a 30-sample Monte Carlo on the extracted layout against a Pelgrom hand value.
 
+`RppdString` joins native rppd segments in series by Metal1 straps at alternating ends, with a dummy segment at each end, taps at chosen joints and a p+ guard ring (`doc/rppd_string.md`). Its test cell `rppd_string` is the bias generator's loop resistor, two segments of 0.5 µm by 54 µm from QR to QB with the middle joint R1, whose resistance row holds the kit's card over the three corners. The native rppd matches the kit's reference cell and its PCell, drawn at test time, on every layer that recognition reads.
+
 ## 1 Use
 
 Two commands set everything up on a fresh machine with the tools listed in section 2.

@@ -44,6 +44,17 @@ The repairs of `altis check` add 63 geometry cases and the path comparison with 
 
 The geometry cases take 1.3 s of CPU and the path comparison 0.7 s. The whole run took less CPU than the 23.7 core-minutes of section 1.1, although it does more. Most of a run is the `bias` bench of the tsense sign-off, whose CPU time was not taken apart in either run, so the difference is not explained here.
 
+### 1.3 RppdString
+
+The test cell `rppd_string` adds the rows below, measured with `/usr/bin/time` at commit ffcccad on a machine whose runs were held to three cores with `taskset`, so the wall times are not those of the 8-core machine above.
+
+| step | wall time | CPU time | core-minutes |
+|---|---|---|---|
+| `make test` once built (adds the rppd XOR against the kit's cell and four PCells, the unit tests of the string and four ngspice runs of its schematic) | 39.0 s | 50.9 s | 0.85 |
+| `signoff run signoff/primitives.toml` (nine cells, nine benches, four geometry faults) | 79.9 s | 213 s | 3.6 |
+
+Inside the sign-off run, the three corners of the `rppd_string` bench take 0.8 s of CPU in all (about 0.27 s a run, most of it reading the kit's models), its Magic extraction 0.44 s and its netgen comparison 0.02 s, each measured by running sign-off's own command again on its own files. In `make test`, `altis/tests/rppd_xor.rs` takes 1.0 s of wall time and `altis/tests/rppd_string.rs` 0.05 s. The cell therefore adds a few seconds to a run.
+
 ## 2 Headroom
 
 A whole run took 7.4 of the 110 core-minutes at commit d7b36b3, most of it compiling the crate, its tests and the three patched copies of the geometry faults. The `bias` bench adds 13.5 core-minutes, well over the 8 core-minutes that the architecture estimates for the resolution, operating-point, bias, amplifier and comparator benches together. The levers, in order, are fewer resets (the replica sweeps can follow the first operating point directly), decks of their own for the transient rows, so that the rows at 3.3 V do not repeat the sweeps, and a coarser time step in the start-up transient (its maximum step is 50 ns over 1.25 ms for the 1 ms ramp). The sensor's benches are not written yet, and the estimate of the architecture for them (about 100 core-minutes, with the changes of the design review's finding C11) stands until each bench is measured here.
