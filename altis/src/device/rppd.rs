@@ -114,14 +114,12 @@ impl Rppd {
         }
 
         // blocks and implant
-        let poly = self.poly_extent();
+        let [bottom, top] = self.heads();
         c.rect(SALBLOCK, self.salblock());
         c.rect(EXTBLOCK, self.salblock());
-        for head in self.heads() {
-            let outer = if head.y0 < 0 { Rect::new(head.x0, poly.y0, head.x1, 0) } else { Rect::new(head.x0, self.l, head.x1, poly.y1) };
-            c.rect(EXTBLOCK, outer.grown(RPPD_D));
-        }
-        c.rect(PSD, poly.grown(RPPD_B));
+        c.rect(EXTBLOCK, Rect::new(bottom.x0 - RPPD_D, bottom.y0 - RPPD_D, bottom.x1 + RPPD_D, bottom.y1));
+        c.rect(EXTBLOCK, Rect::new(top.x0 - RPPD_D, top.y0, top.x1 + RPPD_D, top.y1 + RPPD_D));
+        c.rect(PSD, self.poly_extent().grown(RPPD_B));
         Ok(c)
     }
 }
