@@ -46,7 +46,7 @@ const fn even_steps(nm: i64) -> i64 {
     (nm + 2 * GRID - 1) / (2 * GRID) * (2 * GRID)
 }
 
-// A head of one segment, with the net on it
+// An end or a tap where it is brought out, with its net
 #[derive(Clone, Debug, PartialEq)]
 pub struct Terminal {
     pub net: String,
