@@ -77,7 +77,7 @@ The row `rppd_string_r` holds the extracted string from the lowest hand value le
 
 ## 5 Figures
 
-The figures below come from `signoff run signoff/primitives.toml` at commit ffcccad on the extracted layout, which ends in SIGNOFF PASS. For `rppd_string`, DRC finds no violation, LVS matches 4 devices and 4 ports, the extraction gives 28.39 fF of wiring and no wiring resistors, the LEF abstract matches the layout in size (7.24 µm by 57.4 µm) and pins, and the committed SPICE and LEF views equal the ones built. The bench feeds 1 µA from QR to QB through an ammeter, with R1 open.
+The figures below come from `signoff run signoff/primitives.toml` at commit ffcccad on the extracted layout, which ends in SIGNOFF PASS. For `rppd_string`, DRC finds no violation, LVS matches 4 devices and 4 ports, the extraction gives 28.39 fF of wiring and no wiring resistors, the LEF abstract matches the layout in size (7.24 µm by 57.4 µm) and pins, and the committed SPICE and LEF views equal the ones built. A second run at commit 6282970, where the EXTBlock of each head is drawn from the head itself over the same region, ends in SIGNOFF PASS with the same figures. The bench feeds 1 µA from QR to QB through an ammeter, with R1 open.
 
 | row | corner | extracted layout | hand value | limit |
 |---|---|---|---|---|
