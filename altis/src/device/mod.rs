@@ -5,3 +5,4 @@
 pub mod cmim;
 pub mod npn13g2;
 pub mod mos;
+pub mod rppd;

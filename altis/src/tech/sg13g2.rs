@@ -134,6 +134,7 @@ pub const M1_E:       i64 = 220;  // M1.e      Metal1 space next to a line wider
 pub const MN_A:       i64 = 200;  // Mn.a      min Metal(n) width
 pub const MN_B:       i64 = 210;  // Mn.b      min Metal(n) space
 pub const MN_C1:      i64 = 50;   // Mn.c1     Metal(n) endcap enclosure of Via(n-1)
+pub const MN_D:       i64 = 144000; // Mn.d    min Metal(n) area (nm2)
 pub const MN_E:       i64 = 240;  // Mn.e      Metal(n) space next to a line wider than 0.39 um
 pub const MN_F:       i64 = 600;  // Mn.f      Metal(n) space of lines wider than 10 um over a 10 um run
 pub const V1_A:       i64 = 190;  // V1.a      Via1 width
@@ -168,6 +169,19 @@ pub const MIM_E:      i64 = 600;  // MIM.e     min TopMetal1 space to MIM
 
 // The kit's cmim cell spaces its Vmim cuts twice TV1.b apart
 pub const CMIM_VIA_SPACE: i64 = 840;
+
+// Poly resistor rppd
+pub const RPPD_A:     i64 = 500;  // Rppd.a    min GatPoly width
+pub const RPPD_B:     i64 = 180;  // Rppd.b    min pSD enclosure of GatPoly
+pub const RPPD_C:     i64 = 200;  // Rppd.c    min and max SalBlock space to Cont
+pub const RPPD_D:     i64 = 180;  // Rppd.d    min EXTBlock enclosure of GatPoly
+pub const RPPD_E:     i64 = 500;  // Rppd.e    min SalBlock length
+pub const SAL_B:      i64 = 420;  // Sal.b     min SalBlock space or notch
+pub const SAL_C:      i64 = 200;  // Sal.c     min SalBlock extension over Activ or GatPoly
+pub const EXTB_C:     i64 = 310;  // EXTB.c    min EXTBlock space to pSD
+pub const CNTB_A:     i64 = 160;  // CntB.a    ContBar width
+pub const CNTB_A1:    i64 = 340;  // CntB.a1   min ContBar length
+pub const CNTB_D:     i64 = 70;   // CntB.d    min GatPoly enclosure of ContBar
 
 // NPN transistor
 pub const NPNG2_C:    i64 = 200;  // npnG2.c   pSD enclosure of Activ inside the NPN substrate tie
