@@ -1,10 +1,12 @@
 cap_array: capacitance of each unit against the mean of the others on its side
 * ==============================================================================
-* cap_array.sp: 1 V AC on one bottom plate at a time, top plates held at 0 V
+* cap_array.sp: one unit pair driven at a time, top plates held at 0 V
 * ==============================================================================
 
-* Every other plate sits at AC ground, so the top-plate current is the
-* unit's own capacitance and its own wire's coupling to the top plate.
+* Unit k of side P takes +1 V AC and its twin on side N -1 V, as the two
+* sides swing in the sensor, and every other plate sits at AC ground. The
+* top-plate current is then the unit's own capacitance, its own wire's
+* coupling to its top plate, less the coupling of its twin across the axis.
 Vbp0 bp0 0 dc 0 ac 0
 Vbp1 bp1 0 dc 0 ac 0
 Vbp2 bp2 0 dc 0 ac 0
@@ -43,25 +45,29 @@ let cn = vector(10)
 let k = 0
 while k < 10
   alter vbp$&k ac = 1
-  alter vbn$&k ac = 1
+  alter vbn$&k ac = -1
   ac lin 1 $&freq $&freq
   let cp[k] = imag(i(vtp)) / (2 * pi * freq)
-  let cn[k] = imag(i(vtn)) / (2 * pi * freq)
+  let cn[k] = -imag(i(vtn)) / (2 * pi * freq)
   alter vbp$&k ac = 0
   alter vbn$&k ac = 0
   let k = k + 1
 end
 
-* unit 0 of each side against the mean of its other nine
-let rest_p  = (10 * mean(cp) - cp[0]) / 9
-let rest_n  = (10 * mean(cn) - cn[0]) / 9
-let err_pct   = (cp[0] / rest_p - 1) * 100
-let err_n_pct = (cn[0] / rest_n - 1) * 100
-let unit_ff   = cp[0] * 1e15
-let side_pf   = 10 * mean(cp) * 1e12
-let sides_pct = (mean(cp) / mean(cn) - 1) * 100
+* each unit against the mean of the other nine of its side
+let ep = (cp / ((10 * mean(cp) - cp) / 9) - 1) * 100
+let en = (cn / ((10 * mean(cn) - cn) / 9) - 1) * 100
+let worst_p = vecmax(abs(ep))
+let worst_n = vecmax(abs(en))
+let err_pct       = ep[0]
+let err_n_pct     = en[0]
+let err_worst_pct = (worst_p + worst_n + abs(worst_p - worst_n)) / 2
+let unit_ff       = cp[0] * 1e15
+let side_pf       = 10 * mean(cp) * 1e12
+let sides_pct     = (mean(cp) / mean(cn) - 1) * 100
 echo "err_pct = $&err_pct"
 echo "err_n_pct = $&err_n_pct"
+echo "err_worst_pct = $&err_worst_pct"
 echo "unit_ff = $&unit_ff"
 echo "side_pf = $&side_pf"
 echo "sides_pct = $&sides_pct"

@@ -29,34 +29,37 @@ XN7 TN BN7 cap_cmim w=12.86u l=12.86u
 XN8 TN BN8 cap_cmim w=12.86u l=12.86u
 XN9 TN BN9 cap_cmim w=12.86u l=12.86u
 
-* dummy ring, both plates on VSS
-XD0  VSS VSS cap_cmim w=12.86u l=12.86u
-XD1  VSS VSS cap_cmim w=12.86u l=12.86u
-XD2  VSS VSS cap_cmim w=12.86u l=12.86u
-XD3  VSS VSS cap_cmim w=12.86u l=12.86u
-XD4  VSS VSS cap_cmim w=12.86u l=12.86u
-XD5  VSS VSS cap_cmim w=12.86u l=12.86u
-XD6  VSS VSS cap_cmim w=12.86u l=12.86u
-XD7  VSS VSS cap_cmim w=12.86u l=12.86u
-XD8  VSS VSS cap_cmim w=12.86u l=12.86u
-XD9  VSS VSS cap_cmim w=12.86u l=12.86u
-XD10 VSS VSS cap_cmim w=12.86u l=12.86u
-XD11 VSS VSS cap_cmim w=12.86u l=12.86u
-XD12 VSS VSS cap_cmim w=12.86u l=12.86u
-XD13 VSS VSS cap_cmim w=12.86u l=12.86u
-XD14 VSS VSS cap_cmim w=12.86u l=12.86u
-XD15 VSS VSS cap_cmim w=12.86u l=12.86u
-XD16 VSS VSS cap_cmim w=12.86u l=12.86u
-XD17 VSS VSS cap_cmim w=12.86u l=12.86u
-XD18 VSS VSS cap_cmim w=12.86u l=12.86u
-XD19 VSS VSS cap_cmim w=12.86u l=12.86u
-XD20 VSS VSS cap_cmim w=12.86u l=12.86u
-XD21 VSS VSS cap_cmim w=12.86u l=12.86u
-XD22 VSS VSS cap_cmim w=12.86u l=12.86u
-XD23 VSS VSS cap_cmim w=12.86u l=12.86u
-XD24 VSS VSS cap_cmim w=12.86u l=12.86u
-XD25 VSS VSS cap_cmim w=12.86u l=12.86u
-XD26 VSS VSS cap_cmim w=12.86u l=12.86u
-XD27 VSS VSS cap_cmim w=12.86u l=12.86u
+* dummy ring of 3 um strips, both plates on VSS
+* corners
+XD0  VSS VSS cap_cmim w=3u l=3u
+XD1  VSS VSS cap_cmim w=3u l=3u
+XD2  VSS VSS cap_cmim w=3u l=3u
+XD3  VSS VSS cap_cmim w=3u l=3u
+* beside the rows
+XD4  VSS VSS cap_cmim w=3u l=12.86u
+XD5  VSS VSS cap_cmim w=3u l=12.86u
+XD6  VSS VSS cap_cmim w=3u l=12.86u
+XD7  VSS VSS cap_cmim w=3u l=12.86u
+* above and below the columns
+XD8  VSS VSS cap_cmim w=12.86u l=3u
+XD9  VSS VSS cap_cmim w=12.86u l=3u
+XD10 VSS VSS cap_cmim w=12.86u l=3u
+XD11 VSS VSS cap_cmim w=12.86u l=3u
+XD12 VSS VSS cap_cmim w=12.86u l=3u
+XD13 VSS VSS cap_cmim w=12.86u l=3u
+XD14 VSS VSS cap_cmim w=12.86u l=3u
+XD15 VSS VSS cap_cmim w=12.86u l=3u
+XD16 VSS VSS cap_cmim w=12.86u l=3u
+XD17 VSS VSS cap_cmim w=12.86u l=3u
+XD18 VSS VSS cap_cmim w=12.86u l=3u
+XD19 VSS VSS cap_cmim w=12.86u l=3u
+XD20 VSS VSS cap_cmim w=12.86u l=3u
+XD21 VSS VSS cap_cmim w=12.86u l=3u
+XD22 VSS VSS cap_cmim w=12.86u l=3u
+XD23 VSS VSS cap_cmim w=12.86u l=3u
+XD24 VSS VSS cap_cmim w=12.86u l=3u
+XD25 VSS VSS cap_cmim w=12.86u l=3u
+XD26 VSS VSS cap_cmim w=12.86u l=3u
+XD27 VSS VSS cap_cmim w=12.86u l=3u
 
 .ends cap_array

@@ -72,6 +72,7 @@ pub struct Cell {
     pub labels: Vec<Label>,
     pub instances: Vec<Instance>,
     pub card: Option<Card>,
+    pub keepout: Vec<(Layer, Rect)>,
 }
 
 impl Cell {
@@ -126,6 +127,9 @@ impl Cell {
         }
         for i in &mut self.instances {
             i.origin = Point::new(i.origin.x + dx, i.origin.y + dy);
+        }
+        for (_, r) in &mut self.keepout {
+            *r = r.shifted(dx, dy);
         }
     }
 

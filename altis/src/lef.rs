@@ -71,11 +71,13 @@ pub fn abstract_view(lib: &Library, top: &str) -> Result<LefLibrary, String> {
         });
     }
 
-    // obstruction on each metal, less the pins
+    // obstruction on each metal and over its keep-out, less the pins
     let shapes = lib.flatten(top)?;
     for (metal, _, name) in sg13g2::METALS.iter() {
         let pins: Vec<Rect> = cell.pins.iter().filter(|p| p.layer == *metal).map(|p| p.rect).collect();
-        let mut pieces = shapes.iter().filter(|d| d.layer == *metal).flat_map(|d| d.shape.bbox().subtract(&pins));
+        let kept = cell.keepout.iter().filter(|(layer, _)| layer == metal).map(|(_, r)| *r);
+        let drawn = shapes.iter().filter(|d| d.layer == *metal).map(|d| d.shape.bbox());
+        let mut pieces = drawn.chain(kept).flat_map(|r| r.subtract(&pins));
         if let Some(first) = pieces.next() {
             let all = pieces.fold(first, |a, b| a.union(&b));
             mac.obs.push(layer(name, &all.subtract(&pins)));

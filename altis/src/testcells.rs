@@ -131,7 +131,7 @@ pub fn pair_lv_narrow() -> MosPair {
 }
 
 // Sampling capacitors of the integrator: ten 0.25 pF units a side, each
-// side one group with a bottom plate a unit
+// side one group with a bottom plate a unit, in a ring of 3 um dummy strips
 pub fn cap_array() -> CapArray {
     let side = |tag: &str| Side { bottoms: (0..10).map(|k| format!("B{tag}{k}")).collect(), top: format!("T{tag}") };
     CapArray {
@@ -144,6 +144,7 @@ pub fn cap_array() -> CapArray {
         sides: vec![side("P"), side("N")],
         ground: "VSS".into(),
         dummy_ring: 1,
+        dummy_width: 3000,
         ring_width: 600,
     }
 }

@@ -65,12 +65,16 @@ fn pcell_args(cap: &Cmim, gds: &Path) -> Vec<String> {
 // Tests
 // ------------------------------------------------------------------------------
 
-// the sampling unit, the bias compensation capacitor, the kit's minimum, an
-// oblong one and one whose cuts do not centre on the grid
+// the sampling unit and its dummy strips, the bias compensation capacitor,
+// the kit's minimum, an oblong one and one whose cuts do not centre on the
+// grid
 #[test]
 fn xor_with_kit_pcells() {
     let cases = [
         Cmim { w: 12860, l: 12860 },
+        Cmim { w: 3000, l: 12860 },
+        Cmim { w: 12860, l: 3000 },
+        Cmim { w: 3000, l: 3000 },
         Cmim { w: 25000, l: 25000 },
         Cmim { w: MIM_A, l: MIM_A },
         Cmim { w: 6000, l: 20000 },

@@ -1308,6 +1308,19 @@ fn build_mim(case: &Case, array: &CapArray) -> Built {
                 top.instances.iter_mut().find(|i| i.name == format!("C{col}_{row}")).unwrap().cell = format!("{device}_bare");
             }
 
+            // two pins of the cell exchange their names
+            "swap_pins" => {
+                let (a, b) = (text(edit, "first", n), text(edit, "second", n));
+                let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
+                for pin in top.pins.iter_mut() {
+                    if pin.name == a {
+                        pin.name = b.clone();
+                    } else if pin.name == b {
+                        pin.name = a.clone();
+                    }
+                }
+            }
+
             // every shape of a layer, in every cell, removed
             "drop_layer" => {
                 let gone = mim_layer(&text(edit, "layer", n));

@@ -82,8 +82,9 @@ pub fn units(record: &Record, found: &[Found], faults: &[String]) -> Outcome {
             continue;
         };
         let here = format!("unit {:?} at {}", u.grid, nm(at));
-        if f.size != record.window {
-            out.fail(format!("{here}: MIM {} by {} nm, the record gives {} by {} nm", f.size.0, f.size.1, record.window.0, record.window.1));
+        let size = u.mim.unwrap_or(record.window);
+        if f.size != size {
+            out.fail(format!("{here}: MIM {} by {} nm, the record gives {} by {} nm", f.size.0, f.size.1, size.0, size.1));
         }
         if f.bottom != Ok(Some(u.terminal.clone())) {
             out.fail(format!("{here}: {}, the record gives {}", on("bottom plate", &f.bottom), u.terminal));
@@ -100,7 +101,7 @@ pub fn units(record: &Record, found: &[Found], faults: &[String]) -> Outcome {
     }
     if out.lines.is_empty() {
         out.pass(format!(
-            "{} units at their recorded centres, {} by {} nm, with both plates on their recorded terminals",
+            "{} units and dummies at their recorded centres and sizes, units {} by {} nm, with both plates on their recorded terminals",
             found.len(),
             record.window.0,
             record.window.1
@@ -116,8 +117,39 @@ fn middle(points: &[(i64, i64)]) -> Option<(i64, i64)> {
     Some((xs.clone().min()? + xs.max()?, ys.clone().min()? + ys.max()?))
 }
 
-// Every group about the middle of the units wired to a terminal on its own
-// side; with two sides, the axis halfway between the outermost MIMs parts them
+// Each side's centre is taken from the dummy ring: x from the dummies of
+// the outer rows that stand over the side's columns, y from the dummies of
+// the outer columns beside its rows, corners left out. An array without
+// dummies falls back on the middle of the side's outermost wired units.
+fn side_centre(record: &Record, found: &[Found], side: usize, axis: i64) -> Option<(i64, i64)> {
+    let side_of = |c: (i64, i64)| usize::from(record.sides == 2 && 2 * c.0 > axis);
+    let all: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
+    let (x_lo, x_hi) = (all.iter().map(|c| c.0).min()?, all.iter().map(|c| c.0).max()?);
+    let (y_lo, y_hi) = (all.iter().map(|c| c.1).min()?, all.iter().map(|c| c.1).max()?);
+    let dummies: Vec<(i64, i64)> = found
+        .iter()
+        .filter(|f| f.bottom == Ok(Some(record.ground.clone())))
+        .map(|f| f.centre)
+        .filter(|&c| side_of(c) == side)
+        .collect();
+    let rows: Vec<(i64, i64)> =
+        dummies.iter().copied().filter(|c| (c.1 == y_lo || c.1 == y_hi) && c.0 != x_lo && c.0 != x_hi).collect();
+    let cols: Vec<(i64, i64)> =
+        dummies.iter().copied().filter(|c| (c.0 == x_lo || c.0 == x_hi) && c.1 != y_lo && c.1 != y_hi).collect();
+    if let (Some(x), Some(y)) = (middle(&rows), middle(&cols)) {
+        return Some((x.0, y.1));
+    }
+    let wired: Vec<(i64, i64)> = found
+        .iter()
+        .filter(|f| matches!(&f.bottom, Ok(Some(n)) if *n != record.ground))
+        .map(|f| f.centre)
+        .filter(|&c| side_of(c) == side)
+        .collect();
+    middle(&wired)
+}
+
+// Every group about the centre of its own side; with two sides, the axis
+// halfway between the outermost MIMs parts them
 pub fn centroid(record: &Record, found: &[Found]) -> Outcome {
     let mut out = Outcome::new("centroid");
     let all: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
@@ -126,7 +158,6 @@ pub fn centroid(record: &Record, found: &[Found]) -> Outcome {
         return out;
     };
     let side_of = |c: (i64, i64)| usize::from(record.sides == 2 && 2 * c.0 > axis);
-    let wired = |f: &&Found| matches!(&f.bottom, Ok(Some(n)) if *n != record.ground);
     let per_side = record.groups.len() / record.sides;
     for (g, &size) in record.groups.iter().enumerate() {
         let side = g / per_side.max(1);
@@ -142,8 +173,7 @@ pub fn centroid(record: &Record, found: &[Found]) -> Outcome {
             out.fail(format!("group {g}: {stray} of its units lie on the other side of the axis"));
             continue;
         }
-        let own: Vec<(i64, i64)> = found.iter().filter(wired).map(|f| f.centre).filter(|&c| side_of(c) == side).collect();
-        let Some(centre) = middle(&own) else {
+        let Some(centre) = side_centre(record, found, side, axis) else {
             out.fail(format!("group {g}: side {side} has no wired unit"));
             continue;
         };
@@ -175,8 +205,31 @@ pub fn mirror(record: &Record, flat: &Flat, found: &[Found]) -> Option<Outcome> 
             out.fail(format!("{name} is no mirror image about x = {:.1} nm, {:.3} um2 differ", axis as f64 / 4.0, odd as f64 / 4e6));
         }
     }
+
+    // each net of side 0 has its twin at the mirror image of its units
+    let flip = |c: (i64, i64)| (axis - c.0, c.1);
+    let on = |name: &str, top: bool| -> BTreeSet<(i64, i64)> {
+        found
+            .iter()
+            .filter(|f| if top { &f.top } else { &f.bottom } == &Ok(Some(name.to_string())))
+            .map(|f| f.centre)
+            .collect()
+    };
+    let tops: BTreeSet<&str> = record.instances.iter().filter_map(|i| i.top.as_deref()).collect();
+    for (a, b) in &record.twins {
+        let top = tops.contains(a.as_str());
+        let image: BTreeSet<(i64, i64)> = on(a, top).into_iter().map(flip).collect();
+        let twin = on(b, top);
+        if image.is_empty() || image != twin {
+            out.fail(format!("{b} is not on the mirror image of the units on {a}"));
+        }
+    }
     if out.lines.is_empty() {
-        out.pass(format!("{} layers of side 1 are the mirror image of side 0", MIRRORED.len()));
+        out.pass(format!(
+            "{} layers and {} twin nets of side 1 are the mirror image of side 0",
+            MIRRORED.len(),
+            record.twins.len()
+        ));
     }
     Some(out)
 }
@@ -191,14 +244,14 @@ mod tests {
         let mut text = String::from(
             "cell = \"a\"\nprimitive = \"CapArray\"\ndevice = \"cap_cmim\"\norigin = \"MIM centre\"\nground = \"VSS\"\n\
              groups = [1, 1]\ninstances = 1\ngrid = [4, 1]\npitch_nm = [15000, 0]\nring_kind = \"psub\"\n\
-             ring_width_nm = 600\nsides = 2\nunit_nm = [1000, 1000]\n",
+             ring_width_nm = 600\nsides = 2\nunit_nm = [1000, 1000]\ntwins = [[\"BP\", \"BN\"], [\"TP\", \"TN\"]]\n",
         );
         for (x, (unit, terminal, top)) in
             [("\"dummy\"", "VSS", "VSS"), ("0", "BP", "TP"), ("1", "BN", "TN"), ("\"dummy\"", "VSS", "VSS")].iter().enumerate()
         {
             text.push_str(&format!(
-                "\n[[instance]]\ngrid = [{x}, 0]\norigin_nm = [{}, 0]\norientation = \"R0\"\ntop = \"{top}\"\n\
-                 unit = {unit}\ngroup = {unit}\nterminal = \"{terminal}\"\nrule = \"row\"\n",
+                "\n[[instance]]\ngrid = [{x}, 0]\norigin_nm = [{}, 0]\norientation = \"R0\"\nmim_nm = [1000, 1000]\n\
+                 top = \"{top}\"\nunit = {unit}\ngroup = {unit}\nterminal = \"{terminal}\"\nrule = \"row\"\n",
                 15000 * x as i64 - 15000
             ));
         }
@@ -250,6 +303,57 @@ mod tests {
         found[2].bottom = Ok(Some("BP".into()));
         let out = centroid(&record(), &found);
         assert!(out.lines.iter().any(|l| !l.passed && l.text.contains("group 0: 1 of its units lie on the other side")), "{:?}", out.lines);
+    }
+
+    // One side of two by two units in a ring of twelve dummies on a 1000 nm
+    // pitch, the units at (1..2, 1..2); `shear` moves the upper row
+    fn ringed(shear: i64) -> Vec<Found> {
+        let mut out = Vec::new();
+        for row in 0..4i64 {
+            for col in 0..4i64 {
+                let active = (1..3).contains(&row) && (1..3).contains(&col);
+                let x = 1000 * col + if active && row == 2 { shear } else { 0 };
+                let mut f = unit(x, if active { "B" } else { "VSS" }, if active { "T" } else { "VSS" });
+                f.centre.1 = 2 * 1000 * row;
+                out.push(f);
+            }
+        }
+        out
+    }
+
+    // The upper row moved 100 nm moves the group 50 nm from the centre of
+    // the dummy ring, though the wired units alone stay symmetric about
+    // their own middle
+    #[test]
+    fn sheared_row_against_the_dummy_ring() {
+        let mut rec = record();
+        rec.sides = 1;
+        rec.groups = vec![4];
+        for i in rec.instances.iter_mut().filter(|i| i.unit.is_some()) {
+            i.terminal = "B".into();
+            i.group = Some(0);
+        }
+        assert!(centroid(&rec, &ringed(0)).passed());
+        let out = centroid(&rec, &ringed(100));
+        assert!(out.lines[0].text.starts_with("group 0 centroid is 50.0 nm in x"), "{}", out.lines[0].text);
+        let out = centroid(&rec, &ringed(-100));
+        assert!(out.lines[0].text.starts_with("group 0 centroid is -50.0 nm in x"), "{}", out.lines[0].text);
+    }
+
+    // BN placed where BP's twin should not be: the layers still mirror
+    #[test]
+    fn twin_on_another_unit_fails() {
+        let rec = record();
+        let mims = [(MIM, Rect::new(-500, -500, 500, 500)), (MIM, Rect::new(14500, -500, 15500, 500))];
+        let mut found = units([0, 0]);
+        found.push(unit(5000, "BQ", "TP"));
+        found.push(unit(10000, "BN2", "TN"));
+        assert!(mirror(&rec, &flat(&mims), &found).unwrap().passed());
+        found[2].bottom = Ok(Some("BN2".into()));
+        found[5].bottom = Ok(Some("BN".into()));
+        let out = mirror(&rec, &flat(&mims), &found).unwrap();
+        assert!(!out.passed());
+        assert!(out.lines.iter().any(|l| l.text == "BN is not on the mirror image of the units on BP"), "{:?}", out.lines);
     }
 
     fn flat(rects: &[(Layer, Rect)]) -> Flat {

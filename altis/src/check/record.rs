@@ -18,6 +18,7 @@ pub struct RecordInstance {
     pub gate: Option<(i64, i64)>,
     pub gate_net: Option<String>,
     pub top: Option<String>,
+    pub mim: Option<(i64, i64)>,
     pub unit: Option<usize>,
     pub group: Option<usize>,
     pub terminal: String,
@@ -43,10 +44,11 @@ pub struct Record {
     pub instances_per_unit: usize,
     pub ring_width: i64,
     pub sides: usize,
+    pub twins: Vec<(String, String)>,
     pub instances: Vec<RecordInstance>,
 }
 
-const TOP_KEYS: [&str; 14] = [
+const TOP_KEYS: [&str; 15] = [
     "cell",
     "primitive",
     "device",
@@ -60,10 +62,11 @@ const TOP_KEYS: [&str; 14] = [
     "ring_width_nm",
     "sides",
     "unit_nm",
+    "twins",
     "instance",
 ];
-const INSTANCE_KEYS: [&str; 10] =
-    ["grid", "origin_nm", "orientation", "gate_nm", "gate_net", "top", "unit", "group", "terminal", "rule"];
+const INSTANCE_KEYS: [&str; 11] =
+    ["grid", "origin_nm", "orientation", "gate_nm", "gate_net", "mim_nm", "top", "unit", "group", "terminal", "rule"];
 
 // Unmirrored placements; a mirrored npn13G2 reads as the turn that puts its
 // collector on the same side
@@ -217,10 +220,25 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         }
         ((in_gds(w, "unit_nm", "record")?, in_gds(l, "unit_nm", "record")?), sides)
     } else {
-        if let Some(key) = ["sides", "unit_nm"].into_iter().find(|k| table.contains_key(*k)) {
+        if let Some(key) = ["sides", "unit_nm", "twins"].into_iter().find(|k| table.contains_key(*k)) {
             return Err(format!("record: {key} is read for MIM arrays, not for {device}"));
         }
         (model.window, 1)
+    };
+
+    // nets of side P and their twins on side N, bottom plates and top plate
+    let twins = match (table.get("twins"), sides) {
+        (None, 1) => Vec::new(),
+        (Some(_), 1) => return Err("record: twins is read for two sides, not one".into()),
+        (None, _) => return Err("record: twins is missing for two sides".into()),
+        (Some(Value::Array(pairs)), _) => pairs
+            .iter()
+            .map(|p| match p.as_array().map(|a| a.as_slice()) {
+                Some([Value::String(a), Value::String(b)]) => Ok((a.clone(), b.clone())),
+                _ => Err("record: twins holds an entry that is not two names".to_string()),
+            })
+            .collect::<Result<Vec<_>, String>>()?,
+        (Some(_), _) => return Err("record: twins is not a list of name pairs".into()),
     };
 
     let entries = match table.get("instance") {
@@ -263,6 +281,17 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
             _ if t.contains_key("top") => return Err(format!("{at}: top is read for MIM units, not for {device}")),
             _ => None,
         };
+        let mim = match model.kind {
+            Kind::Mim => {
+                let (w, l) = pair(t, "mim_nm", &at)?;
+                if w <= 0 || l <= 0 {
+                    return Err(format!("{at}: mim_nm [{w}, {l}] is not a positive size"));
+                }
+                Some((in_gds(w, "mim_nm", &at)?, in_gds(l, "mim_nm", &at)?))
+            }
+            _ if t.contains_key("mim_nm") => return Err(format!("{at}: mim_nm is read for MIM units, not for {device}")),
+            _ => None,
+        };
         let (gate, gate_net) = match model.kind {
             Kind::Mos => {
                 let (l, w) = pair(t, "gate_nm", &at)?;
@@ -281,6 +310,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
             gate,
             gate_net,
             top,
+            mim,
             unit,
             group,
             terminal: string(t, "terminal", &at)?,
@@ -335,6 +365,11 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         if i.unit.is_some() && i.terminal == ground {
             return Err(format!("record: unit {} is on the ground {ground}", i.unit.unwrap_or(0)));
         }
+        if let (Some(size), Some(u)) = (i.mim, i.unit) {
+            if size != window {
+                return Err(format!("record: unit {u} is {} by {} nm, unit_nm gives {} by {}", size.0, size.1, window.0, window.1));
+            }
+        }
         match (&i.top, i.unit) {
             (Some(net), None) if *net != ground => {
                 return Err(format!("record: dummy at {:?} has its top plate on {net}, not on the ground {ground}", i.grid));
@@ -368,6 +403,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         instances_per_unit,
         ring_width,
         sides,
+        twins,
         instances,
     })
 }
@@ -452,15 +488,17 @@ mod tests {
         let mut text = String::from(
             "cell = \"a\"\nprimitive = \"CapArray\"\ndevice = \"cap_cmim\"\norigin = \"MIM centre\"\n\
              ground = \"VSS\"\ngroups = [1, 1]\ninstances = 1\ngrid = [4, 1]\npitch_nm = [14660, 15700]\n\
-             ring_kind = \"psub\"\nring_width_nm = 600\nsides = 2\nunit_nm = [12860, 12860]\n",
+             ring_kind = \"psub\"\nring_width_nm = 600\nsides = 2\nunit_nm = [12860, 12860]\n\
+             twins = [[\"BP0\", \"BN0\"], [\"TP\", \"TN\"]]\n",
         );
         for (x, (unit, terminal, top)) in
             [("\"dummy\"", "VSS", "VSS"), ("0", "BP0", "TP"), ("1", "BN0", "TN"), ("\"dummy\"", "VSS", "VSS")].iter().enumerate()
         {
             text.push_str(&format!(
-                "\n[[instance]]\ngrid = [{x}, 0]\norigin_nm = [{}, 0]\norientation = \"R0\"\ntop = \"{top}\"\n\
-                 unit = {unit}\ngroup = {unit}\nterminal = \"{terminal}\"\nrule = \"row\"\n",
-                14660 * x
+                "\n[[instance]]\ngrid = [{x}, 0]\norigin_nm = [{}, 0]\norientation = \"R0\"\nmim_nm = [{}, 12860]\n\
+                 top = \"{top}\"\nunit = {unit}\ngroup = {unit}\nterminal = \"{terminal}\"\nrule = \"row\"\n",
+                14660 * x,
+                if *unit == "\"dummy\"" { 3000 } else { 12860 }
             ));
         }
         text
@@ -472,7 +510,9 @@ mod tests {
         assert_eq!((r.kind, r.sides, r.window), (Kind::Mim, 2, (12860, 12860)));
         assert_eq!(r.instances[1].top.as_deref(), Some("TP"));
         assert_eq!(parse(&good(), "a").unwrap().sides, 1);
-        let single = mim().replace("sides = 2", "sides = 1");
+        assert_eq!(r.twins, [("BP0".to_string(), "BN0".to_string()), ("TP".to_string(), "TN".to_string())]);
+        assert_eq!((r.instances[0].mim, r.instances[1].mim), (Some((3000, 12860)), Some((12860, 12860))));
+        let single = mim().replace("sides = 2", "sides = 1").replace("twins = [[\"BP0\", \"BN0\"], [\"TP\", \"TN\"]]\n", "");
         assert_eq!(parse(&single, "a").unwrap().sides, 1);
     }
 
@@ -491,6 +531,15 @@ mod tests {
             (mim().replacen("top = \"TP\"", "top = \"TP\"\ngate_net = \"G\"", 1), "gate_net is read for MOS devices"),
             (good().replace("ring_width_nm = 600\n", "ring_width_nm = 600\nsides = 1\n"), "sides is read for MIM arrays"),
             (good().replacen("orientation = \"R0\"", "orientation = \"R0\"\ntop = \"T\"", 1), "top is read for MIM units"),
+            (good().replacen("orientation = \"R0\"", "orientation = \"R0\"\nmim_nm = [1, 1]", 1), "mim_nm is read for MIM units"),
+            (mim().replacen("mim_nm = [12860, 12860]\n", "", 1), "mim_nm is missing"),
+            (mim().replacen("mim_nm = [12860, 12860]", "mim_nm = [12855, 12860]", 1), "unit 0 is 12855 by 12860 nm"),
+            (mim().replacen("mim_nm = [3000, 12860]", "mim_nm = [3000, -1]", 1), "not a positive size"),
+            (mim().replace("twins = [[\"BP0\", \"BN0\"], [\"TP\", \"TN\"]]\n", ""), "twins is missing for two sides"),
+            (mim().replace("sides = 2", "sides = 1"), "twins is read for two sides"),
+            (mim().replace("[\"TP\", \"TN\"]]", "[\"TP\"]]"), "not two names"),
+            (mim().replace("twins = [[\"BP0\", \"BN0\"], [\"TP\", \"TN\"]]", "twins = 3"), "not a list of name pairs"),
+            (good().replace("ring_width_nm = 600\n", "ring_width_nm = 600\ntwins = []\n"), "twins is read for MIM arrays"),
         ];
         for (text, says) in cases {
             let err = parse(&text, "a").unwrap_err();

@@ -31,6 +31,7 @@ pub struct CapArray {
     pub sides: Vec<Side>,
     pub ground: String,
     pub dummy_ring: usize,
+    pub dummy_width: i64,
     pub ring_width: i64,
 }
 
@@ -39,6 +40,7 @@ pub struct Unit {
     pub col: usize,
     pub row: usize,
     pub origin: Point,
+    pub size: (i64, i64),
     pub side: Option<usize>,
     pub unit: Option<usize>,
     pub group: Option<usize>,
@@ -63,6 +65,9 @@ const ROW_GAP: i64 = 2 * MIM_E + TM1_A;
 const FRAME_GAP: i64 = TM1_A;
 const PIN_LENGTH: i64 = 600;
 const PIN_REACH: i64 = 1000;
+
+// The two top plates' wires run down either side of the axis
+const DROP_OFFSET: i64 = MN_B;
 const BAR_WIDTH: i64 = 300;
 const BAR_PITCH: i64 = BAR_WIDTH + MN_E;
 
@@ -92,6 +97,13 @@ impl CapArray {
         }
         if self.dummy_ring > 1 {
             return Err(format!("{name}: a dummy ring {} units deep, the frame ties one", self.dummy_ring));
+        }
+        if self.dummy_ring == 1 {
+            let strip = Cmim { w: self.dummy_width, l: self.dummy_width };
+            strip.validate().map_err(|e| format!("{name}: dummy strip: {e}"))?;
+            if self.dummy_width % (2 * GRID) != 0 {
+                return Err(format!("{name}: a dummy strip {} nm wide has no MIM centre on the {GRID} nm grid", self.dummy_width));
+            }
         }
         let units = self.cols * self.rows;
         let grouped: usize = self.groups.iter().sum();
@@ -144,15 +156,31 @@ impl CapArray {
         (self.w + (gap + GRID - 1) / GRID * GRID, self.l + ROW_GAP)
     }
 
-    // MIM lower left corner of a grid position
-    fn corner(&self, col: usize, row: usize) -> Point {
-        let (px, py) = self.pitch();
-        Point::new(col as i64 * px, row as i64 * py)
+    // Dummies across the ring are strips `dummy_width` deep; every gap is
+    // the active pitch's
+    fn span(&self, index: usize, count: usize, unit: i64, pitch: i64) -> (i64, i64) {
+        let d = self.dummy_ring;
+        let strip = if d == 1 { self.dummy_width } else { unit };
+        let outer = d == 1 && (index == 0 || index == count - 1);
+        let x0 = match (d, index) {
+            (0, _) => index as i64 * pitch,
+            (_, 0) => 0,
+            _ => strip + (pitch - unit) + (index as i64 - 1) * pitch,
+        };
+        (x0, x0 + if outer { strip } else { unit })
     }
 
     fn mim_at(&self, col: usize, row: usize) -> Rect {
-        let c = self.corner(col, row);
-        Rect::new(c.x, c.y, c.x + self.w, c.y + self.l)
+        let (nx, ny) = self.grid();
+        let (px, py) = self.pitch();
+        let (x0, x1) = self.span(col, nx, self.w, px);
+        let (y0, y1) = self.span(row, ny, self.l, py);
+        Rect::new(x0, y0, x1, y1)
+    }
+
+    fn cap_at(&self, col: usize, row: usize) -> Cmim {
+        let mim = self.mim_at(col, row);
+        Cmim { w: mim.width(), l: mim.height() }
     }
 
     // Units of side 0 are placed by group; side 1 takes the mirror image of
@@ -168,10 +196,11 @@ impl CapArray {
             for col in 0..nx {
                 let mim = self.mim_at(col, row);
                 let origin = mim.centre();
+                let size = (mim.width(), mim.height());
                 let active = row >= d && row < d + self.rows && col >= d && col < nx - d;
                 if !active {
                     let (bottom, top) = (self.ground.clone(), self.ground.clone());
-                    out.push(Unit { col, row, origin, side: None, unit: None, group: None, bottom, top, rule: "dummy ring".into() });
+                    out.push(Unit { col, row, origin, size, side: None, unit: None, group: None, bottom, top, rule: "dummy ring".into() });
                     continue;
                 }
                 let side = (col - d) / self.cols;
@@ -189,6 +218,7 @@ impl CapArray {
                     col,
                     row,
                     origin,
+                    size,
                     side: Some(side),
                     unit: Some(side * self.cols * self.rows + unit),
                     group: Some(side * self.groups.len() + slot.group),
@@ -261,7 +291,7 @@ impl CapArray {
                 grid: (u.col, u.row),
                 origin: Point::new(u.origin.x + offset.x, u.origin.y + offset.y),
                 orientation: "R0",
-                keys: vec![("top", quote(&u.top))],
+                keys: vec![("mim_nm", format!("[{}, {}]", u.size.0, u.size.1)), ("top", quote(&u.top))],
                 unit: u.unit,
                 group: u.group,
                 terminal: u.bottom.clone(),
@@ -269,7 +299,17 @@ impl CapArray {
             })
             .collect();
         let mut text = placement::write(&header, &entries);
-        let extra = format!("sides = {}\nunit_nm = [{}, {}]\n", self.sides.len(), self.w, self.l);
+        let mut extra = format!("sides = {}\nunit_nm = [{}, {}]\n", self.sides.len(), self.w, self.l);
+        if let [first, second] = self.sides.as_slice() {
+            let pairs: Vec<String> = first
+                .bottoms
+                .iter()
+                .zip(&second.bottoms)
+                .chain([(&first.top, &second.top)])
+                .map(|(a, b)| format!("[{}, {}]", quote(a), quote(b)))
+                .collect();
+            extra.push_str(&format!("twins = [{}]\n", pairs.join(", ")));
+        }
         let at = text.find("\n\n[[instance]]").ok_or("record without instances")?;
         text.insert_str(at + 1, &extra);
         Ok(text)
@@ -291,11 +331,11 @@ impl CapArray {
     }
 
     pub fn draw(&self, lib: &mut Library, units: &[Unit]) -> Result<(), String> {
-        let cap = self.unit_cap();
-        let device = cap.layout()?;
-        let device_name = device.name.clone();
-        if lib.get(&device_name).is_none() {
-            lib.add(device)?;
+        for u in units {
+            let device = self.cap_at(u.col, u.row).layout()?;
+            if lib.get(&device.name).is_none() {
+                lib.add(device)?;
+            }
         }
 
         let mut cell = Cell::new(&self.name);
@@ -312,11 +352,11 @@ impl CapArray {
         cell.place("RING", &ring_cell, ring_at, &[]);
         let gnd = self.ground.as_str();
 
-        // units, lower left corner at their grid corner
+        // units, lower left corner at their MIM's
         for u in units {
-            let corner = self.corner(u.col, u.row);
+            let mim = self.mim_at(u.col, u.row);
             let name = format!("C{}_{}", u.col, u.row);
-            cell.place(&name, &device_name, corner, &[&u.top, &u.bottom]);
+            cell.place(&name, &self.cap_at(u.col, u.row).name(), Point::new(mim.x0, mim.y0), &[&u.top, &u.bottom]);
         }
 
         self.draw_dummy_ties(&mut cell, units, &ring)?;
@@ -327,6 +367,10 @@ impl CapArray {
         // ground pin on the bottom side of the ring
         let [bottom, ..] = ring.sides();
         cell.pin(gnd, METAL1, bottom);
+
+        // A wire on TopMetal2 over a top plate would couple straight into a
+        // summing node, so the abstract keeps it off the plates
+        cell.keepout.push((TOPMETAL2, self.mims().grown(MIM_C)));
 
         let offset = self.offset()?;
         cell.shift(offset.x, offset.y);
@@ -352,11 +396,9 @@ impl CapArray {
         }
 
         let (nx, ny) = self.grid();
-        let cap = self.unit_cap();
-        let top = cap.top_plate();
         for u in units.iter().filter(|u| u.unit.is_none()) {
-            let c = self.corner(u.col, u.row);
-            let plate = top.shifted(c.x, c.y);
+            let mim = self.mim_at(u.col, u.row);
+            let plate = self.cap_at(u.col, u.row).top_plate().shifted(mim.x0, mim.y0);
             let mid = plate.centre();
             let (via_x, via_y) = if u.col == 0 {
                 (plates.x0 - FRAME_GAP / 2, mid.y)
@@ -389,8 +431,7 @@ impl CapArray {
     // side 0 and mirrored
     fn draw_side(&self, cell: &mut Cell, units: &[Unit], side: usize, ring: &GuardRing) -> Result<(), String> {
         let d = self.dummy_ring;
-        let cap = self.unit_cap();
-        let top = cap.top_plate();
+        let top = self.unit_cap().top_plate();
         let edge = self.edge()?;
         let outer = ring.outer();
         let m = |r: Rect| self.mirrored(side, r);
@@ -408,20 +449,26 @@ impl CapArray {
             cell.rect(TOPMETAL1, m(Rect::new(upper.x0 + top.x0, spine.y1, upper.x0 + top.x1, upper.y0 + top.y0 + TV1_D)));
         }
 
-        // top plate down to Metal4 at the outer end of the spine
+        // Top plate down at the inner end of the spine, then along the gap
+        // beyond the last column to a pin on the bottom edge. With two sides
+        // that gap is the axis, so both top plates leave side by side.
         let mid_y = spine.centre().y;
-        let via = Rect::centred(spine.x0 + TV1_D + TV1_A / 2, mid_y, TV1_A, TV1_A)?;
+        let via = Rect::centred(spine.x1 - TV1_D - TV1_A / 2, mid_y, TV1_A, TV1_A)?;
         cell.rect(TOPVIA1, m(via));
-        let pad = Rect::new(via.x0 - TV1_C, via.y0 - TV1_C, via.x0 - TV1_C + 2 * VIA_STEP + 2 * VN_C1, via.y1 + TV1_C);
+        let pad = Rect::new(via.x0 - TV1_C - 2 * VIA_STEP, via.y0 - TV1_C, via.x1 + TV1_C, via.y1 + TV1_C);
         cell.rect(METAL5, m(pad));
         let cut0 = Rect::centred(pad.x0 + VN_C1 + VN_A / 2, mid_y, VN_A, VN_A)?;
         for k in 0..2 {
             cell.rect(VIA4, m(cut0.shifted(k * VIA_STEP, 0)));
         }
-        let wire = Rect::new(edge, mid_y - TRACK_WIDTH / 2, cut0.x1 + VIA_STEP + VN_C1, mid_y + TRACK_WIDTH / 2);
-        cell.rect(METAL4, m(wire));
+        let (px, _) = self.pitch();
+        let gap_mid = last.x1 + (px - self.w) / 2;
+        let bottom = outer.y0 - ring.implant_margin;
+        let drop = Rect::new(gap_mid - DROP_OFFSET - TRACK_WIDTH, bottom, gap_mid - DROP_OFFSET, mid_y + TRACK_WIDTH / 2);
+        cell.rect(METAL4, m(Rect::new(cut0.x0 - VN_C1, mid_y - TRACK_WIDTH / 2, drop.x1, mid_y + TRACK_WIDTH / 2)));
+        cell.rect(METAL4, m(drop));
         let top_net = &self.sides[side].top;
-        cell.pin(top_net, METAL4, m(Rect::new(edge, wire.y0, edge + PIN_LENGTH, wire.y1)));
+        cell.pin(top_net, METAL4, m(Rect::new(drop.x0, bottom, drop.x1, bottom + PIN_LENGTH)));
 
         // Bottom plates, one track per column under each row. The upper row
         // counts its tracks down from its top edge, so that the tracks of
@@ -565,9 +612,30 @@ mod tests {
     #[test]
     fn record_names_sides_unit_size_and_top_plates() {
         let text = caps().placement().unwrap();
-        assert!(text.contains("ring_width_nm = 600\nsides = 2\nunit_nm = [12860, 12860]\n\n[[instance]]"), "{text}");
-        assert!(text.contains("orientation = \"R0\"\ntop = \"TP\"\nunit = 0\ngroup = 0\nterminal = \"BP0\"\n"), "{text}");
+        assert!(text.contains("ring_width_nm = 600\nsides = 2\nunit_nm = [12860, 12860]\ntwins = [[\"BP0\", \"BN0\"], "), "{text}");
+        assert!(text.contains("[\"BP9\", \"BN9\"], [\"TP\", \"TN\"]]\n\n[[instance]]"), "{text}");
+        assert!(text.contains("orientation = \"R0\"\nmim_nm = [12860, 12860]\ntop = \"TP\"\nunit = 0\ngroup = 0\nterminal = \"BP0\"\n"), "{text}");
         assert!(text.contains("top = \"TN\"\nunit = 10\ngroup = 1\nterminal = \"BN0\"\nrule = \"mirror image of"), "{text}");
+        assert!(text.contains("grid = [0, 0]\norigin_nm = [5340, 4430]\norientation = \"R0\"\nmim_nm = [3000, 3000]\n"), "{text}");
+        assert!(text.contains("grid = [1, 0]\norigin_nm = [15070, 4430]\norientation = \"R0\"\nmim_nm = [12860, 3000]\n"), "{text}");
+        let single = CapArray { name: "cap_single".into(), sides: vec![caps().sides[0].clone()], ..caps() };
+        assert!(!single.placement().unwrap().contains("twins"));
+    }
+
+    // 3 um strips across the ring, full units along it, corners square
+    #[test]
+    fn dummy_strips_across_the_ring() {
+        let units = caps().units().unwrap();
+        let size = |col, row| units.iter().find(|u| (u.col, u.row) == (col, row)).unwrap().size;
+        assert_eq!(size(0, 0), (3000, 3000));
+        assert_eq!(size(0, 1), (3000, 12860));
+        assert_eq!(size(5, 3), (12860, 3000));
+        assert_eq!(size(5, 2), (12860, 12860));
+        let full = CapArray { dummy_width: 12860, ..caps() };
+        let (px, py) = full.pitch();
+        assert_eq!(full.mim_at(1, 1).x0, px);
+        assert_eq!(caps().mim_at(1, 1).x0, 3000 + px - 12860);
+        assert_eq!(caps().mim_at(11, 3), Rect::new(3000 + 10 * px + 1800, 3000 + 2 * py + 2840, 6000 + 10 * px + 1800, 6000 + 2 * py + 2840));
     }
 
     #[test]
@@ -595,6 +663,8 @@ mod tests {
             (CapArray { l: 12855, ..caps() }, "no MIM centre"),
             (CapArray { w: MIM_A - 2 * GRID, ..caps() }, "MIM.a"),
             (CapArray { ground: "TP".into(), ..caps() }, "repeat or equal the ground"),
+            (CapArray { dummy_width: MIM_A - 2 * GRID, ..caps() }, "dummy strip"),
+            (CapArray { dummy_width: 3005, ..caps() }, "dummy strip 3005 nm wide"),
         ];
         for (array, says) in cases {
             let err = array.units().unwrap_err();

@@ -2,7 +2,7 @@
 array  = "cap_array"
 expect = "fail"
 check  = "units"
-says   = "unit (0, 1) at (10270, 25060): top plate on no pin"
+says   = "unit (0, 1) at (5340, 15200): top plate on no pin"
 
 [[edit]]
 op     = "drop_at"

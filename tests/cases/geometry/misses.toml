@@ -40,11 +40,3 @@ reason = "short legs of bent paths are refused as input"
 [[miss]]
 case   = "ring_kit_strips_lead_240nm"
 reason = "a kit strip whose row starts more than 185 nm from the corner square fails"
-
-# A side's centre is the middle of its outermost units wired to a terminal
-# other than the ground, so an outer unit that moves takes half its move into
-# the reference: 15 nm out reads as 6 nm where the grid gives 1.5 nm. For one
-# unit moved the reading is never smaller than the true offset.
-[[miss]]
-case   = "cap_array_edge_unit_15nm_out"
-reason = "the side centre follows an outer unit that moves, so the check reads strict"
