@@ -66,8 +66,6 @@ const FRAME_GAP: i64 = TM1_A;
 const PIN_LENGTH: i64 = 600;
 const PIN_REACH: i64 = 1000;
 
-// The two top plates' wires run down either side of the axis
-const DROP_OFFSET: i64 = MN_B;
 const BAR_WIDTH: i64 = 300;
 const BAR_PITCH: i64 = BAR_WIDTH + MN_E;
 
@@ -449,26 +447,22 @@ impl CapArray {
             cell.rect(TOPMETAL1, m(Rect::new(upper.x0 + top.x0, spine.y1, upper.x0 + top.x1, upper.y0 + top.y0 + TV1_D)));
         }
 
-        // Top plate down at the inner end of the spine, then along the gap
-        // beyond the last column to a pin on the bottom edge. With two sides
-        // that gap is the axis, so both top plates leave side by side.
+        // Top plate down to Metal4 at the outer end of the spine. An exit at
+        // the inner end was tried: its wire beside the innermost unit added
+        // 0.85 fF to that unit alone.
         let mid_y = spine.centre().y;
-        let via = Rect::centred(spine.x1 - TV1_D - TV1_A / 2, mid_y, TV1_A, TV1_A)?;
+        let via = Rect::centred(spine.x0 + TV1_D + TV1_A / 2, mid_y, TV1_A, TV1_A)?;
         cell.rect(TOPVIA1, m(via));
-        let pad = Rect::new(via.x0 - TV1_C - 2 * VIA_STEP, via.y0 - TV1_C, via.x1 + TV1_C, via.y1 + TV1_C);
+        let pad = Rect::new(via.x0 - TV1_C, via.y0 - TV1_C, via.x1 + TV1_C + 2 * VIA_STEP, via.y1 + TV1_C);
         cell.rect(METAL5, m(pad));
-        let cut0 = Rect::centred(pad.x0 + VN_C1 + VN_A / 2, mid_y, VN_A, VN_A)?;
+        let cut0 = Rect::centred(via.x1 + TV1_C + VIA_STEP - VN_A / 2 - VN_C1, mid_y, VN_A, VN_A)?;
         for k in 0..2 {
             cell.rect(VIA4, m(cut0.shifted(k * VIA_STEP, 0)));
         }
-        let (px, _) = self.pitch();
-        let gap_mid = last.x1 + (px - self.w) / 2;
-        let bottom = outer.y0 - ring.implant_margin;
-        let drop = Rect::new(gap_mid - DROP_OFFSET - TRACK_WIDTH, bottom, gap_mid - DROP_OFFSET, mid_y + TRACK_WIDTH / 2);
-        cell.rect(METAL4, m(Rect::new(cut0.x0 - VN_C1, mid_y - TRACK_WIDTH / 2, drop.x1, mid_y + TRACK_WIDTH / 2)));
-        cell.rect(METAL4, m(drop));
+        let wire = Rect::new(edge, mid_y - TRACK_WIDTH / 2, cut0.x1 + VIA_STEP + VN_C1, mid_y + TRACK_WIDTH / 2);
+        cell.rect(METAL4, m(wire));
         let top_net = &self.sides[side].top;
-        cell.pin(top_net, METAL4, m(Rect::new(drop.x0, bottom, drop.x1, bottom + PIN_LENGTH)));
+        cell.pin(top_net, METAL4, m(Rect::new(edge, wire.y0, edge + PIN_LENGTH, wire.y1)));
 
         // Bottom plates, one track per column under each row. The upper row
         // counts its tracks down from its top edge, so that the tracks of
