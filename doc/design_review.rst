@@ -272,7 +272,7 @@ A simulation of the sensing core with the kit's mismatch, which the review cites
      - As a 9:1 ratio list the nine units share one bottom plate and cannot rotate. As ten groups of one, nine of them lie 7 µm or more from the centre, so a correct array fails the centroid check, as in finding O2.
      - serious
      - ``CapArray`` keeps matching groups apart from terminals, as ``HbtArray`` does. Each side of the sensor's arrays is one group of ten with ten bottom-plate terminals and one top plate (architecture, sections 2.3 and 3.3).
-     - The ``cap_array`` test cell through ``altis check`` and sign-off, not built yet (pending item ``brief:primitive:cap_array``).
+     - The ``cap_array`` test cell through ``altis check`` and sign-off, which ended in SIGNOFF PASS at commit 7ba3a63 with one group of ten units a side, a bottom-plate pin a unit and one top-plate pin a side (section 8 of this table and the CapArray datasheet).
    * - S4
      - The work item for the sensing core still asked for the 3 by 3 array and a fixed 9:1 split and expected 0.55 °C. A core at 0.47 °C would have met that expectation against a budget line of 0.20 °C.
      - serious
@@ -426,3 +426,54 @@ A probe of the repaired generator at commit a08b1a0 built 70,676 descriptions of
      - serious
      - None yet. Inner ties or a refusal by distance belong with the first array that needs such sizes. The MosMirror and MosPair datasheet, section 7, gives the limit, and sign-off's DRC catches LU.a in every signed-off cell.
      - Sign-off DRC of each cell. No test of the generator.
+
+8 Review of the capacitor array
+===============================
+
+``CapArray`` and its test cell ``cap_array`` were reviewed at commit f97a620, with HEAD at 6e344ec built and extracted as well, against plan sections 2.3 to 2.7, 3.3, 3.5, 4.1 and 4.5, finding S3 and the work item. The review extracted the cell with Magic, ran the Monte Carlo of all twenty units on sign-off's 30 seeds at both commits (sample sigmas 0.061% to 0.094% against the hand value of 0.082%), ran the kit's DRC decks, built 96 other descriptions of the generator through ``altis check``, and added probe wires and probe layouts of its own. It found the cell free of any net that all units of a side share and that swings between phases. The findings are listed in the following table. The figures of the fixes are from the sign-off run at commit 7ba3a63, which ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - M1
+     - After b149f1a moved the upper row's tracks, the committed LEF still put BP5 to BP9 at y = 35.33 to 37.79 µm where the built one had 43.73 to 46.19 µm, and the extraction and logs in ``build/`` were older than the layout. The pending item, the CI budget and the datasheet were not done.
+     - serious
+     - The views were rebuilt and committed with each change, sign-off was run again on the final layout, and the datasheet, the CI budget and the pending list were brought up to date.
+     - ``[[rebuilt]]`` in sign-off, and ``.ci/run`` on a clean clone.
+   * - M2
+     - The cell took 11,966 µm² (181.8 by 65.82 µm) for 5 pF against 12,000 µm² for all 9 pF in plan section 4.5. The 28 dummies were full units.
+     - serious
+     - The dummies are MIM strips 3 µm deep across the ring at the unit gaps, which gives 7,471.9 µm². That is still 12% over a 5/9 share of the line (6,667 µm²). The integration capacitors are to share the ring and frame in ``tsense_caps``. The area row is tightened from 13,163 to 8,219 µm², 10% above the drawn area.
+     - Row ``cap_array_area``, and the capacitor line when ``tsense_caps`` is laid out.
+   * - M3
+     - The ratio rows held unit 0 alone. At f97a620 the top-plate wire ran 2.27 µm from unit 5's track for 19.65 µm and added 0.42 fF to unit 5, whose mean + 3 sigma reached +0.380% (side P) and +0.445% (side N) against ±0.3689%, while the row passed on unit 0. The bench also drove both sides in phase, so the 0.099 fF from BN4 and BN9 to TP entered with the wrong sign.
+     - minor
+     - The upper row counts its tracks from its top edge (b149f1a). The bench drives each unit against its twin in antiphase, and the row ``cap_array_systematic`` holds the worst of the twenty units without mismatch at every corner to 0.1229%, the room that the ratio row leaves beside the hand 3 sigma. The sampled rows keep unit 0, because every unit has the same mismatch. The worst unit reads 0.088%, 0.080% and 0.098% at tt, slow and fast.
+     - Row ``cap_array_systematic`` and the sign-off fault ``top_wire_under_unit``, a stub of the top-plate wire under one unit, which only that row catches.
+   * - M4
+     - The LEF left TopMetal2 open over the plates. A 2 µm TopMetal2 probe wire over side P coupled 2.38 fF into TP, a 0.2 µm Metal3 wire in a gap between columns 0.126 fF, twelve times and 0.6 times the 0.2 fF bound of plan section 2.7. The datasheet draft said that Metal2 and Metal3 could cross, which the LEF obstructs.
+     - minor
+     - The cell carries a TopMetal2 keep-out over its plates, which the LEF writes as an obstruction, and the datasheet gives the obstructions as the LEF has them and allows only a quiet supply strap over the plates.
+     - The committed LEF through ``[[rebuilt]]``, and the summing-node coupling list of ``tsense_core``, not built yet.
+   * - M5
+     - TP leaves at x = 0 and TN at x = 181.8 µm, each among ten bottom-plate pins. An amplifier under the middle of the array needs about 124 µm of summing-node wire a side, and two Metal4 lines at Mn.b couple 0.236 fF/µm, so 0.85 µm beside a phase line uses up the 0.2 fF bound.
+     - minor
+     - None in the primitive. An exit down the axis was drawn at 8ef8dcb, and in its sign-off run the wire added 0.85 fF to the innermost unit alone, which read 0.30% off its side and failed ``cap_array_systematic``. The exit stays at the outer ends, and the route to the amplifier is shielded in ``tsense_caps`` and ``tsense_core``.
+     - The summing-node coupling list of the extracted ``tsense_core``, not built yet.
+   * - M6
+     - The centroid check measured each side against the middle of its own wired units. A one-side probe with its rows at columns 1 to 5 and 2 to 6 read 0.0 nm off while the group was 7,330 nm off the array's centre, and a two-side probe with both upper rows shifted outwards passed as well. The listed miss ``cap_array_edge_unit_15nm_out`` came from the same rule.
+     - minor
+     - Each side's centre is taken from the dummy ring, x from the outer rows' dummies over the side's columns and y from the outer columns' dummies beside its rows, and falls back on the wired units only in an array without dummies. Plan section 2.5 speaks of the array centre, and with two sides the check reads it as the centre of each side (CapArray datasheet, section 5).
+     - Geometry case ``cap_array_upper_row_sheared`` (fails, 50 nm), the former miss ``cap_array_edge_unit_15nm_out`` (now passes), and unit test ``sheared_row_against_the_dummy_ring``.
+   * - M7
+     - The mirror check compared layers alone. With the pins BN0 and BN4 exchanged in layout and record, every check passed, although unit 0 of side N then mirrored unit 4 of side P, and in cycles that use index 0 the two sides differ by 0.09% of a unit.
+     - minor
+     - The record lists the twin nets (``twins``), written from the description's terminal order, and the mirror check holds each net of side N to the mirror image of the units on its twin.
+     - Geometry case ``cap_array_twins_relabelled`` and unit test ``twin_on_another_unit_fails``.
+

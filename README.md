@@ -4,6 +4,8 @@ ALTIS is a Rust library of typed layout primitives for the IHP SG13G2 process. E
 
 The library is proved on `tsense`, a ratiometric bipolar temperature sensor with a switched-capacitor first-order delta-sigma modulator. The sensor's bias generator, `tsense_bias`, is designed as a schematic with its bench and rows, which it meets on the schematic (`doc/tsense_bias.rst`). The other sub-cells are not designed yet. The first primitive, `HbtArray`, is signed off in two test cells. `hbt_array_9x4` is the sensing core's array of nine units of four npn13G2 instances each, with 28 dummies and a p+ guard ring, and `hbt_array_3x3` is the same core with one instance a unit and sixteen dummies. `MosMirror` and `MosPair` place native sg13_lv and sg13_hv transistors in interdigitated rows of two-finger islands with dummies and a guard ring, p+ for nmos and n-well for pmos (`doc/mos_arrays.md`). They are signed off in six test cells: `mirror_hv`, the bias generator's cascoded hv pmos source with outputs 1:1:2, `pair_hv`, the amplifier's hv pmos input pair as a cross-coupled quad, `mirror_lv` and `pair_lv` with lv nmos devices, and `mirror_lv_short_cascode` and `pair_lv_narrow`, which hold the generator at a short cascode row and at the narrowest finger for three strip tracks. Their rows hold the mismatch spread of each mirror ratio and pair offset from a 30-sample Monte Carlo on the extracted layout against a Pelgrom hand value.
 
+`CapArray` places native cap_cmim units with a bottom plate a unit, each on its own Metal4 wire, and one top plate a side, in a ring of dummy strips and a p+ guard ring, a second side drawn as the mirror image of the first (`doc/cap_array.md`). Its test cell `cap_array` holds the integrator's two sampling arrays of ten 0.25 pF units a side, and its rows hold the spread of one unit against the other nine from a 30-sample Monte Carlo on the extracted layout against the kit's 1%/√(area) rule, and the worst unit's systematic error at every corner.
+
 `RppdString` joins native rppd segments in series by Metal1 straps at alternating ends, with a dummy segment at each end, taps at chosen joints and a p+ guard ring (`doc/rppd_string.md`). Its test cell `rppd_string` is the bias generator's loop resistor, two segments of 0.5 µm by 54 µm from QR to QB with the middle joint R1, whose resistance row holds the kit's card over the three corners. The native rppd matches the kit's reference cell and its PCell, drawn at test time, on every layer that recognition reads.
 
 ## 1 Use
@@ -13,11 +15,11 @@ Two commands set everything up on a fresh machine with the tools listed in secti
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/` and runs `signoff run` on `signoff/primitives.toml` and `signoff/tsense.toml` |
-| `make test` | runs `altis check` on every array that `make views` built, the unit tests, the geometry cases, the device XOR tests against the kit, the comparison of each generated subcircuit with its schematic (parallel MOS fingers merged and shorted MOS dummies dropped, as LVS does), the ngspice comparisons with hand values, the Monte Carlo of the mirrors and pairs against Pelgrom hand values and the tests of the document scripts |
+| `make test` | runs `altis check` on every array that `make views` built, the unit tests, the geometry cases, the device XOR tests against the kit, the comparison of each generated subcircuit with its schematic (parallel MOS fingers merged and shorted MOS dummies dropped, as LVS does), the ngspice comparisons with hand values, the Monte Carlo of the mirrors and pairs against Pelgrom hand values and of the capacitor array against the kit's mismatch rule, and the tests of the document scripts |
 
 `make refresh-views` copies the generated SPICE, LEF and placement records into `views/`, where they are committed. Sign-off holds the committed views equal to the ones just built.
 
-`altis check CELL` reads `build/gds/CELL.gds` with gds21 and the placement record `build/placement/CELL.toml`, and runs three geometry checks. Wires drawn as Manhattan GDS paths with flush or square ends are read as their outlines, and any other path, or a bent path with a leg shorter than its width, is refused as an input fault. The units check matches every device, found from its emitter window, one to one with the record by origin, window size and orientation, and traces every pin through the drawn metal and vias to the units it reaches. The units of one matching group may share a terminal, as the eight outer units of a 1:8 pair do. The centroid check holds each matching group, as found through its terminals, within 5 nm of the array centre, both taken from the emitter windows. The ring check asks Activ under pSD and Metal1 each to close a ring at least as wide as described around every unit, its Metal1 to be on the ground net, every contact of a side to lie under both layers, and no part of a substrate ring to lie in NWell. Every side must carry contacts, in one row or several anywhere within its depth, with no stretch of more than Cnt.b + 5 nm between the corner squares. A corner square that holds a contact is left to the row of the crossing side, and an empty one is measured from that side's centre line. Seven cases that the check still gets wrong are listed in `tests/cases/geometry/misses.toml` (HbtArray datasheet, section 4.2). In a MOS array the devices are the fingers, found from GatPoly over Activ and matched by gate centre, gate size, model (from pSD, NWell and ThickGateOx over the gate), orientation and gate net. The units check traces each finger's drain to its pin, and through one series device where the drain is an internal net, as under a cascode. The ring check reads an n-well ring as Activ without pSD inside an NWell that also holds every finger. Every report line carries its own verdict, and the command exits non-zero when any line fails. `make check` runs it alone. `make pictures` draws each array as a PNG under `build/doc/` with KLayout.
+`altis check CELL` reads `build/gds/CELL.gds` with gds21 and the placement record `build/placement/CELL.toml`, and runs three geometry checks, four on a MIM array of two sides. Wires drawn as Manhattan GDS paths with flush or square ends are read as their outlines, and any other path, or a bent path with a leg shorter than its width, is refused as an input fault. The units check matches every device, found from its emitter window, one to one with the record by origin, window size and orientation, and traces every pin through the drawn metal and vias to the units it reaches. The units of one matching group may share a terminal, as the eight outer units of a 1:8 pair do. The centroid check holds each matching group, as found through its terminals, within 5 nm of the array centre, both taken from the emitter windows. The ring check asks Activ under pSD and Metal1 each to close a ring at least as wide as described around every unit, its Metal1 to be on the ground net, every contact of a side to lie under both layers, and no part of a substrate ring to lie in NWell. Every side must carry contacts, in one row or several anywhere within its depth, with no stretch of more than Cnt.b + 5 nm between the corner squares. A corner square that holds a contact is left to the row of the crossing side, and an empty one is measured from that side's centre line. Seven cases that the check still gets wrong are listed in `tests/cases/geometry/misses.toml` (HbtArray datasheet, section 4.2). In a MOS array the devices are the fingers, found from GatPoly over Activ and matched by gate centre, gate size, model (from pSD, NWell and ThickGateOx over the gate), orientation and gate net. The units check traces each finger's drain to its pin, and through one series device where the drain is an internal net, as under a cascode. The ring check reads an n-well ring as Activ without pSD inside an NWell that also holds every finger. In a MIM array the units are the MIMs, matched by centre and size, with the bottom plate traced from the Metal5 under each MIM and the top plate from the TopMetal1 over its Vmim cuts. Each group is held to the centre of its own side, taken from the dummy ring, and a fourth check holds the layers and the twin nets of a second side to the mirror image of the first. Every report line carries its own verdict, and the command exits non-zero when any line fails. `make check` runs it alone. `make pictures` draws each array as a PNG under `build/doc/` with KLayout.
 
 ## 2 Tools
 

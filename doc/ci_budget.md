@@ -44,16 +44,17 @@ The repairs of `altis check` add 63 geometry cases and the path comparison with 
 
 The geometry cases take 1.3 s of CPU and the path comparison 0.7 s. The whole run took less CPU than the 23.7 core-minutes of section 1.1, although it does more. Most of a run is the `bias` bench of the tsense sign-off, whose CPU time was not taken apart in either run, so the difference is not explained here.
 
-### 1.3 RppdString
+### 1.3 CapArray and RppdString
 
-The test cell `rppd_string` adds the rows below, measured with `/usr/bin/time` at commit ffcccad on a machine whose runs were held to three cores with `taskset`, so the wall times are not those of the 8-core machine above.
+The test cells `cap_array` and `rppd_string` add a bench each, the cap_cmim and rppd comparisons with the kit's PCells, the Monte Carlo of the capacitor array on its schematic, 19 geometry cases and two faults that each rebuild the crate. The rows below were measured with `/usr/bin/time` on the same 8-core machine at commit 7ba3a63, and the whole run from a clean clone at the commit given in its row.
 
 | step | wall time | CPU time | core-minutes |
 |---|---|---|---|
-| `make test` once built (adds the rppd XOR against the kit's cell and four PCells, the unit tests of the string and four ngspice runs of its schematic) | 39.0 s | 50.9 s | 0.85 |
-| `signoff run signoff/primitives.toml` (nine cells, nine benches, four geometry faults) | 79.9 s | 213 s | 3.6 |
+| `make test` once built | 38.8 s | 52.5 s | 0.88 |
+| `signoff run signoff/primitives.toml` (ten cells, eight benches of 30 mismatch samples, six faults) | 47.6 s | 284 s | 4.7 |
+| whole `.ci/run` from a clean clone, both sign-off runs included | WALL | CPU | CMIN |
 
-Inside the sign-off run, the three corners of the `rppd_string` bench take 0.8 s of CPU in all (about 0.27 s a run, most of it reading the kit's models), its Magic extraction 0.44 s and its netgen comparison 0.02 s, each measured by running sign-off's own command again on its own files. In `make test`, `altis/tests/rppd_xor.rs` takes 1.0 s of wall time and `altis/tests/rppd_string.rs` 0.05 s. The cell therefore adds a few seconds to a run.
+The primitives sign-off took 243 s of CPU before these cells, so they cost about 41 s, most of it the two faults, which rebuild the crate and run `altis check` or the three corners of the systematic row. A run of the `cap_array` bench (ten AC points on the extracted netlist) takes 0.19 s of CPU, so its 33 runs take about 6 s, and its Magic extraction takes 0.35 s. The three runs of the `rppd_string` bench take 0.8 s, its extraction 0.44 s and its netgen comparison 0.02 s, measured at commit ffcccad on three cores held with `taskset`. Each figure of a step inside the sign-off run was measured by running sign-off's own command again on its own files. In `make test`, the 40 ngspice runs of `altis/tests/cap_array.rs` take 1.7 s of wall time, `altis/tests/cmim_xor.rs` and `altis/tests/rppd_xor.rs` about 0.7 s and 1.0 s, and `altis/tests/rppd_string.rs` 0.05 s.
 
 ## 2 Headroom
 

@@ -1,6 +1,6 @@
 # RppdString datasheet
 
-`RppdString` places rppd poly resistor segments of one width and length side by side on a fixed pitch and joins them in series by Metal1 straps at alternating ends, so the string runs up one segment and down the next. A dummy segment stands at each end with all its terminals on the bulk net, chosen joints are brought out as taps, and a p+ guard ring on the bulk net closes the cell. The test cell `rppd_string` is the loop resistor of the bias generator (segments XR1 and XR2 of `design/tsense_bias.spice`), two segments of 0.5 µm by 54 µm from QR to QB with the middle joint brought out as R1.
+`RppdString` places rppd poly resistor segments of one width and length side by side on a fixed pitch and joins them in series by Metal1 straps at alternating ends, so the string runs up one segment and down the next. A dummy segment stands at each end with all its terminals on the bulk net, chosen joints are brought out as taps, and a p+ guard ring on the bulk net closes the cell. The test cell `rppd_string` is the loop resistor of the bias generator (segments XR1 and XR2 of `design/tsense_bias.spice`), two segments of 0.5 µm by 54 µm from QR to QB with the middle joint brought out as R1. The raise strings of the same schematic (XRA1 to XRA8 and XRB1 to XRB8, eight segments with seven taps each) are the same primitive with more segments, and are drawn with the layout of the bias generator.
 
 ## 1 Device
 
@@ -18,7 +18,7 @@ The comparisons give the following results.
 | PCell `rppd`, b = 0 | 1 µm | 10 µm | empty |
 | PCell `rppd`, b = 0 | 2.005 µm | 3.335 µm | empty |
 
-A 5 nm shift of both contact bars gives an XOR of 3200 nm² on Cont and fails. `kit_pcell.py` refuses a size off the 5 nm grid, an unknown parameter, a missing b and a garbled value before it loads the kit, and a PCell under the kit's minimum fails on the PCell's own message (`Width < 0.5`), because any word that the PCell prints is a failure. The made-up cell `nokit` fails with the message that SG13_dev has no such PCell. The same script draws the MOS PCells as before (CELL W L NG OUT) and any of its PCells by name and parameters (`rppd w=0.5u l=54u b=0 OUT`, `cmim w=6.99u l=6.99u OUT`). It draws `cmim` at 12.855 µm and 6.99 µm square. At 1 µm the `cmim` PCell raises an error, which the script reports as a failure.
+A 5 nm shift of both contact bars gives an XOR of 3200 nm² on Cont and fails. `kit_pcell.py` refuses a size off the 5 nm grid, an unknown parameter, a missing b and a garbled value before it loads the kit, and a PCell under the kit's minimum fails on the PCell's own message (`Width < 0.5`), because any word that the PCell prints is a failure. The made-up cell `nokit` fails with the message that SG13_dev has no such PCell. The same script draws the MOS PCells as before (CELL W L NG OUT) and any of its PCells by name and parameters (`rppd w=0.5u l=54u b=0 OUT`, `cmim w=6.99u l=6.99u OUT`). Its `cmim` drawings are compared with the native MIM capacitor in the CapArray datasheet, section 1. Below MIM.a, at 1 µm, the `cmim` PCell raises an error, which the script reports as a failure.
 
 ## 2 Construction
 
@@ -77,7 +77,7 @@ The row `rppd_string_r` holds the extracted string from the lowest hand value le
 
 ## 5 Figures
 
-The figures below come from `signoff run signoff/primitives.toml` at commit ffcccad on the extracted layout, which ends in SIGNOFF PASS. For `rppd_string`, DRC finds no violation, LVS matches 4 devices and 4 ports, the extraction gives 28.39 fF of wiring and no wiring resistors, the LEF abstract matches the layout in size (7.24 µm by 57.4 µm) and pins, and the committed SPICE and LEF views equal the ones built. A second run at commit 6282970, where the EXTBlock of each head is drawn from the head itself over the same region, ends in SIGNOFF PASS with the same figures. The bench feeds 1 µA from QR to QB through an ammeter, with R1 open.
+The figures below come from `signoff run signoff/primitives.toml` at commit ffcccad on the extracted layout, which ends in SIGNOFF PASS. The run at commit 7ba3a63, with `cap_array` beside it, gives the same figures. For `rppd_string`, DRC finds no violation, LVS matches 4 devices and 4 ports, the extraction gives 28.39 fF of wiring and no wiring resistors, the LEF abstract matches the layout in size (7.24 µm by 57.4 µm) and pins, and the committed SPICE and LEF views equal the ones built. A second run at commit 6282970, where the EXTBlock of each head is drawn from the head itself over the same region, ends in SIGNOFF PASS with the same figures. The bench feeds 1 µA from QR to QB through an ammeter, with R1 open.
 
 | row | corner | extracted layout | hand value | limit |
 |---|---|---|---|---|
