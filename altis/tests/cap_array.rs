@@ -2,7 +2,7 @@
 // cap_array.rs: unit mismatch of the sampling array against hand values
 // ==============================================================================
 
-use std::path::PathBuf;
+mod common;
 
 use altis::bench;
 use altis::testcells;
@@ -10,18 +10,6 @@ use toml::{Table, Value};
 
 const SAMPLES: u64 = 40;
 const FIRST_SEED: u64 = 1001;
-
-fn project(path: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("..").join(path)
-}
-
-fn kit_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder"))
-}
-
-fn read(path: &str) -> String {
-    std::fs::read_to_string(project(path)).unwrap_or_else(|_| panic!("{path} is missing"))
-}
 
 // ------------------------------------------------------------------------------
 // Hand value from the kit's card
@@ -50,12 +38,12 @@ fn hand_sigma_pct(unit: f64, n: usize) -> f64 {
 }
 
 fn mismatch_card() -> String {
-    let path = kit_root().join("ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib");
+    let path = common::kit_root().join("ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib");
     std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
 }
 
 fn spec(name: &str) -> Table {
-    let limits: Table = read("signoff/primitives.limits.toml").parse().unwrap();
+    let limits: Table = common::read("signoff/primitives.limits.toml").parse().unwrap();
     let rows = limits["spec"].as_array().unwrap();
     rows.iter().map(|r| r.as_table().unwrap()).find(|r| r["name"].as_str() == Some(name)).unwrap_or_else(|| panic!("no row {name}")).clone()
 }
@@ -109,13 +97,13 @@ fn card_without_area_scaling_or_spread_fails() {
 // ------------------------------------------------------------------------------
 
 fn sample(seed: u64) -> f64 {
-    let models = kit_root().join("ihp-sg13g2/libs.tech/ngspice/models");
-    let bench_deck = read("benches/cap_array.sp");
+    let models = common::kit_root().join("ihp-sg13g2/libs.tech/ngspice/models");
+    let bench_deck = common::read("benches/cap_array.sp");
     let body: String = bench_deck.lines().skip(1).map(|l| format!("{l}\n")).collect();
     let deck = format!(
         "cap_array second simulation\n.lib {} cap_typ_mismatch\n.option seed={seed}\n.temp 30\n{}{body}",
         models.join("cornerCAP.lib").display(),
-        read("design/cap_array.spice")
+        common::read("design/cap_array.spice")
     );
     let dir = std::env::temp_dir().join(format!("altis_cap_array_{}_{seed}", std::process::id()));
     let out = bench::ngspice(&dir, &deck).unwrap();

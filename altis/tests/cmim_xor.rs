@@ -2,8 +2,9 @@
 // cmim_xor.rs: native cap_cmim against the kit's PCell and reference cell
 // ==============================================================================
 
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+mod common;
+
+use std::path::Path;
 
 use altis::device::cmim::{Cmim, XOR_LAYERS};
 use altis::geom::Point;
@@ -16,29 +17,6 @@ use altis::xor;
 // the name and value labels, which no extraction reads.
 const PINS: [Layer; 2] = [METAL5_PIN, TOPMETAL1_PIN];
 const PLATES: [Layer; 4] = [MIM, METAL5, VMIM, TOPMETAL1];
-
-fn script() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/kit_pcell.py")
-}
-
-fn python() -> String {
-    std::env::var("PYTHON_EXE").expect("PYTHON_EXE must name a Python with the klayout module")
-}
-
-fn kit_gds() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
-    PathBuf::from(root).join("ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-}
-
-fn scratch(tag: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("altis_cmim_{}_{tag}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn run(args: &[String]) -> Output {
-    Command::new(python()).arg(script()).args(args).output().unwrap_or_else(|e| panic!("cannot start {}: {e}", python()))
-}
 
 fn native(cap: &Cmim) -> xor::Polygons {
     xor::from_shapes(&cap.layout().unwrap().drawn)
@@ -80,7 +58,7 @@ fn xor_with_kit_pcells() {
         Cmim { w: 6000, l: 20000 },
         Cmim { w: 12855, l: 7005 },
     ];
-    let dir = scratch("cases");
+    let dir = common::scratch("cmim", "cases");
     let mut args = Vec::new();
     let mut files = Vec::new();
     for cap in &cases {
@@ -88,7 +66,7 @@ fn xor_with_kit_pcells() {
         args.extend(pcell_args(cap, &gds));
         files.push(gds);
     }
-    let out = run(&args);
+    let out = common::run(&args);
     assert!(out.status.success(), "kit_pcell.py failed: {}", String::from_utf8_lossy(&out.stderr));
 
     let mut failures = Vec::new();
@@ -105,7 +83,7 @@ fn xor_with_kit_pcells() {
 
 #[test]
 fn xor_with_kit_reference_cell() {
-    let kit = xor::from_gds(&kit_gds(), "cmim").unwrap();
+    let kit = xor::from_gds(&common::kit_gds(), "cmim").unwrap();
     for layer in XOR_LAYERS {
         assert!(kit.contains_key(&layer), "the kit cell has no shape on {layer:?}");
     }
@@ -118,7 +96,7 @@ fn xor_with_kit_reference_cell() {
 // one cut row 5 nm off, and a plate one grid step short
 #[test]
 fn small_moves_are_caught() {
-    let kit = xor::from_gds(&kit_gds(), "cmim").unwrap();
+    let kit = xor::from_gds(&common::kit_gds(), "cmim").unwrap();
     let mut ours = native(&Cmim { w: 6990, l: 6990 });
     for poly in ours.get_mut(&VMIM).unwrap().iter_mut().take(5) {
         for p in poly.iter_mut() {
@@ -133,8 +111,8 @@ fn small_moves_are_caught() {
 
 #[test]
 fn missing_cell_and_garbled_gds_fail() {
-    assert!(xor::from_gds(&kit_gds(), "nokit_cmim").unwrap_err().contains("nokit_cmim"));
-    let dir = scratch("garbled");
+    assert!(xor::from_gds(&common::kit_gds(), "nokit_cmim").unwrap_err().contains("nokit_cmim"));
+    let dir = common::scratch("cmim", "garbled");
     let garbled = dir.join("garbled.gds");
     std::fs::write(&garbled, b"not a GDS stream").unwrap();
     assert!(xor::from_gds(&garbled, "cmim").is_err());

@@ -2,8 +2,10 @@
 // mos_pcell_xor.rs: native MOS devices against the kit's PCells
 // ==============================================================================
 
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+mod common;
+
+use std::path::Path;
+use std::process::Command;
 
 use altis::device::mos::{Flavour, Head, Mos, Polarity, XOR_LAYERS};
 use altis::geom::Point;
@@ -15,28 +17,6 @@ use altis::xor;
 // box on the pmos drain, none of which a MOS extraction reads as a device
 const GATPOLY_PIN: Layer = Layer::new(5, 2);
 const LEFT_OUT: [Layer; 5] = [METAL1_PIN, GATPOLY_PIN, TEXT, HEATTRANS, SUBSTRATE];
-
-fn script() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/kit_pcell.py")
-}
-
-fn python() -> String {
-    std::env::var("PYTHON_EXE").expect("PYTHON_EXE must name a Python with the klayout module")
-}
-
-fn scratch(tag: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("altis_pcell_{}_{tag}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn run(command: &mut Command, args: &[String]) -> Output {
-    command.arg(script()).args(args).output().unwrap_or_else(|e| panic!("cannot start {command:?}: {e}"))
-}
-
-fn stderr(out: &Output) -> String {
-    String::from_utf8_lossy(&out.stderr).trim().to_string()
-}
 
 // ------------------------------------------------------------------------------
 // Cases
@@ -107,7 +87,7 @@ fn shifted(polygons: &xor::Polygons, dx: i64, dy: i64) -> xor::Polygons {
 
 #[test]
 fn xor_with_kit_pcells() {
-    let dir = scratch("cases");
+    let dir = common::scratch("pcell", "cases");
     let cases = cases();
     let mut args = Vec::new();
     let mut files = Vec::new();
@@ -116,8 +96,8 @@ fn xor_with_kit_pcells() {
         args.extend(pcell_args(mos, &gds));
         files.push(gds);
     }
-    let out = run(&mut Command::new(python()), &args);
-    assert!(out.status.success(), "kit_pcell.py failed: {}", stderr(&out));
+    let out = common::run(&args);
+    assert!(out.status.success(), "kit_pcell.py failed: {}", common::stderr(&out));
 
     let mut failures = Vec::new();
     for (mos, gds) in cases.iter().zip(&files) {
@@ -146,30 +126,30 @@ fn xor_with_kit_pcells() {
 
 // a check that cannot run fails
 fn expect_failure(tag: &str, command: &mut Command, cell: &str, message: &str) {
-    let dir = scratch(tag);
+    let dir = common::scratch("pcell", tag);
     let gds = dir.join("kit.gds");
     let args: Vec<String> = [cell, "1u", "1u", "1", &gds.display().to_string()].iter().map(|s| s.to_string()).collect();
-    let out = run(command, &args);
+    let out = common::run_with(command, &args);
     assert!(!out.status.success(), "{tag}: kit_pcell.py succeeded");
-    assert!(stderr(&out).contains(message), "{tag}: no message '{message}' in: {}", stderr(&out));
+    assert!(common::stderr(&out).contains(message), "{tag}: no message '{message}' in: {}", common::stderr(&out));
     assert!(!gds.exists(), "{tag}: a GDS was written");
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
 #[test]
 fn unknown_pcell_fails() {
-    expect_failure("nokit", &mut Command::new(python()), "nokit_mos", "has no PCell 'nokit_mos'");
+    expect_failure("nokit", &mut Command::new(common::python()), "nokit_mos", "has no PCell 'nokit_mos'");
 }
 
 // -S leaves out site-packages, where the klayout module lives
 #[test]
 fn python_without_klayout_fails() {
-    expect_failure("no_klayout", Command::new(python()).arg("-S"), "nmos", "has no klayout module");
+    expect_failure("no_klayout", Command::new(common::python()).arg("-S"), "nmos", "has no klayout module");
 }
 
 #[test]
 fn missing_kit_library_fails() {
-    let empty = scratch("empty_kit");
-    expect_failure("no_library", Command::new(python()).env("PDK_ROOT", &empty), "nmos", "no kit PCell library");
+    let empty = common::scratch("pcell", "empty_kit");
+    expect_failure("no_library", Command::new(common::python()).env("PDK_ROOT", &empty), "nmos", "no kit PCell library");
     std::fs::remove_dir_all(&empty).unwrap();
 }

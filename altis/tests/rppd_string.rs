@@ -2,6 +2,8 @@
 // rppd_string.rs: loop resistor against the kit's rppd card
 // ==============================================================================
 
+mod common;
+
 use std::path::PathBuf;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
@@ -10,18 +12,6 @@ use altis::testcells;
 
 const CELL: &str = "rppd_string";
 const TOLERANCE: f64 = 0.01;
-
-fn project(path: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("..").join(path)
-}
-
-fn read(path: &str) -> String {
-    std::fs::read_to_string(project(path)).unwrap_or_else(|_| panic!("{path} is missing"))
-}
-
-fn kit_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder"))
-}
 
 // ------------------------------------------------------------------------------
 // Corners of the primitive limits
@@ -35,7 +25,7 @@ struct Corner {
 
 // The resistor section of each corner, res_typ where it names none
 fn corners() -> Vec<Corner> {
-    let limits: toml::Table = read("signoff/primitives.limits.toml").parse().expect("the primitive limits do not parse");
+    let limits: toml::Table = common::read("signoff/primitives.limits.toml").parse().expect("the primitive limits do not parse");
     let rows = limits["corner"].as_array().expect("no [[corner]] rows");
     rows.iter()
         .map(|row| {
@@ -63,7 +53,7 @@ fn resistance(program: &str, root: &PathBuf, corner: &Corner) -> Result<f64, Str
     if !models.is_file() {
         return Err(format!("the kit's model file {} is missing", models.display()));
     }
-    let bench = read(&format!("benches/{CELL}.sp"));
+    let bench = common::read(&format!("benches/{CELL}.sp"));
     let circuit: String = bench.lines().skip(1).take_while(|l| !l.starts_with(".control")).map(|l| format!("{l}\n")).collect();
     let deck = format!(
         "{CELL} hand comparison\n.lib {} {}\n.temp {}\n.param vdd=3.3\n{}{circuit}\
@@ -71,7 +61,7 @@ fn resistance(program: &str, root: &PathBuf, corner: &Corner) -> Result<f64, Str
         models.display(),
         corner.section,
         corner.temp,
-        read(&format!("design/{CELL}.spice"))
+        common::read(&format!("design/{CELL}.spice"))
     );
     let n = RUNS.fetch_add(1, Ordering::SeqCst);
     let dir = std::env::temp_dir().join(format!("altis_{CELL}_{}_{n}", std::process::id()));
@@ -102,7 +92,7 @@ fn within(simulated: f64, hand: f64) -> Result<(), String> {
 
 #[test]
 fn string_at_every_corner_against_the_card() {
-    let root = kit_root();
+    let root = common::kit_root();
     let corners = corners();
     assert_eq!(corners.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["tt", "slow", "fast"]);
     for corner in &corners {
@@ -117,7 +107,7 @@ fn string_at_every_corner_against_the_card() {
 // a sheet resistance 10% over the card's is caught at the typical corner
 #[test]
 fn planted_sheet_resistance_is_caught() {
-    let root = kit_root();
+    let root = common::kit_root();
     let tt = corners().into_iter().find(|c| c.name == "tt").expect("no corner tt");
     let mut planted = Rppd::from_kit(&root, &tt.section).unwrap();
     planted.sheet *= 1.1;
@@ -128,7 +118,7 @@ fn planted_sheet_resistance_is_caught() {
 
 #[test]
 fn missing_simulator_or_models_fail() {
-    let root = kit_root();
+    let root = common::kit_root();
     let tt = corners().into_iter().find(|c| c.name == "tt").expect("no corner tt");
     let err = resistance("nokit_ngspice", &root, &tt).unwrap_err();
     assert!(err.contains("nokit_ngspice could not be started"), "{err}");

@@ -2,8 +2,9 @@
 // rppd_xor.rs: native rppd against the kit's PCell and reference cell
 // ==============================================================================
 
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+mod common;
+
+use std::path::Path;
 
 use altis::device::rppd::{Rppd, XOR_LAYERS};
 use altis::geom::Point;
@@ -21,33 +22,6 @@ const LEFT_OUT: [Layer; 3] = [METAL1_PIN, TEXT, HEATRES];
 // Layers whose presence over the body makes it another device or none
 const EXCLUDING: [Layer; 12] =
     [ACTIV, NSD, NSD_BLOCK, PWELL_BLOCK, NBULAY, THICKGATEOX, TRANS, EMWIND, EMWIHV, ACTIV_MASK, RECOG_DIODE, SUBSTRATE];
-
-fn script() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/kit_pcell.py")
-}
-
-fn python() -> String {
-    std::env::var("PYTHON_EXE").expect("PYTHON_EXE must name a Python with the klayout module")
-}
-
-fn kit_gds() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
-    PathBuf::from(root).join("ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-}
-
-fn scratch(tag: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("altis_rppd_{}_{tag}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn run(args: &[String]) -> Output {
-    Command::new(python()).arg(script()).args(args).output().unwrap_or_else(|e| panic!("cannot start {}: {e}", python()))
-}
-
-fn stderr(out: &Output) -> String {
-    String::from_utf8_lossy(&out.stderr).trim().to_string()
-}
 
 fn pcell_args(rppd: &Rppd, gds: &Path) -> Vec<String> {
     vec!["rppd".into(), format!("w={}n", rppd.w), format!("l={}n", rppd.l), "b=0".into(), gds.display().to_string()]
@@ -111,7 +85,7 @@ fn xor_with_kit_pcells() {
         Rppd { w: 1000, l: 10000 },
         Rppd { w: 2005, l: 3335 },
     ];
-    let dir = scratch("cases");
+    let dir = common::scratch("rppd", "cases");
     let mut args = Vec::new();
     let mut files = Vec::new();
     for rppd in &cases {
@@ -119,8 +93,8 @@ fn xor_with_kit_pcells() {
         args.extend(pcell_args(rppd, &gds));
         files.push(gds);
     }
-    let out = run(&args);
-    assert!(out.status.success(), "kit_pcell.py failed: {}", stderr(&out));
+    let out = common::run(&args);
+    assert!(out.status.success(), "kit_pcell.py failed: {}", common::stderr(&out));
 
     let mut failures = Vec::new();
     for (rppd, gds) in cases.iter().zip(&files) {
@@ -136,14 +110,14 @@ fn xor_with_kit_pcells() {
 
 #[test]
 fn xor_with_kit_reference_cell() {
-    let kit = xor::from_gds(&kit_gds(), "rppd").unwrap();
+    let kit = xor::from_gds(&common::kit_gds(), "rppd").unwrap();
     let failures = differences("rppd", &native(&Rppd { w: 500, l: 500 }), &kit);
     assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 
 #[test]
 fn shifted_bars_are_caught() {
-    let reference = xor::from_gds(&kit_gds(), "rppd").unwrap();
+    let reference = xor::from_gds(&common::kit_gds(), "rppd").unwrap();
     let ours = shifted(&native(&Rppd { w: 500, l: 500 }), &[CONT], 5, 0);
     let diff = xor::compare(&ours, &reference, &[CONT]);
     assert_eq!(diff[0].1, 2.0 * 2.0 * 5.0 * CNTB_A as f64, "a 5 nm shift of both bars");
@@ -152,13 +126,13 @@ fn shifted_bars_are_caught() {
 
 // a check that cannot run fails, and writes nothing
 fn expect_failure(tag: &str, args: &[&str], message: &str) {
-    let dir = scratch(tag);
+    let dir = common::scratch("rppd", tag);
     let gds = dir.join("kit.gds");
     let mut words: Vec<String> = args.iter().map(|s| s.to_string()).collect();
     words.push(gds.display().to_string());
-    let out = run(&words);
+    let out = common::run(&words);
     assert!(!out.status.success(), "{tag}: kit_pcell.py succeeded");
-    assert!(stderr(&out).contains(message), "{tag}: no message '{message}' in: {}", stderr(&out));
+    assert!(common::stderr(&out).contains(message), "{tag}: no message '{message}' in: {}", common::stderr(&out));
     assert!(!gds.exists(), "{tag}: a GDS was written");
     std::fs::remove_dir_all(&dir).unwrap();
 }

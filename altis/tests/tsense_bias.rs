@@ -2,22 +2,11 @@
 // tsense_bias.rs: bias generator unit current against hand values
 // ==============================================================================
 
-use std::path::PathBuf;
+mod common;
+
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 use altis::bench::{self, Rppd};
-
-fn project(path: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("..").join(path)
-}
-
-fn kit_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder"))
-}
-
-fn read(path: &str) -> String {
-    std::fs::read_to_string(project(path)).unwrap_or_else(|_| panic!("{path} is missing"))
-}
 
 // w and l (m) of one instance line of a netlist
 fn size(netlist: &str, name: &str) -> (f64, f64) {
@@ -50,9 +39,9 @@ static RUNS: AtomicUsize = AtomicUsize::new(0);
 // The bench's own circuit, loads and replicas included, with an operating
 // point in place of its analyses
 fn operating_point(temp: f64) -> Point {
-    let models = kit_root().join("ihp-sg13g2/libs.tech/ngspice/models");
+    let models = common::kit_root().join("ihp-sg13g2/libs.tech/ngspice/models");
     let lib = |file: &str, section: &str| format!(".lib {} {section}\n", models.join(file).display());
-    let bench = read("benches/bias.sp");
+    let bench = common::read("benches/bias.sp");
     let circuit: String = bench.lines().skip(1).take_while(|l| !l.starts_with(".control")).map(|l| format!("{l}\n")).collect();
     let deck = format!(
         "tsense_bias hand comparison\n{}{}{}{}.temp {temp}\n.param vdd=3.3\n{}{circuit}\
@@ -62,11 +51,11 @@ fn operating_point(temp: f64) -> Point {
         lib("cornerHBT.lib", "hbt_typ"),
         lib("cornerRES.lib", "res_typ"),
         lib("cornerCAP.lib", "cap_typ"),
-        read("design/tsense_bias.spice")
+        common::read("design/tsense_bias.spice")
     );
     let n = RUNS.fetch_add(1, Ordering::SeqCst);
     let dir = std::env::temp_dir().join(format!("altis_bias_{}_{n}_{temp}", std::process::id()));
-    let init = bench::kit_init(&kit_root()).unwrap();
+    let init = bench::kit_init(&common::kit_root()).unwrap();
     let out = bench::ngspice_with(&dir, &deck, &init).unwrap();
     std::fs::remove_dir_all(&dir).ok();
     let figure = |name: &str| bench::figure(&out, name).unwrap();
@@ -75,7 +64,7 @@ fn operating_point(temp: f64) -> Point {
 
 // the two segments between QR and QB that set the current
 fn loop_resistance(rppd: &Rppd, temp: f64) -> f64 {
-    let design = read("design/tsense_bias.spice");
+    let design = common::read("design/tsense_bias.spice");
     ["XR1", "XR2"]
         .iter()
         .map(|name| {
@@ -91,7 +80,7 @@ fn loop_resistance(rppd: &Rppd, temp: f64) -> f64 {
 
 #[test]
 fn unit_current_is_dvbe_over_the_drawn_resistance() {
-    let rppd = Rppd::from_kit(&kit_root(), "res_typ").unwrap();
+    let rppd = Rppd::from_kit(&common::kit_root(), "res_typ").unwrap();
     let point = operating_point(30.0);
     assert_eq!(point.temp_c, 30.0);
     let hand = point.dvbe / loop_resistance(&rppd, 30.0);
@@ -109,7 +98,7 @@ fn unit_current_is_dvbe_over_the_drawn_resistance() {
 // (kT/q) ln 8 over R, with the body and head coefficients of the kit's rppd
 #[test]
 fn unit_current_over_temperature() {
-    let rppd = Rppd::from_kit(&kit_root(), "res_typ").unwrap();
+    let rppd = Rppd::from_kit(&common::kit_root(), "res_typ").unwrap();
     let cold = operating_point(-40.0);
     let hot = operating_point(125.0);
     assert_eq!((cold.temp_c, hot.temp_c), (-40.0, 125.0));
@@ -126,8 +115,8 @@ fn unit_current_over_temperature() {
 // their sizes must follow it
 #[test]
 fn bench_replicas_match_the_schematic() {
-    let design = read("design/tsense_bias.spice");
-    let bench = read("benches/bias.sp");
+    let design = common::read("design/tsense_bias.spice");
+    let bench = common::read("benches/bias.sp");
     for (replica, device) in [("XRT", "XMT"), ("XRC", "XMC"), ("XPX", "XPA"), ("XPXC", "XPAC"), ("XPY", "XPB"), ("XPYC", "XPBC"), ("XRR", "XR1"), ("XRR2", "XR2")] {
         assert_eq!(size(&bench, replica), size(&design, device), "{replica} of the bench against {device}");
     }

@@ -1,0 +1,55 @@
+// ==============================================================================
+// common/mod.rs: paths and the kit PCell script for the tests
+// ==============================================================================
+
+// Each test crate uses a part of these
+#![allow(dead_code)]
+
+use std::path::PathBuf;
+use std::process::{Command, Output};
+
+pub fn project(path: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("..").join(path)
+}
+
+pub fn read(path: &str) -> String {
+    std::fs::read_to_string(project(path)).unwrap_or_else(|_| panic!("{path} is missing"))
+}
+
+pub fn kit_root() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder"))
+}
+
+pub fn kit_gds() -> PathBuf {
+    kit_root().join("ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+}
+
+// ------------------------------------------------------------------------------
+// Kit PCells drawn by kit_pcell.py
+// ------------------------------------------------------------------------------
+
+pub fn script() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/kit_pcell.py")
+}
+
+pub fn python() -> String {
+    std::env::var("PYTHON_EXE").expect("PYTHON_EXE must name a Python with the klayout module")
+}
+
+pub fn scratch(prefix: &str, tag: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("altis_{prefix}_{}_{tag}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+pub fn run_with(command: &mut Command, args: &[String]) -> Output {
+    command.arg(script()).args(args).output().unwrap_or_else(|e| panic!("cannot start {command:?}: {e}"))
+}
+
+pub fn run(args: &[String]) -> Output {
+    run_with(&mut Command::new(python()), args)
+}
+
+pub fn stderr(out: &Output) -> String {
+    String::from_utf8_lossy(&out.stderr).trim().to_string()
+}
