@@ -4,8 +4,6 @@
 
 mod common;
 
-use std::path::Path;
-
 use altis::device::cmim::{Cmim, XOR_LAYERS};
 use altis::geom::Point;
 use altis::tech::sg13g2::*;
@@ -35,8 +33,8 @@ fn differences(name: &str, ours: &xor::Polygons, kit: &xor::Polygons, layers: &[
     out
 }
 
-fn pcell_args(cap: &Cmim, gds: &Path) -> Vec<String> {
-    vec!["cmim".into(), format!("w={}n", cap.w), format!("l={}n", cap.l), gds.display().to_string()]
+fn pcell_args(cap: &Cmim) -> (String, Vec<String>) {
+    (cap.name(), vec!["cmim".into(), format!("w={}n", cap.w), format!("l={}n", cap.l)])
 }
 
 // ------------------------------------------------------------------------------
@@ -58,16 +56,7 @@ fn xor_with_kit_pcells() {
         Cmim { w: 6000, l: 20000 },
         Cmim { w: 12855, l: 7005 },
     ];
-    let dir = common::scratch("cmim", "cases");
-    let mut args = Vec::new();
-    let mut files = Vec::new();
-    for cap in &cases {
-        let gds = dir.join(cap.name()).join("kit.gds");
-        args.extend(pcell_args(cap, &gds));
-        files.push(gds);
-    }
-    let out = common::run(&args);
-    assert!(out.status.success(), "kit_pcell.py failed: {}", String::from_utf8_lossy(&out.stderr));
+    let (dir, files) = common::draw("cmim", &cases.iter().map(pcell_args).collect::<Vec<_>>());
 
     let mut failures = Vec::new();
     for (cap, gds) in cases.iter().zip(&files) {

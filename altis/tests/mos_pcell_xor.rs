@@ -4,7 +4,6 @@
 
 mod common;
 
-use std::path::Path;
 use std::process::Command;
 
 use altis::device::mos::{Flavour, Head, Mos, Polarity, XOR_LAYERS};
@@ -45,14 +44,14 @@ fn cases() -> Vec<Mos> {
 
 // The PCell takes the total width over the fingers; its names are those of
 // the reference cells.
-fn pcell_args(mos: &Mos, gds: &Path) -> Vec<String> {
-    vec![
+fn pcell_args(mos: &Mos) -> (String, Vec<String>) {
+    let words = vec![
         mos.kit_cell().to_string(),
         format!("{}n", mos.w * mos.fingers as i64),
         format!("{}n", mos.l),
         mos.fingers.to_string(),
-        gds.display().to_string(),
-    ]
+    ];
+    (mos.cell_name(Head::None), words)
 }
 
 // a device cell holds no instances, so its own shapes are all it draws
@@ -87,17 +86,8 @@ fn shifted(polygons: &xor::Polygons, dx: i64, dy: i64) -> xor::Polygons {
 
 #[test]
 fn xor_with_kit_pcells() {
-    let dir = common::scratch("pcell", "cases");
     let cases = cases();
-    let mut args = Vec::new();
-    let mut files = Vec::new();
-    for mos in &cases {
-        let gds = dir.join(mos.cell_name(Head::None)).join("kit.gds");
-        args.extend(pcell_args(mos, &gds));
-        files.push(gds);
-    }
-    let out = common::run(&args);
-    assert!(out.status.success(), "kit_pcell.py failed: {}", common::stderr(&out));
+    let (dir, files) = common::draw("pcell", &cases.iter().map(pcell_args).collect::<Vec<_>>());
 
     let mut failures = Vec::new();
     for (mos, gds) in cases.iter().zip(&files) {

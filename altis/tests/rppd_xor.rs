@@ -4,8 +4,6 @@
 
 mod common;
 
-use std::path::Path;
-
 use altis::device::rppd::{Rppd, XOR_LAYERS};
 use altis::geom::Point;
 use altis::tech::sg13g2::*;
@@ -23,8 +21,8 @@ const LEFT_OUT: [Layer; 3] = [METAL1_PIN, TEXT, HEATRES];
 const EXCLUDING: [Layer; 12] =
     [ACTIV, NSD, NSD_BLOCK, PWELL_BLOCK, NBULAY, THICKGATEOX, TRANS, EMWIND, EMWIHV, ACTIV_MASK, RECOG_DIODE, SUBSTRATE];
 
-fn pcell_args(rppd: &Rppd, gds: &Path) -> Vec<String> {
-    vec!["rppd".into(), format!("w={}n", rppd.w), format!("l={}n", rppd.l), "b=0".into(), gds.display().to_string()]
+fn pcell_args(rppd: &Rppd) -> (String, Vec<String>) {
+    (rppd.cell_name(), vec!["rppd".into(), format!("w={}n", rppd.w), format!("l={}n", rppd.l), "b=0".into()])
 }
 
 fn native(rppd: &Rppd) -> xor::Polygons {
@@ -85,16 +83,7 @@ fn xor_with_kit_pcells() {
         Rppd { w: 1000, l: 10000 },
         Rppd { w: 2005, l: 3335 },
     ];
-    let dir = common::scratch("rppd", "cases");
-    let mut args = Vec::new();
-    let mut files = Vec::new();
-    for rppd in &cases {
-        let gds = dir.join(rppd.cell_name()).join("kit.gds");
-        args.extend(pcell_args(rppd, &gds));
-        files.push(gds);
-    }
-    let out = common::run(&args);
-    assert!(out.status.success(), "kit_pcell.py failed: {}", common::stderr(&out));
+    let (dir, files) = common::draw("rppd", &cases.iter().map(pcell_args).collect::<Vec<_>>());
 
     let mut failures = Vec::new();
     for (rppd, gds) in cases.iter().zip(&files) {

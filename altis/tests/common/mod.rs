@@ -53,3 +53,20 @@ pub fn run(args: &[String]) -> Output {
 pub fn stderr(out: &Output) -> String {
     String::from_utf8_lossy(&out.stderr).trim().to_string()
 }
+
+// Every case drawn in one run of the script, each as `kit.gds` in a folder
+// named after it; the folder of all cases and the files, in case order
+pub fn draw(prefix: &str, cases: &[(String, Vec<String>)]) -> (PathBuf, Vec<PathBuf>) {
+    let dir = scratch(prefix, "cases");
+    let mut args = Vec::new();
+    let mut files = Vec::new();
+    for (name, words) in cases {
+        let gds = dir.join(name).join("kit.gds");
+        args.extend(words.iter().cloned());
+        args.push(gds.display().to_string());
+        files.push(gds);
+    }
+    let out = run(&args);
+    assert!(out.status.success(), "kit_pcell.py failed: {}", stderr(&out));
+    (dir, files)
+}
