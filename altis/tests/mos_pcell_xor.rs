@@ -116,14 +116,7 @@ fn xor_with_kit_pcells() {
 
 // a check that cannot run fails
 fn expect_failure(tag: &str, command: &mut Command, cell: &str, message: &str) {
-    let dir = common::scratch("pcell", tag);
-    let gds = dir.join("kit.gds");
-    let args: Vec<String> = [cell, "1u", "1u", "1", &gds.display().to_string()].iter().map(|s| s.to_string()).collect();
-    let out = common::run_with(command, &args);
-    assert!(!out.status.success(), "{tag}: kit_pcell.py succeeded");
-    assert!(common::stderr(&out).contains(message), "{tag}: no message '{message}' in: {}", common::stderr(&out));
-    assert!(!gds.exists(), "{tag}: a GDS was written");
-    std::fs::remove_dir_all(&dir).unwrap();
+    common::expect_failure("pcell", tag, command, &[cell, "1u", "1u", "1"], message);
 }
 
 #[test]

@@ -115,15 +115,7 @@ fn shifted_bars_are_caught() {
 
 // a check that cannot run fails, and writes nothing
 fn expect_failure(tag: &str, args: &[&str], message: &str) {
-    let dir = common::scratch("rppd", tag);
-    let gds = dir.join("kit.gds");
-    let mut words: Vec<String> = args.iter().map(|s| s.to_string()).collect();
-    words.push(gds.display().to_string());
-    let out = common::run(&words);
-    assert!(!out.status.success(), "{tag}: kit_pcell.py succeeded");
-    assert!(common::stderr(&out).contains(message), "{tag}: no message '{message}' in: {}", common::stderr(&out));
-    assert!(!gds.exists(), "{tag}: a GDS was written");
-    std::fs::remove_dir_all(&dir).unwrap();
+    common::expect_failure("rppd", tag, &mut std::process::Command::new(common::python()), args, message);
 }
 
 #[test]

@@ -70,3 +70,16 @@ pub fn draw(prefix: &str, cases: &[(String, Vec<String>)]) -> (PathBuf, Vec<Path
     assert!(out.status.success(), "kit_pcell.py failed: {}", stderr(&out));
     (dir, files)
 }
+
+// A run that cannot draw fails with `message` and writes no GDS
+pub fn expect_failure(prefix: &str, tag: &str, command: &mut Command, words: &[&str], message: &str) {
+    let dir = scratch(prefix, tag);
+    let gds = dir.join("kit.gds");
+    let mut args: Vec<String> = words.iter().map(|s| s.to_string()).collect();
+    args.push(gds.display().to_string());
+    let out = run_with(command, &args);
+    assert!(!out.status.success(), "{tag}: kit_pcell.py succeeded");
+    assert!(stderr(&out).contains(message), "{tag}: no message '{message}' in: {}", stderr(&out));
+    assert!(!gds.exists(), "{tag}: a GDS was written");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
