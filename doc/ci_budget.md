@@ -52,9 +52,9 @@ The test cells `cap_array` and `rppd_string` add a bench each, the cap_cmim and 
 |---|---|---|---|
 | `make test` once built | 38.8 s | 52.5 s | 0.88 |
 | `signoff run signoff/primitives.toml` (ten cells, eight benches of 30 mismatch samples, six faults) | 47.6 s | 284 s | 4.7 |
-| whole `.ci/run` from a clean clone, both sign-off runs included | WALL | CPU | CMIN |
+| whole `.ci/run` from a clean clone at commit e38a0fd, both sign-off runs included | 167 s | 895 s | 14.9 |
 
-The primitives sign-off took 243 s of CPU before these cells, so they cost about 41 s, most of it the two faults, which rebuild the crate and run `altis check` or the three corners of the systematic row. A run of the `cap_array` bench (ten AC points on the extracted netlist) takes 0.19 s of CPU, so its 33 runs take about 6 s, and its Magic extraction takes 0.35 s. The three runs of the `rppd_string` bench take 0.8 s, its extraction 0.44 s and its netgen comparison 0.02 s, measured at commit ffcccad on three cores held with `taskset`. Each figure of a step inside the sign-off run was measured by running sign-off's own command again on its own files. In `make test`, the 40 ngspice runs of `altis/tests/cap_array.rs` take 1.7 s of wall time, `altis/tests/cmim_xor.rs` and `altis/tests/rppd_xor.rs` about 0.7 s and 1.0 s, and `altis/tests/rppd_string.rs` 0.05 s.
+The primitives sign-off took 243 s of CPU before these cells, so they cost about 41 s, most of it the two faults, which rebuild the crate and run `altis check` or the three corners of the systematic row. A run of the `cap_array` bench (ten AC points on the extracted netlist) takes 0.19 s of CPU, so its 33 runs take about 6 s, and its Magic extraction takes 0.35 s. The three runs of the `rppd_string` bench take 0.8 s, its extraction 0.44 s and its netgen comparison 0.02 s, measured at commit ffcccad on three cores held with `taskset`. Each figure of a step inside the sign-off run was measured by running sign-off's own command again on its own files. In `make test`, the 40 ngspice runs of `altis/tests/cap_array.rs` take 1.7 s of wall time, `altis/tests/cmim_xor.rs` and `altis/tests/rppd_xor.rs` about 0.7 s and 1.0 s, and `altis/tests/rppd_string.rs` 0.05 s. The whole run took 14.9 core-minutes against 17.7 in section 1.2. Its largest part, the `bias` bench of the tsense sign-off, was not taken apart in either run, so the difference is not explained here.
 
 ## 2 Headroom
 
