@@ -19,6 +19,7 @@ pub fn hbt_array_3x3() -> HbtArray {
         groups: vec![9],
         terminals: (0..9).map(|k| format!("N{k}")).collect(),
         ground: "VSS".into(),
+        emitter: "VSS".into(),
         dummy_ring: 1,
         guard_ring_width: 600,
     }
@@ -34,9 +35,18 @@ pub fn hbt_array_9x4() -> HbtArray {
         groups: vec![9],
         terminals: (0..9).map(|k| format!("N{k}")).collect(),
         ground: "VSS".into(),
+        emitter: "VSS".into(),
         dummy_ring: 1,
         guard_ring_width: 600,
     }
+}
+
+// The bias generator's pair: one unit of four instances on QA against eight
+// on QB, every emitter on VE above the substrate
+pub fn hbt_bias_pair() -> HbtArray {
+    let mut terminals = vec!["QA".to_string()];
+    terminals.extend(std::iter::repeat("QB".to_string()).take(8));
+    HbtArray { name: "hbt_bias_pair".into(), groups: vec![1, 8], terminals, emitter: "VE".into(), ..hbt_array_9x4() }
 }
 
 // cascoded hv pmos sources of the bias generator, 1:1:2
@@ -183,7 +193,7 @@ pub struct Built {
 
 pub fn build(lib: &mut Library) -> Result<Vec<Built>, String> {
     let mut built = Vec::new();
-    for array in [hbt_array_3x3(), hbt_array_9x4()] {
+    for array in [hbt_array_3x3(), hbt_array_9x4(), hbt_bias_pair()] {
         array.build(lib)?;
         built.push(Built { name: array.name.clone(), placement: Some(array.placement()?) });
     }

@@ -64,6 +64,7 @@ fn read_case(path: &Path) -> Case {
     let mut subject = match text(&t, "array", &name).as_str() {
         "hbt_array_3x3" => Subject::Hbt(testcells::hbt_array_3x3()),
         "hbt_array_9x4" => Subject::Hbt(testcells::hbt_array_9x4()),
+        "hbt_bias_pair" => Subject::Hbt(testcells::hbt_bias_pair()),
         "mirror_hv" => plan(testcells::mirror_hv().plan()),
         "mirror_lv" => plan(testcells::mirror_lv().plan()),
         "pair_hv" => plan(testcells::pair_hv().plan()),
@@ -896,6 +897,14 @@ fn build(case: &Case, array: &HbtArray) -> Built {
                 let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
                 top.rect(ACTIV, strap);
                 top.rect(PSD, strap);
+            }
+
+            // Via1 from the ring's left side onto the emitter bar of a grid
+            // row, as an array with its emitters on the ground is tied
+            "tie_emitter_row" => {
+                let y = offset.y + int(edit, "row", n) * PITCH_Y;
+                let top = lib.cells.iter_mut().find(|c| c.name == array.name).unwrap();
+                top.rect(VIA1, Rect::centred(outer.x0 + ring.width / 2, y + 400, V1_A, V1_A).unwrap());
             }
 
             // whole array turned a quarter, its record turned alike

@@ -144,8 +144,8 @@ pub fn units(record: &Record, found: &[Found], faults: &[String]) -> Outcome {
                 out.fail(format!("{here}: {}, the record gives {}", on(what, got), u.terminal));
             }
         }
-        if f.emitter != Ok(Some(record.ground.clone())) {
-            out.fail(format!("{here}: {}, not on {}", on("emitter", &f.emitter), record.ground));
+        if f.emitter != Ok(Some(record.emitter.clone())) {
+            out.fail(format!("{here}: {}, not on {}", on("emitter", &f.emitter), record.emitter));
         }
     }
     for f in found {

@@ -40,6 +40,7 @@ pub struct Record {
     pub window: (i64, i64),
     pub ring_kind: String,
     pub ground: String,
+    pub emitter: String,
     pub groups: Vec<usize>,
     pub instances_per_unit: usize,
     pub ring_width: i64,
@@ -48,12 +49,13 @@ pub struct Record {
     pub instances: Vec<RecordInstance>,
 }
 
-const TOP_KEYS: [&str; 15] = [
+const TOP_KEYS: [&str; 16] = [
     "cell",
     "primitive",
     "device",
     "origin",
     "ground",
+    "emitter",
     "groups",
     "instances",
     "grid",
@@ -185,6 +187,19 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         in_gds(b, key, "record")?;
     }
     let ground = string(&table, "ground", "record")?;
+
+    // npn13G2 emitters may sit on a net of their own above the substrate
+    let emitter = match (table.get("emitter"), model.kind) {
+        (None, _) => ground.clone(),
+        (Some(_), Kind::Hbt) => {
+            let net = string(&table, "emitter", "record")?;
+            if net == ground {
+                return Err(format!("record: emitter {net} repeats the ground"));
+            }
+            net
+        }
+        (Some(_), _) => return Err(format!("record: emitter is read for npn13G2 arrays, not for {device}")),
+    };
     let groups = match table.get("groups") {
         Some(Value::Array(a)) if !a.is_empty() => a
             .iter()
@@ -359,11 +374,11 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         }
     }
     for i in &instances {
-        if i.unit.is_none() && i.terminal != ground {
-            return Err(format!("record: dummy at {:?} is on {}, not on the ground {ground}", i.grid, i.terminal));
+        if i.unit.is_none() && i.terminal != emitter {
+            return Err(format!("record: dummy at {:?} is on {}, not on {emitter}", i.grid, i.terminal));
         }
-        if i.unit.is_some() && i.terminal == ground {
-            return Err(format!("record: unit {} is on the ground {ground}", i.unit.unwrap_or(0)));
+        if i.unit.is_some() && (i.terminal == ground || i.terminal == emitter) {
+            return Err(format!("record: unit {} is on {}, the ground or the emitter", i.unit.unwrap_or(0), i.terminal));
         }
         if let (Some(size), Some(u)) = (i.mim, i.unit) {
             if size != window {
@@ -399,6 +414,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Record, String> {
         window,
         ring_kind,
         ground,
+        emitter,
         groups,
         instances_per_unit,
         ring_width,

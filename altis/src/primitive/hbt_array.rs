@@ -19,6 +19,7 @@ pub struct HbtArray {
     pub groups: Vec<usize>,
     pub terminals: Vec<String>,
     pub ground: String,
+    pub emitter: String,
     pub dummy_ring: usize,
     pub guard_ring_width: i64,
 }
@@ -91,19 +92,42 @@ impl HbtArray {
         if self.rows > MAX_ACTIVE_ROWS {
             return Err(format!("{}: {} active rows, the track plan holds {MAX_ACTIVE_ROWS}", self.name, self.rows));
         }
-        // SPICE folds case, so N1 and n1 are one net
-        let mut names: Vec<String> = self.terminals.iter().map(|t| t.to_lowercase()).collect();
-        names.push(self.ground.to_lowercase());
-        names.sort();
-        names.dedup();
-        if names.len() != units + 1 {
-            return Err(format!("{}: terminal names repeat or equal the ground", self.name));
+        // Units of one group may share a terminal, and SPICE folds case, so
+        // N1 and n1 are one net
+        for (k, t) in self.terminals.iter().enumerate() {
+            let folded = t.to_lowercase();
+            if let Some(j) = self.terminals[..k].iter().position(|u| u.to_lowercase() == folded) {
+                if self.terminals[j] != *t || self.group_of(j) != self.group_of(k) {
+                    return Err(format!("{}: terminal {t} of unit {k} repeats that of unit {j} in another group or case", self.name));
+                }
+            }
+        }
+        let mut rails = vec![self.ground.to_lowercase()];
+        if self.emitter != self.ground {
+            rails.push(self.emitter.to_lowercase());
+        }
+        if rails.len() == 2 && rails[0] == rails[1] {
+            return Err(format!("{}: emitter {} differs from the ground {} only in case", self.name, self.emitter, self.ground));
+        }
+        if self.terminals.iter().any(|t| rails.contains(&t.to_lowercase())) {
+            return Err(format!("{}: a terminal equals the ground or the emitter", self.name));
         }
         Ok(())
     }
 
     pub fn grid(&self) -> (usize, usize) {
         (self.cols + 2 * self.dummy_ring, self.rows + 2 * self.dummy_ring)
+    }
+
+    // Terminal nets in order of first use, each once
+    pub fn nets(&self) -> Vec<String> {
+        let mut out: Vec<String> = Vec::new();
+        for t in &self.terminals {
+            if !out.contains(t) {
+                out.push(t.clone());
+            }
+        }
+        out
     }
 
     // matching group of a unit, groups taking units in order
@@ -224,11 +248,16 @@ impl HbtArray {
                 keys: Vec::new(),
                 unit: i.unit,
                 group: i.group,
-                terminal: i.terminal.clone().unwrap_or_else(|| self.ground.clone()),
+                terminal: i.terminal.clone().unwrap_or_else(|| self.emitter.clone()),
                 rule: i.rule.clone(),
             })
             .collect();
-        Ok(placement::write(&header, &entries))
+        let mut text = placement::write(&header, &entries);
+        if self.emitter != self.ground {
+            let at = text.find("\ngroups = ").ok_or("record without groups")?;
+            text.insert_str(at, &format!("\nemitter = {}", placement::quote(&self.emitter)));
+        }
+        Ok(text)
     }
 
     // A terminal of one instance is a Metal3 pin at the top; a terminal of
@@ -237,8 +266,12 @@ impl HbtArray {
         lib.add(npn13g2::layout()?)?;
 
         let mut cell = Cell::new(&self.name);
-        for terminal in &self.terminals {
-            cell.port(terminal, PinUse::Analog);
+        for net in self.nets() {
+            cell.port(&net, PinUse::Analog);
+        }
+        let raised = self.emitter != self.ground;
+        if raised {
+            cell.port(&self.emitter, PinUse::Analog);
         }
         cell.port(&self.ground, PinUse::Ground);
 
@@ -248,39 +281,54 @@ impl HbtArray {
         let outer = ring.outer();
         let top = outer.y1 + NPNG2_C + PIN_REACH;
         let gnd = self.ground.as_str();
+        let emitter = self.emitter.as_str();
 
-        // instances and their collector-base straps
+        // Instances and their collector-base straps. A dummy's strap goes
+        // down to its emitter bar, so a dummy sits wholly on the emitter net.
         for i in instances {
             let (ox, oy) = (i.origin.x, i.origin.y);
             let name = format!("Q{}_{}", i.col, i.row);
             cell.rect(METAL1, STRAP_M1.shifted(ox, oy));
             match &i.terminal {
-                Some(node) => cell.place(&name, npn13g2::CELL, i.origin, &[node, node, gnd, gnd]),
+                Some(node) => cell.place(&name, npn13g2::CELL, i.origin, &[node, node, emitter, gnd]),
                 None => {
-                    cell.place(&name, npn13g2::CELL, i.origin, &[gnd; 4]);
+                    cell.place(&name, npn13g2::CELL, i.origin, &[emitter, emitter, emitter, gnd]);
                     let via = Rect::centred(NODE_VIA1_X + V1_A / 2, 0, V1_A, V1_A)?;
                     cell.rect(VIA1, via.shifted(ox, oy));
                 }
             }
         }
 
-        // emitter bars, one per grid row, tied to the ring at both ends
+        // Emitter bars, one per grid row, tied at both ends to the ring or,
+        // for an emitter net of its own, to a Metal3 strap over the ring
         let (_, ny) = self.grid();
+        let ends = [outer.x0 + ring.width / 2, outer.x1 - ring.width / 2];
         for row in 0..ny {
             let oy = row as i64 * PITCH_Y;
             cell.rect(METAL2, Rect::new(outer.x0, oy + EMITTER_M2.y0, outer.x1, oy + EMITTER_M2.y1));
-            for x in [outer.x0 + ring.width / 2, outer.x1 - ring.width / 2] {
+            for x in ends {
                 for y in [-400, 400] {
-                    cell.rect(VIA1, Rect::centred(x, oy + y, V1_A, V1_A)?);
+                    let cut = Rect::centred(x, oy + y, V1_A, V1_A)?;
+                    cell.rect(if raised { VIA2 } else { VIA1 }, cut);
                 }
             }
+        }
+        if raised {
+            let bottom = outer.y0;
+            let last = (ny as i64 - 1) * PITCH_Y;
+            for x in ends {
+                let strap = Rect::new(x - TRACK_WIDTH / 2, bottom, x + TRACK_WIDTH / 2, last + 400 + VN_A / 2 + VN_C1);
+                cell.rect(METAL3, strap);
+            }
+            let pin = Rect::new(ends[0] - TRACK_WIDTH / 2, bottom, ends[0] + TRACK_WIDTH / 2, bottom + PIN_LENGTH);
+            cell.pin(emitter, METAL3, pin);
         }
 
         // buses, in terminal order upwards from the ring
         let reach = |node: &str| instances.iter().filter(|i| i.terminal.as_deref() == Some(node)).count();
         let bus_base = outer.y1 + NPNG2_C + MN_E;
         let bus_y0 = |k: usize| bus_base + k as i64 * TRACK_PITCH;
-        let shared: Vec<usize> = (0..self.terminals.len()).filter(|&k| reach(&self.terminals[k]) > 1).collect();
+        let shared: Vec<String> = self.nets().into_iter().filter(|net| reach(net) > 1).collect();
 
         // collector-base nodes up to Metal3 tracks
         let node_pad = node_m2(self.rows);
@@ -295,8 +343,7 @@ impl HbtArray {
             let via2_y = node_pad.centre().y;
             cell.rect(VIA2, Rect::centred(track_x, via2_y, VN_A, VN_A)?.shifted(ox, oy));
             let x0 = ox + track_x - TRACK_WIDTH / 2;
-            let k = self.terminals.iter().position(|t| t == node).ok_or("terminal not described")?;
-            match shared.iter().position(|&s| s == k) {
+            match shared.iter().position(|s| s == node) {
                 None => {
                     cell.rect(METAL3, Rect::new(x0, oy + node_pad.y0, x0 + TRACK_WIDTH, top));
                     cell.pin(node, METAL3, Rect::new(x0, top - PIN_LENGTH, x0 + TRACK_WIDTH, top));
@@ -313,10 +360,10 @@ impl HbtArray {
         // bus bars out to the right edge, each with its pin there
         if let Some(left) = bus_left {
             let right = outer.x1 + NPNG2_C;
-            for (bus, &k) in shared.iter().enumerate() {
+            for (bus, net) in shared.iter().enumerate() {
                 let y0 = bus_y0(bus);
                 cell.rect(METAL4, Rect::new(left, y0, right, y0 + TRACK_WIDTH));
-                cell.pin(&self.terminals[k], METAL4, Rect::new(right - PIN_LENGTH, y0, right, y0 + TRACK_WIDTH));
+                cell.pin(net, METAL4, Rect::new(right - PIN_LENGTH, y0, right, y0 + TRACK_WIDTH));
             }
         }
 
@@ -488,5 +535,60 @@ mod tests {
         let mut grouped = core_9x4();
         grouped.groups = vec![4, 4];
         assert!(grouped.validate().unwrap_err().contains("groups hold 8 units"));
+    }
+
+    // ------------------------------------------------------------------------------
+    // Shared terminals and an emitter net of its own
+    // ------------------------------------------------------------------------------
+
+    fn pair() -> HbtArray {
+        crate::testcells::hbt_bias_pair()
+    }
+
+    #[test]
+    fn eight_units_on_one_pin_with_emitters_on_ve() {
+        let array = pair();
+        let mut lib = Library::default();
+        array.build(&mut lib).unwrap();
+        let cell = lib.get(&array.name).unwrap();
+        assert_eq!(cell.port_names(), ["QA", "QB", "VE", "VSS"]);
+        let layers: Vec<(&str, crate::tech::Layer)> = cell.pins.iter().map(|p| (p.name.as_str(), p.layer)).collect();
+        assert_eq!(layers, [("VE", METAL3), ("QA", METAL4), ("QB", METAL4), ("VSS", METAL1)]);
+        let nets = |name: &str| cell.instances.iter().find(|i| i.name == name).unwrap().nets.clone();
+        assert_eq!(nets("Q3_3"), ["QA", "QA", "VE", "VSS"]);
+        assert_eq!(nets("Q4_3"), ["QB", "QB", "VE", "VSS"]);
+        assert_eq!(nets("Q0_0"), ["VE", "VE", "VE", "VSS"]);
+        let text = array.placement().unwrap();
+        assert!(text.contains("ground = \"VSS\"\nemitter = \"VE\"\ngroups = [1, 8]\n"), "{text}");
+        assert!(!core_9x4().placement().unwrap().contains("emitter ="));
+        assert_eq!(text.matches("terminal = \"QA\"").count(), 4);
+        assert_eq!(text.matches("terminal = \"QB\"").count(), 32);
+        assert_eq!(text.matches("terminal = \"VE\"").count(), 28);
+    }
+
+    // an emitter on the ground ties every bar to the ring, one of its own never
+    #[test]
+    fn emitter_bars_tie_to_the_ring_or_to_straps() {
+        for (array, ties) in [(core_9x4(), true), (pair(), false)] {
+            let mut lib = Library::default();
+            array.build(&mut lib).unwrap();
+            let cell = lib.get(&array.name).unwrap();
+            let on_ring = cell.drawn.iter().filter(|d| d.layer == VIA1 && d.shape.bbox().x0 < 600).count();
+            assert_eq!(on_ring > 0, ties, "{}", array.name);
+        }
+    }
+
+    #[test]
+    fn shared_terminals_refused_across_groups_or_case() {
+        let mut across = pair();
+        across.terminals[0] = "QB".into();
+        assert!(across.validate().unwrap_err().contains("in another group or case"));
+        let mut folded = pair();
+        folded.terminals[5] = "qb".into();
+        assert!(folded.validate().unwrap_err().contains("in another group or case"));
+        let on_emitter = HbtArray { terminals: [vec!["VE".to_string()], pair().terminals[1..].to_vec()].concat(), ..pair() };
+        assert!(on_emitter.validate().unwrap_err().contains("equals the ground or the emitter"));
+        let cased = HbtArray { emitter: "vss".into(), ..pair() };
+        assert!(cased.validate().unwrap_err().contains("only in case"));
     }
 }
