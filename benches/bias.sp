@@ -17,7 +17,7 @@ Vdd   vdd  0    dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vidd  vdd  vddi 0
 
 * a guess near the running state, so the operating point needs no transient
-.nodeset v(vbp)={vdd-0.8} v(vbpc)={vdd-1.1} v(xdut.ta)=0.85 v(xdut.tb)=0.85
+.nodeset v(vbp)={vdd-0.8} v(vbpc)={vdd-1.1} v(qa)=0.85 v(xdut.tb)=0.85
 
 Xdut vddi 0 vbp vbpc qa tsense_bias
 

@@ -39,6 +39,11 @@ static RUNS: AtomicUsize = AtomicUsize::new(0);
 // The bench's own circuit, loads and replicas included, with an operating
 // point in place of its analyses
 fn operating_point(temp: f64) -> Point {
+    operating_point_with(temp, None, 0.0)
+}
+
+// The same with `amount` amperes injected into a node of the schematic
+fn operating_point_with(temp: f64, node: Option<&str>, amount: f64) -> Point {
     let models = common::kit_root().join("ihp-sg13g2/libs.tech/ngspice/models");
     let lib = |file: &str, section: &str| format!(".lib {} {section}\n", models.join(file).display());
     let bench = common::read("benches/bias.sp");
@@ -51,7 +56,7 @@ fn operating_point(temp: f64) -> Point {
         lib("cornerHBT.lib", "hbt_typ"),
         lib("cornerRES.lib", "res_typ"),
         lib("cornerCAP.lib", "cap_typ"),
-        common::read("design/tsense_bias.spice")
+        schematic_with(node, amount)
     );
     let n = RUNS.fetch_add(1, Ordering::SeqCst);
     let dir = std::env::temp_dir().join(format!("altis_bias_{}_{n}_{temp}", std::process::id()));
@@ -62,7 +67,18 @@ fn operating_point(temp: f64) -> Point {
     Point { unit_current: figure("unit_current_ua") * 1e-6, dvbe: figure("dvbe_mv") * 1e-3, temp_c: figure("temp_c") }
 }
 
-// the two segments between QR and QB that set the current
+fn schematic_with(node: Option<&str>, amount: f64) -> String {
+    let design = common::read("design/tsense_bias.spice");
+    match node {
+        None => design,
+        Some(node) => {
+            assert!(design.contains(&format!(" {node} ")), "the schematic has no node {node}");
+            design.replace(".ends tsense_bias", &format!("Iprobe VSS {node} dc {amount:e}\n.ends tsense_bias"))
+        }
+    }
+}
+
+// the two segments between TB and QB that set the current
 fn loop_resistance(rppd: &Rppd, temp: f64) -> f64 {
     let design = common::read("design/tsense_bias.spice");
     ["XR1", "XR2"]
@@ -109,6 +125,36 @@ fn unit_current_over_temperature() {
         (simulated / hand - 1.0).abs() < 0.05,
         "current at 125 C over -40 C is {simulated:.4} against {hand:.4}"
     );
+}
+
+// A current into QA raises the single unit's VBE alone, so the unit current
+// moves by n Vt / (I R) of it, n Vt being dVBE / ln 8. A current into TB runs
+// through the loop resistor and the eight units, and takes the unit current
+// down by one plus that. A current into VE raises both emitters alike and
+// moves nothing. 1% of the unit current is injected at each node.
+#[test]
+fn injected_current_against_hand() {
+    let rppd = Rppd::from_kit(&common::kit_root(), "res_typ").unwrap();
+    let base = operating_point(30.0);
+    let resistance = loop_resistance(&rppd, 30.0);
+    let thermal = base.dvbe / 8f64.ln();
+    let small = thermal / (base.unit_current * resistance);
+    let injected = 0.01 * base.unit_current;
+    for (node, hand) in [("QA", small), ("TB", -(1.0 + small))] {
+        let point = operating_point_with(30.0, Some(node), injected);
+        let simulated = (point.unit_current / base.unit_current - 1.0) / 0.01;
+        eprintln!("{node}: {simulated:.4} of the injected current simulated, {hand:.4} by hand");
+        assert!((simulated / hand - 1.0).abs() < 0.10, "{node}: {simulated:.4} against {hand:.4}");
+    }
+    let common = (operating_point_with(30.0, Some("VE"), injected).unit_current / base.unit_current - 1.0) / 0.01;
+    eprintln!("VE: {common:.4} of the injected current simulated, 0 by hand");
+    assert!(common.abs() < 0.01, "VE: {common:.4} against 0");
+}
+
+#[test]
+fn probe_on_a_missing_node_is_refused() {
+    assert!(std::panic::catch_unwind(|| schematic_with(Some("NOWHERE"), 1e-9)).is_err());
+    assert_eq!(schematic_with(None, 0.0), common::read("design/tsense_bias.spice"));
 }
 
 // Replicas and loads of the bench stand for devices of the schematic, so

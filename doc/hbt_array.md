@@ -1,12 +1,14 @@
 # HbtArray datasheet
 
-`HbtArray` places npn13G2 instances (one emitter, le = 0.9 µm, we = 0.07 µm) on a square grid, joins them into units of one or more parallel instances, assigns the units to matching groups by a computed common-centroid rule, surrounds them with dummy instances and closes the array with a p+ substrate guard ring. Two test cells are signed off. `hbt_array_9x4` is the array of the sensor's sensing core, nine units of four instances. `hbt_array_3x3` is the same core with one instance a unit.
+`HbtArray` places npn13G2 instances (one emitter, le = 0.9 µm, we = 0.07 µm) on a square grid, joins them into units of one or more parallel instances, assigns the units to matching groups by a computed common-centroid rule, surrounds them with dummy instances and closes the array with a p+ substrate guard ring. Three test cells are signed off. `hbt_array_9x4` is the array of the sensor's sensing core, nine units of four instances. `hbt_array_3x3` is the same core with one instance a unit. `hbt_bias_pair` is the bias generator's pair on the grid of `hbt_array_9x4`, one unit of four instances on QA against eight on QB, with every emitter on a net of its own.
 
 ## 1 Construction
 
 Each unit is an instance of the native device cell `altis_npn13g2`. Its layers equal the kit's reference cell `npn13G2` on every layer that device recognition reads, which a unit test checks by XOR. The device cell carries its SPICE card (model `npn13G2`, le and we taken from the rules table), and each instance carries the nets of its four terminals, so the SPICE view is written from the placed units. An instance is named by its grid position, `Q<column>_<row>`, counted from the lower-left dummy. Neighbouring units share their substrate ties (npnG2.f), so the pitch is 5.80 µm in x and 6.21 µm in y. The emitter window centre is the origin of each unit.
 
-In both test cells the active units form one matching group of nine, and each unit has its own collector-base terminal. Every active instance joins collector and base with a Metal1 strap beside the emitter and is brought up on a Metal3 track of its own, one track per active row in each column. A terminal of one instance ends in a pin on the top edge. The tracks of a terminal of several instances end on a Metal4 bus of that terminal above the guard ring, one bus per terminal in terminal order, and each bus carries its pin at the right edge. The dummy instances have collector, base and emitter on VSS. Every emitter row is one Metal2 bar, tied at both ends to the guard ring.
+In `hbt_array_3x3` and `hbt_array_9x4` the active units form one matching group of nine, and each unit has its own collector-base terminal. In `hbt_bias_pair` they form two groups, unit 0 on QA and units 1 to 8 on QB. Every active instance joins collector and base with a Metal1 strap beside the emitter and is brought up on a Metal3 track of its own, one track per active row in each column. A terminal of one instance ends in a pin on the top edge. The tracks of a terminal of several instances end on a Metal4 bus of that terminal above the guard ring, one bus per terminal in terminal order, and each bus carries its pin at the right edge. Every emitter row is one Metal2 bar. Where the emitters are on the ground, each bar is tied at both ends to the guard ring and the dummy instances have collector, base and emitter on VSS. An array may instead give its emitters a net of their own (VE of `hbt_bias_pair`), which lets the bias generator raise both sides of its pair above the substrate. Each bar then goes up by Via2 at both ends to a Metal3 strap over the ring, the left strap carries the pin at the bottom side, and each dummy has collector, base and emitter on that net and its substrate on VSS.
+
+The units of one matching group may share a terminal, as the eight units of QB do in `hbt_bias_pair`. The generator refuses a terminal shared by two groups, one that repeats another only in case, and one that equals the ground or the emitter net.
 
 A unit of several instances is placed as a group of its own by the same rule as the matching groups, so each unit is two point-symmetric pairs and its centroid is the array centre. The units are then taken into the matching groups in order. The kit gives each npn13G2 instance an independent area factor of 10% (1 sigma), so the saturation current of a four-instance unit spreads by 5% and that of eight such units by 1.8%.
 
@@ -20,7 +22,9 @@ The test cells have the following ports, in the order of the subcircuit. The LEF
 |---|---|---|---|
 | N0 to N8 of `hbt_array_3x3` | Metal3, top edge | ANALOG | collector and base of active unit k |
 | N0 to N8 of `hbt_array_9x4` | Metal4, right end of bus k | ANALOG | collector and base of the four instances of unit k |
-| VSS | Metal1, bottom side of the guard ring | GROUND | emitters, dummies, substrate and guard ring |
+| QA, QB of `hbt_bias_pair` | Metal4, right end of buses 0 and 1 | ANALOG | collector and base of unit 0, and of units 1 to 8 |
+| VE of `hbt_bias_pair` | Metal3, bottom of the left strap | ANALOG | every emitter, and the dummies' collectors and bases |
+| VSS | Metal1, bottom side of the guard ring | GROUND | emitters where they have no net of their own, dummies, substrate and guard ring |
 
 The LEF obstruction of each metal layer covers all of its metal except the pin shapes, so every pin is open to a router.
 
@@ -195,6 +199,10 @@ The cases and their verdicts are listed below.
 | `instance_swapped_between_units` | the instances of units 0 and 1 at (3,3) and (4,3) exchanged in layout and record | centroid fails for units 0 and 1 (±1450 nm), the group passes |
 | `pairs_mirrored_about_axis` | pairs reflected about the vertical axis instead of the centre, in layout and record | centroid fails for eight units, units 3 and 5 worst at ∓9315 nm in y |
 | `groups_1_8`, `groups_8_1` | none, groups of one and eight in both orders | pass |
+| `hbt_bias_pair_as_built` | none, `hbt_bias_pair` as built | pass |
+| `hbt_bias_pair_instance_swapped` | an instance of the unit on QA at (3,3) exchanged with its neighbour of QB at (4,3) | centroid fails for unit 0 on QA (1450 nm), both groups keep their count |
+| `hbt_bias_pair_emitter_tied_to_ring` | a Via1 from the ring onto the emitter bar of row 3 | units fails, pins VE and VSS are one net |
+| `hbt_bias_pair_record_without_emitter` | the record's `emitter` line left out | input fails, a dummy on VE is off the ground |
 | `centroid_5nm_off` | centre unit moved 45 nm, group 5.0 nm off | pass |
 | `centroid_past_limit` | centre unit moved 50 nm, group 5.6 nm off | centroid fails |
 | `centroid_10nm_off` | centre unit moved 90 nm, group 10.0 nm off | centroid fails |
@@ -310,6 +318,17 @@ The row `hbt_dvbe_9x4_spread` runs the bench on 12 mismatch samples at tt (30 °
 | least and greatest ΔVBE (mV) | 54.17 and 57.95 | | |
 
 The mean lies 0.78 mV above the typical run, which is 2.3 times the standard error of a 12-sample mean (1.175/√12 = 0.34 mV). The shift that mismatch itself causes in the mean is second order, (kT/q)·(0.1²/4 - 0.1²/32)/2 = 0.03 mV. The same samples on the schematic (`signoff sim` with `--schematic`) give a sigma of 1.194 mV and a mean of 55.62 mV, because the extracted netlist lists the instances in another order and each seed then draws other factors for each instance. `make test` runs the bench on the generated view with seeds 1 to 12 and the kit's `hbt_typ_mismatch` section, holds the sample sigma within a factor of 1.5 of the hand value and the excess of the mean within the `hbt_dvbe_9x4` row, and checks that one seed repeats its draws and two seeds differ.
+
+The bench `hbt_bias_pair` makes the measurement of `hbt_dvbe_9x4` on `hbt_bias_pair`, with 1 µA into QA and 1 µA into QB, as the bias generator runs them, and VE held at 0 V. Its figures below come from `signoff run signoff/primitives.toml` on the extracted layout at commit cfaa12e, which ended in SIGNOFF PASS. The excess equals that of `hbt_array_9x4` to the last printed digit, because both compare four instances against 32 at the same currents. VE carries 2.00 µA at every corner, the sum of both sides.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| ΔVBE (mV) | 55.623 | 74.308 | 42.276 | |
+| excess over (kT/q)·ln 8 (%) | 2.394 | 4.152 | 1.191 | 0 to 5 |
+| sigma of ΔVBE, 12 samples (mV) | 1.429 | | | 0.924 to 2.078 |
+| area (µm²) | 2645.4 | | | at most 2910 |
+
+The cell is 49.3 µm by 53.66 µm, 3.78 µm lower than `hbt_array_9x4`, because it has two buses above the ring instead of nine.
 
 ## 6 Excess of ΔVBE
 
