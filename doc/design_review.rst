@@ -477,3 +477,48 @@ A probe of the repaired generator at commit a08b1a0 built 70,676 descriptions of
      - The record lists the twin nets (``twins``), written from the description's terminal order, and the mirror check holds each net of side N to the mirror image of the units on its twin.
      - Geometry case ``cap_array_twins_relabelled`` and unit test ``twin_on_another_unit_fails``.
 
+9 Review of the bias generator change
+=====================================
+
+A held-out Monte Carlo of ``tsense_bias`` gave finding W1 of the review of the assembly and build order, which the first row carries. The design that answers it puts both emitters of the npn13G2 pair on a common node raised by four rppd segments, in place of the two raise strings of eight segments, makes the pair four instances a unit (4:32), and doubles both sides of the loop amplifier's input pair and load. That change was reviewed on the schematic after a Monte Carlo that showed it feasible and before it was committed. The review ran the ``bias`` and ``bias_spread`` benches at every corner, the loop gain by two injections at VBP, 100 mismatch samples of the whole bench, 117 start-up cases (supply ramps from 100 ns to 10 ms, a drop from 3.3 V to 1.5 V, a dip to 0.3 V and a release from zero current at three corners, three temperatures and both supplies) and a DC sweep with VBP forced. It found every case started, one zero of the amplifier current in each of 18 sweeps, no feedback path of the common emitter node of its own (300 fF on it moves the phase margin by 0.8°), the temperature ratio of the unit current unchanged (1.704 against 1.700) and the supply margin improved at 1.5 V (298 mV against 280 mV). Its findings are listed in the following table, with the figures of the fixes from ``signoff run signoff/tsense.toml`` at commit a3e54b2 on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - W1
+     - At the typical corner, 30 °C and 3.3 V, 40 samples gave a unit current of 1.016 µA with a sigma of 11.4%. A 1% mismatch of the branch sources moved the current by 4.4% through the eight raise segments, and the 1:8 pair of single instances added 5%. At 3 sigma the supply current rises by a third, and no row held it.
+     - serious
+     - The row ``bias_spread`` holds sigma over mean to 0.05 over 30 samples on a deck of its own. The emitters of the pair sit on a common node, so a mismatch of the branch sources moves both inputs together, the pair has four instances a unit, and the input pair and load are four times larger. The spread falls from 10.55% to 4.00% on sign-off's seeds (datasheet of the bias generator, section 5).
+     - Row ``bias_spread``, met on the schematic at 0.0400 and pending for the layout, the study ``doc/studies/bias_spread.py``, and the test ``injected_current_against_hand``, which holds the loop's sensitivity to a current at QA, TB and VE to hand values within 10%.
+   * - N1
+     - The larger input pair and load took the phase margin at fast, -40 °C and 3.3 V from 70.0° to 55.6°, and the overshoot of the loop step from 2.24% to 20.0% (23.9% over 100 mismatch samples). With 50 fF of wiring on TB the overshoot reached 28.6% at fast and 26.4% at tt, past the 25% of ``bias_overshoot``.
+     - serious
+     - The compensation capacitor goes from 25 µm to 35 µm square (1.84 pF). The review gives 67° and 5.0% (8.0% with 50 fF on TB). The worst overshoot is 4.97% at fast and -40 °C, start-up 102.8 µs and settling 12.6 µs, within 200 µs and 50 µs.
+     - Row ``bias_overshoot`` on the schematic and, with the layout, on the extracted netlist.
+   * - N2
+     - ``signoff/pending`` held no row for ``bias_spread``, so a run would end in SIGNOFF FAIL while the cell has no layout.
+     - serious
+     - The row ``tsense:spec:bias_spread`` is pending as the other bias rows are, met on the schematic.
+     - The verdict of ``.ci/run``, SIGNOFF OPEN for tsense.
+   * - N3
+     - The new sizes need about 6,100 µm² or more against 4,000 µm² in plan section 4.5 (the pair of 36 instances as drawn 2,645 µm², six segments about 720 µm², the capacitor about 1,300 µm², then the MOS devices with 740 µm² of gate). The earlier design needed about 3,400 µm² before its MOS devices.
+     - serious
+     - None in the schematic, because the spread needs the four-instance units and the larger amplifier. The estimate is in the datasheet, the capacitor can be drawn over the npn13G2 array, which leaves Metal5 and TopMetal1 free, and the budget line stands open for the bias layout, where a change of plan section 4.5 must be reviewed.
+     - An area row on the ``tsense_bias`` layout, not built yet.
+   * - N4
+     - The tail current grows with the supply, so the amplifier's tail room is least at 3.3 V, 57.0 mV at slow and -40 °C (62.3 mV for the earlier design), and 50.4 mV for the least of 30 mismatch samples, where ``bias_margin`` looked only at 1.5 V.
+     - minor
+     - ``bias_margin`` runs at 1.5 V and 3.3 V. A fifth emitter segment (70.5 mV in the review) left an operating point unconverged at tt, 125 °C and 1.5 V, and a tail of twice the width (65.9 mV) slowed the start-up to 139 µs, so neither was taken.
+     - Row ``bias_margin`` at both supplies, 57.0 mV worst.
+   * - N5
+     - The datasheet still described the raise strings, the 1:8 pair and the earlier sizes, W1 was not in this table, the CI budget had no cost for the new deck, and the hand comparison of the work item, the sensitivity to a current into the raise string (4.4), no longer applied.
+     - minor
+     - The datasheet is rewritten for the new design, W1 is the first row of this section, the CI budget gives the deck's cost, and the test compares the sensitivity to a current at QA, TB and VE with hand values (0.4815, -1.4815 and 0 of the injected current, simulated 0.4755, -1.4824 and 0.0000).
+     - The test ``injected_current_against_hand`` in ``make test``.
+

@@ -56,6 +56,10 @@ The test cells `cap_array` and `rppd_string` add a bench each, the cap_cmim and 
 
 The primitives sign-off took 243 s of CPU before these cells, so they cost about 41 s, most of it the two faults, which rebuild the crate and run `altis check` or the three corners of the systematic row. A run of the `cap_array` bench (ten AC points on the extracted netlist) takes 0.19 s of CPU, so its 33 runs take about 6 s, and its Magic extraction takes 0.35 s. The three runs of the `rppd_string` bench take 0.8 s, its extraction 0.44 s and its netgen comparison 0.02 s, measured at commit ffcccad on three cores held with `taskset`. Each figure of a step inside the sign-off run was measured by running sign-off's own command again on its own files. In `make test`, the 40 ngspice runs of `altis/tests/cap_array.rs` take 1.7 s of wall time, `altis/tests/cmim_xor.rs` and `altis/tests/rppd_xor.rs` about 0.7 s and 1.0 s, and `altis/tests/rppd_string.rs` 0.05 s. The whole run took 14.9 core-minutes against 17.7 in section 1.2. Its largest part, the `bias` bench of the tsense sign-off, was not taken apart in either run, so the difference is not explained here.
 
+### 1.4 Spread of the bias generator
+
+The row `bias_spread` runs its own deck, one operating point of `tsense_bias` with its loads per mismatch sample, 30 samples at tt. The 30 runs took 30.8 s of CPU with `signoff sim signoff/tsense.toml bias_spread --schematic --samples 30`, about 1 s a run. The row `bias_margin` now runs at 3.3 V as well, which adds six runs of the `bias` bench. `signoff run signoff/tsense.toml` at commit a3e54b2 took 70.5 s of wall time and 477 s of CPU on the same 8-core machine, against 112 s and 811 s for the earlier design at commit c484a4e. The new design reaches its operating points at -40 °C with fewer steps of ngspice's transient fallback, but the runs were not taken apart, so the difference is not explained here. The study `doc/studies/bias_spread.py` is not part of CI. Its seven Monte Carlo runs of 30 samples take 42 s of wall time and 232 s of CPU on seven workers.
+
 ## 2 Headroom
 
 A whole run took 7.4 of the 110 core-minutes at commit d7b36b3, most of it compiling the crate, its tests and the three patched copies of the geometry faults. The `bias` bench adds 13.5 core-minutes, well over the 8 core-minutes that the architecture estimates for the resolution, operating-point, bias, amplifier and comparator benches together. The levers, in order, are fewer resets (the replica sweeps can follow the first operating point directly), decks of their own for the transient rows, so that the rows at 3.3 V do not repeat the sweeps, and a coarser time step in the start-up transient (its maximum step is 50 ns over 1.25 ms for the 1 ms ramp). The sensor's benches are not written yet, and the estimate of the architecture for them (about 100 core-minutes, with the changes of the design review's finding C11) stands until each bench is measured here.
