@@ -2,7 +2,7 @@
 
 ALTIS is a Rust library of typed layout primitives for the IHP SG13G2 process. Each primitive is one Rust type whose parameters are the single description from which the library writes a SPICE subcircuit, a GDS cell and a LEF abstract. Devices are drawn natively, layer by layer, and each is compared with the kit's reference cell by an XOR on every layer that device recognition reads.
 
-The library is proved on `tsense`, a ratiometric bipolar temperature sensor with a switched-capacitor first-order delta-sigma modulator. The sensor's bias generator, `tsense_bias`, is designed as a schematic with its bench and rows, which it meets on the schematic (`doc/tsense_bias.rst`). The other sub-cells are not designed yet. The first primitive, `HbtArray`, is signed off in two test cells. `hbt_array_9x4` is the sensing core's array of nine units of four npn13G2 instances each, with 28 dummies and a p+ guard ring, and `hbt_array_3x3` is the same core with one instance a unit and sixteen dummies. `MosMirror` and `MosPair` place native sg13_lv and sg13_hv transistors in interdigitated rows of two-finger islands with dummies and a guard ring, p+ for nmos and n-well for pmos (`doc/mos_arrays.md`). They are signed off in six test cells: `mirror_hv`, the bias generator's cascoded hv pmos source with outputs 1:1:2, `pair_hv`, the amplifier's hv pmos input pair as a cross-coupled quad, `mirror_lv` and `pair_lv` with lv nmos devices, and `mirror_lv_short_cascode` and `pair_lv_narrow`, which hold the generator at a short cascode row and at the narrowest finger for three strip tracks. Their rows hold the mismatch spread of each mirror ratio and pair offset from a 30-sample Monte Carlo on the extracted layout against a Pelgrom hand value.
+The library is proved on `tsense`, a ratiometric bipolar temperature sensor with a switched-capacitor first-order delta-sigma modulator. The sensor's bias generator, `tsense_bias`, is designed as a schematic with its bench and rows, which it meets on the schematic (`doc/tsense_bias.rst`). The other sub-cells are not designed yet. The first primitive, `HbtArray`, is signed off in three test cells. `hbt_array_9x4` is the sensing core's array of nine units of four npn13G2 instances each, with 28 dummies and a p+ guard ring, and `hbt_array_3x3` is the same core with one instance a unit and sixteen dummies. `hbt_bias_pair` is the bias generator's pair on the same grid, one unit of four instances against eight units on one pin, with every emitter on a net of its own. `MosMirror` and `MosPair` place native sg13_lv and sg13_hv transistors in interdigitated rows of two-finger islands with dummies and a guard ring, p+ for nmos and n-well for pmos (`doc/mos_arrays.md`). They are signed off in six test cells: `mirror_hv`, the bias generator's cascoded hv pmos source with outputs 1:1:2, `pair_hv`, the amplifier's hv pmos input pair as a cross-coupled quad, `mirror_lv` and `pair_lv` with lv nmos devices, and `mirror_lv_short_cascode` and `pair_lv_narrow`, which hold the generator at a short cascode row and at the narrowest finger for three strip tracks. Their rows hold the mismatch spread of each mirror ratio and pair offset from a 30-sample Monte Carlo on the extracted layout against a Pelgrom hand value.
 
 `CapArray` places native cap_cmim units with a bottom plate a unit, each on its own Metal4 wire, and one top plate a side, in a ring of dummy strips and a p+ guard ring, a second side drawn as the mirror image of the first (`doc/cap_array.md`). Its test cell `cap_array` holds the integrator's two sampling arrays of ten 0.25 pF units a side, and its rows hold the spread of one unit against the other nine from a 30-sample Monte Carlo on the extracted layout against the kit's 1%/√(area) rule, and the worst unit's systematic error at every corner.
 
