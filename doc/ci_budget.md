@@ -58,7 +58,7 @@ The primitives sign-off took 243 s of CPU before these cells, so they cost about
 
 ### 1.4 Spread of the bias generator
 
-The row `bias_spread` runs its own deck, one operating point of `tsense_bias` with its loads per mismatch sample, 30 samples at tt. The 30 runs took 30.8 s of CPU with `signoff sim signoff/tsense.toml bias_spread --schematic --samples 30`, about 1 s a run. The row `bias_margin` now runs at 3.3 V as well, which adds six runs of the `bias` bench. `signoff run signoff/tsense.toml` at commit a3e54b2 took 70.5 s of wall time and 477 s of CPU on the same 8-core machine, against 112 s and 811 s for the earlier design at commit c484a4e. The new design reaches its operating points at -40 °C with fewer steps of ngspice's transient fallback, but the runs were not taken apart, so the difference is not explained here. The study `doc/studies/bias_spread.py` is not part of CI. Its seven Monte Carlo runs of 30 samples take 42 s of wall time and 232 s of CPU on seven workers.
+The row `bias_spread` runs its own deck, one operating point of `tsense_bias` with its loads per mismatch sample, 30 samples at tt. The 30 runs took 30.8 s of CPU with `signoff sim signoff/tsense.toml bias_spread --schematic --samples 30`, about 1 s a run. The row `bias_margin` now runs at 3.3 V as well, which adds six runs of the `bias` bench. `signoff run signoff/tsense.toml` at commit a3e54b2 took 70.5 s of wall time and 477 s of CPU on the same 8-core machine, against 112 s and 811 s for the earlier design at commit c484a4e. The new design reaches its operating points at -40 °C with fewer steps of ngspice's transient fallback, but the runs were not taken apart, so the difference is not explained here. The whole `.ci/run` from a clean clone at commit 4cc3959, with the test cell `hbt_bias_pair` and its geometry cases added to the primitives, took 233 s of wall time and 1215 s of CPU (20.3 core-minutes). The study `doc/studies/bias_spread.py` is not part of CI. Its seven Monte Carlo runs of 30 samples take 42 s of wall time and 232 s of CPU on seven workers.
 
 ## 2 Headroom
 
