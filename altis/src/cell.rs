@@ -43,12 +43,65 @@ pub struct Label {
 // Instances and device cards
 // ------------------------------------------------------------------------------
 
+// Placement of a child about its own origin: MX mirrors y, MY mirrors x
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub enum Orientation {
+    #[default]
+    R0,
+    MX,
+    MY,
+    R180,
+}
+
+impl Orientation {
+    pub fn apply(&self, p: Point) -> Point {
+        match self {
+            Orientation::R0 => p,
+            Orientation::MX => Point::new(p.x, -p.y),
+            Orientation::MY => Point::new(-p.x, p.y),
+            Orientation::R180 => Point::new(-p.x, -p.y),
+        }
+    }
+
+    pub fn rect(&self, r: &Rect) -> Rect {
+        let (a, b) = (self.apply(Point::new(r.x0, r.y0)), self.apply(Point::new(r.x1, r.y1)));
+        Rect::new(a.x.min(b.x), a.y.min(b.y), a.x.max(b.x), a.y.max(b.y))
+    }
+
+    pub fn shape(&self, shape: &Shape) -> Shape {
+        match shape {
+            Shape::Rect(r) => Shape::Rect(self.rect(r)),
+            Shape::Polygon(pts) => Shape::Polygon(pts.iter().map(|p| self.apply(*p)).collect()),
+        }
+    }
+
+    // GDS reflects about the x axis first and turns after
+    pub fn gds(&self) -> (bool, f64) {
+        match self {
+            Orientation::R0 => (false, 0.0),
+            Orientation::MX => (true, 0.0),
+            Orientation::MY => (true, 180.0),
+            Orientation::R180 => (false, 180.0),
+        }
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            Orientation::R0 => "R0",
+            Orientation::MX => "MX",
+            Orientation::MY => "MY",
+            Orientation::R180 => "R180",
+        }
+    }
+}
+
 // nets in the child's port order
 #[derive(Clone, Debug, PartialEq)]
 pub struct Instance {
     pub name: String,
     pub cell: String,
     pub origin: Point,
+    pub orientation: Orientation,
     pub nets: Vec<String>,
 }
 
@@ -107,10 +160,15 @@ impl Cell {
     }
 
     pub fn place(&mut self, name: &str, cell: &str, origin: Point, nets: &[&str]) {
+        self.place_oriented(name, cell, origin, Orientation::R0, nets);
+    }
+
+    pub fn place_oriented(&mut self, name: &str, cell: &str, origin: Point, orientation: Orientation, nets: &[&str]) {
         self.instances.push(Instance {
             name: name.to_string(),
             cell: cell.to_string(),
             origin,
+            orientation,
             nets: nets.iter().map(|n| n.to_string()).collect(),
         });
     }
@@ -219,7 +277,8 @@ impl Library {
         let mut out = cell.drawn.clone();
         for inst in &cell.instances {
             for d in self.flatten(&inst.cell)? {
-                out.push(Drawn { layer: d.layer, shape: d.shape.shifted(inst.origin.x, inst.origin.y) });
+                let shape = inst.orientation.shape(&d.shape).shifted(inst.origin.x, inst.origin.y);
+                out.push(Drawn { layer: d.layer, shape });
             }
         }
         Ok(out)

@@ -78,9 +78,13 @@ fn write_struct(cell: &Cell) -> Result<GdsStruct, String> {
     }
 
     for inst in &cell.instances {
+        let (reflected, angle) = inst.orientation.gds();
+        let strans = (reflected || angle != 0.0)
+            .then(|| GdsStrans { reflected, angle: (angle != 0.0).then_some(angle), ..Default::default() });
         s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: inst.cell.clone(),
             xy: point(inst.origin.x, inst.origin.y)?,
+            strans,
             ..Default::default()
         }));
     }

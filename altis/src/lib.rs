@@ -11,6 +11,7 @@ pub mod geom;
 pub mod lef;
 pub mod netlist;
 pub mod primitive;
+pub mod route;
 pub mod spice;
 pub mod tech;
 pub mod testcells;

@@ -120,6 +120,7 @@ pub const PSD_B:      i64 = 310;  // pSD.b     min pSD space or notch
 pub const PSD_C1:     i64 = 30;   // pSD.c1    pSD enclosure of P+Activ in PWell
 pub const CNT_A:      i64 = 160;  // Cnt.a     Cont width
 pub const CNT_B:      i64 = 180;  // Cnt.b     min Cont space
+pub const CNT_B1:     i64 = 200;  // Cnt.b1    Cont space in one direction of an array over 4 by 4
 pub const CNT_C:      i64 = 70;   // Cnt.c     Activ enclosure of Cont
 pub const CNT_D:      i64 = 70;   // Cnt.d     GatPoly enclosure of Cont
 pub const CNT_E:      i64 = 140;  // Cnt.e     Cont on GatPoly space to Activ
@@ -142,6 +143,7 @@ pub const V1_B:       i64 = 220;  // V1.b      min Via1 space
 pub const V1_C1:      i64 = 50;   // V1.c1     Metal1 endcap enclosure of Via1
 pub const VN_A:       i64 = 190;  // Vn.a      Via(n) width
 pub const VN_B:       i64 = 220;  // Vn.b      min Via(n) space
+pub const VN_B1:      i64 = 290;  // Vn.b1     Via(n) space in one direction of an array over 3 by 3
 pub const VN_C1:      i64 = 50;   // Vn.c1     Metal(n) endcap enclosure of Via(n)
 
 // Top metals and vias
