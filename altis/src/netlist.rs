@@ -346,19 +346,23 @@ fn param_of(device: &FlatDevice, key: &str) -> Result<f64, String> {
     value.parse::<f64>().map_err(|_| format!("{} {key}={value} is not a number", device.model))
 }
 
-// Shorted MOS dummies dropped and parallel MOS fingers merged by width and
-// finger count, with source and drain interchangeable, as the sign-off LVS
-// reduces both netlists before it compares them. Other devices stay as they
-// are, so the npn13G2 dummies of an array are still compared.
+// One rule for every cell, as the sign-off LVS reduces both netlists before
+// it compares them: a device with every terminal on one net is a shorted
+// dummy and is dropped, MOS fingers in parallel merge by width and finger
+// count with source and drain interchangeable, and other devices in parallel
+// with equal sizes merge into a count (m). A dummy with a terminal on another
+// net, as an npn13G2 dummy with its emitter raised above the substrate, stays.
 pub fn reduce(flat: &[FlatDevice]) -> Result<Vec<FlatDevice>, String> {
-    let mut merged: BTreeMap<(String, Vec<String>, Vec<(String, String)>), (f64, f64)> = BTreeMap::new();
-    let mut out = Vec::new();
+    type Key = (String, Vec<String>, Vec<(String, String)>);
+    let mut fingers: BTreeMap<Key, (f64, f64)> = BTreeMap::new();
+    let mut counts: BTreeMap<Key, f64> = BTreeMap::new();
     for device in flat {
-        if !is_mos(&device.model) || device.terminals.len() != 4 {
-            out.push(device.clone());
+        if device.terminals.iter().all(|t| *t == device.terminals[0]) {
             continue;
         }
-        if device.terminals.iter().all(|t| *t == device.terminals[0]) {
+        if !is_mos(&device.model) || device.terminals.len() != 4 {
+            let rest: Vec<(String, String)> = device.params.iter().filter(|(k, _)| k != "m").cloned().collect();
+            *counts.entry((device.model.clone(), device.terminals.clone(), rest)).or_insert(0.0) += param_of(device, "m")?;
             continue;
         }
         let mut terminals = device.terminals.clone();
@@ -366,11 +370,18 @@ pub fn reduce(flat: &[FlatDevice]) -> Result<Vec<FlatDevice>, String> {
             terminals.swap(0, 2);
         }
         let rest: Vec<(String, String)> = device.params.iter().filter(|(k, _)| k != "w" && k != "ng").cloned().collect();
-        let entry = merged.entry((device.model.clone(), terminals, rest)).or_insert((0.0, 0.0));
+        let entry = fingers.entry((device.model.clone(), terminals, rest)).or_insert((0.0, 0.0));
         entry.0 += param_of(device, "w")?;
         entry.1 += param_of(device, "ng")?;
     }
-    for ((model, terminals, rest), (w, ng)) in merged {
+    let mut out = Vec::new();
+    for ((model, terminals, rest), m) in counts {
+        let mut params = rest;
+        params.push(("m".into(), canonical(m)));
+        params.sort();
+        out.push(FlatDevice { model, params, terminals });
+    }
+    for ((model, terminals, rest), (w, ng)) in fingers {
         let mut params = rest;
         params.push(("w".into(), canonical(w)));
         params.push(("ng".into(), canonical(ng)));
@@ -441,6 +452,35 @@ xm2 d1 g vss vss sg13_lv_nmos w=4u l=1u ng=2
 xm3 vss vss vss vss sg13_lv_nmos w=4u l=1u ng=2
 .ends top
 ";
+
+    // An HbtArray writes its 16 dummies with every terminal on VSS and its
+    // units one instance a line, the schematic neither; a dummy with its
+    // emitter raised stays, so the two differ
+    #[test]
+    fn npn_dummies_drop_and_units_merge() {
+        let built = "\
+.subckt top a b vss
+xq0 a a vss vss npn13g2 le=0.9u we=0.07u
+xq1 b b vss vss npn13g2 le=0.9u we=0.07u
+xq2 b b vss vss npn13g2 le=0.9u we=0.07u
+xd0 vss vss vss vss npn13g2 le=0.9u we=0.07u
+xd1 vss vss vss vss npn13g2 le=0.9u we=0.07u
+.ends top
+";
+        let schematic = "\
+.subckt top a b vss
+xq0 a a vss vss npn13g2 le=0.9u we=0.07u
+xq1 b b vss vss npn13g2 le=0.9u we=0.07u m=2
+.ends top
+";
+        compare(&netlist(built), "top", &netlist(schematic), "top").unwrap();
+        compare(&netlist(schematic), "top", &netlist(built), "top").unwrap();
+        let raised = built.replace("xd1 vss vss vss vss", "xd1 a a a vss");
+        let [a, b] = differ(&raised, schematic);
+        assert!(a.contains("device") && b.contains("device"), "{a}\n{b}");
+        let unequal = schematic.replace("m=2", "m=3");
+        differ(built, &unequal);
+    }
 
     #[test]
     fn fingers_merge_and_dummies_drop() {
@@ -582,10 +622,12 @@ xm1 d1 g vss vss sg13_lv_nmos w=4u l=1u ng=2
 
     #[test]
     fn extra_device_differs() {
-        let extra = FLAT.replace(".ends", "xd0 vss vss vss vss npn13g2 le=0.9u we=0.07u\n.ends");
+        let extra = FLAT.replace(".ends", "xd0 a vss vss vss npn13g2 le=0.9u we=0.07u\n.ends");
         for error in differ(FLAT, &extra) {
-            assert!(error.contains("vss vss vss vss npn13g2"), "{error}");
+            assert!(error.contains("a vss vss vss npn13g2"), "{error}");
         }
+        let shorted = FLAT.replace(".ends", "xd0 vss vss vss vss npn13g2 le=0.9u we=0.07u\n.ends");
+        compare(&netlist(FLAT), "top", &netlist(&shorted), "top").unwrap();
     }
 
     // ------------------------------------------------------------------------------

@@ -6,6 +6,8 @@ The library is proved on `tsense`, a ratiometric bipolar temperature sensor with
 
 `CapArray` places native cap_cmim units with a bottom plate a unit, each on its own Metal4 wire, and one top plate a side, in a ring of dummy strips and a p+ guard ring, a second side drawn as the mirror image of the first (`doc/cap_array.md`). Its test cell `cap_array` holds the integrator's two sampling arrays of ten 0.25 pF units a side, and its rows hold the spread of one unit against the other nine from a 30-sample Monte Carlo on the extracted layout against the kit's 1%/√(area) rule, and the worst unit's systematic error at every corner.
 
+For assembled cells the library places instances in four orientations and draws Manhattan wires, via stacks that keep Vn.b1 in large arrays and contact arrays that keep Cnt.b1, each checked on a 2 µm pad by hand and by the kit's DRC decks (`doc/routes.md`). No sensor cell is assembled from them yet.
+
 `RppdString` joins native rppd segments in series by Metal1 straps at alternating ends, with a dummy segment at each end, taps at chosen joints and a p+ guard ring (`doc/rppd_string.md`). Its test cell `rppd_string` is the bias generator's loop resistor, two segments of 0.5 µm by 54 µm from QR to QB with the middle joint R1, whose resistance row holds the kit's card over the three corners. The native rppd matches the kit's reference cell and its PCell, drawn at test time, on every layer that recognition reads.
 
 ## 1 Use
@@ -15,7 +17,7 @@ Two commands set everything up on a fresh machine with the tools listed in secti
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/` and runs `signoff run` on `signoff/primitives.toml` and `signoff/tsense.toml` |
-| `make test` | runs `altis check` on every array that `make views` built, the unit tests, the geometry cases, the device XOR tests against the kit, the comparison of each generated subcircuit with its schematic (parallel MOS fingers merged and shorted MOS dummies dropped, as LVS does), the ngspice comparisons with hand values, the Monte Carlo of the mirrors and pairs against Pelgrom hand values and of the capacitor array against the kit's mismatch rule, and the tests of the document scripts |
+| `make test` | runs `altis check` on every array that `make views` built, the unit tests, the geometry cases, the device XOR tests against the kit, the comparison of each generated subcircuit with its schematic (shorted dummies of every kind dropped, parallel MOS fingers merged and other parallel devices counted, one rule for every cell as LVS reduces), the ngspice comparisons with hand values, the Monte Carlo of the mirrors and pairs against Pelgrom hand values and of the capacitor array against the kit's mismatch rule, and the tests of the document scripts |
 
 `make refresh-views` copies the generated SPICE, LEF and placement records into `views/`, where they are committed. Sign-off holds the committed views equal to the ones just built.
 
