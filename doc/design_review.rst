@@ -522,3 +522,48 @@ A held-out Monte Carlo of ``tsense_bias`` gave finding W1 of the review of the a
      - The datasheet is rewritten for the new design, W1 is the first row of this section, the CI budget gives the deck's cost, and the test compares the sensitivity to a current at QA, TB and VE with hand values (0.4815, -1.4815 and 0 of the injected current, simulated 0.4755, -1.4824 and 0.0000).
      - The test ``injected_current_against_hand`` in ``make test``.
 
+10 Review of the assembly and build order
+=========================================
+
+The findings V1 to V6 of the review of the plan's assembly (section 2.7) and build order are listed in the following table. W1 of the same review is the first row of section 9, and X1 belongs to the controller, which is not built yet. The library parts that the layout of ``tsense_bias`` needs are built, and that layout is not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - ``tsense_front`` and ``tsense_comparator`` hold hv logic cells of step 7, which an order that laid them out in steps 5b' and 6a' would have signed off before their logic cells.
+     - serious
+     - Only ``tsense_bias`` is laid out early, the other sub-cells after the hv logic cells.
+     - The build order, and the LVS of ``tsense_front`` and ``tsense_comparator`` against schematics with the hv logic cells, not built yet.
+   * - V2
+     - 0.5 fF of a shared swinging wire on a summing node makes r 0.2% larger, 0.25 °C at 125 °C after the trim, and the batch calibration does not remove it.
+     - minor
+     - Such a wire may couple at most 0.2 fF to a summing node, and an own check on the extracted ``tsense_core`` holds it. The capacitor array keeps TopMetal2 off its plates in its LEF (section 8, M4).
+     - The summing-node coupling check with a planted net of 0.25 fF, not built yet.
+   * - V3
+     - Four 20 µm long pmos of the tail reference in one row make about 82 µm of P+ Activ, of which LU.a flags about 60 µm with one n-well tie at its end.
+     - minor
+     - Every P+ Activ in an n-well lies within 20 µm of an n-well tie.
+     - The kit's full DRC deck on the ``tsense_bias`` layout, not built yet.
+   * - V4
+     - A 3x3 ``HbtArray`` for the bias pair writes 16 shorted npn13G2 dummies that the schematic does not have, so the fast netlist test reports 16 devices against none while LVS passes.
+     - minor
+     - The netlist comparison drops a device of any kind whose terminals all lie on one net, merges MOS fingers by width and other parallel devices into a count, one rule for every cell. A dummy with a terminal on another net, as those of ``hbt_bias_pair`` with their emitters on VE, stays. The former test that an extra shorted npn13G2 differs now holds the opposite, and an extra npn13G2 with its collector on a net of its own differs.
+     - Unit tests ``npn_dummies_drop_and_units_merge`` (a dummy with its emitter raised must fail) and ``extra_device_differs``, and the netlist test of ``tsense_bias``, not built yet.
+   * - V5
+     - The compensation capacitor's top plate reaches Metal4 only through a pad on Metal5, and a TopMetal2 strap reaches the pins only through pads on TopMetal1 and Metal5, which the metal table reserved for the MIM.
+     - minor
+     - Directions are preferred, and via pads on Metal5 and TopMetal1 are allowed outside the MIM. The via stack draws such pads, with TM1.a and TV1.d on TopMetal1.
+     - The kit's full DRC deck on the ``tsense_bias`` layout, not built yet, and the via stack test below.
+   * - V6
+     - A 1.9 µm pad under a TopMetal2 strap holds 4 by 4 vias at 0.22 µm, which the full deck refuses under Vn.b1.
+     - minor
+     - The via stack keeps Vn.b1 along x in arrays of more than 3 by 3, and contact arrays keep Cnt.b1 past 4 by 4.
+     - Unit tests ``two_micron_pad_by_hand`` and ``wider_space_only_past_the_array_size``, and ``altis/tests/via_stack_drc.rs``, in which both kit decks find nothing on the stacks and the full deck finds V1.b1 in a 4 by 4 array at the plain space.
+
