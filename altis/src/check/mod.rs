@@ -578,6 +578,7 @@ pub fn run(cell: &str, gds: &Path, record: &Path) -> Result<Vec<Outcome>, String
     layers.extend(VIAS.iter().map(|v| v.0));
     let flat = layout::read(gds, cell, &layers)?;
     let mut nets = Nets::build(&flat);
+    let mut mirror = None;
     let (noun, centres, units, centroid) = match record.kind {
         Kind::Hbt => {
             let (found, mut faults) = npn::find(&flat, &mut nets)?;
@@ -596,15 +597,13 @@ pub fn run(cell: &str, gds: &Path, record: &Path) -> Result<Vec<Outcome>, String
             let (found, mut faults) = mim::find(&flat, &mut nets)?;
             faults.extend(nets.faults());
             let centres: Vec<(i64, i64)> = found.iter().map(|f| f.centre).collect();
+            mirror = mim::mirror(&record, &flat, &found);
             ("unit", centres, mim::units(&record, &found, &faults), mim::centroid(&record, &found))
         }
     };
     let ring = ring(&record, &flat, &centres, noun, &mut nets);
     let mut outcomes = vec![units, centroid, ring];
-    if record.kind == Kind::Mim {
-        let (found, _) = mim::find(&flat, &mut nets)?;
-        outcomes.extend(mim::mirror(&record, &flat, &found));
-    }
+    outcomes.extend(mirror);
     Ok(outcomes)
 }
 
