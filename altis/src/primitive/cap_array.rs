@@ -8,6 +8,7 @@ use crate::geom::{Point, Rect, GRID};
 use crate::primitive::centroid::{self, Slot};
 use crate::primitive::guard_ring::{GuardRing, RingKind};
 use crate::primitive::placement::{self, quote, Entry, Header};
+use crate::route;
 use crate::tech::sg13g2::*;
 
 // One side of the network: bottom-plate terminals, one per unit or one per
@@ -419,7 +420,8 @@ impl CapArray {
         for side in [sides[0], sides[1]] {
             let y = side.centre().y;
             for x in [side.x0 + ring.width, side.x1 - ring.width - 2 * VIA_STEP + VN_B] {
-                via_stack(cell, Point::new(x, y))?;
+                let pad = Rect::new(x, y - VN_A / 2, x + 2 * VIA_STEP - VN_B, y + VN_A / 2 + VN_A % 2).grown(VN_C1);
+                route::via_stack(cell, METAL1, METAL5, pad)?;
             }
         }
         Ok(())
@@ -504,21 +506,6 @@ impl CapArray {
     }
 }
 
-// Metal1 to Metal5, two cuts a level along x from `at`
-fn via_stack(cell: &mut Cell, at: Point) -> Result<(), String> {
-    let first = Rect::centred(at.x + VN_A / 2, at.y, VN_A, VN_A)?;
-    let cuts = [first, first.shifted(VIA_STEP, 0)];
-    for via in [VIA1, VIA2, VIA3, VIA4] {
-        for cut in cuts {
-            cell.rect(via, cut);
-        }
-    }
-    let pad = cuts[0].union(&cuts[1]).grown(VN_C1);
-    for metal in [METAL2, METAL3, METAL4] {
-        cell.rect(metal, pad);
-    }
-    Ok(())
-}
 
 #[cfg(test)]
 mod tests {
