@@ -266,6 +266,23 @@ impl CapArray {
         self.draw(lib, &self.units()?)
     }
 
+    // Sides, unit size and, for two sides, the nets that the sensor switches
+    // together
+    fn record_keys(&self) -> Vec<(&'static str, String)> {
+        let mut keys = vec![("sides", self.sides.len().to_string()), ("unit_nm", format!("[{}, {}]", self.w, self.l))];
+        if let [first, second] = self.sides.as_slice() {
+            let pairs: Vec<String> = first
+                .bottoms
+                .iter()
+                .zip(&second.bottoms)
+                .chain([(&first.top, &second.top)])
+                .map(|(a, b)| format!("[{}, {}]", quote(a), quote(b)))
+                .collect();
+            keys.push(("twins", format!("[{}]", pairs.join(", "))));
+        }
+        keys
+    }
+
     pub fn record(&self, units: &[Unit]) -> Result<String, String> {
         let offset = self.offset()?;
         let ring = self.guard_ring()?;
@@ -283,6 +300,7 @@ impl CapArray {
             pitch: self.pitch(),
             ring_kind: ring.kind.tag(),
             ring_width: ring.width,
+            extra: self.record_keys(),
         };
         let entries: Vec<Entry> = units
             .iter()
@@ -297,21 +315,7 @@ impl CapArray {
                 rule: u.rule.clone(),
             })
             .collect();
-        let mut text = placement::write(&header, &entries);
-        let mut extra = format!("sides = {}\nunit_nm = [{}, {}]\n", self.sides.len(), self.w, self.l);
-        if let [first, second] = self.sides.as_slice() {
-            let pairs: Vec<String> = first
-                .bottoms
-                .iter()
-                .zip(&second.bottoms)
-                .chain([(&first.top, &second.top)])
-                .map(|(a, b)| format!("[{}, {}]", quote(a), quote(b)))
-                .collect();
-            extra.push_str(&format!("twins = [{}]\n", pairs.join(", ")));
-        }
-        let at = text.find("\n\n[[instance]]").ok_or("record without instances")?;
-        text.insert_str(at + 1, &extra);
-        Ok(text)
+        Ok(placement::write(&header, &entries))
     }
 
     // x of a point of side 0 on side `side`
@@ -458,9 +462,7 @@ impl CapArray {
         let pad = Rect::new(via.x0 - TV1_C, via.y0 - TV1_C, via.x1 + TV1_C + 2 * VIA_STEP, via.y1 + TV1_C);
         cell.rect(METAL5, m(pad));
         let cut0 = Rect::centred(via.x1 + TV1_C + VIA_STEP - VN_A / 2 - VN_C1, mid_y, VN_A, VN_A)?;
-        for k in 0..2 {
-            cell.rect(VIA4, m(cut0.shifted(k * VIA_STEP, 0)));
-        }
+        route::via_stack(cell, METAL4, METAL5, m(cut0.union(&cut0.shifted(VIA_STEP, 0)).grown(VN_C1)))?;
         let wire = Rect::new(edge, mid_y - TRACK_WIDTH / 2, cut0.x1 + VIA_STEP + VN_C1, mid_y + TRACK_WIDTH / 2);
         cell.rect(METAL4, m(wire));
         let top_net = &self.sides[side].top;
@@ -477,9 +479,7 @@ impl CapArray {
             let depth = TRACK_FIRST + c as i64 * TRACK_PITCH + TRACK_WIDTH / 2;
             let y = if u.row == d { mim.y0 + depth } else { mim.y1 - depth };
             let cut0 = Rect::centred(mim.x0 + TRACK_FIRST, y, VN_A, VN_A)?;
-            for k in 0..2 {
-                cell.rect(VIA4, m(cut0.shifted(k * VIA_STEP, 0)));
-            }
+            route::via_stack(cell, METAL4, METAL5, m(cut0.union(&cut0.shifted(VIA_STEP, 0)).grown(VN_C1)))?;
             let k = self.sides[side].bottoms.iter().position(|b| *b == u.bottom).ok_or("terminal not described")?;
             let x0 = if per_unit { edge } else { edge + k as i64 * BAR_PITCH };
             let wire = Rect::new(x0, y - TRACK_WIDTH / 2, cut0.x1 + VIA_STEP + VN_C1, y + TRACK_WIDTH / 2);

@@ -238,6 +238,7 @@ impl HbtArray {
             pitch: (PITCH_X, PITCH_Y),
             ring_kind: ring.kind.tag(),
             ring_width: ring.width,
+            extra: if self.emitter == self.ground { Vec::new() } else { vec![("emitter", placement::quote(&self.emitter))] },
         };
         let entries: Vec<Entry> = instances
             .iter()
@@ -252,12 +253,7 @@ impl HbtArray {
                 rule: i.rule.clone(),
             })
             .collect();
-        let mut text = placement::write(&header, &entries);
-        if self.emitter != self.ground {
-            let at = text.find("\ngroups = ").ok_or("record without groups")?;
-            text.insert_str(at, &format!("\nemitter = {}", placement::quote(&self.emitter)));
-        }
-        Ok(text)
+        Ok(placement::write(&header, &entries))
     }
 
     // A terminal of one instance is a Metal3 pin at the top; a terminal of
@@ -559,7 +555,7 @@ mod tests {
         assert_eq!(nets("Q4_3"), ["QB", "QB", "VE", "VSS"]);
         assert_eq!(nets("Q0_0"), ["VE", "VE", "VE", "VSS"]);
         let text = array.placement().unwrap();
-        assert!(text.contains("ground = \"VSS\"\nemitter = \"VE\"\ngroups = [1, 8]\n"), "{text}");
+        assert!(text.contains("ring_width_nm = 600\nemitter = \"VE\"\n\n[[instance]]"), "{text}");
         assert!(!core_9x4().placement().unwrap().contains("emitter ="));
         assert_eq!(text.matches("terminal = \"QA\"").count(), 4);
         assert_eq!(text.matches("terminal = \"QB\"").count(), 32);

@@ -535,6 +535,7 @@ impl Plan {
             pitch: (self.pitch(), if self.rows.len() > 1 { self.row_y(1) } else { 0 }),
             ring_kind: self.ring_kind().tag(),
             ring_width: self.ring_width,
+            extra: Vec::new(),
         };
         let entries: Vec<Entry> = self
             .fingers()?

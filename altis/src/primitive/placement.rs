@@ -17,6 +17,7 @@ pub struct Header<'a> {
     pub pitch: (i64, i64),
     pub ring_kind: &'a str,
     pub ring_width: i64,
+    pub extra: Vec<(&'static str, String)>,
 }
 
 // One placed device; `keys` go between its orientation and its unit
@@ -55,6 +56,9 @@ pub fn write(header: &Header, entries: &[Entry]) -> String {
     out.push_str(&format!("pitch_nm = [{}, {}]\n", h.pitch.0, h.pitch.1));
     out.push_str(&format!("ring_kind = {}\n", quote(h.ring_kind)));
     out.push_str(&format!("ring_width_nm = {}\n", h.ring_width));
+    for (key, value) in &h.extra {
+        out.push_str(&format!("{key} = {value}\n"));
+    }
     let role = |v: Option<usize>| v.map_or("\"dummy\"".to_string(), |k| k.to_string());
     for e in entries {
         out.push_str("\n[[instance]]\n");
@@ -96,6 +100,7 @@ mod tests {
             pitch: (3270, 0),
             ring_kind: "psub",
             ring_width: 600,
+            extra: vec![("sides", "2".into())],
         };
         let entry = Entry {
             grid: (1, 0),
@@ -110,6 +115,7 @@ mod tests {
         let text = write(&header, &[entry]);
         assert!(text.contains("orientation = \"R0\"\ngate_nm = [1000, 4000]\nunit = \"dummy\"\ngroup = 1\n"), "{text}");
         assert!(text.contains("groups = [1, 1]\ninstances = 2\ngrid = [4, 1]\npitch_nm = [3270, 0]\n"), "{text}");
+        assert!(text.contains("ring_width_nm = 600\nsides = 2\n\n[[instance]]"), "{text}");
         assert!(text.starts_with("# Placement record of a, written by `altis build` from its MosPair\n"), "{text}");
     }
 }
