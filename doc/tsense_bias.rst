@@ -150,7 +150,7 @@ The ``bias`` bench (``benches/bias.sp``) runs the cell with two unit sources as 
      - 102.8 µs
      - slow, 125 °C, 10 µs ramp
    * - ``bias_settling``
-     - settling within 1% after the loop step
+     - settling of the unit current to within 1% of its final value after the loop step
      - at most 50 µs
      - 12.6 µs
      - slow, 125 °C
